@@ -1,0 +1,72 @@
+# bookend-sizer
+
+bookend-sizer is a Tcl tool that characterises, sizes, lays out and calibrates a
+charge-readout channel on sky130A. The channel is a charge-sensitive preamplifier followed by
+a gated integrator shaper with x1 and x8 outputs. You give it a spec dict, and it characterises
+the kit's devices, sizes the channel, writes the SPICE netlists, draws the layout in Magic Tcl
+and calibrates the trims. Today only the `csa` cell exists, as a hand-sized netlist with its
+layout script and benches. The characterise, size, netlist and calibrate steps are not built
+yet.
+
+## Tools
+
+You need these on your machine:
+
+- tclsh 8.6 with tcllib
+- ngspice, Magic, Netgen and KLayout
+- the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`)
+- the machine's sign-off command, `signoff`
+
+## Running it
+
+| command | what it does |
+|---|---|
+| `make` | runs the flow on the default spec, `spec/channel.tcl` |
+| `make test` | builds the layout, runs the tests and then the sign-off |
+
+Today `make` checks and prints the spec and then builds the layout (`build/gds/`). You can
+check a spec of your own with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help`
+lists the commands.
+
+`make test` ends by running `signoff run signoff/channel.toml`. The design is signed off only
+when the last line of that run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that
+every item that failed is listed in `signoff/pending`, which holds what is not built or not met
+yet.
+
+## The spec
+
+The spec is a Tcl dict literal. A line that begins with `#` is a comment. Every value is a
+plain number in the unit that ends its key, except `polarity`.
+
+| key | meaning |
+|---|---|
+| `vdd_v` | supply voltage |
+| `cd_pf` | detector capacitance |
+| `window_ns` | integration window |
+| `full_scale_pc` | full-scale charge |
+| `polarity` | `holes` (the output falls) or `electrons` (the output rises), for the charge arriving at `in` |
+| `leakage_na` | detector leakage current (Ig) |
+| `idd_max_ma` | limit of the quiescent supply current |
+| `enc_max_e` | noise limit of the x8 output, as ENC |
+| `gain_x1`, `gain_x8` | gains of the two outputs |
+
+## Folders
+
+| folder | contents now |
+|---|---|
+| `bin/` | `bookend`, with the commands `flow`, `check`, `layout` and `help` |
+| `lib/charz/` | not there yet (device characterisation with ngspice) |
+| `lib/eqn/` | not there yet (noise, ENC, gm/ID, deficit and stability formulas) |
+| `lib/sizer/` | not there yet (spec dict to sizes) |
+| `lib/netlist/` | not there yet (sizes to SPICE) |
+| `lib/calib/` | not there yet (test-pulse calibration of the trims) |
+| `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`) and the procedures the cell scripts share (`lib.tcl`) |
+| `spec/` | `channel.tcl`, the default spec; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
+| `tables/` | not there yet (device tables written by the characterisation) |
+| `netlists/` | `csa.spice`, sized by hand |
+| `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) |
+| `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
+| `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs, while `fixtures/` (files from elsewhere) and `faults/` (patches with deliberate bugs) are not there yet |
+| `doc/` | user guides and reports in reStructuredText |
+
+Everything built goes to `build/`, which `make clean` removes.
