@@ -68,8 +68,10 @@ set g0_need = $&g0_need
 set fs_swing_v = $&fs_swing_v
 set cf_pf = $&cf_pf
 
-* pull the output down in 10 mV steps until the gain falls below 100 cd/cf
+* pull the output down in 10 mV steps, to where the gain falls below 100 cd/cf
+* and at least to the 10 pC swing
 set room_v = 0
+set room_found = 0
 set g0_fs = 0
 let k = 1
 set k = 1
@@ -81,15 +83,20 @@ while $k <= 150
   ac lin 1 10 10
   let gk = abs(v(out))
   set gk = $&gk
+  if $gk < $g0_need
+    set room_found = 1
+  end
+  if $room_found = 0
+    set room_v = $swing
+  end
   if $swing >= $fs_swing_v
     if $g0_fs = 0
       set g0_fs = $gk
     end
+    if $room_found = 1
+      break
+    end
   end
-  if $gk < $g0_need
-    break
-  end
-  set room_v = $swing
   let k = $k + 1
   set k = $&k
 end
