@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
 
-.PHONY: all layout test signoff lock clean
+.PHONY: all layout test signoff check-guard-ring lock clean
 .DELETE_ON_ERROR:
 
 all:
@@ -24,10 +24,23 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl
 
 test: layout
 	tclsh tests/all.tcl
+	$(MAKE) check-guard-ring
 	signoff run signoff/channel.toml
 
 signoff:
 	signoff run signoff/channel.toml
+
+# Magic exits 0 after a script error, so the check's last line decides
+check-guard-ring: GUARD_GDS ?= build/gds/csa.gds
+check-guard-ring: GUARD_CELL ?= csa
+check-guard-ring: GUARD_WORK ?= build/guard
+check-guard-ring:
+	mkdir -p '$(GUARD_WORK)'
+	GUARD_GDS='$(GUARD_GDS)' GUARD_CELL='$(GUARD_CELL)' GUARD_DEVICE='$(GUARD_DEVICE)' \
+	  GUARD_WORK='$(GUARD_WORK)' magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/check_guard_ring.tcl </dev/null >'$(GUARD_WORK)/check.log' 2>&1; \
+	  status=$$?; cat '$(GUARD_WORK)/check.log'; test $$status -eq 0
+	tail -n 1 '$(GUARD_WORK)/check.log' | grep -q '^guard ring: closed'
 
 # copy the locked specification (never run by CI)
 lock:

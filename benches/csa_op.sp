@@ -1,5 +1,5 @@
-* csa operating point, open-loop gain and output room
-.param cd_pf=100 cf_units=14 window_ns=200 window_over_tau=3 ibias_ua=11 q_fs_pc=10
+* csa operating point, open-loop gain, output room and output resistance
+.param cd_pf=100 cf_units=15 window_ns=200 window_over_tau=3 ibias_ua=11 q_fs_pc=10
 .param vdd=1.8
 
 * supplies, reset open, bias current from outside
@@ -23,6 +23,17 @@ c1x1 out x1_node 2.5p
 r1x1 x1_node ground_x 26.7k
 cin8 out ground_x 4p
 vground_x ground_x 0 {vdd/2}
+
+* closed loop for the output resistance: dc through lf, a test current into the output
+vdd_cl vdd_cl 0 {vdd}
+iref_cl bias_supply ibias_cl {ibias_ua*1u}
+xcl in_cl out_cl rst ibias_cl vdd_cl vss csa
+lf_cl out_cl in_cl 1e9
+cd_cl in_cl 0 {cd_pf*1p}
+c1x1_cl out_cl x1_cl 2.5p
+r1x1_cl x1_cl ground_x 26.7k
+cin8_cl out_cl ground_x 4p
+iout_cl 0 out_cl dc 0 ac 1
 
 * one unit of cf, to read the capacitance at this corner
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -56,6 +67,8 @@ let gain = abs(v(out))
 let g0 = gain[0]
 let gbp_curve = gain*2*pi*frequency
 meas ac gbp_rad_s find gbp_curve at=1e6
+let rout_curve = abs(v(out_cl))
+meas ac rout_cl_ohm find rout_curve at=1e6
 let unit_pf = abs(i(vunit))/(2*pi*frequency)*1e12
 meas ac cf_unit_pf find unit_pf at=1e6
 let cf_pf = cf_unit_pf*$cf_units
@@ -63,7 +76,7 @@ let g0_need = 100*$cd_pf/cf_pf
 let g0_ratio = g0/g0_need
 let gbp_ratio = gbp_rad_s/(10*$w0*$cd_pf/cf_pf)
 let fs_swing_v = $q_fs_pc/cf_pf
-print cf_pf g0 g0_ratio gbp_rad_s gbp_ratio
+print cf_pf g0 g0_ratio gbp_rad_s gbp_ratio rout_cl_ohm
 set g0_need = $&g0_need
 set fs_swing_v = $&fs_swing_v
 set cf_pf = $&cf_pf

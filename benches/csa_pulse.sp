@@ -1,11 +1,11 @@
-* csa pulse response, settling, deficit and output resistance
+* csa pulse response, settling and deficit
 .param cd_pf=100 ibias_ua=11 q_fs_pc=10 q_small_pc=0.1 t0_ns=300 window_ns=200
 .param vdd=1.8
 
 * supplies, reset released at 100 ns, bias current from outside
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrst rst 0 dc 0 pwl 0 {vdd} 100n {vdd} 101n 0
+vrst rst 0 pwl 0 {vdd} 100n {vdd} 101n 0
 vbias bias_supply 0 {vdd}
 iref_full bias_supply ibias_full {ibias_ua*1u}
 iref_small bias_supply ibias_small {ibias_ua*1u}
@@ -43,10 +43,6 @@ vconst_q const_q 0 {q_fs_pc}
 vconst_t0 const_t0 0 {t0_ns}
 vconst_window const_window 0 {window_ns}
 
-* dc path for the ac run, open in the transient
-lf out_full in_full 1e9
-iout 0 out_full dc 0 ac 1
-
 .control
 set num_threads=1
 op
@@ -66,12 +62,7 @@ set t_end = $&t_end
 set t_test = $&t_test
 set t_test_end = $&t_test_end
 
-* closed-loop output resistance at 1 MHz, reset open
-ac lin 1 1meg 1meg
-let rout_cl_ohm = abs(v(out_full))
-print rout_cl_ohm
-
-* reset released at 100 ns, charges from t0
+* reset closed at the start and released at 100 ns, charges from t0
 tran 0.1n 800n 0 0.2n
 meas tran in0 find v(in_full) at=$t_before
 meas tran out0 find v(out_full) at=$t_before

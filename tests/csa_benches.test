@@ -71,13 +71,20 @@ proc kit_param {name} {
 set mim_ca [kit_param sw_cap_mim_ca]
 set mim_dw_um [expr {[kit_param sw_cap_mim_dw]*1e6}]
 set unit_pf [expr {$mim_ca*(30 + $mim_dw_um)*(30 + $mim_dw_um)*1e12}]
-set cf_pf [expr {14*$unit_pf}]
+# The bench counts the units of Cf in its .param line.
+set channel [open [file join $root benches csa_op.sp] r]
+set op_deck [read $channel]
+close $channel
+if {![regexp -line {^\.param .*\mcf_units=(\d+)} $op_deck -> cf_units]} {
+    error "benches/csa_op.sp: no cf_units parameter"
+}
+set cf_pf [expr {$cf_units*$unit_pf}]
 set cf_f [expr {$cf_pf*1e-12}]
 set g0_need [expr {100*$cd_f/$cf_f}]
 set gbp_need [expr {10*3/$window_s*$cd_f/$cf_f}]
 set fs_swing_v [expr {$q_fs_c/$cf_f}]
-puts [format "csa_benches: stand-in Cf %.5f pF (14 kit MiM units), 100 Cd/Cf %.2f, 10 pC swing %.4f V" \
-    $cf_pf $g0_need $fs_swing_v]
+puts [format "csa_benches: stand-in Cf %.5f pF (%d kit MiM units), 100 Cd/Cf %.2f, 10 pC swing %.4f V" \
+    $cf_pf $cf_units $g0_need $fs_swing_v]
 
 # stand-in values shared by every run
 set standin_common [dict create reset_v 1.3 rsupply_ohm 2500 rnoise_ohm 1000 cf_pf $cf_pf \
@@ -86,15 +93,20 @@ set standin_common [dict create reset_v 1.3 rsupply_ohm 2500 rnoise_ohm 1000 cf_
 # Stand-in cases. Op cases sit just either side of 100 Cd/Cf, 10 pC of room and
 # the gain-bandwidth limit. Pulse cases sit either side of the 0.5 % deficit and
 # of the 0.995..1.005 gain ratio, with the knee below the 10 pC swing.
-set standins {
-    op_above    {gain 410 gain_low 380 knee_v 0.42 pole_rad_s 1.56e6 rout_ohm 1000}
-    op_below    {gain 410 gain_low 380 knee_v 0.37 pole_rad_s 1.45e6 rout_ohm 1000}
-    op_low_gain {gain 380 gain_low 3.8 knee_v 0.42 pole_rad_s 1.56e6 rout_ohm 1000}
+# The op cases scale with the bench's Cf, so that they stay either side of its bars.
+set gain_high [format %.4g [expr {1.0436*$g0_need}]]
+set gain_low [format %.4g [expr {0.967*$g0_need}]]
+set knee_high [format %.4g [expr {1.069*$fs_swing_v}]]
+set knee_low [format %.4g [expr {0.9417*$fs_swing_v}]]
+set standins [subst {
+    op_above    {gain $gain_high gain_low $gain_low knee_v $knee_high pole_rad_s 1.56e6 rout_ohm 1000}
+    op_below    {gain $gain_high gain_low $gain_low knee_v $knee_low pole_rad_s 1.45e6 rout_ohm 1000}
+    op_low_gain {gain $gain_low gain_low [expr {$gain_low/100}] knee_v $knee_high pole_rad_s 1.56e6 rout_ohm 1000}
     pulse_linear      {gain 1000 rout_ohm 1}
-    pulse_gain_drops  {gain 1000 gain_low 400 knee_v 0.3 rout_ohm 30}
+    pulse_gain_drops  {gain 1000 gain_low 300 knee_v 0.3 rout_ohm 30}
     pulse_gain_rises  {gain 700 gain_low 5000 knee_v 0.3 rout_ohm 1}
     noise_white {gain 1000 pole_rad_s 1e13 rout_ohm 1}
-}
+}]
 
 proc standin {name} {
     set values [dict merge $::standin_common [dict get $::standins $name]]
@@ -322,19 +334,19 @@ test csa-op-reset {reset_v is the stand-in's reset level} -body {
     compare op_above reset_v [dict get [standin op_above] reset_v] 1e-6
 } -result ok
 
-test csa-op-cf {cf_pf is 14 units of the kit's MiM formula} -body {
+test csa-op-cf {cf_pf is cf_units of the kit's MiM formula} -body {
     compare op_above cf_pf $cf_pf 1e-4
 } -result ok
 
 test csa-op-g0-above {g0 at 1 Hz with the loads, g0_ratio just above 1} -body {
-    set g0 [open_loop_gain [standin op_above] 410 1]
+    set g0 [open_loop_gain [standin op_above] $gain_high 1]
     list [compare op_above g0 $g0 1e-3] \
         [compare op_above g0_ratio [expr {$g0/$g0_need}] 1e-3] \
         [expr {[figure op_above g0_ratio] >= 1}]
 } -result {ok ok 1}
 
 test csa-op-g0-below {g0 just below 100 Cd/Cf gives g0_ratio below 1 and no room} -body {
-    set g0 [open_loop_gain [standin op_low_gain] 380 1]
+    set g0 [open_loop_gain [standin op_low_gain] $gain_low 1]
     list [compare op_low_gain g0 $g0 1e-3] \
         [expr {[figure op_low_gain g0_ratio] < 1}] \
         [compare op_low_gain room_v 0 0] \
@@ -344,14 +356,14 @@ test csa-op-g0-below {g0 just below 100 Cd/Cf gives g0_ratio below 1 and no room
 } -result {ok 1 ok ok ok 1}
 
 test csa-op-gbp-above {gbp_rad_s at 1 MHz with Cf and the loads, ratio just above 1} -body {
-    set gbp [expr {[open_loop_gain [standin op_above] 410 1e6]*2*$pi*1e6}]
+    set gbp [expr {[open_loop_gain [standin op_above] $gain_high 1e6]*2*$pi*1e6}]
     list [compare op_above gbp_rad_s $gbp 2e-3] \
         [compare op_above gbp_ratio [expr {$gbp/$gbp_need}] 2e-3] \
         [expr {[figure op_above gbp_ratio] >= 1}]
 } -result {ok ok 1}
 
 test csa-op-gbp-below {a slower pole gives gbp_ratio just below 1} -body {
-    set gbp [expr {[open_loop_gain [standin op_below] 410 1e6]*2*$pi*1e6}]
+    set gbp [expr {[open_loop_gain [standin op_below] $gain_high 1e6]*2*$pi*1e6}]
     list [compare op_below gbp_rad_s $gbp 2e-3] \
         [expr {[figure op_below gbp_ratio] < 1}]
 } -result {ok 1}
@@ -406,7 +418,7 @@ test csa-pulse-deficit {deficit_pct is Cd/(Cd + Cf (1 + A)) for a linear stand-i
         [expr {[figure pulse_linear deficit_pct] <= 0.5}]
 } -result {ok ok 1}
 
-test csa-pulse-deficit-past {gain dropping to 400 after a 0.3 V knee gives a deficit just above 0.5 %} -body {
+test csa-pulse-deficit-past {gain dropping to 300 after a 0.3 V knee gives a deficit just above 0.5 %} -body {
     set values [standin pulse_gain_drops]
     set deficit [expr {100*$cd_f*[input_step $values $q_fs_c]/$q_fs_c}]
     list [compare pulse_gain_drops deficit_pct $deficit 0.02] \

@@ -1,0 +1,217 @@
+Design review
+=============
+
+This table follows the review of the channel plan row by row, with three more cases from a
+second review of the plan (rows 23 to 25). Each row gives the failing case, its severity
+(S serious, a binding row or CI fails; M minor), the fix or the reason for none, and the test
+or run that covers it now. A row whose part is not built says so, and the part is listed in
+``signoff/pending``.
+
+The runs named here are:
+
+- ``signoff run signoff/channel.toml``, the sign-off that CI runs, whose ``csa_*`` rows and
+  goals are printed at the five corners of the specification on the extracted ``csa``;
+- ``sh doc/runs/input_device.sh``, one operating point of each candidate input device at the
+  corners and at the two crossings (sf at -20 °C, fs at 85 °C, both at 1.71 V);
+- the crossing runs of ``doc/csa_sizing.rst`` (``signoff sim`` at sf, -20 °C and fs, 85 °C,
+  both at 1.71 V), which are run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 4 30 20
+
+   * - #
+     - area
+     - failing case
+     - sev
+     - fix, or why none
+     - covered by
+   * - 1
+     - budget
+     - A searched calibration on the extracted channel takes about 600 transients, some
+       50 minutes on 2 cores.
+     - S
+     - Gain and pedestal benches apart, the trims measured and computed in 2 to 3 transients,
+       one extracted transient timed first.
+     - Nothing yet: the calibration is not built.
+   * - 2
+     - budget
+     - The ENC budget counted only the input device; the R1 of an x8 integrator with
+       C1x8 = 1 pF alone gives about 8,500 e-.
+     - S
+     - Every term in lib/eqn, and the x8 gain made ahead of its integrator so that its R1
+       term is divided by 8.
+     - Partly: ``csa_enc`` prints the csa's own share (input device, sink, load, cascode and
+       bias filters) at every corner. The equation layer and the channel's noise bench are not
+       built.
+   * - 3
+     - operation
+     - The integrator branches load the csa output (closed-loop resistance about 800 Ω); a
+       branch still drawing current at the end of the window leaves charge on Cd.
+     - S
+     - The csa drives only the x1 branch (R1x1 at least 40 Ct/(gm Cf)) and the input capacitor
+       of gain8; the sum of the deficit terms held under 0.5 %.
+     - ``csa_deficit`` (10 pC, 200 ns, with a 2.5 pF and 26.7 kΩ x1 branch and 4 pF for gain8)
+       and ``csa_rout`` at every corner, ``csa_g0`` and the G0 goal. The integrators are not
+       built.
+   * - 4
+     - limits
+     - At 1.71 V the csa output clips 10 pC in either polarity with an 11 pF Cf.
+     - S
+     - The input device and polarity chosen from measured levels, and Cf sized for the room at
+       the worst corner or crossing with the MiM low.
+     - ``csa_room``, ``csa_floor`` and the goal ``csa_room_charge`` (at least 10 pC with the
+       corner's Cf) at every corner; the sf, -20 °C crossing run. The trim bank is not built,
+       so the code with the least Cf is not checked yet.
+   * - 5
+     - limits
+     - With Δt/τ = 2 the τ spread moves the gain by -13.4 % to +10.1 %, beyond a 4-bit bank.
+     - S
+     - Δt/τ = 3 and a bank by the 1/Cf law with a largest step of 1.1 to 1.4 %.
+     - Nothing yet: the bank and calib_gain are not built.
+   * - 6
+     - operation
+     - One code on Cf can't hold x1 and x8 within ±1 % when finite OTA gain separates them.
+     - S
+     - The gap budgeted from A0 and GBW, A0 at least 70 dB, and a trim on C2x8.
+     - Nothing yet: the integrators are not built.
+   * - 7
+     - operation
+     - The test pulse can't see the MiM corner, since Cinj and Cf are both MiM.
+     - S
+     - The calibrated charge is defined through Cinj; the datasheet states the MiM tolerance
+       of the absolute scale.
+     - Nothing yet: cal_inj and the datasheet are not built.
+   * - 8
+     - limits
+     - A planted fault may not reach its limit in a good design.
+     - S
+     - Each faulted figure predicted first; a fault that misses stays a listed miss.
+     - Nothing yet: the four faults of the specification are listed in ``signoff/pending``.
+   * - 9
+     - limits
+     - The reset of C2 leaves kT/C2, which C1 does not block and .noise does not show.
+     - M
+     - Counted in lib/eqn and measured by a transient noise run.
+     - Nothing yet.
+   * - 10
+     - limits
+     - A bias that follows res_xhigh_po grows the current at the res-low corners.
+     - M
+     - Size the current at the worst corner, or a bias that does not follow the resistor.
+     - Partly: ``csa_idd`` at every corner. The csa's own mirrors are ratios of one resistor
+       type, so its current follows only the reference; the bias cell is not built.
+   * - 11
+     - limits
+     - The worked example's miss reason was wrong: the thesis rounds gm and then en.
+     - M
+     - The pending row gives that reason.
+     - Nothing yet: the equation layer is not built; its row in ``signoff/pending`` carries the
+       reason.
+   * - 12
+     - errors
+     - tcltest's runAllTests does not exit, so a failing suite can exit 0.
+     - S
+     - ``tests/all.tcl`` ends in ``exit [tcltest::runAllTests]``; a skipped test counts as a
+       failure.
+     - A deliberately failing test, run once outside the committed suite, makes
+       ``tclsh tests/all.tcl`` exit 1 (closing note of the issue).
+   * - 13
+     - limits
+     - pfet_01v8 sits at VSG 0.83 to 1.12 V and lvt at 0.19 to 0.65 V, so the reset level and
+       the room depend on the device; the ENC estimate was low.
+     - S
+     - pfet_01v8_lvt with a falling output (holes into ``in``), chosen from the measured table.
+     - ``sh doc/runs/input_device.sh``; ``csa_reset_level`` at every corner;
+       ``csa_enc`` at ss_hot.
+   * - 14
+     - change
+     - A folding sink that adds only 25 % to en² needs about 0.7 V, so the output can't fall
+       far enough.
+     - S
+     - The sink degenerated by a resistor; its drop (0.25 V) and the floor chosen together.
+     - ``csa_floor`` and ``csa_enc`` at every corner.
+   * - 15
+     - change
+     - The csa slews at full scale, so the gated integrator loses an amplitude-dependent part.
+     - S
+     - The output falls, where the sink current is available; the slew time checked.
+     - ``csa_slew`` (10 pC) beside ``csa_settle`` (0.1 pC) and ``csa_fs_gain`` at every corner.
+       The linearity bench is not built.
+   * - 16
+     - change
+     - gain8's output resistance and closed-loop τ add to τx8 alone, and its gm spread moves the
+       gap by twice its budget.
+     - S
+     - gm of gain8 about 2.4 mS or more, A0 at least 70 dB, R1x8 at least 10 Ro8, the C2x8 trim.
+     - Nothing yet: gain8 is not built.
+   * - 17
+     - change
+     - A differential gain8 at 0.06 mA adds 1,900 to 3,200 e-.
+     - S
+     - A single cascoded input device at about 0.12 mA.
+     - Nothing yet: gain8 is not built.
+   * - 18
+     - change
+     - A bias referenced to res_xhigh_po draws 1.25 mA at res low and 85 °C.
+     - M
+     - A bias that does not follow the resistor; the op bench run at that crossing.
+     - Nothing yet: the bias cell is not built.
+   * - 19
+     - change
+     - gain8's reset leaves √(kT (Cin + Cfb)) unless it is released with rst_csa.
+     - S
+     - Release gain8 with rst_csa, at least 5 τx8 before rst_int.
+     - Nothing yet: gain8 and the timing bench are not built.
+   * - 20
+     - change
+     - With lvt the reset level sits only 0.19 to 0.24 V below VDD at fast and hot, where a
+       cascoded PMOS load is in triode.
+     - M
+     - A single long PMOS load near weak inversion (VDSsat below 0.15 V), and an input length
+       of 0.6 µm, which raises VSG there.
+     - The fs, 85 °C, 1.71 V crossing run of ``csa_op`` (G0 at the reset level against
+       100 Cd/Cf) in ``doc/csa_sizing.rst``. The channel's noise, pulse and linearity benches
+       at that crossing are not built.
+   * - 21
+     - change
+     - At 10 pC gain8 clips and drives its input below ground, forward-biasing an NMOS
+       switch's diffusion.
+     - M
+     - A PMOS or transmission-gate reset, or a clamp, and an over-range case on the benches.
+     - Nothing yet: gain8 is not built.
+   * - 22
+     - change
+     - The csa's GBP is about 3.4e8 rad/s against the course notes' 1e9 rad/s.
+     - M
+     - The rise time enters the trim range; the GBP goal printed and listed where missed.
+     - The goal on ``csa_gbp_ratio``, missed at every corner and listed in
+       ``signoff/pending``.
+   * - 23
+     - noise
+     - A noise bench that weights only the csa's output density leaves out the integrator's
+       R1, OTA and reset noise. R1 alone gives (Cf/q)·√(2kT/(C1 (1 - e^(-Δt/τ)))), 6,700 e-
+       with Cf = 11 pF, C1 = 1 pF and Δt/τ = 2, and would pass unseen.
+     - S
+     - Take .noise at ``out_x8`` with the integrator's reset open, weight it by the window
+       alone and add kT/C2; carry R1, the OTA and C2 in the ENC budget.
+     - Nothing yet: the rule is in the integrator's row of ``signoff/pending``.
+   * - 24
+     - operation
+     - Nothing ends the window or holds the result: the output keeps moving after 200 ns
+       (+1.5 % at 210 ns with Δt/τ = 2), and a bench that reads exactly at 200 ns hides it.
+     - S
+     - A gate switch in series with each R1 that opens at the end of the window, a stated hold
+       time, and the outputs read at its end.
+     - Nothing yet: the rule is in the integrator's row of ``signoff/pending``.
+   * - 25
+     - operation
+     - The outputs have no stated load; a 2 pF sampling load adds (1 + CL/C2)/gm to R1 and
+       separates the gains by more than the common trim can mend.
+     - S
+     - State the largest output load and put it on both outputs in every bench; size the OTAs
+       and C2 for it, with an x8 trim if the gains still separate.
+     - Nothing yet: the rule is in the integrator's row of ``signoff/pending``.
+
+The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
+listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).
