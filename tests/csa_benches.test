@@ -102,6 +102,8 @@ set standins [subst {
     op_above    {gain $gain_high gain_low $gain_low knee_v $knee_high pole_rad_s 1.56e6 rout_ohm 1000}
     op_below    {gain $gain_high gain_low $gain_low knee_v $knee_low pole_rad_s 1.45e6 rout_ohm 1000}
     op_low_gain {gain $gain_low gain_low [expr {$gain_low/100}] knee_v $knee_high pole_rad_s 1.56e6 rout_ohm 1000}
+    op_rout_1         {gain 1000 rout_ohm 1}
+    op_rout_30        {gain 1000 gain_low 300 knee_v 0.3 rout_ohm 30}
     pulse_linear      {gain 1000 rout_ohm 1}
     pulse_gain_drops  {gain 1000 gain_low 300 knee_v 0.3 rout_ohm 30}
     pulse_gain_rises  {gain 700 gain_low 5000 knee_v 0.3 rout_ohm 1}
@@ -426,9 +428,9 @@ test csa-pulse-deficit-past {gain dropping to 300 after a 0.3 V knee gives a def
         [expr {[figure pulse_gain_drops deficit_pct] > 0.5}]
 } -result {ok ok 1}
 
-test csa-pulse-rout {rout_cl_ohm at 1 MHz, with Rout of 1 ohm and of 30 ohm} -body {
-    list [compare pulse_linear rout_cl_ohm [hand_rout_cl [standin pulse_linear]] 5e-3] \
-        [compare pulse_gain_drops rout_cl_ohm [hand_rout_cl [standin pulse_gain_drops]] 5e-3]
+test csa-op-rout {rout_cl_ohm at 1 MHz of the closed-loop copy, with Rout of 1 ohm and of 30 ohm} -body {
+    list [compare op_rout_1 rout_cl_ohm [hand_rout_cl [standin op_rout_1]] 5e-3] \
+        [compare op_rout_30 rout_cl_ohm [hand_rout_cl [standin op_rout_30]] 5e-3]
 } -result {ok ok}
 
 test csa-pulse-t90 {slew_ns equals settle_ns for a linear stand-in, both the single-pole t90} -body {
