@@ -1,7 +1,8 @@
 #!/bin/sh
 # Input device at the corners and crossings
-# usage: sh doc/runs/input_device.sh  (prints one line per corner; runs in build/runs/input_device)
+# usage: sh doc/runs/input_device.sh [LENGTH_UM]  (default 0.6; one line a corner, runs in build/runs/input_device)
 set -e
+length=${1:-0.6}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$root/build/runs/input_device
 mkdir -p "$work"
@@ -13,7 +14,8 @@ while read name process temp vdd; do
       echo ".lib $lib $process"
       echo ".option temp=$temp"
       echo ".param vdd=$vdd"
-      sed 1d "$root/doc/runs/input_device.sp"; } > "$deck"
+      echo ".param device_l=$length"
+      sed '1d; /^\.param device_l/d' "$root/doc/runs/input_device.sp"; } > "$deck"
     out=$(cd "$work" && ngspice -b "$deck" 2>&1)
     echo "$out" | grep -qi 'error' && { echo "$out" >&2; exit 1; }
     set -- $(echo "$out" | awk '/^(vsg|gm|cgg)_/ {print $3}')

@@ -22,7 +22,7 @@ You need these on your machine:
 | command | what it does |
 |---|---|
 | `make` | runs the flow on the default spec, `spec/channel.tcl` |
-| `make test` | builds the layout, runs the tests and then the sign-off |
+| `make test` | builds the layout, runs the tests and the guard-ring check, and then the sign-off |
 
 Today `make` checks and prints the spec and then builds the layout (`build/gds/`). You can
 check a spec of your own with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help`
@@ -60,13 +60,13 @@ plain number in the unit that ends its key, except `polarity`.
 | `lib/sizer/` | not there yet (spec dict to sizes) |
 | `lib/netlist/` | not there yet (sizes to SPICE) |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
-| `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`) and the procedures the cell scripts share (`lib.tcl`) |
+| `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
 | `spec/` | `channel.tcl`, the default spec; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | not there yet (device tables written by the characterisation) |
 | `netlists/` | `csa.spice`, sized by hand |
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
-| `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs, while `fixtures/` (files from elsewhere) and `faults/` (patches with deliberate bugs) are not there yet |
-| `doc/` | user guides and reports in reStructuredText |
+| `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
+| `doc/` | `csa_sizing.rst` (the hand sizing of the csa and its results), `design_review.rst` (the review table) and `runs/` (the scripts that made their figures) |
 
 Everything built goes to `build/`, which `make clean` removes.
