@@ -195,7 +195,7 @@ The runs named here are:
      - S
      - Take .noise at ``out_x8`` with the integrator's reset open, weight it by the window
        alone and add kT/C2; carry R1, the OTA and C2 in the ENC budget.
-     - Nothing yet: the rule is in the integrator's row of ``signoff/pending``.
+     - Nothing yet: the rule is a case row of ``signoff/pending``, beside the integrator's.
    * - 24
      - operation
      - Nothing ends the window or holds the result: the output keeps moving after 200 ns
@@ -203,7 +203,7 @@ The runs named here are:
      - S
      - A gate switch in series with each R1 that opens at the end of the window, a stated hold
        time, and the outputs read at its end.
-     - Nothing yet: the rule is in the integrator's row of ``signoff/pending``.
+     - Nothing yet: the rule is a case row of ``signoff/pending``, beside the integrator's.
    * - 25
      - operation
      - The outputs have no stated load; a 2 pF sampling load adds (1 + CL/C2)/gm to R1 and
@@ -211,7 +211,7 @@ The runs named here are:
      - S
      - State the largest output load and put it on both outputs in every bench; size the OTAs
        and C2 for it, with an x8 trim if the gains still separate.
-     - Nothing yet: the rule is in the integrator's row of ``signoff/pending``.
+     - Nothing yet: the rule is a case row of ``signoff/pending``, beside the integrator's.
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

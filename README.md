@@ -63,7 +63,7 @@ plain number in the unit that ends its key, except `polarity`.
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
 | `spec/` | `channel.tcl`, the default spec; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | not there yet (device tables written by the characterisation) |
-| `netlists/` | `csa.spice`, sized by hand |
+| `netlists/` | `csa.spice`, hand-sized (see `doc/csa_sizing.rst`) |
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
 | `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
