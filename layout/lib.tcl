@@ -224,6 +224,25 @@ proc lay::port {name layer rect index {use signal}} {
     select clear
 }
 
+# Tie dummy gates to their outer strips with metal1 hooks
+# hooks holds finger, strip and side (-1 left, 1 right) for each dummy.
+proc lay::dummy_hooks {pads strips hooks} {
+    foreach {finger strip side} $hooks {
+        lassign [lindex $pads $finger] px1 py1 px2 py2
+        lassign [lindex $strips $strip] sx1 sy1 sx2 sy2
+        if {$side < 0} {
+            set hx1 [expr {$sx1 - 0.3}]
+            set hx2 $sx1
+            lay::wire m1 [list $hx1 $py1 $px2 $py2]
+        } else {
+            set hx1 $sx2
+            set hx2 [expr {$sx2 + 0.3}]
+            lay::wire m1 [list $px1 $py1 $hx2 $py2]
+        }
+        lay::wire m1 [list $hx1 [expr {($sy1 + $sy2) / 2.0}] $hx2 $py2]
+    }
+}
+
 # Draw a MOS row with a dummy finger at each end
 # pattern gives the device ("a" or "b") of each pair of fingers around a
 # drain strip, for example {a b b a}. Every other strip is the common
@@ -244,21 +263,8 @@ proc lay::mos_row {name device x y w l pattern {bar 0.5} args} {
         if {$device_name ni {a b}} {error "lay: pattern may hold only a and b"}
     }
 
-    # tie each dummy gate to its outer strip with a metal1 hook
-    foreach {finger strip side} [list 0 0 -1 [expr {$nf - 1}] $nf 1] {
-        lassign [lindex $pads $finger] px1 py1 px2 py2
-        lassign [lindex $strips $strip] sx1 sy1 sx2 sy2
-        if {$side < 0} {
-            set hx1 [expr {$sx1 - 0.3}]
-            set hx2 $sx1
-            lay::wire m1 [list $hx1 $py1 $px2 $py2]
-        } else {
-            set hx1 $sx2
-            set hx2 [expr {$sx2 + 0.3}]
-            lay::wire m1 [list $px1 $py1 $hx2 $py2]
-        }
-        lay::wire m1 [list $hx1 [expr {($sy1 + $sy2) / 2.0}] $hx2 $py2]
-    }
+    # tie each dummy gate to its outer strip
+    lay::dummy_hooks $pads $strips [list 0 0 -1 [expr {$nf - 1}] $nf 1]
 
     # share the diffusion band among the metal2 bars
     lassign [lindex $strips 0] - sy1 - sy2
@@ -380,21 +386,8 @@ proc lay::mos_strips {name device x y w l nets gates {bar 0.5} args} {
     set strips [dict get $mos strips]
     set pads [dict get $mos gates_top]
 
-    # tie each dummy gate to its outer strip with a metal1 hook
-    foreach {finger strip side} $hooks {
-        lassign [lindex $pads $finger] px1 py1 px2 py2
-        lassign [lindex $strips $strip] sx1 sy1 sx2 sy2
-        if {$side < 0} {
-            set hx1 [expr {$sx1 - 0.3}]
-            set hx2 $sx1
-            lay::wire m1 [list $hx1 $py1 $px2 $py2]
-        } else {
-            set hx1 $sx2
-            set hx2 [expr {$sx2 + 0.3}]
-            lay::wire m1 [list $px1 $py1 $hx2 $py2]
-        }
-        lay::wire m1 [list $hx1 [expr {($sy1 + $sy2) / 2.0}] $hx2 $py2]
-    }
+    # tie each dummy gate to its outer strip
+    lay::dummy_hooks $pads $strips $hooks
 
     # share the diffusion band among the strip bars
     lassign [lindex $strips 0] - sy1 - sy2
