@@ -243,6 +243,25 @@ proc lay::dummy_hooks {pads strips hooks} {
     }
 }
 
+# Share a row's diffusion band among slots metal2 bars
+# Returns the band's bottom, the gap, the step between bars, the strips' x
+# extent and the row's bounding box widened to them.
+proc lay::bar_slots {mos strips slots bar w} {
+    lassign [lindex $strips 0] - sy1 - sy2
+    set gap 0.3
+    set room [expr {$sy2 - $sy1 - 2 * $gap}]
+    if {$room < $slots * $bar + ($slots - 1) * $gap} {
+        error "lay: w = $w is too narrow for $slots bars of $bar um"
+    }
+    set step [expr {($room - $bar) / max($slots - 1, 1)}]
+    set xs1 [lindex $strips 0 0]
+    set xs2 [lindex $strips end 2]
+    lassign [dict get $mos bbox] bx1 by1 bx2 by2
+    set bx1 [expr {min($bx1, $xs1 - 0.3)}]
+    set bx2 [expr {max($bx2, $xs2 + 0.3)}]
+    return [list $sy1 $gap $step $xs1 $xs2 $bx1 $by1 $bx2 $by2]
+}
+
 # Draw a MOS row with a dummy finger at each end
 # pattern gives the device ("a" or "b") of each pair of fingers around a
 # drain strip, for example {a b b a}. Every other strip is the common
@@ -267,19 +286,8 @@ proc lay::mos_row {name device x y w l pattern {bar 0.5} args} {
     lay::dummy_hooks $pads $strips [list 0 0 -1 [expr {$nf - 1}] $nf 1]
 
     # share the diffusion band among the metal2 bars
-    lassign [lindex $strips 0] - sy1 - sy2
-    set slots [expr {1 + [llength $names]}]
-    set gap 0.3
-    set room [expr {$sy2 - $sy1 - 2 * $gap}]
-    if {$room < $slots * $bar + ($slots - 1) * $gap} {
-        error "lay: w = $w is too narrow for $slots bars of $bar um"
-    }
-    set step [expr {($room - $bar) / max($slots - 1, 1)}]
-    set xs1 [lindex $strips 0 0]
-    set xs2 [lindex $strips end 2]
-    lassign [dict get $mos bbox] bx1 by1 bx2 by2
-    set bx1 [expr {min($bx1, $xs1 - 0.3)}]
-    set bx2 [expr {max($bx2, $xs2 + 0.3)}]
+    lassign [lay::bar_slots $mos $strips [expr {1 + [llength $names]}] $bar $w] \
+        sy1 gap step xs1 xs2 bx1 by1 bx2 by2
     set result [dict create cell [dict get $mos cell] \
         diffusion [dict get $mos diffusion] pitch $pitch fingers [expr {$nf - 2}]]
 
@@ -390,19 +398,8 @@ proc lay::mos_strips {name device x y w l nets gates {bar 0.5} args} {
     lay::dummy_hooks $pads $strips $hooks
 
     # share the diffusion band among the strip bars
-    lassign [lindex $strips 0] - sy1 - sy2
-    set slots [llength $strip_nets]
-    set gap 0.3
-    set room [expr {$sy2 - $sy1 - 2 * $gap}]
-    if {$room < $slots * $bar + ($slots - 1) * $gap} {
-        error "lay: w = $w is too narrow for $slots bars of $bar um"
-    }
-    set step [expr {($room - $bar) / max($slots - 1, 1)}]
-    set xs1 [lindex $strips 0 0]
-    set xs2 [lindex $strips end 2]
-    lassign [dict get $mos bbox] bx1 by1 bx2 by2
-    set bx1 [expr {min($bx1, $xs1 - 0.3)}]
-    set bx2 [expr {max($bx2, $xs2 + 0.3)}]
+    lassign [lay::bar_slots $mos $strips [llength $strip_nets] $bar $w] \
+        sy1 gap step xs1 xs2 bx1 by1 bx2 by2
 
     # one bar per strip net, with a via on each of its strips
     set bars [dict create]
