@@ -262,6 +262,25 @@ proc lay::bar_slots {mos strips slots bar w} {
     return [list $sy1 $gap $step $xs1 $xs2 $bx1 $by1 $bx2 $by2]
 }
 
+# Paint a metal2 gate bar over the pads first..last of a gate row
+# The bar grows away from the diffusion from the pads' centre line, so that
+# it clears the strip bars.
+proc lay::gate_bar {row first last side bar} {
+    lassign [lindex $row $first] - py1 - py2
+    set cy [expr {($py1 + $py2) / 2.0}]
+    set height [expr {max($bar, 0.36)}]
+    if {$side eq "top"} {
+        set gy1 [expr {$cy - 0.18}]
+        set gy2 [expr {$gy1 + $height}]
+    } else {
+        set gy2 [expr {$cy + 0.18}]
+        set gy1 [expr {$gy2 - $height}]
+    }
+    set rect [lay::rect [lindex $row $first 0] $gy1 [lindex $row $last 2] $gy2]
+    lay::wire m2 $rect
+    return $rect
+}
+
 # Draw a MOS row with a dummy finger at each end
 # pattern gives the device ("a" or "b") of each pair of fingers around a
 # drain strip, for example {a b b a}. Every other strip is the common
@@ -322,18 +341,10 @@ proc lay::mos_row {name device x y w l pattern {bar 0.5} args} {
         if {$device_name eq ""} break
         set row [dict get $mos gates_$side]
         if {$row eq {}} {error "lay: $device needs gate contacts on the $side"}
+        set gate [lay::gate_bar $row 1 [expr {$nf - 2}] $side $bar]
+        lassign $gate - gy1 - gy2
         lassign [lindex $row 1] - py1 - py2
         set cy [expr {($py1 + $py2) / 2.0}]
-        set height [expr {max($bar, 0.36)}]
-        if {$side eq "top"} {
-            set gy1 [expr {$cy - 0.18}]
-            set gy2 [expr {$gy1 + $height}]
-        } else {
-            set gy2 [expr {$cy + 0.18}]
-            set gy1 [expr {$gy2 - $height}]
-        }
-        set gate [lay::rect [lindex $row 1 0] $gy1 [lindex $row end-1 2] $gy2]
-        lay::wire m2 $gate
         for {set f 1} {$f < $nf - 1} {incr f} {
             if {[lindex $pattern [expr {($f - 1) / 2}]] eq $device_name} {
                 lassign [lindex $row $f] px1 - px2 -
@@ -423,18 +434,10 @@ proc lay::mos_strips {name device x y w l nets gates {bar 0.5} args} {
         if {$net eq ""} break
         set row [dict get $mos gates_$side]
         if {$row eq {}} {error "lay: $device needs gate contacts on the $side"}
+        set rect [lay::gate_bar $row $first $last $side $bar]
+        lassign $rect - gy1 - gy2
         lassign [lindex $row $first] - py1 - py2
         set cy [expr {($py1 + $py2) / 2.0}]
-        set height [expr {max($bar, 0.36)}]
-        if {$side eq "top"} {
-            set gy1 [expr {$cy - 0.18}]
-            set gy2 [expr {$gy1 + $height}]
-        } else {
-            set gy2 [expr {$cy + 0.18}]
-            set gy1 [expr {$gy2 - $height}]
-        }
-        set rect [lay::rect [lindex $row $first 0] $gy1 [lindex $row $last 2] $gy2]
-        lay::wire m2 $rect
         for {set f $first} {$f <= $last} {incr f} {
             if {[lindex $all_gates $f] eq $net} {
                 lassign [lindex $row $f] px1 - px2 -
