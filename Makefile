@@ -4,7 +4,10 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
 
-.PHONY: all layout test signoff check-guard-ring lock clean
+# input device of the csa (CSA sizing, Devices), for the lone-device gm check
+CSA_INPUT = -device pfet_01v8_lvt -w 20 -l 0.6 -m 100 -id 0.65 -vds 1.2
+
+.PHONY: all layout tables test signoff check-guard-ring check-gm lock clean
 .DELETE_ON_ERROR:
 
 all:
@@ -22,10 +25,18 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl
 	! grep -q '^Error parsing' build/gds/$*.log
 	test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
-test: layout
+# characterise into build/, which sign-off compares with the committed tables
+tables:
+	tclsh bin/bookend characterise -out build/tables -work build/charz -plot build/plots/gm_id.png
+
+test: layout tables
 	tclsh tests/all.tcl
 	$(MAKE) check-guard-ring
+	$(MAKE) check-gm
 	signoff run signoff/channel.toml
+
+check-gm:
+	tclsh bin/bookend gm-check $(CSA_INPUT) -tables build/tables
 
 signoff:
 	signoff run signoff/channel.toml

@@ -1,8 +1,10 @@
 Design review
 =============
 
-This table follows the review of the channel plan row by row, with three more cases from a
-second review of the plan (rows 23 to 25). Each row gives the failing case, its severity
+This table follows the review of the channel plan row by row: three more cases from a second
+review of the plan (rows 23 to 25), the first measured csa (row 26), a review of the changed
+plan by hand calculation (rows 27 to 31) and a simulation of the kit's resistor over
+temperature (row 32). Each row gives the failing case, its severity
 (S serious, a binding row or CI fails; M minor), the fix or the reason for none, and the test
 or run that covers it now. A row whose part is not built says so, and the part is listed in
 ``signoff/pending``.
@@ -13,8 +15,12 @@ The runs named here are:
   goals are printed at the five corners of the specification on the extracted ``csa``;
 - ``sh doc/runs/input_device.sh``, one operating point of each candidate input device at the
   corners and at the two crossings (sf at -20 °C, fs at 85 °C, both at 1.71 V);
-- the crossing runs of ``doc/csa_sizing.rst`` (``signoff sim`` at sf, -20 °C and fs, 85 °C,
-  both at 1.71 V), which are run outside CI.
+- the crossing runs of *CSA sizing* (``signoff sim`` at sf, -20 °C and fs, 85 °C,
+  both at 1.71 V), which are run outside CI;
+- ``make tables``, the characterisation of *Device characterisation*, which CI runs and
+  sign-off compares with the committed ``tables/``, and ``make check-gm``, its lone-device
+  check at the csa's input bias;
+- ``tests/charz.test``, the characterisation's tests in the tcltest suite.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +129,10 @@ The runs named here are:
      - S
      - pfet_01v8_lvt with a falling output (holes into ``in``), chosen from the measured table.
      - ``sh doc/runs/input_device.sh``; ``csa_reset_level`` at every corner;
-       ``csa_enc`` at ss_hot.
+       ``csa_enc`` at ss_hot. The characterisation covers pfet_01v8_lvt, and
+       ``tables/worst_corner.csv`` names each figure's worst corner from the tables; the test
+       ``worst-committed`` holds it to the largest VSG of pfet_01v8_lvt at sf_hot and of
+       nfet_01v8 at fs_cold. The sizer's swing test is not built.
    * - 14
      - change
      - A folding sink that adds only 25 % to en² needs about 0.7 V, so the output can't fall
@@ -171,7 +180,7 @@ The runs named here are:
      - A single long PMOS load near weak inversion (VDSsat below 0.15 V), and an input length
        of 0.6 µm, which raises VSG there.
      - The fs, 85 °C, 1.71 V crossing run of ``csa_op`` (G0 at the reset level against
-       100 Cd/Cf) in ``doc/csa_sizing.rst``. The channel's noise, pulse and linearity benches
+       100 Cd/Cf) in *CSA sizing*. The channel's noise, pulse and linearity benches
        at that crossing are not built.
    * - 21
      - change
@@ -212,6 +221,66 @@ The runs named here are:
      - State the largest output load and put it on both outputs in every bench; size the OTAs
        and C2 for it, with an x8 trim if the gains still separate.
      - Nothing yet: the rule is a case row of ``signoff/pending``, beside the integrator's.
+
+   * - 26
+     - measured
+     - The extracted csa gives 3,589 e- at ss_hot at Δt/τ = 3, and gain8 at 2.4 mS about
+       1,400 to 1,550 e-, so the ENC row fails at x = 3 with the planned current split.
+     - S
+     - The sizer trades x (2 to 3), the input W, the sink drop and the current of gain8, each
+       lever with its cost.
+     - ``csa_enc`` at every corner. The sizer's budget table is not built.
+   * - 27
+     - change
+     - The x8 branch can't reach its τ with C1x8 = 20 pF, because the closed-loop output
+       resistance of gain8 and the OTA fill it; R1x8 ≥ 10 Ro8 can't hold.
+     - S
+     - The x8 path as one problem, with three candidates compared side by side.
+     - Nothing yet: gain8 and the integrators are not built.
+   * - 28
+     - change
+     - A class-A x8 OTA on 0.04 mA slews at x8 full scale and fails INL x8.
+     - S
+     - The OTAs and gain8 deliver C1·V/τ·(1 + CL/C2) at full scale without slewing.
+     - Nothing yet: the integrators are not built.
+   * - 29
+     - change
+     - ENC was budgeted at nominal τ; calibration adds Cf where τ is short. The row also put the
+       resistor body's tc1 at -1.47e-3/K.
+     - S
+     - ENC budgeted at every corner with its own τ and code; the kit's tc1 for the τ span.
+     - ``tables/passives.csv`` gives the body tc1 as the model file writes it,
+       -1.47e-3 - 5e-7·Rs, which is -2.47e-3/K at 2,000 Ω/□ (-2.32e-3 at res low,
+       -2.62e-3 at res high), not -1.47e-3/K; the test ``passives-file-res-high`` holds it to a
+       hand reading. The difference is listed in ``signoff/pending`` for the trim range. The
+       sizer's budget is not built.
+   * - 30
+     - change
+     - The csa draws 0.71 mA from an ideal 11 µA source and the channel had no reference
+       input; a resistor-referenced bias follows the ±15 % corner.
+     - S
+     - ``iref`` at 10 µA ± 3 %, every current a mirror ratio of it.
+     - ``tables/passives.csv`` gives Rs of res_xhigh_po as 1,700, 2,000 and 2,300 Ω/□. The
+       bias cell and the op bench of the channel are not built.
+   * - 31
+     - change
+     - Minor figures: the x = 2 bank step, √(kT·Cf), the R1 terms from x = 3 to 2.5, the
+       rise-time loss and the transient length.
+     - M
+     - Figures corrected in the plan; the deficit defined as the course notes do.
+     - ``csa_deficit`` reads the charge left on Cd. The bank and the timed transient are not
+       built.
+   * - 32
+     - measured
+     - The kit's ngspice model applies no temperature coefficient to the body of
+       res_xhigh_po, so no simulation shows the resistor's drift.
+     - S
+     - The bank sized for the real span; a calibration run outside CI with R1 scaled by the
+       stated tc1; a row in ``signoff/pending``.
+     - ``tables/passives.csv`` shows the simulated 0.35 x 35 µm unit at -20, 27 and 85 °C
+       (constant within 0.01 %) beside the same unit scaled by the model file's tc1 and tc2
+       (+12 % at -20 °C, -13 % at 85 °C); the test ``passives-table-drift`` holds both. The
+       cap_mim_m3_1 model has no temperature coefficient. The calibration run is not built.
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

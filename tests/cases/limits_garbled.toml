@@ -1,0 +1,9 @@
+# a corner line that is not key = value
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd 1.8
+temp = 27

@@ -1,0 +1,8 @@
+# a corner without its supply
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27

@@ -1,0 +1,9 @@
+# limits naming a kit that is not on this machine
+kind = "analog"
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27

@@ -4,9 +4,9 @@ bookend-sizer is a Tcl tool that characterises, sizes, lays out and calibrates a
 charge-readout channel on sky130A. The channel is a charge-sensitive preamplifier followed by
 a gated integrator shaper with x1 and x8 outputs. You give it a spec dict, and it characterises
 the kit's devices, sizes the channel, writes the SPICE netlists, draws the layout in Magic Tcl
-and calibrates the trims. Today only the `csa` cell exists, as a hand-sized netlist with its
-layout script and benches. The characterise, size, netlist and calibrate steps are not built
-yet.
+and calibrates the trims. Today the characterisation step and the `csa` cell exist: the device
+tables in `tables/`, and the csa as a hand-sized netlist with its layout script and benches.
+The size, netlist and calibrate steps are not built yet.
 
 ## Tools
 
@@ -14,6 +14,7 @@ You need these on your machine:
 
 - tclsh 8.6 with tcllib
 - ngspice, Magic, Netgen and KLayout
+- gnuplot (with the pngcairo terminal), for the characterisation's plot
 - the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`)
 - the machine's sign-off command, `signoff`
 
@@ -22,11 +23,12 @@ You need these on your machine:
 | command | what it does |
 |---|---|
 | `make` | runs the flow on the default spec, `spec/channel.tcl` |
-| `make test` | builds the layout, runs the tests and the guard-ring check, and then the sign-off |
+| `make test` | builds the layout and the device tables in `build/`, runs the tests, the guard-ring check and the lone-device gm check, and then the sign-off |
 
-Today `make` checks and prints the spec and then builds the layout (`build/gds/`). You can
-check a spec of your own with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help`
-lists the commands.
+Today `make` checks and prints the spec, characterises the devices into `tables/` with the
+plot `doc/gm_id.png`, and builds the layout (`build/gds/`). You can check a spec of your own
+with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help` lists the commands. The
+characterisation, its tables and its checks are described in `doc/characterisation.rst`.
 
 `make test` ends by running `signoff run signoff/channel.toml`. The design is signed off only
 when the last line of that run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that
@@ -54,19 +56,19 @@ plain number in the unit that ends its key, except `polarity`.
 
 | folder | contents now |
 |---|---|
-| `bin/` | `bookend`, with the commands `flow`, `check`, `layout` and `help` |
-| `lib/charz/` | not there yet (device characterisation with ngspice) |
+| `bin/` | `bookend`, with the commands `flow`, `check`, `characterise`, `gm-check`, `layout` and `help` |
+| `lib/charz/` | the device characterisation: ngspice decks, the wrdata reader, the tables and their lookup, the lone-device check and the plot |
 | `lib/eqn/` | not there yet (noise, ENC, gm/ID, deficit and stability formulas) |
 | `lib/sizer/` | not there yet (spec dict to sizes) |
 | `lib/netlist/` | not there yet (sizes to SPICE) |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
 | `spec/` | `channel.tcl`, the default spec; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
-| `tables/` | not there yet (device tables written by the characterisation) |
+| `tables/` | device and passive tables written by `bookend characterise`, committed; sign-off compares them with the ones `make test` builds |
 | `netlists/` | `csa.spice`, hand-sized (see `doc/csa_sizing.rst`) |
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
 | `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
-| `doc/` | `csa_sizing.rst` (the hand sizing of the csa and its results), `design_review.rst` (the review table) and `runs/` (the scripts that made their figures) |
+| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the hand sizing of the csa and its results), `design_review.rst` (the review table) and `runs/` (the scripts that made their figures) |
 
 Everything built goes to `build/`, which `make clean` removes.
