@@ -11,7 +11,7 @@ proc charz::plot_gm_id {tables png work} {
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not on PATH, so $png can't be made"
     }
-    file mkdir $work
+    file mkdir $work [file dirname $png]
 
     # one data file a device, one block a corner
     set plots {}
