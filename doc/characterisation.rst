@@ -287,7 +287,7 @@ simulate again are compared once with a second ngspice run or a hand calculation
      - √(8kT/3gm) with the table's gm
      - 15 %
    * - Rs, tc1, tc2, Ca and dw at res and cap high
-     - the values read by hand from the kit's files
+     - the values of the kit's files, typed into the test as the files write them
      - exact
    * - the resistor's spread, the MiM unit and the drift at 85 °C in ``passives.csv``
      - 2,300/2,000, Ca·(30 µm + dw)², the hand tc1 and tc2

@@ -3,7 +3,7 @@ Design review
 
 This table follows the review of the channel plan row by row: three more cases from a second
 review of the plan (rows 23 to 25), the first measured csa (row 26), a review of the changed
-plan by hand calculation (rows 27 to 31) and a simulation of the kit's resistor over
+plan worked with hand calculations (rows 27 to 31) and a simulation of the kit's resistor over
 temperature (row 32). Each row gives the failing case, its severity
 (S serious, a binding row or CI fails; M minor), the fix or the reason for none, and the test
 or run that covers it now. A row whose part is not built says so, and the part is listed in

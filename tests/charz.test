@@ -374,8 +374,8 @@ test gm-check-missing-option {gm-check without a bias fails} -body {
 
 # ---- passives against a hand reading of the kit's files ------------------------
 
-# Read by hand from parameters_res_high.spice, models_resistors.spice and
-# parameters_cap_high.spice: Rs = 2000 + 300 ohm/sq, body tc1 = -1.47e-3 - 5e-7 Rs,
+# Typed from parameters_res_high.spice, models_resistors.spice and
+# parameters_cap_high.spice as they write them: Rs = 2000 + 300 ohm/sq, body tc1 = -1.47e-3 - 5e-7 Rs,
 # tc2 = 2.7e-6, tnom = 25 C; MiM Ca = 2e-15 + 2.3e-16 F/um2, dw = 0.15 + 0.095 um.
 set hand_rs 2300.0
 set hand_tc1 [expr {-1.47e-3 - 5e-7*2300}]
