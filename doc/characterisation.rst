@@ -23,7 +23,10 @@ device, runs the decks in parallel and reads their ``wrdata`` files back into CS
      - 0.35 0.5 0.6 0.8 1 2 4 8
 
 The corners are the five of ``signoff/channel.limits.toml`` (tt, ss_hot, ff_cold, sf_hot and
-fs_cold), each with its process, resistor and capacitor corner, supply and temperature.
+fs_cold), each with its process, resistor and capacitor corner, supply and temperature. The
+two crossings of ``spec/crossings.toml`` follow them: fs_hot (fs, res low, cap high, 1.71 V,
+85 °C) and sf_cold (sf, res high, cap low, 1.71 V, -20 °C), at which the blocks' shortest
+benches run outside sign-off.
 
 Running it
 ----------
@@ -38,16 +41,16 @@ Running it
    * - ``make tables``
      - writes ``build/tables/`` and ``build/plots/gm_id.png``; ``make test`` runs it, and
        sign-off compares ``build/tables/*.csv`` with the committed ``tables/*.csv``
-   * - ``tclsh bin/bookend characterise [-limits FILE] [-out DIR] [-work DIR] [-plot PNG]``
-     - the same for other corners or folders
+   * - ``tclsh bin/bookend characterise [-limits FILE] [-crossings FILE] [-out DIR] [-work DIR] [-plot PNG]``
+     - the same for other corners or folders (``-crossings ""`` leaves the crossings out)
    * - ``make check-gm``
      - the lone-device check below, on ``build/tables``
 
 The runs go to ``build/charz/<corner>/<device>/`` (and ``<corner>/passives/``), one folder
 each, with ``deck.sp``, ``run.log`` and the ``wrdata`` files. They are make targets
 (``build/charz/jobs.mk``), run as many at once as the machine has cores, or as
-``BOOKEND_JOBS`` says. Every deck sets ``num_threads=1``. A whole characterisation is 20
-ngspice starts (15 device decks and 5 passive decks); *Characterisation performance* gives
+``BOOKEND_JOBS`` says. Every deck sets ``num_threads=1``. A whole characterisation is 28
+ngspice starts (21 device decks and 7 passive decks); *Characterisation performance* gives
 its wall time.
 
 No table is written until every run has been read. A run fails the command when its log shows
@@ -79,15 +82,16 @@ on a binned model keeps the old bin. Within each length, the deck runs:
      - 10 µm, one finger (every W from 7 µm to 1.01 mm is one bin of the kit)
    * - \|VDS\|
      - 0.2, 0.5 and 1.2 V
-   * - \|VGS\|
-     - 0 V to the corner's VDD in 25 mV steps
+   * - VGS (VSG for a pfet)
+     - -0.2 V to the corner's VDD in 25 mV steps; the negative end reaches weak inversion in
+       pfet_01v8_lvt at fs and 85 °C, which conducts 0.02 µA/µm at 0 V
    * - noise bias
      - \|VDS\| 0.5 and 1.2 V, \|VGS\| from 0.1 V in 50 mV steps
    * - noise frequencies
      - 100 Hz, 1 kHz, 10 kHz, 100 kHz, 1 MHz, 10 MHz, 100 MHz
 
-A pfet is driven with negated voltages and its figures are stored as magnitudes (VSG, VSD and
-its source current). Source and bulk are tied.
+A pfet is driven with negated voltages, and its table keeps them the other way round (VSG, VSD
+and its source current), so that every table reads as an nfet's. Source and bulk are tied.
 
 Tables
 ------
@@ -130,7 +134,7 @@ Worst corners
 
 ``tables/worst_corner.csv`` looks every figure up at L = 0.5 µm, \|VDS\| = 0.5 V and
 ID/W = 0.5 µA/µm, so that the tables, not the corners' names, say which corner is worst. At
-this bias it gives:
+this bias, over the corners and the crossings, it gives:
 
 .. list-table::
    :header-rows: 1
@@ -141,30 +145,31 @@ this bias it gives:
      - pfet_01v8_lvt
    * - largest \|VGS\| (slowest)
      - fs_cold, 0.675 V
-     - ff_cold, 1.095 V
-     - sf_hot, 0.512 V
+     - sf_cold, 1.160 V
+     - sf_cold, 0.706 V
    * - smallest \|VGS\| (fastest)
      - sf_hot, 0.545 V
-     - ss_hot, 0.939 V
-     - fs_cold, 0.412 V
+     - fs_hot, 0.872 V
+     - fs_hot, 0.220 V
    * - least gm/ID
      - ss_hot, 18.2 /V
      - ss_hot, 13.3 /V
-     - ss_hot, 12.4 /V
+     - fs_hot, 11.6 /V
    * - greatest density at 100 MHz
      - ss_hot
      - ss_hot
-     - ss_hot
+     - fs_hot
    * - greatest density at 1 kHz
-     - sf_hot
+     - fs_hot
      - sf_hot
      - sf_hot
 
-The process corner and the temperature act together here. sf is the slow pfet_01v8_lvt and
-the fast nfet, and fs the reverse, as the kit's models behave whatever the library's comments
-say. For pfet_01v8 the cold end outweighs the process corner, so ff_cold, not a slow corner,
-has the largest VSG at this current. gm/ID is least and the white noise greatest where it is
-hot.
+In this kit sf gives the slow pfets and the fast nfet, and fs the reverse, whatever the
+library's comments say, and the temperature moves VGS as much as the process does. The
+largest VSG of both pfets is therefore at sf and -20 °C and the smallest at fs and 85 °C, and
+the nfet's VGS goes the other way. pfet_01v8_lvt at fs, 85 °C and 1.71 V also has the least
+gm/ID and the most white noise at this current, and its VSG of 0.22 V leaves the csa's load
+the least headroom.
 
 Passive corners
 ---------------
@@ -228,10 +233,10 @@ Lone-device check
 -----------------
 
 ``make check-gm`` biases one device as the csa's input device is biased in *CSA sizing*,
-section *Devices* (pfet_01v8_lvt, 100 x 20/0.6 µm, 0.65 mA, \|VDS\| = 1.2 V) at every
-corner. It finds the gate voltage by a dc sweep, reads gm from the operating point there, and
-compares it with the table's gm/ID at the same ID/W times ID. Every corner must agree within
-5 %.
+section *Devices* (pfet_01v8_lvt, 100 x 20/0.6 µm, 0.65 mA, \|VDS\| = 1.2 V), at every
+corner and crossing. It finds the gate voltage by a dc sweep, reads gm from the operating
+point there, and compares it with the table's gm/ID at the same ID/W times ID. Every corner
+and crossing must agree within 5 %.
 
 .. list-table:: ``make check-gm``
    :header-rows: 1
@@ -259,6 +264,14 @@ compares it with the table's gm/ID at the same ID/W times ID. Every corner must 
    * - fs_cold
      - 9.628
      - 9.628
+     - 0.00 %
+   * - fs_hot (crossing)
+     - 7.911
+     - 7.917
+     - -0.08 %
+   * - sf_cold (crossing)
+     - 10.298
+     - 10.299
      - 0.00 %
 
 The sign-off plants ``tests/faults/table_current_unit.patch`` (ID/W written ten times too

@@ -129,10 +129,11 @@ The runs named here are:
      - S
      - pfet_01v8_lvt with a falling output (holes into ``in``), chosen from the measured table.
      - ``sh doc/runs/input_device.sh``; ``csa_reset_level`` at every corner;
-       ``csa_enc`` at ss_hot. The characterisation covers pfet_01v8_lvt, and
-       ``tables/worst_corner.csv`` names each figure's worst corner from the tables; the test
-       ``worst-committed`` holds it to the largest VSG of pfet_01v8_lvt at sf_hot and of
-       nfet_01v8 at fs_cold. The sizer's swing test is not built.
+       ``csa_enc`` at ss_hot. The characterisation covers pfet_01v8_lvt at the corners and
+       the two crossings, and ``tables/worst_corner.csv`` names each figure's worst corner from
+       the tables; the test ``worst-committed`` holds it to the largest VSG of pfet_01v8_lvt
+       at sf, -20 °C (smallest at fs, 85 °C) and the largest VGS of nfet_01v8 at fs_cold
+       (smallest at sf_hot). The sizer's swing test is not built.
    * - 14
      - change
      - A folding sink that adds only 25 % to en² needs about 0.7 V, so the output can't fall
@@ -180,8 +181,11 @@ The runs named here are:
      - A single long PMOS load near weak inversion (VDSsat below 0.15 V), and an input length
        of 0.6 µm, which raises VSG there.
      - The fs, 85 °C, 1.71 V crossing run of ``csa_op`` (G0 at the reset level against
-       100 Cd/Cf) in *CSA sizing*. The channel's noise, pulse and linearity benches
-       at that crossing are not built.
+       100 Cd/Cf) in *CSA sizing*. The characterisation includes that crossing (fs_hot):
+       ``tables/worst_corner.csv`` gives pfet_01v8_lvt there the least VSG (0.220 V at
+       0.5 µA/µm and L 0.5 µm) and the least gm/ID of any corner, and ``make check-gm`` runs
+       there too. The channel's noise, pulse and linearity benches at that crossing are not
+       built.
    * - 21
      - change
      - At 10 pC gain8 clips and drives its input below ground, forward-biasing an NMOS

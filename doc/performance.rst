@@ -2,8 +2,8 @@ Characterisation performance
 ============================
 
 ``bookend characterise`` writes one ngspice deck for each corner and device, so a whole
-characterisation of the three devices and a passive deck at five corners is 20 ngspice
-starts. Each deck loads the corner's models once and then steps L with ``alterparam`` and
+characterisation of the three devices and a passive deck at the five corners and the two
+crossings is 28 ngspice starts. Each deck loads the corner's models once and then steps L with ``alterparam`` and
 ``reset`` inside its ``.control`` loop, running the dc sweeps of VGS at each VDS and the
 ``.noise`` runs on the noise grid without leaving ngspice. The decks are make targets, one run
 folder and one thread each, and as many run at once as the machine has cores. You can set
@@ -19,7 +19,7 @@ decks loads the corner's models with the library's own model load, reads id, gm,
 at an operating point and runs one ``.noise`` at the seven frequencies of the grid. The
 decks run one after another, and the script fails if a log shows an error or a value is
 missing. It also prints the number of points that the whole characterisation computes,
-counted from the grid and the corners.
+counted from the grid, the corners and the crossings.
 
 Points computed
 ---------------
@@ -29,12 +29,12 @@ Points computed
 
    * - kind
      - points
-   * - dc (L, VDS, VGS at every corner and device)
-     - 30,492
+   * - dc (L, VDS, VGS at every corner, crossing and device)
+     - 46,788
    * - noise (seven frequencies each, on biases that lie on the dc grid)
-     - 9,688
-   * - passive operating points (three temperatures at each corner)
-     - 15
+     - 13,384
+   * - passive operating points (three temperatures at each corner and crossing)
+     - 21
 
 Results
 -------
@@ -58,32 +58,32 @@ with 8 cores (``nproc``), with the commands below, run from the repository root:
      - points computed
      - wall time, median (min to max)
    * - characterisation, ``BOOKEND_JOBS=1``
-     - 20
-     - 30,492 dc, 9,688 noise, 15 passive
-     - 15.68 s (15.43 to 16.80 s)
+     - 28
+     - 46,788 dc, 13,384 noise, 21 passive
+     - 22.22 s (22.20 to 22.27 s)
    * - characterisation, ``BOOKEND_JOBS=2``
-     - 20
-     - 30,492 dc, 9,688 noise, 15 passive
-     - 11.49 s (11.03 to 11.99 s)
+     - 28
+     - 46,788 dc, 13,384 noise, 21 passive
+     - 15.02 s (14.66 to 15.07 s)
    * - one deck a point, 10-point slice
      - 10
      - 10 dc, 10 noise
-     - 2.40 s (2.26 to 2.44 s)
+     - 2.18 s (2.16 to 2.22 s)
    * - one deck a point, whole grid (extrapolated)
-     - 30,492
-     - 30,492 dc, 9,688 noise
-     - about 7,320 s, or 2.0 h (6,890 to 7,430 s)
+     - 46,788
+     - 46,788 dc, 13,384 noise
+     - about 10,180 s, or 2.8 h (10,090 to 10,370 s)
 
-The last row was not run. It is an extrapolation, the slice's time per deck (2.40 s / 10 =
-0.240 s) times the 30,492 dc points, with the slice's least and greatest times giving the
+The last row was not run. It is an extrapolation, the slice's time per deck (2.18 s / 10 =
+0.218 s) times the 46,788 dc points, with the slice's least and greatest times giving the
 range. It assumes that every point costs what a slice point costs. That overstates the dc-only
-points a little, since each slice deck also runs a ``.noise``, and it leaves out the 15
-passive points, which would add about 4 s. One deck a point would therefore take about 470
+points a little, since each slice deck also runs a ``.noise``, and it leaves out the 21
+passive points, which would add about 5 s. One deck a point would therefore take about 460
 times as long as the characterisation with one run at a time.
 
-The spread of each row is within 9 % of its median. The machine was shared with other work,
-and a first series of the ``BOOKEND_JOBS=1`` run spread from 15.60 to 20.36 s (median
-17.49 s). It was discarded and run again, and the table gives the second series.
+The spread of each row is within 3 % of its median. The machine was shared with other work. Two workers are only
+1.5 times as fast as one. The runs are read and the tables written in one Tcl process after
+the runs, which more workers can't shorten; how much of the time that takes was not measured.
 
 The following were not measured: one deck a point over the whole grid, any worker count other
 than 1 and 2 (including the default of 8 on this machine), a real 2-core CI machine (the

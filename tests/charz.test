@@ -60,7 +60,7 @@ proc near {value expected tolerance} {
 # tiny grid for the case run folder: gates 0, 0.5 and 1 V, noise at 0.5 and 1 V
 set full_grid $charz::grid
 set tiny_grid {
-    width_um 10 lengths_um {0.5} vds_v {0.5} vgs_step_v 0.5
+    width_um 10 lengths_um {0.5} vds_v {0.5} vgs_sweep_v {0 0.5}
     noise_vds_v {0.5} noise_vgs_v {0.5 0.5} noise_decades {100 1000} temps_c {-20 27 85}
 }
 set tiny_corner {name tt process tt vdd 1.0 temp 27 res typ cap typ}
@@ -188,8 +188,24 @@ test corners-missing {a missing limits file fails} -body {
     failure {charz::read_corners [file join $cases no_such.toml]}
 } -match glob -result {*no_such.toml: no such limits file}
 
+test crossings-added {the crossings follow the corners} -body {
+    set setup [charz::corner_set [file join $root signoff channel.limits.toml] \
+        [file join $root spec crossings.toml]]
+    lmap corner [dict get $setup corners] {dict get $corner name}
+} -result {tt ss_hot ff_cold sf_hot fs_cold fs_hot sf_cold}
+
+test crossings-clash {a crossing named as a corner fails} -body {
+    failure {charz::corner_set [file join $root signoff channel.limits.toml] \
+        [file join $cases crossings_clash.toml]}
+} -match glob -result {*crossings_clash.toml: corner tt is also in *channel.limits.toml}
+
+test crossings-other-kit {crossings of another kit fail} -body {
+    failure {charz::corner_set [file join $root signoff channel.limits.toml] \
+        [file join $cases limits_nokit.toml]}
+} -match glob -result {*limits_nokit.toml: kit nokit is not the kit of *channel.limits.toml (sky130)}
+
 test kit-nokit {characterise with kit nokit fails before any run} -body {
-    bookend characterise -limits [file join $cases limits_nokit.toml] \
+    bookend characterise -limits [file join $cases limits_nokit.toml] -crossings "" \
         -out [file join $scratch nokit tables] -work [file join $scratch nokit work]
 } -result {1 {bookend: kit nokit is not on this machine: only sky130 (sky130A under PDK_ROOT) can be characterised}}
 
@@ -218,7 +234,7 @@ test deck-one-load {a pfet deck loads the models once and sweeps L by alterparam
     list [regexp -all {models_fet\.spice} $deck] [regexp -all {\.lib } $deck] \
         [regexp {foreach length 0.35 0.5 0.6 0.8 1 2 4 8\n  alterparam length=\$length\n  reset\n} $deck] \
         [regexp {\n  save [^\n]*\[gm\][^\n]*\n  foreach vds -0.2 -0.5 -1.2\n} $deck] \
-        [regexp {dc vgate 0 -1.71 -0.025} $deck] [regexp {\.temp 85\n} $deck]
+        [regexp {dc vgate 0.2 -1.7 -0.025} $deck] [regexp {\.temp 85\n} $deck]
 } -result {1 0 1 1 1 1}
 
 # ---- table reader and lookup -------------------------------------------------
@@ -313,12 +329,12 @@ test extremes-empty {no values fails} -body {
 } -result {no values to compare}
 
 # The committed table must say what the kit does, whatever the corners' names say.
-test worst-committed {the committed worst-corner table names the slow pfet at sf and the slow nfet at fs} -body {
+test worst-committed {the committed worst-corner table names the slow pfet_01v8_lvt at sf and the slow nfet at fs} -body {
     set channel [open [file join $root tables worst_corner.csv] r]
     set text [read $channel]
     close $channel
-    list [regexp -line {^pfet_01v8_lvt,vgs_v,.*,greatest,sf_hot$} $text] \
-        [regexp -line {^nfet_01v8,vgs_v,.*,greatest,fs_cold$} $text]
+    list [regexp -line {^pfet_01v8_lvt,vgs_v,.*,fs_hot,sf_cold,greatest,sf_cold$} $text] \
+        [regexp -line {^nfet_01v8,vgs_v,.*,sf_hot,fs_cold,greatest,fs_cold$} $text]
 } -result {1 1}
 
 # ---- lone-device check ---------------------------------------------------

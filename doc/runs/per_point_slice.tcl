@@ -3,6 +3,7 @@ lappend auto_path lib
 package require charz
 
 set limits signoff/channel.limits.toml
+set crossings spec/crossings.toml
 set work build/runs/per_point_slice
 set device nfet_01v8
 set corner_name tt
@@ -23,7 +24,7 @@ proc read_text {path} {
 }
 
 # read the corners and the kit
-if {[catch {charz::read_corners $limits} setup]} {
+if {[catch {charz::corner_set $limits $crossings} setup]} {
     fail $setup
 }
 if {[catch {charz::kit_models [dict get $setup kit]} folder]} {
@@ -38,7 +39,7 @@ set starts 0
 set devices [dict keys $charz::devices]
 foreach corner [dict get $setup corners] {
     set corner_vdd [dict get $corner vdd]
-    set gate_count [llength [charz::steps 0 $corner_vdd [dict get $charz::grid vgs_step_v]]]
+    set gate_count [llength [charz::sweep_gates $corner_vdd]]
     set noise_gate_count [llength [charz::noise_gates $corner_vdd]]
     foreach name $devices {
         set length_count [llength [charz::device_lengths $name]]

@@ -17,7 +17,7 @@ namespace eval charz {
         width_um        10
         lengths_um      {0.15 0.25 0.35 0.5 0.6 0.8 1 2 4 8}
         vds_v           {0.2 0.5 1.2}
-        vgs_step_v      0.025
+        vgs_sweep_v     {-0.2 0.025}
         noise_vds_v     {0.5 1.2}
         noise_vgs_v     {0.1 0.05}
         noise_decades   {100 1e8}

@@ -106,6 +106,26 @@ proc charz::read_corners {path} {
     return [dict create kit $kit corners $checked]
 }
 
+# Corners of a limits file followed by those of a crossings file, if one is given
+proc charz::corner_set {limits crossings} {
+    set setup [read_corners $limits]
+    if {$crossings eq ""} {
+        return $setup
+    }
+    set extra [read_corners $crossings]
+    if {[dict get $extra kit] ne [dict get $setup kit]} {
+        error "$crossings: kit [dict get $extra kit] is not the kit of $limits ([dict get $setup kit])"
+    }
+    set names [lmap corner [dict get $setup corners] {dict get $corner name}]
+    foreach corner [dict get $extra corners] {
+        if {[dict get $corner name] in $names} {
+            error "$crossings: corner [dict get $corner name] is also in $limits"
+        }
+        dict lappend setup corners $corner
+    }
+    return $setup
+}
+
 # Folder of the kit's combined ngspice models
 proc charz::kit_models {kit} {
     global env

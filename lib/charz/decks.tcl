@@ -2,14 +2,21 @@
 
 namespace eval charz {}
 
-# Values from start to stop in steps, rounded to the step's digits
+# Values from start to stop in steps, rounded to a microvolt
 proc charz::steps {start stop step} {
     set values {}
     set count [expr {int(floor(($stop - $start)/$step + 1e-6))}]
     for {set i 0} {$i <= $count} {incr i} {
-        lappend values [format %.4g [expr {$start + $i*$step}]]
+        lappend values [format %.6g [expr {round(($start + $i*$step)*1e6)/1e6}]]
     }
     return $values
+}
+
+# Gate voltages of the dc sweep at one supply
+proc charz::sweep_gates {vdd} {
+    variable grid
+    lassign [dict get $grid vgs_sweep_v] start step
+    steps $start $vdd $step
 }
 
 # Lengths of the grid that the device allows
@@ -61,14 +68,15 @@ proc charz::device_sign {device} {
 
 # One deck sweeps a device over length, gate and drain voltage at one corner.
 # Lengths go through alterparam and reset, because alter of l on a binned
-# model keeps the old bin. Voltages are magnitudes; a pfet gets them negated.
+# model keeps the old bin. A pfet gets every voltage negated, and its table
+# keeps them the other way round (VSG, VSD).
 proc charz::mos_deck {folder corner device} {
     variable grid
     set sign [device_sign $device]
     set model sky130_fd_pr__$device
     set probe @m.xdut.m$model
     set vdd [dict get $corner vdd]
-    set step [dict get $grid vgs_step_v]
+    lassign [dict get $grid vgs_sweep_v] start step
     lassign [dict get $grid noise_decades] fstart fstop
 
     set lines [deck_head $folder $corner "$device sweeps"]
@@ -107,10 +115,10 @@ proc charz::mos_deck {folder corner device} {
         "  save v(g) $probe\[id\] $probe\[gm\] $probe\[gds\] $probe\[cgg\]" \
         "  foreach vds [lmap v [dict get $grid vds_v] {expr {$sign*$v}}]" \
         "    alter vdrain dc = \$vds" \
-        "    dc vgate 0 [expr {$sign*$vdd}] [expr {$sign*$step}]" \
+        "    dc vgate [expr {$sign*$start}] [expr {$sign*[lindex [sweep_gates $vdd] end]}] [expr {$sign*$step}]" \
         "    let length_um = 0*v(g) + \$length" \
         "    let vds_v = 0*v(g) + abs(\$vds)" \
-        "    let vgs_v = abs(v(g))" \
+        "    let vgs_v = [expr {$sign}]*v(g)" \
         "    let id = abs($probe\[id\])" \
         "    let gm = $probe\[gm\]" \
         "    let gds = $probe\[gds\]" \

@@ -54,7 +54,6 @@ proc charz::device_rows {folder corner device} {
     variable grid
     set name [dict get $corner name]
     set width [dict get $grid width_um]
-    set step [dict get $grid vgs_step_v]
     check_log [file join $folder run.log]
 
     # dc sweeps, one block for each length and drain voltage
@@ -65,7 +64,7 @@ proc charz::device_rows {folder corner device} {
         lassign $row sweep length vds vgs id gm gds cgg
         dict lappend blocks [key $length $vds] [list $vgs $id $gm $gds $cgg]
     }
-    set gates [steps 0 [dict get $corner vdd] $step]
+    set gates [sweep_gates [dict get $corner vdd]]
     set mos {}
     set currents {}
     foreach length [device_lengths $device] {

@@ -25,8 +25,9 @@ You need these on your machine:
 | `make` | runs the flow on the default spec, `spec/channel.tcl` |
 | `make test` | builds the layout and the device tables in `build/`, runs the tests, the guard-ring check and the lone-device gm check, and then the sign-off |
 
-Today `make` checks and prints the spec, characterises the devices into `tables/` with the
-plot `doc/gm_id.png`, and builds the layout (`build/gds/`). You can check a spec of your own
+Today `make` checks and prints the spec, characterises the devices at the corners of
+`signoff/channel.limits.toml` and the crossings of `spec/crossings.toml` into `tables/` with
+the plot `doc/gm_id.png`, and builds the layout (`build/gds/`). You can check a spec of your own
 with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help` lists the commands. The
 characterisation, its tables and its checks are described in `doc/characterisation.rst`.
 
@@ -63,7 +64,7 @@ plain number in the unit that ends its key, except `polarity`.
 | `lib/netlist/` | not there yet (sizes to SPICE) |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
-| `spec/` | `channel.tcl`, the default spec; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
+| `spec/` | `channel.tcl`, the default spec; `crossings.toml`, the crossings that the characterisation adds to the corners; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | device and passive tables written by `bookend characterise`, committed; sign-off compares them with the ones `make test` builds |
 | `netlists/` | `csa.spice`, hand-sized (see `doc/csa_sizing.rst`) |
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) |
