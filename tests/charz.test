@@ -46,13 +46,6 @@ proc copy_file {from to} {
     file copy -force $from $to
 }
 
-proc write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance*abs($expected)}
 }
@@ -103,7 +96,7 @@ test wrdata-missing {a missing file fails} -body {
 } -match glob -result {*no_such.dat: no such wrdata file}
 
 test wrdata-empty {a file with no rows fails} -body {
-    write [file join $scratch empty.dat] ""
+    charz::write_file [file join $scratch empty.dat] ""
     failure {charz::read_wrdata [file join $scratch empty.dat] $dc_names}
 } -match glob -result {*empty.dat: no rows}
 
@@ -114,7 +107,7 @@ test log-error {an ngspice error in the log fails} -body {
 } -match glob -result {*lone_error.log: ngspice reported: Error: no such vector gm_s}
 
 test log-unfinished {a log without the deck's last line fails} -body {
-    write [file join $scratch unfinished.log] "Doing analysis at TEMP = 27\n"
+    charz::write_file [file join $scratch unfinished.log] "Doing analysis at TEMP = 27\n"
     failure {charz::check_log [file join $scratch unfinished.log]}
 } -match glob -result {*unfinished.log: the deck did not finish}
 
@@ -139,7 +132,7 @@ test rows-short-sweep {a sweep with a point missing fails} -body {
     set channel [open [file join $cases charz_run dc.dat] r]
     set lines [lrange [split [string trim [read $channel]] \n] 0 end-1]
     close $channel
-    write [file join $folder dc.dat] [join $lines \n]\n
+    charz::write_file [file join $folder dc.dat] [join $lines \n]\n
     with_tiny_grid {
         failure {charz::device_rows $folder $tiny_corner nfet_01v8}
     }
@@ -449,30 +442,38 @@ test passives-missing-file {a missing model file fails} -body {
 
 # ---- gm against a finite difference from a second ngspice run ---------------
 
-# Second run: the kit's own .lib load, a fresh deck at one length, three op
-# points 5 mV apart; gm is the central difference of the drain current.
-proc finite_difference {device length vds vgs} {
-    set sign [expr {[string match pfet* $device] ? -1 : 1}]
-    set folder [file join $::scratch fd_$device]
-    file mkdir $folder
-    set lines [list "* finite difference of $device" \
-        ".lib $::kit/sky130.lib.spice tt" ".temp 27" \
-        "vgate g 0 dc 0" "vdrain d 0 dc [expr {$sign*$vds}]" "vsense d dsense 0" \
+# Run a second deck: the kit's own .lib load at tt, the device set at one
+# length directly, and the control lines; return the printed values of names
+proc second_run {name device length circuit control names} {
+    set folder [file join $::scratch $name]
+    set lines [list "* $name" ".lib $::kit/sky130.lib.spice tt" ".temp 27" {*}$circuit \
         "xdut dsense g 0 0 sky130_fd_pr__$device w=10 l=$length" \
-        ".control" "set num_threads=1"]
+        ".control" "set num_threads=1" {*}$control ".endc" ".end"]
+    charz::write_file [file join $folder deck.sp] [join $lines \n]\n
+    puts "charz.test: ngspice $name"
+    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"]
+    set values {}
+    foreach value_name $names {
+        if {![regexp -line "^$value_name = (\\S+)" $output -> value] || ![charz::is_number $value]} {
+            error "$name printed no $value_name:\n$output"
+        }
+        dict set values $value_name $value
+    }
+    return $values
+}
+
+# Second run of three op points 5 mV apart; gm is the central difference of
+# the drain current
+proc finite_difference {device length vds vgs} {
+    set sign [charz::device_sign $device]
+    set circuit [list "vgate g 0 dc 0" "vdrain d 0 dc [expr {$sign*$vds}]" "vsense d dsense 0"]
+    set control {}
     foreach {name offset} {low -0.005 mid 0 high 0.005} {
-        lappend lines "alter vgate dc = [expr {$sign*($vgs + $offset)}]" "op" \
+        lappend control "alter vgate dc = [expr {$sign*($vgs + $offset)}]" "op" \
             "let id_$name = abs(i(vsense))" "print id_$name"
     }
-    lappend lines ".endc" ".end"
-    write [file join $folder deck.sp] [join $lines \n]\n
-    puts "charz.test: ngspice finite difference of $device"
-    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"]
-    foreach name {low mid high} {
-        if {![regexp -line "^id_$name = (\\S+)" $output -> id_$name] || ![charz::is_number [set id_$name]]} {
-            error "finite difference run printed no id_$name:\n$output"
-        }
-    }
+    set ids [second_run fd_$device $device $length $circuit $control {id_low id_mid id_high}]
+    dict with ids {}
     list [expr {($id_high - $id_low)/0.01}] $id_mid
 }
 
@@ -499,25 +500,14 @@ test gm-finite-difference-pfet-lvt {pfet_01v8_lvt gm at a table point equals the
 
 # ---- noise against a hand calculation and a second ngspice run ----------------
 
-# Second run: a fresh deck with the kit's own .lib load and one .noise at 1 kHz
+# Second run of one .noise at 1 kHz
 proc second_noise {device length vds vgs} {
-    set sign [expr {[string match pfet* $device] ? -1 : 1}]
-    set folder [file join $::scratch noise_$device]
-    file mkdir $folder
-    set lines [list "* noise of $device at 1 kHz" \
-        ".lib $::kit/sky130.lib.spice tt" ".temp 27" \
-        "vgate g 0 dc [expr {$sign*$vgs}] ac 1" "vdrain d 0 dc [expr {$sign*$vds}]" \
-        "vsense d dsense 0" "hsense sense 0 vsense 1" \
-        "xdut dsense g 0 0 sky130_fd_pr__$device w=10 l=$length" \
-        ".control" "set num_threads=1" "noise v(sense) vgate lin 1 1e3 1e3" \
-        "setplot noise1" "let vn_nv = inoise_spectrum*1e9" "print vn_nv" ".endc" ".end"]
-    write [file join $folder deck.sp] [join $lines \n]\n
-    puts "charz.test: ngspice noise of $device at 1 kHz"
-    set output [exec sh -c "cd '$folder' && ngspice -b deck.sp 2>&1"]
-    if {![regexp -line {^vn_nv = (\S+)} $output -> density] || ![charz::is_number $density]} {
-        error "second noise run printed no vn_nv:\n$output"
-    }
-    return $density
+    set sign [charz::device_sign $device]
+    set circuit [list "vgate g 0 dc [expr {$sign*$vgs}] ac 1" "vdrain d 0 dc [expr {$sign*$vds}]" \
+        "vsense d dsense 0" "hsense sense 0 vsense 1"]
+    set control [list "noise v(sense) vgate lin 1 1e3 1e3" "setplot noise1" \
+        "let vn_nv = inoise_spectrum*1e9" "print vn_nv"]
+    dict get [second_run noise_$device $device $length $circuit $control vn_nv] vn_nv
 }
 
 set lvt_noise [charz::read_table [file join $root tables noise_pfet_01v8_lvt.csv]]

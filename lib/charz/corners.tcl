@@ -146,9 +146,7 @@ proc charz::kit_models {kit} {
 # Cards of one section of sky130.lib.spice, with whole paths and the sections
 # it calls written out
 proc charz::library_section {path section} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path "model library"]
 
     # find the section's lines
     set first [lsearch -regexp $lines "^\\.lib\\s+$section\\s*\$"]

@@ -37,26 +37,27 @@ proc charz::evaluate {expression known what} {
 }
 
 # A .model card's parameter inside one subcircuit of a kit file
-proc charz::kit_model_param {path subcircuit model name known} {
+proc charz::kit_subcircuit {path subcircuit} {
     set text [join [read_lines $path "model file"] \n]
     if {![regexp "\\.subckt\\s+$subcircuit\\s(.*?)\\.ends\\s+$subcircuit" $text -> body]} {
         error "$path: no subcircuit $subcircuit"
     }
-    if {![regexp -line "^\\.model\\s+$model\\s+\\S+\\s+(.*)$" $body -> card]} {
-        error "$path: $subcircuit has no .model $model"
-    }
-    if {![regexp "(?:^|\\s)$name\\s*=\\s*(\\{\[^\}\]*\\}|\\S+)" $card -> value]} {
-        error "$path: .model $model in $subcircuit has no $name"
-    }
-    evaluate [string trim $value "{}"] $known "$path: $model $name"
+    return $body
 }
 
-# Whether a subcircuit's capacitor carries a temperature coefficient
-proc charz::kit_capacitor_tc {path subcircuit} {
-    set text [join [read_lines $path "model file"] \n]
-    if {![regexp "\\.subckt\\s+$subcircuit\\s(.*?)\\.ends\\s+$subcircuit" $text -> body]} {
-        error "$path: no subcircuit $subcircuit"
+# A .model card's parameter in the body of a kit subcircuit
+proc charz::kit_model_param {body where model name known} {
+    if {![regexp -line "^\\.model\\s+$model\\s+\\S+\\s+(.*)$" $body -> card]} {
+        error "$where has no .model $model"
     }
+    if {![regexp "(?:^|\\s)$name\\s*=\\s*(\\{\[^\}\]*\\}|\\S+)" $card -> value]} {
+        error "$where: .model $model has no $name"
+    }
+    evaluate [string trim $value "{}"] $known "$where: $model $name"
+}
+
+# Temperature coefficient of the capacitor in a kit subcircuit's body, 0 if none
+proc charz::kit_capacitor_tc {body} {
     regexp {\mtc1\s*=\s*([-+0-9.eE]+)} $body -> tc1
     if {![info exists tc1]} {
         return 0
@@ -75,14 +76,16 @@ proc charz::kit_passives {folder corner} {
     set rs [kit_param $res_file sw_sky130_fd_pr__res_xhigh_po_rs $known]
     dict set known sw_sky130_fd_pr__res_xhigh_po_rs $rs
     set models [file join $folder continuous models_resistors.spice]
-    set tc1 [kit_model_param $models sky130_fd_pr__res_xhigh_po resbody tc1 $known]
-    set tc2 [kit_model_param $models sky130_fd_pr__res_xhigh_po resbody tc2 $known]
-    set tnom [kit_model_param $models sky130_fd_pr__res_xhigh_po resbody tnom $known]
+    set body [kit_subcircuit $models sky130_fd_pr__res_xhigh_po]
+    set where "$models: sky130_fd_pr__res_xhigh_po"
+    foreach name {tc1 tc2 tnom} {
+        set $name [kit_model_param $body $where resbody $name $known]
+    }
 
     set ca [kit_param $cap_file sw_cap_mim_ca $known]
     set dw [kit_param $cap_file sw_cap_mim_dw $known]
-    set cap_tc [kit_capacitor_tc [file join $folder continuous models_capacitors.spice] \
-        sky130_fd_pr__cap_mim_m3_1]
+    set cap_tc [kit_capacitor_tc [kit_subcircuit \
+        [file join $folder continuous models_capacitors.spice] sky130_fd_pr__cap_mim_m3_1]]
     dict create rs_ohm_sq $rs tc1_per_k $tc1 tc2_per_k2 $tc2 tnom_c $tnom \
         ca_ff_um2 [expr {$ca*1e15}] dw_um [expr {$dw*1e6}] cap_tc1_per_k $cap_tc
 }

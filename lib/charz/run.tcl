@@ -204,18 +204,15 @@ proc charz::read_lone {path} {
 
 # Difference of the operating point's gm from the table's, in percent, and
 # whether it is inside the limit
-proc charz::gm_agrees {gm_op gm_table {limit_pct ""}} {
+proc charz::gm_agrees {gm_op gm_table} {
     variable gm_limit_pct
-    if {$limit_pct eq ""} {
-        set limit_pct $gm_limit_pct
-    }
     foreach value [list $gm_op $gm_table] {
         if {![is_number $value] || !($value > 0)} {
             error "gm '$value' is not a positive number"
         }
     }
     set difference [expr {100.0*($gm_op/$gm_table - 1)}]
-    list $difference [expr {abs($difference) <= $limit_pct}]
+    list $difference [expr {abs($difference) <= $gm_limit_pct}]
 }
 
 # Lone-device check: gm at one bias against the table at every corner
