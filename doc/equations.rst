@@ -1,0 +1,376 @@
+Equations
+=========
+
+The equation layer, ``lib/eqn`` (package ``eqn``), holds the noise, shaping, deficit and gain
+formulas that the sizer uses. Every procedure takes SI values (F, Ω, S, A, s, V) whose unit
+ends the argument's name, temperatures in °C, and returns ENC in electrons. A value that is
+not a number, a capacitance or time constant at or below zero, or a window at or below zero
+stops the procedure with an error that names the argument. The formulas come from
+*Integrated electronics for the electromagnetic calorimeter of the future linear collider*
+(sections 2.6 and 2.7) and from *Microelectronics in experiments* (the slides on the
+non-ideal charge preamplifier and on emptying Cf).
+
+You can use it from Tcl::
+
+    lappend auto_path lib
+    package require eqn
+    eqn::enc_gated [eqn::en2_thermal 8e-3 85] [eqn::in2_shot 30e-9] 134e-12 66.7e-9 200e-9
+
+Three commands of ``bin/bookend`` print its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - prints
+   * - ``tclsh bin/bookend example``
+     - the thesis's worked example beside the tool's figures
+   * - ``tclsh bin/bookend budget POINTS``
+     - every ENC term of both outputs at each point of a points file
+   * - ``tclsh bin/bookend gm -device D -corner C -l UM -vds V -w UM -id MA``
+     - gm, gm/ID, VGS and Cgg of a device, looked up in ``tables/``
+
+Noise sources and shaping
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - formula
+     - source
+   * - ``gm_square_law``
+     - gm = √(2 Kp W/L ID)
+     - thesis 2.7.1
+   * - ``gm_from_table``, ``size_by_gm_id``
+     - gm = (gm/ID) ID, W = ID/(ID/W), from a characterisation table
+     - *Device characterisation*
+   * - ``en2_thermal``
+     - en² = 8kT/(3 gm)
+     - thesis 2.6
+   * - ``in2_shot``
+     - in² = 2 q Ig
+     - thesis 2.6
+   * - ``flicker_corner``, ``flicker_corner_table``
+     - the frequency where Af/f meets the white floor
+     - thesis 2.6
+   * - ``noise_corner``
+     - f = in/(2π en Ct), where series and parallel noise are equal
+     - thesis 2.6
+   * - ``tau_opt``
+     - τopt = en Ct/(√3 in)
+     - thesis eq. 2.7
+   * - ``enc_crrc2``
+     - ENC² = (e⁴/128)(en² Ct²/τ + 3 in² τ), at the peak t = 2τ
+     - thesis eq. 2.5
+   * - ``enc_gated``
+     - ENC² = en² Ct²/(2τ (1 - e^-x)) + in² (Δt - τ (1 - e^-x))/(2 (1 - e^-x)²), x = Δt/τ
+     - thesis eq. 2.10 and 2.11
+   * - ``enc_gated_weighting``
+     - ENC² = ½ en² Ct² ∫W′² dt + ½ in² ∫W² dt, integrated in time
+     - *bookend-sizer architecture*, section 2
+   * - ``enc_density``
+     - a density table weighted by 4 sin²(πfΔt)/(1 + (2πfτ)²) and referred by
+       G (C1/C2)(1 - e^-x)/Cf
+     - thesis 2.7.2
+
+The weighting function W is the share of a charge arriving at time t that the output holds at
+the end of the window, normalised to its peak. A charge that arrives before the window still
+counts, because the R1-C1 branch drains into the closed reset and only the rest enters the
+window. The gated ENC assumes that the window opens as the charge arrives, as the thesis
+does.
+
+``enc_density`` reads a table that ngspice writes in the noise plot::
+
+    set wr_singlescale
+    set wr_vecnames
+    noise v(out) vin dec 40 1k 1g
+    setplot noise1
+    let density = onoise_spectrum^2
+    wrdata density.dat density
+
+The file must hold a header ``frequency NAME`` and rising frequencies with densities in
+V²/Hz. Between rows the density is interpolated in log-log, and the step is short against
+the window's ripple (1/(16 Δt)). The table must span at least 99 % of the window's weight
+for a white density, so a table that stops below about 1 GHz at τ = 67 ns fails. The density
+is taken at the branch input, the csa output for x1 or gain8's output for x8 with G = 8.
+
+Worked example
+--------------
+
+The thesis's example (2.7.1) takes Kp = 30 µA/V², W/L = 4000, ID = 500 µA, Ig = 30 nA,
+Ct = 100 pF and 300 K, with τ = 100 ns and a 200 ns window for the gated integrator (2.7.2).
+The tool computes without rounding. Every figure comes from ``tclsh bin/bookend example``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tool
+     - thesis
+     - difference
+   * - gm
+     - 10.95 mA/V
+     - ≃ 10 mA/V
+     - +9.5 %
+   * - en
+     - 1.004 nV/√Hz
+     - 1.1 nV/√Hz
+     - -8.7 %
+   * - in
+     - 98.05 fA/√Hz
+     - 98 fA/√Hz
+     - 0.0 %
+   * - τopt
+     - 591.3 ns
+     - 648 ns
+     - -8.8 %
+   * - ENC, CRRC2
+     - 1,313 e-
+     - 1,436 e-
+     - -8.6 %
+   * - ENC, gated integrator
+     - 1,517 e-
+     - 1,664 e-
+     - -8.9 %
+   * - ENC, CRRC2, with en = 1.1 nV/√Hz
+     - 1,433 e-
+     - 1,436 e-
+     - -0.2 %
+   * - ENC, gated integrator, with en = 1.1 nV/√Hz
+     - 1,660 e-
+     - 1,664 e-
+     - -0.3 %
+
+The thesis rounds gm to 10 mA/V and then en to 1.1 nV/√Hz, and its τopt and ENC carry the
+rounded en. With that en its own formulas give its ENC within 0.3 %. The tests hold gm to
+11 mA/V (the unrounded value of the thesis's formula) and in to 98 fA/√Hz within 5 %. en,
+τopt and gm against the printed 10 mA/V miss by about 9 %, and stay listed in
+``signoff/pending`` with this reason. The ENC figures are only compared.
+
+ENC budget
+----------
+
+``eqn::budget`` takes one point, a dict of the keys below, and returns every term of both
+outputs, their quadrature sums, the two time constants and the shares of the sink and load.
+A missing or unknown key fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - keys
+     - meaning
+   * - ``temp_c``, ``window_s``, ``leakage_a``, ``reset_lead_s``
+     - temperature, window, detector leakage, time from the release of ``rst_csa`` (and
+       gain8) to the opening of ``rst_int``
+   * - ``cd_f``, ``cgs_f``, ``cf_f``, ``cbank_f``
+     - the parts of Ct
+   * - ``gm_in_siemens``, ``sink_rs_ohm``, ``gm_sink_siemens``, ``gm_load_siemens``
+     - the csa's input device, degenerated folding sink and load
+   * - ``gain8``, ``gm8_siemens``, ``gain8_excess``, ``cin8_f``, ``cfb8_f``, ``cp8_f``
+     - gain8's gain, input device, the noise its own load adds, and its capacitors
+   * - ``r1x1_ohm``, ``c1x1_f``, ``c2x1_f``, ``r1x8_ohm``, ``c1x8_f``, ``c2x8_f``, ``gate_ohm``
+     - the integrators' branches and the gate switch
+   * - ``gm_ota_x1_siemens``, ``gm_ota_x8_siemens``, ``ota_excess``, ``load_f``
+     - the OTAs and the output load
+   * - ``dac_x1_v2_hz``, ``dac_x8_v2_hz``
+     - the pedestal DACs' output density at each integrator's reference
+
+The time constants include the source that drives each branch:
+τx1 = (R1x1 + Rgate + Ct/(gm Cf) + (1 + CL/C2x1)/gm_ota) C1x1 and
+τx8 = (R1x8 + Rgate + Ro8 + (1 + CL/C2x8)/gm_ota) C1x8, with Ro8 = (Cin + Cfb + Cp)/(Cfb gm8).
+Each branch's terms then use its own τ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - referred to the input
+   * - ``input``
+     - en² = 8kT/(3 gm) on Ct, through the window
+   * - ``sink``
+     - (3/2)(γ gm_s + Rs gm_s²)/(γ gm (1 + gm_s Rs)²) of en², which tends to 3/(2 Rs gm)
+       far into degeneration
+   * - ``load``
+     - gm_load/gm of en²
+   * - ``leakage``
+     - in² = 2 q Ig, through the window
+   * - ``gain8``
+     - its en² (1 + excess) × ((Cin + Cfb + Cp)/Cin)² at the csa output, referred by Cf
+   * - ``r1``
+     - 4kT (R1 + Rgate) at the branch input, referred by Cf/G; with all of τ in R1 it is
+       (Cf/(G q)) √(2kT/(C1 (1 - e^-x)))
+   * - ``ota``, ``dac``
+     - a density at the branch input, referred by Cf/G
+   * - ``kt_c2``
+     - √(kT/C2) at the output, referred by Cf C2/(G C1 (1 - e^-x))
+   * - ``hold``
+     - the OTA's output noise in the hold, (2/3) kT (1 + excess)/CL, referred like kT/C2
+   * - ``gain8_reset``
+     - √(kT (Cin + Cfb))/Cfb at gain8's output, by e^(-lead/τx8)
+   * - ``csa_reset``
+     - √(kT Cf), by e^(-lead/τ)
+
+The ``hold`` term is not in the plan's table. The converter samples the output while the
+integrator holds, and a single-stage OTA then shows about kT/CL of its own noise.
+
+Budget at the hand-sized point
+------------------------------
+
+``doc/runs/hand_point.tcl`` holds the point. The csa is the hand-sized netlist of
+*CSA sizing*, with gm and Cgg from the tables at each corner (``bookend gm``). gain8, the
+integrators, the OTAs and the DACs are not built, so their values are starting numbers:
+gain8 at 2.4 mS with Cin = 4 pF, Cfb = 0.5 pF and 1 pF of its own gate; C1/C2 = 4/2 pF for x1
+and 12/6 pF for x8; no R1x8, so that τx8 stays near 80 ns (design review row 27); a 300 Ω
+gate switch, 0.8 mS OTAs whose loads add 1.5 times their input pair's noise, 2 pF loads, a DAC
+of 10 kΩ Thevenin resistance, and ``rst_csa`` released 400 ns ahead of the window. The MiM
+capacitors follow the corner's unit and R1x1 the simulated res_xhigh_po unit. The table is
+printed by ``tclsh bin/bookend budget doc/runs/hand_point.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - x8 term (e-)
+     - tt
+     - ss_hot
+     - fs_hot (crossing)
+   * - input
+     - 2,365
+     - 2,655
+     - 2,738
+   * - sink
+     - 1,348
+     - 1,543
+     - 1,639
+   * - load
+     - 662
+     - 722
+     - 768
+   * - leakage
+     - 168
+     - 168
+     - 168
+   * - gain8
+     - 1,319
+     - 1,529
+     - 1,529
+   * - r1
+     - 125
+     - 147
+     - 147
+   * - ota
+     - 328
+     - 388
+     - 388
+   * - dac
+     - 720
+     - 780
+     - 780
+   * - kt_c2
+     - 303
+     - 359
+     - 359
+   * - hold
+     - 678
+     - 850
+     - 850
+   * - gain8_reset
+     - 36
+     - 65
+     - 65
+   * - csa_reset
+     - 13
+     - 24
+     - 24
+   * - **ENC x8**
+     - **3,288**
+     - **3,736**
+     - **3,844**
+   * - τx8, x
+     - 78.6 ns, 2.54
+     - 86.3 ns, 2.32
+     - 86.3 ns, 2.32
+
+At this point the x8 row of 4,000 e- is met with about 4 % to spare at the crossing, before
+the trim bank adds to Ct and before calibration moves Cf with the corner. The csa's three
+terms take about 70 % of the sum of squares. The x1 output comes to 12,300 to 14,500 e-,
+mostly R1x1 with C1x1 = 4 pF (7,400 to 9,000 e-), the hold, the DAC and kT/C2x1, all
+divided by 1 rather than 8. No binding row is set on x1, and the stretch row ``enc_x1``
+stays listed in ``signoff/pending``.
+
+As a check against simulation, the input, sink and load terms at x = 3 (τ = 66.7 ns) come to
+2,996 e- at tt and 3,497 e- at ss_hot, 3.7 % and 2.6 % below the ``csa_enc`` of the
+extracted csa (3,112 and 3,589 e-, *CSA sizing*), which also holds the cascode and the bias
+filters.
+
+Deficit, slewing and settling
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - formula
+     - source
+   * - ``deficit_gain``
+     - Cd/(G0 Cf)
+     - course notes, non-ideal charge preamplifier
+   * - ``deficit_branch``
+     - Ct e^(-Δt/τ)/(Cf gm R1) for a branch on the csa output
+     - design review row 3
+   * - ``deficit``
+     - the sum of both, with the branch that takes most
+     -
+   * - ``rout_csa``, ``tau_lengthened``
+     - Ct/(gm Cf), and τ = (R1 + Rout) C1
+     - design review row 3
+   * - ``slew_time``
+     - (Q + CL ΔV)/I
+     - design review row 15
+   * - ``slew_loss``
+     - 1 - (1 - e^-x (τ/ts)(e^(ts/τ) - 1))/(1 - e^-x), a ramp of ts against a step
+     - design review row 15
+   * - ``g0_least``, ``gbp_least``
+     - 100 Cd/Cf, and 10 Cd/(Cf τ)
+     - course notes
+   * - ``rise_tau``, ``rise_loss``
+     - Cd/(GBP Cf), and the gain lost at the window's end by that pole before the branch
+     - course notes; design review row 22
+   * - ``peak_current``
+     - C1 V/τ (1 + CL/C2)
+     - design review row 28
+
+The slew loss takes the whole ramp, so it gives 8.1 % for 110 ns at x = 3 where the plan
+says about 7 %, and 1.0 % for 23 ns where it says 1.1 %.
+
+Gain, gap and trim step
+-----------------------
+
+``eqn::gain`` returns the gain of one output in V/pC, (1/Cf) G (C1/C2)(1 - e^-x), with each
+loss as a factor: gain8's finite gain 1/(1 + noise gain/A0), the integrator's
+1/(1 + (1 + (C1 + Cp)/C2)/A0), the csa's 1/(1 + Cd/(G0 Cf)) and its rise time. ``eqn::gap``
+divides the x8 gain by G times the x1 gain, and ``eqn::gap_spread`` names the corner whose
+gap is farthest from zero. ``eqn::bank_step`` is Cu/Cf_total, and ``eqn::bank_largest_step``
+takes it at the least total.
+
+Tests
+-----
+
+``tests/eqn.test`` runs in ``make test``. The checks are:
+
+- the worked example (above);
+- the weighting-function ENC against the closed form within 0.2 %;
+- an ngspice .noise table of a 10 kΩ resistor (``tests/cases/eqn_resistor_noise.cir``),
+  which must be 4kTR, weighted by the window: within 1 % of the closed form and of the plan's
+  R1 term;
+- white noise simulated in time through the same branch and window (2,000 windows, a fixed
+  seed), within 10 % of the closed form; it gave 6,313 e- against 6,163 e-, and a factor of
+  √2 would be 41 % off;
+- each budget term against a hand calculation at one point, most of them at the plan's own
+  figures (6,720 e- for its 6,700 e- R1 case, 1,415 e- for gain8, 3,017 e- for the input
+  device at ss_hot);
+- the deficit's worst branch, the gap's worst corner and the bank's largest step, each with
+  unequal inputs in both orders;
+- missing, garbled, falling and one-row density tables, a table that spans too little of
+  the window, a window at or below zero, negative capacitances and incomplete points files,
+  each of which must fail.

@@ -1,0 +1,198 @@
+# ENC budget of the channel
+
+namespace eval eqn {
+    # keys of a budget point, all in SI units but the temperature
+    variable point_keys {
+        temp_c window_s leakage_a
+        cd_f cgs_f cf_f cbank_f gm_in_siemens
+        sink_rs_ohm gm_sink_siemens gm_load_siemens
+        gain8 gm8_siemens gain8_excess cin8_f cfb8_f cp8_f
+        r1x1_ohm c1x1_f c2x1_f r1x8_ohm c1x8_f c2x8_f gate_ohm
+        gm_ota_x1_siemens gm_ota_x8_siemens ota_excess load_f
+        dac_x1_v2_hz dac_x8_v2_hz reset_lead_s
+    }
+    variable nonnegative_keys {
+        leakage_a cbank_f cp8_f gain8_excess r1x1_ohm r1x8_ohm gate_ohm ota_excess
+        dac_x1_v2_hz dac_x8_v2_hz
+    }
+}
+
+# ENC of a white density at a branch input (V^2/Hz), through the gated
+# window: charge_gain is the volts at the branch input per coulomb at the
+# channel's input (G/Cf)
+proc eqn::enc_white {density_v2_hz charge_gain_v_c tau_s window_s} {
+    nonnegative enc_white density $density_v2_hz
+    positive enc_white "charge gain" $charge_gain_v_c
+    set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
+    electrons [expr {sqrt($density_v2_hz*$settled/(2.0*$tau_s))/($charge_gain_v_c*$settled)}]
+}
+
+# Parallel noise at the input through the gated window
+proc eqn::enc_parallel {in2_a2_hz tau_s window_s} {
+    nonnegative enc_parallel in^2 $in2_a2_hz
+    set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
+    electrons [expr {sqrt($in2_a2_hz*($window_s - $tau_s*$settled)/2.0)/$settled}]
+}
+
+# Share of the input device's en^2 added by a degenerated folding sink,
+# referred through the input's gm: 3/2 (gamma gm_s + Rs gm_s^2)/(gm_in (1 + gm_s Rs)^2),
+# which tends to 3/(2 Rs gm_in) far into degeneration
+proc eqn::sink_share {gm_in_siemens gm_sink_siemens rs_ohm} {
+    variable gamma
+    positive sink_share "gm of the input" $gm_in_siemens "gm of the sink" $gm_sink_siemens
+    nonnegative sink_share Rs $rs_ohm
+    set loop [expr {1.0 + $gm_sink_siemens*$rs_ohm}]
+    expr {($gamma*$gm_sink_siemens + $rs_ohm*$gm_sink_siemens**2)/($gamma*$gm_in_siemens*$loop**2)}
+}
+
+# Share of the input device's en^2 added by a current-source load
+proc eqn::load_share {gm_in_siemens gm_load_siemens} {
+    positive load_share "gm of the input" $gm_in_siemens
+    nonnegative load_share "gm of the load" $gm_load_siemens
+    expr {double($gm_load_siemens)/$gm_in_siemens}
+}
+
+# Noise gain of a capacitive amplifier, (Cin + Cfb + Cp)/Cfb
+proc eqn::noise_gain {cin_f cfb_f cp_f} {
+    positive noise_gain Cin $cin_f Cfb $cfb_f
+    nonnegative noise_gain Cp $cp_f
+    expr {($cin_f + $cfb_f + $cp_f)/double($cfb_f)}
+}
+
+# Closed-loop output resistance of a single-stage amplifier, noise gain over gm
+proc eqn::ro_closed_loop {gm_siemens noise_gain} {
+    positive ro_closed_loop gm $gm_siemens "noise gain" $noise_gain
+    expr {$noise_gain/double($gm_siemens)}
+}
+
+# Time constant of an integrator branch: R1, the gate switch, the source's
+# output resistance and the OTA's (1 + CL/C2)/gm, all in series with C1
+proc eqn::tau_branch {r1_ohm c1_f gate_ohm source_ohm gm_ota_siemens load_f c2_f} {
+    nonnegative tau_branch R1 $r1_ohm "gate switch" $gate_ohm "source resistance" $source_ohm \
+        CL $load_f
+    positive tau_branch C1 $c1_f "gm of the OTA" $gm_ota_siemens C2 $c2_f
+    expr {($r1_ohm + $gate_ohm + $source_ohm + (1.0 + $load_f/$c2_f)/$gm_ota_siemens)*$c1_f}
+}
+
+# Thermal noise of the resistance in an integrator branch. With all of tau
+# in R1 (R C1 = tau) it is (Cf/G q) sqrt(2kT/(C1 (1 - e^-x))).
+proc eqn::enc_resistor {temp_c r_ohm tau_s window_s cf_f gain} {
+    nonnegative enc_resistor R $r_ohm
+    positive enc_resistor Cf $cf_f gain $gain
+    enc_white [expr {4.0*[kt $temp_c]*$r_ohm}] [expr {$gain/$cf_f}] $tau_s $window_s
+}
+
+# Reset of C2 at rst_int: sqrt(kT/C2) at the output, referred by
+# Cf C2/(G C1 (1 - e^-x))
+proc eqn::enc_kt_c2 {temp_c c2_f c1_f cf_f gain tau_s window_s} {
+    positive enc_kt_c2 C2 $c2_f C1 $c1_f Cf $cf_f gain $gain
+    set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
+    electrons [expr {sqrt([kt $temp_c]/$c2_f)*$cf_f*$c2_f/($gain*$c1_f*$settled)}]
+}
+
+# Noise of a single-stage OTA at its output in the hold, (2/3) kT (1 + excess)/CL,
+# sampled by the converter and referred like kT/C2
+proc eqn::enc_hold {temp_c load_f excess c2_f c1_f cf_f gain tau_s window_s} {
+    variable gamma
+    positive enc_hold CL $load_f C2 $c2_f C1 $c1_f Cf $cf_f gain $gain
+    nonnegative enc_hold excess $excess
+    set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
+    set output_v [expr {sqrt($gamma*[kt $temp_c]*(1.0 + $excess)/$load_f)}]
+    electrons [expr {$output_v*$cf_f*$c2_f/($gain*$c1_f*$settled)}]
+}
+
+# A reset step at a branch input, released lead before the window opens: the
+# branch drains it with tau, and what is left enters the window
+proc eqn::enc_reset_step {step_v charge_gain_v_c lead_s tau_s} {
+    nonnegative enc_reset_step step $step_v lead $lead_s
+    positive enc_reset_step "charge gain" $charge_gain_v_c tau $tau_s
+    electrons [expr {$step_v*exp(-$lead_s/$tau_s)/$charge_gain_v_c}]
+}
+
+proc eqn::check_point {point} {
+    variable point_keys
+    variable nonnegative_keys
+    foreach key [dict keys $point] {
+        if {$key ni $point_keys} {
+            error "budget point: unknown key $key"
+        }
+    }
+    foreach key $point_keys {
+        if {![dict exists $point $key]} {
+            error "budget point: missing key $key"
+        }
+        if {$key eq "temp_c"} {
+            kelvin [dict get $point $key]
+        } elseif {$key in $nonnegative_keys} {
+            nonnegative "budget point" $key [dict get $point $key]
+        } else {
+            positive "budget point" $key [dict get $point $key]
+        }
+    }
+}
+
+# Every term of the ENC budget of both outputs at one point, in electrons,
+# with the time constants and capacitances that they use
+proc eqn::budget {point} {
+    check_point $point
+    dict with point {}
+    set kt [kt $temp_c]
+
+    # input node and the branches' time constants
+    set ct_f [expr {$cd_f + $cgs_f + $cf_f + $cbank_f}]
+    set rout_csa_ohm [expr {$ct_f/($gm_in_siemens*$cf_f)}]
+    set noise_gain8 [noise_gain $cin8_f $cfb8_f $cp8_f]
+    set ro8_ohm [ro_closed_loop $gm8_siemens $noise_gain8]
+    set tau_x1_s [tau_branch $r1x1_ohm $c1x1_f $gate_ohm $rout_csa_ohm $gm_ota_x1_siemens $load_f $c2x1_f]
+    set tau_x8_s [tau_branch $r1x8_ohm $c1x8_f $gate_ohm $ro8_ohm $gm_ota_x8_siemens $load_f $c2x8_f]
+
+    # input stage densities at the csa output
+    set en2_in [en2_thermal $gm_in_siemens $temp_c]
+    set referred [expr {($ct_f/$cf_f)**2}]
+    set sink [sink_share $gm_in_siemens $gm_sink_siemens $sink_rs_ohm]
+    set load [load_share $gm_in_siemens $gm_load_siemens]
+    set in2 [in2_shot $leakage_a]
+    set gain8_density [expr {[en2_thermal $gm8_siemens $temp_c]*(1.0 + $gain8_excess)
+        *(($cin8_f + $cfb8_f + $cp8_f)/$cin8_f)**2}]
+    set csa_step_v [expr {sqrt($kt/$cf_f)}]
+
+    foreach output {x1 x8} {
+        set tau [set tau_${output}_s]
+        set gain [expr {$output eq "x8" ? $gain8 : 1.0}]
+        set charge_gain [expr {$gain/$cf_f}]
+        set c1 [set c1${output}_f]
+        set c2 [set c2${output}_f]
+        set ota2 [en2_thermal [set gm_ota_${output}_siemens] $temp_c]
+        set terms [dict create \
+            input [enc_white [expr {$en2_in*$referred}] [expr {1.0/$cf_f}] $tau $window_s] \
+            sink [enc_white [expr {$en2_in*$sink*$referred}] [expr {1.0/$cf_f}] $tau $window_s] \
+            load [enc_white [expr {$en2_in*$load*$referred}] [expr {1.0/$cf_f}] $tau $window_s] \
+            leakage [enc_parallel $in2 $tau $window_s]]
+        if {$output eq "x8"} {
+            dict set terms gain8 [enc_white $gain8_density [expr {1.0/$cf_f}] $tau $window_s]
+        }
+        dict set terms r1 [enc_resistor $temp_c [expr {[set r1${output}_ohm] + $gate_ohm}] \
+            $tau $window_s $cf_f $gain]
+        dict set terms ota [enc_white [expr {$ota2*(1.0 + $ota_excess)}] $charge_gain $tau $window_s]
+        dict set terms dac [enc_white [set dac_${output}_v2_hz] $charge_gain $tau $window_s]
+        dict set terms kt_c2 [enc_kt_c2 $temp_c $c2 $c1 $cf_f $gain $tau $window_s]
+        dict set terms hold [enc_hold $temp_c $load_f $ota_excess $c2 $c1 $cf_f $gain $tau $window_s]
+        if {$output eq "x8"} {
+            set step_v [expr {sqrt($kt*($cin8_f + $cfb8_f))/$cfb8_f}]
+            dict set terms gain8_reset [enc_reset_step $step_v $charge_gain $reset_lead_s $tau]
+        }
+        dict set terms csa_reset [enc_reset_step $csa_step_v [expr {1.0/$cf_f}] $reset_lead_s $tau]
+        dict set result terms_$output $terms
+        dict set result enc_${output}_e [quadrature {*}[dict values $terms]]
+        dict set result x_$output [window_ratio $tau $window_s]
+    }
+    dict set result ct_f $ct_f
+    dict set result tau_x1_s $tau_x1_s
+    dict set result tau_x8_s $tau_x8_s
+    dict set result rout_csa_ohm $rout_csa_ohm
+    dict set result ro8_ohm $ro8_ohm
+    dict set result noise_gain8 $noise_gain8
+    dict set result sink_share $sink
+    dict set result load_share $load
+    return $result
+}

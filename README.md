@@ -4,9 +4,10 @@ bookend-sizer is a Tcl tool that characterises, sizes, lays out and calibrates a
 charge-readout channel on sky130A. The channel is a charge-sensitive preamplifier followed by
 a gated integrator shaper with x1 and x8 outputs. You give it a spec dict, and it characterises
 the kit's devices, sizes the channel, writes the SPICE netlists, draws the layout in Magic Tcl
-and calibrates the trims. Today the characterisation step and the `csa` cell exist: the device
-tables in `tables/`, and the csa as a hand-sized netlist with its layout script and benches.
-The size, netlist and calibrate steps are not built yet.
+and calibrates the trims. Today the characterisation step, the equation layer and the `csa`
+cell exist: the device tables in `tables/`, the noise and shaping formulas in `lib/eqn/`, and
+the csa as a hand-sized netlist with its layout script and benches. The size, netlist and
+calibrate steps are not built yet.
 
 ## Tools
 
@@ -30,6 +31,9 @@ Today `make` checks and prints the spec, characterises the devices at the corner
 the plot `doc/gm_id.png`, and builds the layout (`build/gds/`). You can check a spec of your own
 with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help` lists the commands. The
 characterisation, its tables and its checks are described in `doc/characterisation.rst`.
+`tclsh bin/bookend example` prints the thesis's worked example beside the tool's figures, and
+`tclsh bin/bookend budget doc/runs/hand_point.tcl` prints the ENC budget at the hand-sized
+point; both are described in `doc/equations.rst`.
 
 `make test` ends by running `signoff run signoff/channel.toml`. The design is signed off only
 when the last line of that run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that
@@ -57,9 +61,9 @@ plain number in the unit that ends its key, except `polarity`.
 
 | folder | contents now |
 |---|---|
-| `bin/` | `bookend`, with the commands `flow`, `check`, `characterise`, `gm-check`, `layout` and `help` |
+| `bin/` | `bookend`, with the commands `flow`, `check`, `characterise`, `gm-check`, `gm`, `example`, `budget`, `layout` and `help` |
 | `lib/charz/` | the device characterisation: ngspice decks, the wrdata reader, the tables and their lookup, the lone-device check and the plot |
-| `lib/eqn/` | not there yet (noise, ENC, gm/ID, deficit and stability formulas) |
+| `lib/eqn/` | the equation layer: noise sources, ENC of CRRC2 and of the gated integrator, ENC from an ngspice noise table, the channel's ENC budget, deficit, slewing, settling, gain, x8/x1 gap and trim step |
 | `lib/sizer/` | not there yet (spec dict to sizes) |
 | `lib/netlist/` | not there yet (sizes to SPICE) |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
@@ -70,6 +74,6 @@ plain number in the unit that ends its key, except `polarity`.
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
 | `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
-| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the hand sizing of the csa and its results), `design_review.rst` (the review table) and `runs/` (the scripts that made their figures) |
+| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the hand sizing of the csa and its results), `equations.rst` (the equation layer, the worked example and the budget at the hand-sized point), `design_review.rst` (the review table) and `runs/` (the scripts and inputs that made their figures) |
 
 Everything built goes to `build/`, which `make clean` removes.
