@@ -101,6 +101,13 @@ proc transient_enc {density_v2_hz tau_s window_s cf_f gain windows seed} {
     eqn::electrons [expr {sqrt($variance)*$cf_f/($gain*$settled)}]
 }
 
+# Base point of the hand-sized budget, without its comment lines
+proc hand_point {} {
+    set lines [charz::read_lines [file join $::root doc runs hand_point.tcl] points]
+    set text [join [lmap line $lines {expr {[string match #* $line] ? "" : $line}}] \n]
+    dict get $text base
+}
+
 # resistor density from ngspice, run once for the density tests
 set density_folder [file join $scratch resistor]
 file mkdir $density_folder
@@ -358,10 +365,7 @@ test eqn-term-gain8-reset {gain8 reset, unblocked and released 5 tau ahead} -bod
 } -result {5817 39.2}
 
 test eqn-budget-point {the budget sums its terms in quadrature, x8 holding gain8 and its reset} -body {
-    set points [charz::read_lines [file join $root doc runs hand_point.tcl] points]
-    set text [join [lmap line $points {expr {[string match #* $line] ? "" : $line}}] \n]
-    set point [dict get $text base]
-    set result [eqn::budget $point]
+    set result [eqn::budget [hand_point]]
     set x8 [dict get $result terms_x8]
     set x1 [dict get $result terms_x1]
     list [near [dict get $result enc_x8_e] [eqn::quadrature {*}[dict values $x8]] 1e-12] \
@@ -371,9 +375,7 @@ test eqn-budget-point {the budget sums its terms in quadrature, x8 holding gain8
 
 test eqn-budget-tau {tau x8 of the hand point: (R1 + gate + Ro8 + (1 + CL/C2)/gm) C1} -body {
     # Ro8 = 11/2.4 mS = 4,583 ohm; (0 + 300 + 4,583 + 1.333/0.8 mS) x 12 pF = 78.6 ns
-    set points [charz::read_lines [file join $root doc runs hand_point.tcl] points]
-    set text [join [lmap line $points {expr {[string match #* $line] ? "" : $line}}] \n]
-    format %.2f [expr {[dict get [eqn::budget [dict get $text base]] tau_x8_s]*1e9}]
+    format %.2f [expr {[dict get [eqn::budget [hand_point]] tau_x8_s]*1e9}]
 } -result 78.60
 
 test eqn-budget-missing-key {a budget point without a key fails} -body {
