@@ -7,7 +7,10 @@ CELLS = csa
 # input device of the csa (CSA sizing, Devices), for the lone-device gm check
 CSA_INPUT = -device pfet_01v8_lvt -w 20 -l 0.6 -m 100 -id 0.65 -vds 1.2
 
-.PHONY: all layout tables test signoff check-guard-ring check-gm lock clean
+# sizes the layout draws
+SIZING ?= sizing/channel.tcl
+
+.PHONY: all layout tables sizing test signoff check-guard-ring check-gm lock clean
 .DELETE_ON_ERROR:
 
 all:
@@ -17,10 +20,10 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 # Magic exits 0 after a script error, so its log is searched for one and the
 # GDS must exist. Stdin is /dev/null so that a script without quit still ends.
-build/gds/%.gds: layout/%.tcl layout/lib.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl $(SIZING)
 	mkdir -p build/gds
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/gds/$*.log 2>&1; \
+	CSA_SIZES='$(SIZING)' magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/gds/$*.log 2>&1; \
 	  status=$$?; cat build/gds/$*.log; test $$status -eq 0
 	! grep -q '^Error parsing' build/gds/$*.log
 	test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
@@ -29,7 +32,16 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl
 tables:
 	tclsh bin/bookend characterise -out build/tables -work build/charz -plot build/plots/gm_id.png
 
-test: layout tables
+# size and netlist from the tables just built, which sign-off compares with
+# the committed sizing, netlist and bench parameters
+sizing: tables
+	tclsh bin/bookend size spec/channel.tcl -tables build/tables -out build/sizing/channel.tcl \
+	  -plots build/plots
+	tclsh bin/bookend netlist -sizing build/sizing/channel.tcl -out build/netlists -benches build/benches
+
+test: sizing
+	rm -f build/gds/csa.gds
+	$(MAKE) SIZING=build/sizing/channel.tcl layout
 	tclsh tests/all.tcl
 	$(MAKE) check-guard-ring
 	$(MAKE) check-gm

@@ -1,5 +1,6 @@
 * csa output noise weighted by an ideal gated integrator
-.param cd_pf=100 ibias_ua=11 window_ns=200 window_over_tau=3
+.param cd_pf=100 window_ns=200 window_over_tau=3
+.include $ROOT/benches/csa_sizes.inc
 .param vdd=1.8
 
 * supplies, reset open, bias current from outside

@@ -1,5 +1,6 @@
 * csa operating point, open-loop gain, output room and output resistance
-.param cd_pf=100 cf_units=15 window_ns=200 window_over_tau=3 ibias_ua=11 q_fs_pc=10
+.param cd_pf=100 window_ns=200 window_over_tau=3 q_fs_pc=10
+.include $ROOT/benches/csa_sizes.inc
 .param vdd=1.8
 
 * supplies, reset open, bias current from outside

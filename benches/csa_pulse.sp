@@ -1,5 +1,6 @@
 * csa pulse response, settling and deficit
-.param cd_pf=100 ibias_ua=11 q_fs_pc=10 q_small_pc=0.1 t0_ns=300 window_ns=200
+.param cd_pf=100 q_fs_pc=10 q_small_pc=0.1 t0_ns=300 window_ns=200
+.include $ROOT/benches/csa_sizes.inc
 .param vdd=1.8
 
 * supplies, reset released at 100 ns, bias current from outside

@@ -177,7 +177,10 @@ Passive corners
 ``tables/passives.csv`` reads the sheet resistance and body temperature coefficients of
 res_xhigh_po and the area capacitance and edge bias of cap_mim_m3_1 from the kit's model
 files at each corner, and simulates a 0.35 x 35 µm resistor and a 30 x 30 µm MiM unit at
--20, 27 and 85 °C.
+-20, 27 and 85 °C. It also simulates res_high_po_1p41 units of 5 and 20 µm
+(``high_po_5um_kohm``, ``high_po_20um_kohm``), from which the sizer takes the sheet and end
+resistance of the csa's sink degeneration. Unlike res_xhigh_po, this resistor follows
+temperature in the kit's model: 1.40, 1.43 and 1.47 kΩ for 5 µm at tt.
 
 .. list-table::
    :header-rows: 1

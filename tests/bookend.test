@@ -69,8 +69,8 @@ test flow-bad-spec {flow stops before make on a bad spec} -body {
 } -match glob -result {1 {bookend: *: missing key cd_pf}}
 
 test not-built {unbuilt command fails} -body {
-    bookend size
-} -result {1 {bookend: size is not built yet}}
+    bookend calibrate
+} -result {1 {bookend: calibrate is not built yet}}
 
 test unknown-command {unknown command fails} -body {
     bookend frobnicate

@@ -71,12 +71,12 @@ proc kit_param {name} {
 set mim_ca [kit_param sw_cap_mim_ca]
 set mim_dw_um [expr {[kit_param sw_cap_mim_dw]*1e6}]
 set unit_pf [expr {$mim_ca*(30 + $mim_dw_um)*(30 + $mim_dw_um)*1e12}]
-# The bench counts the units of Cf in its .param line.
-set channel [open [file join $root benches csa_op.sp] r]
-set op_deck [read $channel]
+# The benches take the units of Cf from the sizes' parameter file.
+set channel [open [file join $root benches csa_sizes.inc] r]
+set sizes_text [read $channel]
 close $channel
-if {![regexp -line {^\.param .*\mcf_units=(\d+)} $op_deck -> cf_units]} {
-    error "benches/csa_op.sp: no cf_units parameter"
+if {![regexp -line {^\.param .*\mcf_units=(\d+)} $sizes_text -> cf_units]} {
+    error "benches/csa_sizes.inc: no cf_units parameter"
 }
 set cf_pf [expr {$cf_units*$unit_pf}]
 set cf_f [expr {$cf_pf*1e-12}]
@@ -98,6 +98,14 @@ set gain_high [format %.4g [expr {1.0436*$g0_need}]]
 set gain_low [format %.4g [expr {0.967*$g0_need}]]
 set knee_high [format %.4g [expr {1.069*$fs_swing_v}]]
 set knee_low [format %.4g [expr {0.9417*$fs_swing_v}]]
+
+# The gain-drop pulse case was set for 15 units (27.27 pF), where it gives a
+# deficit of 0.522 %. Its gains scale as 1/Cf and its knee with the swing, so
+# that it stays there at the bench's Cf.
+set cf_scale [expr {27.27/$cf_pf}]
+set drop_gain [format %.4g [expr {1000*$cf_scale}]]
+set drop_gain_low [format %.4g [expr {300*$cf_scale}]]
+set drop_knee [format %.4g [expr {0.3/0.3667*$fs_swing_v}]]
 set standins [subst {
     op_above    {gain $gain_high gain_low $gain_low knee_v $knee_high pole_rad_s 1.56e6 rout_ohm 1000}
     op_below    {gain $gain_high gain_low $gain_low knee_v $knee_low pole_rad_s 1.45e6 rout_ohm 1000}
@@ -105,7 +113,7 @@ set standins [subst {
     op_rout_1         {gain 1000 rout_ohm 1}
     op_rout_30        {gain 1000 gain_low 300 knee_v 0.3 rout_ohm 30}
     pulse_linear      {gain 1000 rout_ohm 1}
-    pulse_gain_drops  {gain 1000 gain_low 300 knee_v 0.3 rout_ohm 30}
+    pulse_gain_drops  {gain $drop_gain gain_low $drop_gain_low knee_v $drop_knee rout_ohm 30}
     pulse_gain_rises  {gain 700 gain_low 5000 knee_v 0.3 rout_ohm 1}
     noise_white {gain 1000 pole_rad_s 1e13 rout_ohm 1}
 }]
@@ -138,7 +146,8 @@ proc run_deck {name bench values standin_file} {
         lappend lines ".include [file join $::cases $standin_file]"
     }
     set channel [open [file join $::root benches $bench.sp] r]
-    set text [read $channel]
+    # put the project's root where signoff would
+    set text [string map [list {$ROOT} $::root] [read $channel]]
     close $channel
     lappend lines {*}[lrange [split $text \n] 1 end]
     set channel [open [file join $dir run.sp] w]
@@ -420,7 +429,7 @@ test csa-pulse-deficit {deficit_pct is Cd/(Cd + Cf (1 + A)) for a linear stand-i
         [expr {[figure pulse_linear deficit_pct] <= 0.5}]
 } -result {ok ok 1}
 
-test csa-pulse-deficit-past {gain dropping to 300 after a 0.3 V knee gives a deficit just above 0.5 %} -body {
+test csa-pulse-deficit-past {gain dropping to 0.3 of itself after a knee gives a deficit just above 0.5 %} -body {
     set values [standin pulse_gain_drops]
     set deficit [expr {100*$cd_f*[input_step $values $q_fs_c]/$q_fs_c}]
     list [compare pulse_gain_drops deficit_pct $deficit 0.02] \

@@ -142,6 +142,11 @@ proc charz::passive_deck {folder corner} {
         "* res_xhigh_po unit with 0.1 V across, and a MiM unit" \
         "vres r 0 0.1" \
         "xres r 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=35" \
+        "* res_high_po_1p41 units of two lengths, for its sheet and end resistance" \
+        "vhigh_short high_short 0 0.1" \
+        "xhigh_short high_short 0 0 sky130_fd_pr__res_high_po_1p41 l=5" \
+        "vhigh_long high_long 0 0.1" \
+        "xhigh_long high_long 0 0 sky130_fd_pr__res_high_po_1p41 l=20" \
         "vmim c 0 0" \
         "xmim c 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30" \
         "" \
@@ -152,7 +157,9 @@ proc charz::passive_deck {folder corner} {
         "  let temp_c = \$celsius" \
         "  let r_ohm = 0.1/abs(i(vres))" \
         "  let c_f = @c.xmim.c1\[capacitance\]" \
-        "  wrdata passives.dat temp_c r_ohm c_f" \
+        "  let high_short_ohm = 0.1/abs(i(vhigh_short))" \
+        "  let high_long_ohm = 0.1/abs(i(vhigh_long))" \
+        "  wrdata passives.dat temp_c r_ohm c_f high_short_ohm high_long_ohm" \
         "  destroy all" \
         "end" \
         "echo charz: deck finished" \

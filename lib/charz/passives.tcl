@@ -3,7 +3,7 @@
 namespace eval charz {
     variable passive_columns {
         corner res cap temp_c rs_ohm_sq tc1_per_k tc2_per_k2 r_unit_kohm r_unit_tc_kohm
-        ca_ff_um2 dw_um c_unit_pf
+        ca_ff_um2 dw_um c_unit_pf high_po_5um_kohm high_po_20um_kohm
     }
 }
 
@@ -94,14 +94,15 @@ proc charz::kit_passives {folder corner} {
 # temperature beside the resistor scaled by the model file's body tc1 and tc2
 proc charz::passive_rows {run_folder kit_folder corner} {
     check_log [file join $run_folder run.log]
-    set points [read_wrdata [file join $run_folder passives.dat] {r temp_c r_ohm c_f}]
+    set points [read_wrdata [file join $run_folder passives.dat] \
+        {r temp_c r_ohm c_f high_short_ohm high_long_ohm}]
     set file [kit_passives $kit_folder $corner]
     dict with file {}
 
     # resistance at 27 C, which the file's tc1 and tc2 scale from tnom
     set reference ""
     foreach point $points {
-        lassign $point drive temp r c
+        lassign $point drive temp r
         if {abs($temp - 27) < 1e-9} {
             set reference $r
         }
@@ -114,12 +115,13 @@ proc charz::passive_rows {run_folder kit_folder corner} {
 
     set rows {}
     foreach point $points {
-        lassign $point drive temp r c
+        lassign $point drive temp r c high_short high_long
         set r_tc [expr {$reference*[apply $drift $temp $tc1_per_k $tc2_per_k2 $tnom_c]/$drift_27}]
         lappend rows [list [dict get $corner name] [dict get $corner res] [dict get $corner cap] \
             [format %g $temp] [format %.5g $rs_ohm_sq] [format %.4g $tc1_per_k] \
             [format %.4g $tc2_per_k2] [format %.5g [expr {$r/1e3}]] [format %.5g [expr {$r_tc/1e3}]] \
-            [format %.5g $ca_ff_um2] [format %.4g $dw_um] [format %.5g [expr {$c*1e12}]]]
+            [format %.5g $ca_ff_um2] [format %.4g $dw_um] [format %.5g [expr {$c*1e12}]] \
+            [format %.5g [expr {$high_short/1e3}]] [format %.5g [expr {$high_long/1e3}]]]
     }
     if {[llength $rows] != [llength [dict get $::charz::grid temps_c]]} {
         error "$run_folder/passives.dat: [llength $rows] temperatures, not [llength [dict get $::charz::grid temps_c]]"

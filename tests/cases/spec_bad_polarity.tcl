@@ -9,3 +9,5 @@ idd_max_ma     1.0
 enc_max_e      4000
 gain_x1        1
 gain_x8        8
+iref_ua             10
+iref_tolerance_pct  3

@@ -10,3 +10,5 @@ enc_max_e      4000
 gain_x1        1
 gain_x8        8
 vdd_v          1.6
+iref_ua             10
+iref_tolerance_pct  3

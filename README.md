@@ -4,10 +4,11 @@ bookend-sizer is a Tcl tool that characterises, sizes, lays out and calibrates a
 charge-readout channel on sky130A. The channel is a charge-sensitive preamplifier followed by
 a gated integrator shaper with x1 and x8 outputs. You give it a spec dict, and it characterises
 the kit's devices, sizes the channel, writes the SPICE netlists, draws the layout in Magic Tcl
-and calibrates the trims. Today the characterisation step, the equation layer and the `csa`
-cell exist: the device tables in `tables/`, the noise and shaping formulas in `lib/eqn/`, and
-the csa as a hand-sized netlist with its layout script and benches. The size, netlist and
-calibrate steps are not built yet.
+and calibrates the trims. Today the characterisation step, the equation layer, the sizer and
+the netlister exist for the `csa` cell: the device tables in `tables/`, the noise and shaping
+formulas in `lib/eqn/`, the csa's sizes and predictions in `sizing/channel.tcl`, its netlist,
+its layout script, which draws those sizes, and its benches. The other cells and the
+calibrate step are not built yet.
 
 ## Tools
 
@@ -24,11 +25,13 @@ You need these on your machine:
 | command | what it does |
 |---|---|
 | `make` | runs the flow on the default spec, `spec/channel.tcl` |
-| `make test` | builds the layout and the device tables in `build/`, runs the tests, the guard-ring check and the lone-device gm check, and then the sign-off |
+| `make test` | builds the device tables, the sizes, the netlist and the layout in `build/`, runs the tests, the guard-ring check and the lone-device gm check, and then the sign-off |
 
 Today `make` checks and prints the spec, characterises the devices at the corners of
 `signoff/channel.limits.toml` and the crossings of `spec/crossings.toml` into `tables/` with
-the plot `doc/gm_id.png`, and builds the layout (`build/gds/`). You can check a spec of your own
+the plot `doc/gm_id.png`, sizes the csa into `sizing/channel.tcl` with the study's plots
+`doc/sizing_*.png`, writes `netlists/csa.spice` and `benches/csa_sizes.inc`, and builds the
+layout (`build/gds/`). The sizing is described in `doc/sizing.rst`. You can check a spec of your own
 with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help` lists the commands. The
 characterisation, its tables and its checks are described in `doc/characterisation.rst`.
 `tclsh bin/bookend example` prints the thesis's worked example beside the tool's figures, and
@@ -56,24 +59,27 @@ plain number in the unit that ends its key, except `polarity`.
 | `idd_max_ma` | limit of the quiescent supply current |
 | `enc_max_e` | noise limit of the x8 output, as ENC |
 | `gain_x1`, `gain_x8` | gains of the two outputs |
+| `iref_ua` | reference current into `iref`, from the chip's common bias |
+| `iref_tolerance_pct` | tolerance of that current, either way |
 
 ## Folders
 
 | folder | contents now |
 |---|---|
-| `bin/` | `bookend`, with the commands `flow`, `check`, `characterise`, `gm-check`, `gm`, `example`, `budget`, `layout` and `help` |
+| `bin/` | `bookend`, with the commands `flow`, `check`, `characterise`, `size`, `netlist`, `gm-check`, `gm`, `example`, `budget`, `layout` and `help` |
 | `lib/charz/` | the device characterisation: ngspice decks, the wrdata reader, the tables and their lookup, the lone-device check and the plot |
 | `lib/eqn/` | the equation layer: noise sources, ENC of CRRC2 and of the gated integrator, ENC from an ngspice noise table, the channel's ENC budget, deficit, slewing, settling, gain, x8/x1 gap and trim step |
-| `lib/sizer/` | not there yet (spec dict to sizes) |
-| `lib/netlist/` | not there yet (sizes to SPICE) |
+| `lib/sizer/` | spec dict to the csa's sizes and predictions, by gm/ID lookup and the equation layer, with the study's plots |
+| `lib/netlist/` | the csa's sizes to SPICE and to the benches' size parameters |
+| `sizing/` | `channel.tcl`, the sizes and predictions that `bookend size` writes, committed |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
 | `spec/` | `channel.tcl`, the default spec; `crossings.toml`, the crossings that the characterisation adds to the corners; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | device and passive tables written by `bookend characterise`, committed; sign-off compares them with the ones `make test` builds |
-| `netlists/` | `csa.spice`, hand-sized (see `doc/csa_sizing.rst`) |
-| `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) |
+| `netlists/` | `csa.spice`, written by `bookend netlist` from `sizing/channel.tcl` |
+| `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) and `csa_sizes.inc`, their size parameters, written by `bookend netlist` |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
 | `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
-| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the hand sizing of the csa and its results), `equations.rst` (the equation layer, the worked example and the budget at the hand-sized point), `design_review.rst` (the review table) and `runs/` (the scripts and inputs that made their figures) |
+| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the csa circuit and the measured results of its hand sizing), `sizing.rst` (the sizer, its study and the csa as sized, with the plots `sizing_*.png`), `equations.rst` (the equation layer, the worked example and the budget at the hand-sized point), `design_review.rst` (the review table) and `runs/` (the scripts and inputs that made their figures) |
 
 Everything built goes to `build/`, which `make clean` removes.
