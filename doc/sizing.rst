@@ -529,7 +529,7 @@ more than 20 % and are listed in ``signoff/pending``:
 
 - The deficit is 0.09 to 0.19 % higher in simulation than the model, Cd/(G0 Cf) plus the x1
   branch's Ct e^-x/(Cf gm R1), gives. The sizer's share of 0.35 % for the model leaves
-  room for it, and every corner and crossing stays under 0.5 %. The source of the extra part is
+  room for it, and every corner and crossing stays under 0.5 % on the schematic. The source of the extra part is
   not settled. The load's gate, which a 2 MΩ and 20 pF filter feeds, may be kicked through its
   gate-drain capacitance when the output falls.
 - GBP is predicted as gm/(Cf + CL), about 23 % above the simulation, and the closed-loop
@@ -539,10 +539,140 @@ more than 20 % and are listed in ``signoff/pending``:
   1,197 is 21 % high; at tt the prediction of 3,082 is 11 % low against 3,450. The load's output resistance is interpolated between the
   table's drain voltages of 0.2 and 0.5 V, and its VSD there is 0.22 V.
 
-Against the hand-sized csa (*CSA sizing*), the sized one is quieter by about 2 % in the noise
-bench at every corner, its deficit falls from 0.50 % to 0.33 % at tt and from 0.71 % to
-0.46 % at the fs, 85 °C crossing, and G0 at that crossing rises from 609 to 990. It costs a
-larger input (3,200 against 2,000 µm) and two more Cf units.
+The extracted csa at the five corners gives the table below, from ``signoff run
+signoff/channel.toml`` in CI (commit of this sizing), printed by ``tclsh doc/runs/csa_table.tcl
+build/signoff/channel/spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - unit
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - ``csa_idd``
+     - mA
+     - 0.7095
+     - 0.7109
+     - 0.7077
+     - 0.7107
+     - 0.7079
+   * - ``csa_reset_level``
+     - V
+     - 1.33
+     - 1.253
+     - 1.423
+     - 1.199
+     - 1.481
+   * - ``csa_floor``
+     - V
+     - 0.6107
+     - 0.7029
+     - 0.5337
+     - 0.6997
+     - 0.5318
+   * - ``csa_room``
+     - V
+     - 0.7196
+     - 0.5496
+     - 0.8896
+     - 0.4997
+     - 0.9495
+   * - ``csa_room_charge``
+     - pC
+     - 22.24
+     - 19.06
+     - 24.32
+     - 13.66
+     - 32.93
+   * - ``csa_g0``
+     - 
+     - 3449
+     - 3055
+     - 3708
+     - 3034
+     - 3607
+   * - ``csa_g0_ratio``
+     - 
+     - 10.66
+     - 10.59
+     - 10.14
+     - 8.293
+     - 12.51
+   * - ``csa_g0_fs_ratio``
+     - 
+     - 10.4
+     - 9.429
+     - 10.43
+     - 5.075
+     - 14.3
+   * - ``csa_gbp``
+     - rad/s
+     - 1.938e+08
+     - 1.643e+08
+     - 2.319e+08
+     - 1.984e+08
+     - 1.912e+08
+   * - ``csa_gbp_ratio``
+     - 
+     - 0.3994
+     - 0.3798
+     - 0.4226
+     - 0.3615
+     - 0.442
+   * - ``csa_rout``
+     - ohm
+     - 573.5
+     - 568.5
+     - 577.3
+     - 676.1
+     - 487.5
+   * - ``csa_slew``
+     - ns
+     - 48.97
+     - 51.4
+     - 46.51
+     - 52.3
+     - 45.83
+   * - ``csa_settle``
+     - ns
+     - 43.23
+     - 46.12
+     - 40.15
+     - 46.9
+     - 39.75
+   * - ``csa_fs_gain``
+     - 
+     - 1
+     - 1
+     - 1
+     - 0.9992
+     - 1
+   * - ``csa_deficit``
+     - %
+     - 0.391
+     - 0.38
+     - 0.412
+     - 0.492
+     - 0.329
+   * - ``csa_enc``
+     - e-
+     - 3106
+     - 3593
+     - 2711
+     - 3349
+     - 2929
+
+Against the hand-sized csa (*CSA sizing*, also extracted), the sized one has the same noise in
+the noise bench within 0.6 % at every corner (3,593 against 3,589 e- at ss_hot). Its deficit
+falls from 0.50 to 0.39 % at tt and from 0.63 to 0.49 % at sf_hot, and on the schematic from
+0.71 to 0.46 % at the fs, 85 °C crossing, where G0 at the reset level rises from 609 to 990.
+It costs a larger input (3,200 against 2,000 µm) and two more Cf units. Extraction adds
+about 0.07 % to the schematic's deficit, so the extracted deficit is 0.18 to 0.26 % above the
+model, and at sf_hot it comes within 0.01 % of the csa's 0.5 % share.
 
 Limits
 ------
