@@ -182,14 +182,18 @@ The runs named here are:
      - S
      - gm of gain8 about 2.4 mS or more, A0 at least 70 dB, R1x8 at least 10 Ro8, the C2x8 trim.
      - The formulas only: Ro8 and the OTA's (1 + CL/C2)/gm in τx8 (``eqn-budget-tau``) and
-       the gap tests of row 6. gain8 is not built.
+       the gap tests of row 6. The sizer's x8-path table gives each candidate's gap spread
+       with the simulated and the real resistor (*Sizing*), and the gain8 template's
+       closed-loop output resistance at tt is 4.38 kΩ against 4.33 kΩ predicted
+       (``chain-gain8-ro``). gain8 is not laid out.
    * - 17
      - change
      - A differential gain8 at 0.06 mA adds 1,900 to 3,200 e-.
      - S
      - A single cascoded input device at about 0.12 mA.
-     - ``eqn-term-gain8`` gives 1,415 e- at 2.4 mS and 85 °C with the noise gain 9/8. gain8
-       is not built.
+     - ``eqn-term-gain8`` gives 1,415 e- at 2.4 mS and 85 °C with the noise gain 9/8. gain8 is
+       a single cascoded nfet at 0.12 mA in its template, 2.30 mS at tt (``chain-gain8-gm``),
+       with A0 of 70 dB or more (``chain-gain8-a0``). It is not laid out.
    * - 18
      - change
      - A bias referenced to res_xhigh_po draws 1.25 mA at res low and 85 °C.
@@ -279,13 +283,17 @@ The runs named here are:
        resistance of gain8 and the OTA fill it; R1x8 ≥ 10 Ro8 can't hold.
      - S
      - The x8 path as one problem, with three candidates compared side by side.
-     - The τx8 formula only (``eqn-budget-tau``). gain8 and the integrators are not built.
+     - The τx8 formula (``eqn-budget-tau``, ``chain-tau-x8``), and the sizer's side-by-side
+       table of the three candidates (*Sizing*, ``doc/sizing_x8_path.png``). No point meets
+       every share at the default spec; the nearest and its failures are listed.
    * - 28
      - change
      - A class-A x8 OTA on 0.04 mA slews at x8 full scale and fails INL x8.
      - S
      - The OTAs and gain8 deliver C1·V/τ·(1 + CL/C2) at full scale without slewing.
-     - The formula only (``eqn-peak-current``). The integrators are not built.
+     - The formula (``eqn-peak-current``), and the sizer's peak-current check
+       (``chain-peak-past``) against 0.1 mA for the OTA. The integrator template's OTA is a
+       class-AB output; the linearity bench is not built.
    * - 29
      - change
      - ENC was budgeted at nominal τ; calibration adds Cf where τ is short. The row also put the

@@ -687,3 +687,45 @@ Limits
   slew figures will move with the real loads.
 - τ follows the kit's simulated resistor, which has no temperature coefficient (design review
   row 32). The real resistor's drift is left to the trim bank (part three).
+
+The x8 path and the integrators
+-------------------------------
+
+``bookend size`` then sizes gain8 and both integrators from the csa as sized, and
+``bookend netlist`` writes ``netlists/gain8.spice``, ``netlists/integrator_x1.spice`` and
+``netlists/integrator_x8.spice``. The cells are transistor-level templates: gain8 is an nfet
+input with a cascode into a cascoded pfet load, reset by a transmission gate across Cfb, and
+the integrator is an OTA with C1, R1 (res_xhigh_po_0p35) and a transmission-gate gate switch
+at its input, C2 with a transmission-gate reset as feedback. Neither is laid out yet, and
+neither is in the sign-off's cells.
+
+The sizer compares the three x8 paths of the plan at x = 2, 2.5 and 3, with every C2x8 and
+C2x1 of its grid of 0.35 pF units, and C1/C2 the whole number that puts full scale near 0.9 V
+at the output. At every corner and crossing it takes the whole ENC budget of lib/eqn (the csa
+as sized, gain8 with its noise gain, R1, the OTA, a DAC of 10 kΩ, kT/C2, the hold and both
+resets), τ of each branch with the csa's output resistance, Ro8 and the OTA's
+(1 + CL/C2)/gm, the x8/x1 gap with the simulated and with the real resistor, the x1 gain's
+spread over the corners at -20, 27 and 85 °C, the peak currents and the deficit with the x1
+branch as sized. A point must keep the gap's spread within the 4 % C2x8 trim, the gain's
+spread within 21 % (15 steps of 1.4 %), the peak currents within what the OTA (0.1 mA) and
+gain8 deliver, and the modelled deficit within 0.35 %. Candidate (b) takes gm8 from a
+constant-gm line on res_xhigh_po, so Ro8 follows the resistor.
+
+.. figure:: sizing_x8_path.png
+
+   ENC of x8 at the worst corner or crossing against C1x8 for each candidate and x, each
+   point with its best x1 branch (``bookend size -plots doc``). No point meets every share
+   at the default spec.
+
+No point meets every share. The OTA's (1 + CL/C2)/gm with C2x1 of 1 pF or more leaves R1x1 too
+small for the x1 branch's deficit term Ct e^-x/(Cf gm R1). The sizer then writes the point
+with the fewest failures and the least deficit, candidate (a) at x = 3 with C1x8 = 3 pF, and
+lists its failures in ``sizing/channel.tcl`` (``chain x8_path chosen_fails``) and in
+``signoff/pending``: the modelled deficit is 0.56 %, and ENC x8 is 3,645 to 4,200 e- at the
+five corners (4,619 e- at the fs, 85 °C crossing), above the row at ss_hot and sf_hot.
+
+``tests/chain.test`` simulates the sized gain8 and the x1 integrator at tt. gain8's input gm
+is 2.30 mS against 2.38 mS predicted and its closed-loop output resistance 4.38 kΩ against
+4.33 kΩ. The integrator's τ is 97.8 ns against 65.2 ns predicted, because the template's OTA
+is not the one the sizer models, and its A0 holds at rest (1.4e5) but not 1 V above it. Both
+misses are listed.

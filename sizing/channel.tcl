@@ -48,6 +48,9 @@ csa {
             enc_leakage_e          167.71
             enc_csa_e              2878.1
             enc_bench_e            3043.9
+            gm_sink_ms             8.7847
+            gm_load_ms             0.69737
+            sink_rs_ohm            437.77
             sink_share             0.27149
             load_share             0.074766
             g0                     3082.2
@@ -92,6 +95,9 @@ csa {
             enc_leakage_e          168.92
             enc_csa_e              2986.9
             enc_bench_e            3521.8
+            gm_sink_ms             7.8885
+            gm_load_ms             0.61175
+            sink_rs_ohm            509.72
             sink_share             0.25369
             load_share             0.070536
             g0                     2910.6
@@ -136,6 +142,9 @@ csa {
             enc_leakage_e          169.15
             enc_csa_e              2815.4
             enc_bench_e            2621
+            gm_sink_ms             9.7371
+            gm_load_ms             0.79508
+            sink_rs_ohm            369.21
             sink_share             0.28933
             load_share             0.078034
             g0                     3204.4
@@ -180,6 +189,9 @@ csa {
             enc_leakage_e          167.71
             enc_csa_e              3100.8
             enc_bench_e            3309.4
+            gm_sink_ms             7.9566
+            gm_load_ms             0.61162
+            sink_rs_ohm            513.68
             sink_share             0.24967
             load_share             0.069652
             g0                     2956.8
@@ -224,6 +236,9 @@ csa {
             enc_leakage_e          167.77
             enc_csa_e              2710.4
             enc_bench_e            2801.6
+            gm_sink_ms             9.674
+            gm_load_ms             0.79514
+            sink_rs_ohm            366.34
             sink_share             0.29572
             load_share             0.07946
             g0                     3111.1
@@ -268,6 +283,9 @@ csa {
             enc_leakage_e          167.77
             enc_csa_e              3600.5
             enc_bench_e            3725.1
+            gm_sink_ms             7.9262
+            gm_load_ms             0.61426
+            sink_rs_ohm            385.47
             sink_share             0.32627
             load_share             0.074481
             g0                     1197
@@ -312,6 +330,9 @@ csa {
             enc_leakage_e          167.71
             enc_csa_e              2344
             enc_bench_e            2498.8
+            gm_sink_ms             9.6829
+            gm_load_ms             0.79174
+            sink_rs_ohm            488.14
             sink_share             0.22536
             load_share             0.074696
             g0                     3536.6
@@ -332,6 +353,334 @@ csa {
             cf_cal_x2.5_pf         29.201
             enc_csa_x3_e           2512.3
             cf_cal_x3_pf           28.71
+        }
+    }
+}
+gain8 {
+    sizes {
+        input_fingers          15
+        input_l_um             0.5
+        current_ratio          11
+        cin_units              8
+        cfb_units              1
+        cap_w_um               15.66
+        ibias_ua               10.9
+    }
+}
+integrator_x1 {
+    sizes {
+        c1_units               9
+        c2_units               3
+        cap_w_um               13.08
+        r1_units               2
+        r1_l_um                0.73
+        gate_w_um              4
+        ota_ratio              4
+        ibias_ua               10.9
+    }
+}
+integrator_x8 {
+    sizes {
+        c1_units               9
+        c2_units               3
+        cap_w_um               13.08
+        r1_units               1
+        r1_l_um                0.94
+        gate_w_um              4
+        ota_ratio              4
+        ibias_ua               10.9
+    }
+}
+chain {
+    x8_path {
+        a {
+            label                  {gain8, R1x8 and C1x8}
+            result                 {no point meets every share}
+        }
+        b {
+            label                  {gain8 into C1x8, constant-gm bias}
+            result                 {no point meets every share}
+        }
+        c {
+            label                  {x16 ahead, C1x8/C2x8 halved}
+            result                 {no point meets every share}
+        }
+        chosen                 a
+        chosen_fails           {{the deficit with the x1 branch is 0.563 %, above the model's 0.35 %}}
+    }
+    predictions {
+        tt {
+            enc_x8_e               3909.8
+            enc_x1_e               13817
+            tau_x1_ns              66.661
+            tau_x8_ns              66.667
+            x_x1                   3.0003
+            x_x8                   3
+            ro8_ohm                4331.3
+            gap_pct                -0.32616
+            gm8_ms                 2.3783
+            gm_ota_ms              0.30279
+            noise_gain8            10.301
+            terms_x8 {
+                input                  2654.8
+                sink                   1383.3
+                load                   725.91
+                leakage                168.34
+                gain8                  1806.3
+                r1                     781.56
+                ota                    681.49
+                dac                    919.23
+                kt_c2                  559.66
+                hold                   523.51
+                gain8_reset            3.8361
+                csa_reset              1.2678
+            }
+            terms_x1 {
+                input                  2654.9
+                sink                   1383.3
+                load                   725.93
+                leakage                168.34
+                r1                     7746.2
+                ota                    5452.2
+                dac                    7354.1
+                kt_c2                  4477.2
+                hold                   4188
+                csa_reset              1.267
+            }
+        }
+        ss_hot {
+            enc_x8_e               4200
+            enc_x1_e               15210
+            tau_x1_ns              82.557
+            tau_x8_ns              82.342
+            x_x1                   2.4226
+            x_x8                   2.4289
+            ro8_ohm                4861.1
+            gap_pct                -0.25849
+            gm8_ms                 2.0871
+            gm_ota_ms              0.26562
+            noise_gain8            10.146
+            terms_x8 {
+                input                  2811.1
+                sink                   1415.9
+                load                   746.58
+                leakage                167.72
+                gain8                  2030
+                r1                     893.47
+                ota                    777.8
+                dac                    899.54
+                kt_c2                  640.73
+                hold                   634.88
+                gain8_reset            17.572
+                csa_reset              5.9601
+            }
+            terms_x1 {
+                input                  2808.3
+                sink                   1414.5
+                load                   745.83
+                leakage                167.72
+                r1                     8854.5
+                ota                    6216.1
+                dac                    7189.1
+                kt_c2                  5129
+                hold                   5082.1
+                csa_reset              6.0553
+            }
+        }
+        ff_cold {
+            enc_x8_e               3644.8
+            enc_x1_e               12533
+            tau_x1_ns              53.07
+            tau_x8_ns              53.655
+            x_x1                   3.7686
+            x_x8                   3.7275
+            ro8_ohm                3949.4
+            gap_pct                -0.4294
+            gm8_ms                 2.6567
+            gm_ota_ms              0.34615
+            noise_gain8            10.492
+            terms_x8 {
+                input                  2509.6
+                sink                   1349.9
+                load                   701.04
+                leakage                170.36
+                gain8                  1606.4
+                r1                     667.38
+                ota                    588.17
+                dac                    923.65
+                kt_c2                  486.12
+                hold                   427.64
+                gain8_reset            0.55512
+                csa_reset              0.18052
+            }
+            terms_x1 {
+                input                  2522.1
+                sink                   1356.6
+                load                   704.54
+                leakage                170.49
+                r1                     6638.8
+                ota                    4728.9
+                dac                    7426.1
+                kt_c2                  3885.1
+                hold                   3417.7
+                csa_reset              0.16292
+            }
+        }
+        sf_hot {
+            enc_x8_e               4060.3
+            enc_x1_e               13437
+            tau_x1_ns              69.951
+            tau_x8_ns              69.953
+            x_x1                   2.8591
+            x_x8                   2.8591
+            ro8_ohm                4989.5
+            gap_pct                -0.33
+            gm8_ms                 2.0951
+            gm_ota_ms              0.26636
+            noise_gain8            10.454
+            terms_x8 {
+                input                  2852.9
+                sink                   1425.5
+                load                   752.93
+                leakage                168.07
+                gain8                  1844.3
+                r1                     789.32
+                ota                    686.17
+                dac                    794.68
+                kt_c2                  577.97
+                hold                   508.44
+                gain8_reset            5.5903
+                csa_reset              1.8501
+            }
+            terms_x1 {
+                input                  2852.9
+                sink                   1425.5
+                load                   752.94
+                leakage                168.07
+                r1                     7830.3
+                ota                    5489.4
+                dac                    6357.5
+                kt_c2                  4623.7
+                hold                   4067.5
+                csa_reset              1.8498
+            }
+        }
+        fs_cold {
+            enc_x8_e               3806.1
+            enc_x1_e               14381
+            tau_x1_ns              62.582
+            tau_x8_ns              63.182
+            x_x1                   3.1958
+            x_x8                   3.1655
+            ro8_ohm                3849.7
+            gap_pct                -0.45188
+            gm8_ms                 2.6434
+            gm_ota_ms              0.34463
+            noise_gain8            10.176
+            terms_x8 {
+                input                  2480.7
+                sink                   1349
+                load                   699.29
+                leakage                168.73
+                gain8                  1797.1
+                r1                     767.89
+                ota                    678.25
+                dac                    1062.8
+                kt_c2                  543.95
+                hold                   538.98
+                gain8_reset            2.485
+                csa_reset              0.81842
+            }
+            terms_x1 {
+                input                  2491
+                sink                   1354.6
+                load                   702.17
+                leakage                168.81
+                r1                     7632
+                ota                    5448.3
+                dac                    8537.1
+                kt_c2                  4345.9
+                hold                   4306.2
+                csa_reset              0.75863
+            }
+        }
+        fs_hot {
+            enc_x8_e               4619
+            enc_x1_e               16037
+            tau_x1_ns              70.936
+            tau_x8_ns              74.755
+            x_x1                   2.8194
+            x_x8                   2.6754
+            ro8_ohm                4845.9
+            gap_pct                -1.2994
+            gm8_ms                 2.0935
+            gm_ota_ms              0.26692
+            noise_gain8            10.145
+            terms_x8 {
+                input                  3047.1
+                sink                   1740.5
+                load                   831.59
+                leakage                167.81
+                gain8                  2232.7
+                r1                     851.6
+                ota                    854.74
+                dac                    990.95
+                kt_c2                  665.55
+                hold                   659.47
+                gain8_reset            10.064
+                csa_reset              3.3144
+            }
+            terms_x1 {
+                input                  3112.7
+                sink                   1777.9
+                load                   849.48
+                leakage                168
+                r1                     8610.7
+                ota                    6985
+                dac                    8098.1
+                kt_c2                  5272.1
+                hold                   5223.9
+                csa_reset              2.3121
+            }
+        }
+        sf_cold {
+            enc_x8_e               3341.6
+            enc_x1_e               11972
+            tau_x1_ns              62.218
+            tau_x8_ns              59.651
+            x_x1                   3.2145
+            x_x8                   3.3528
+            ro8_ohm                3973.2
+            gap_pct                0.20801
+            gm8_ms                 2.6409
+            gm_ota_ms              0.34437
+            noise_gain8            10.493
+            terms_x8 {
+                input                  2322.7
+                sink                   1102.6
+                load                   634.81
+                leakage                169.23
+                gain8                  1483.7
+                r1                     710.28
+                ota                    543.02
+                dac                    850.54
+                kt_c2                  474.66
+                hold                   417.56
+                gain8_reset            1.3677
+                csa_reset              0.45266
+            }
+            terms_x1 {
+                input                  2280.4
+                sink                   1082.6
+                load                   623.26
+                leakage                168.86
+                r1                     6917.8
+                ota                    4265.1
+                dac                    6680.5
+                kt_c2                  3817.8
+                hold                   3358.5
+                csa_reset              0.6396
+            }
         }
     }
 }

@@ -210,6 +210,7 @@ proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled}
         tau_ns [expr {$tau*1e9}] x [expr {$window/$tau}] \
         enc_input_e $input enc_sink_e $sink enc_load_e $load_term enc_leakage_e $leakage \
         enc_csa_e [eqn::quadrature $input $sink $load_term $leakage] enc_bench_e $bench \
+        gm_sink_ms [expr {$gm_sink*1e3}] gm_load_ms [expr {$gm_load*1e3}] sink_rs_ohm $rs_ohm \
         sink_share $sink_share load_share $load_share \
         g0 $g0 g0_ratio [expr {$g0/[eqn::g0_least $cd $cf]}] \
         gbp_rad_s $gbp gbp_ratio [expr {$gbp/[eqn::gbp_least $cd $cf $tau_nominal]}] \

@@ -135,3 +135,54 @@ proc sizer::plot_corners {result png work} {
         "set key top left" \
         "plot [join $curves {, }]"] $work $png
 }
+
+# ENC of x8 at its worst corner against C1x8, one curve a candidate and x,
+# each point the best x1 branch for that C1x8
+proc sizer::plot_chain {chain_result png work} {
+    variable candidates
+    set best {}
+    foreach point [dict get $chain_result points] {
+        if {![dict exists $point worst_enc_x8_e]} {
+            continue
+        }
+        set key [list [dict get $point candidate] [dict get $point x]]
+        set c1x8 [format %.1f [expr {[dict get $point c1x8_f]*1e12}]]
+        set enc [dict get $point worst_enc_x8_e]
+        set feasible [expr {[llength [dict get $point fails]] == 0}]
+        if {![dict exists $best $key $c1x8] || $enc < [lindex [dict get $best $key $c1x8] 0]} {
+            dict set best $key $c1x8 [list $enc $feasible]
+        }
+    }
+    set data [file join $work chain.dat]
+    set text ""
+    set curves {}
+    set index 0
+    dict for {key rows} $best {
+        lassign $key name x
+        append text "# $name x $x\n"
+        foreach c1x8 [lsort -real [dict keys $rows]] {
+            lassign [dict get $rows $c1x8] enc feasible
+            set shown NaN
+            if {$feasible} {
+                set shown $enc
+            }
+            append text "$c1x8 $enc $shown\n"
+        }
+        append text "\n\n"
+        set colour [expr {$index + 1}]
+        set dash [lsearch -exact {a b c} $name]
+        lappend curves "'$data' index $index using 1:2 with lines lw 2 dt [expr {$dash + 1}] lc $colour title '($name) x = $x'" \
+            "'$data' index $index using 1:3 with points pt 7 ps 1.2 lc $colour notitle"
+        incr index
+    }
+    charz::write_file $data $text
+    run_gnuplot [list \
+        "set terminal pngcairo noenhanced size 900,560 font 'sans,11'" \
+        "set output '$png'" \
+        "set title 'x8 ENC at the worst corner or crossing; dots meet every share (bookend size)'" \
+        "set xlabel 'C1x8 (pF)'" \
+        "set ylabel 'ENC of x8 (e-)'" \
+        "set grid" \
+        "set key outside right" \
+        "plot [join $curves {, }]"] $work $png
+}

@@ -40,7 +40,7 @@ namespace eval sizer {
     }
 }
 
-foreach part {inputs csa write plot} {
+foreach part {inputs csa write plot chain} {
     source [file join $sizer::here $part.tcl]
 }
 unset part

@@ -1,0 +1,410 @@
+# x8 path and integrators
+
+namespace eval sizer {
+    # shares and parts of everything after the csa
+    variable chain {
+        gain8_current_ma    0.12
+        ota_current_ma      0.04
+        load_f              2e-12
+        output_swing_v      0.9
+        x8_full_scale_pc    1.25
+        trim_range_pct      4
+        bank_range_pct      21
+        x_choices           {2 2.5 3}
+        cap_unit_pf         0.35
+        c2x8_choices        {3 4 5 6 8 10 12 14 16 20 24 28}
+        c2x1_choices        {3 4 6 8 12 16}
+        r1_ohm_per_um       7370
+        r1_unit_most_ohm    10000
+        cin8_pf             4
+        gain8_extra_cp_f    0.3e-12
+        gain8_device        nfet_01v8
+        gain8_l_um          0.5
+        gain8_excess        0.3
+        gain8_a0            3162
+        ota_device          pfet_01v8
+        ota_l_um            0.5
+        ota_w_um            40
+        ota_excess          1.5
+        ota_a0              3162
+        ota_peak_ua         100
+        gate_ohm            300
+        gate_w_um           4
+        dac_density_v2_hz   1.66e-16
+        reset_lead_s        500e-9
+    }
+    variable candidates {
+        a {gain 8  constant_gm 0 resistor 1 label "gain8, R1x8 and C1x8"}
+        b {gain 8  constant_gm 1 resistor 0 label "gain8 into C1x8, constant-gm bias"}
+        c {gain 16 constant_gm 0 resistor 1 label "x16 ahead, C1x8/C2x8 halved"}
+    }
+}
+
+# R and C of a corner over tt; real takes the resistor with the model file's tc
+proc sizer::passive_scales {inputs corner real} {
+    set row [passive $inputs [dict get $corner name] [dict get $corner temp]]
+    set nominal [passive $inputs tt 27]
+    set column [expr {$real ? "r_unit_tc_kohm" : "r_unit_kohm"}]
+    list [expr {[dict get $row $column]/[dict get $nominal r_unit_kohm]}] \
+        [expr {[dict get $row c_unit_pf]/[dict get $nominal c_unit_pf]}]
+}
+
+# gm and gate capacitance of gain8's input and of one OTA input at a corner
+proc sizer::chain_devices {inputs corner gain8_w_um} {
+    variable chain
+    dict with chain {}
+    set name [dict get $corner name]
+    set i8 [expr {$gain8_current_ma*1e-3}]
+    set id_w8 [expr {$i8*1e6/$gain8_w_um}]
+    set gm8 [expr {[device $inputs $gain8_device $name $gain8_l_um 0.5 $id_w8 gm_id_per_v]*$i8}]
+    # the reset switch and the cascode's overlap add to the input's own Cgg
+    set cp8 [expr {[device $inputs $gain8_device $name $gain8_l_um 0.5 $id_w8 cgg_w_ff_um]*$gain8_w_um*1e-15
+        + $gain8_extra_cp_f}]
+    set i_ota [expr {$ota_current_ma*1e-3/2.0}]
+    set gm_ota [expr {[device $inputs $ota_device $name $ota_l_um 0.5 [expr {$i_ota*1e6/$ota_w_um}] gm_id_per_v]*$i_ota}]
+    dict create gm8 $gm8 cp8 $cp8 gm_ota $gm_ota
+}
+
+# Width of gain8's input: the one of least gain8 noise, (Cin + Cfb + Cp)/Cin
+# over sqrt(gm), at the worst hot corner or crossing, since more fingers add
+# gm and Cp together
+proc sizer::gain8_width {inputs} {
+    variable chain
+    set cin [expr {[dict get $chain cin8_pf]*1e-12}]
+    set best ""
+    foreach fingers {15 20 25 30 40 50 60 70 80 100 120} {
+        set worst 0.0
+        foreach corner [dict get $inputs corners] {
+            set devices [chain_devices $inputs $corner [expr {$fingers*10.0}]]
+            set noise [expr {($cin*9.0/8.0 + [dict get $devices cp8])/($cin*sqrt([dict get $devices gm8]))}]
+            set worst [expr {max($worst, $noise)}]
+        }
+        if {$best eq "" || $worst < $best_noise} {
+            set best $fingers
+            set best_noise $worst
+        }
+    }
+    expr {$best*10.0}
+}
+
+# One point of the chain: a candidate, x, C1x8 and C1x1 at tt, with every
+# corner's budget, time constants, gap and peak currents
+proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um} {
+    variable chain
+    variable candidates
+    dict with chain {}
+    set candidate [dict get $candidates $name]
+    set gain [dict get $candidate gain]
+    set window [expr {[dict get $spec window_ns]*1e-9}]
+    set tau [expr {$window/$x}]
+    set predictions [dict get $csa predictions]
+    set tt_corner [lindex [dict get $inputs corners] 0]
+    set tt [dict get $predictions tt]
+    set devices_tt [chain_devices $inputs $tt_corner $gain8_w_um]
+    set cin8 [expr {$cin8_pf*1e-12}]
+    set cfb8 [expr {$cin8/$gain}]
+
+    # resistances at tt that put each branch's tau at window/x
+    set cf_tt [expr {[dict get $tt cf_cal_x${x}_pf]*1e-12}]
+    set ct_tt [expr {[dict get $tt ct_pf]*1e-12}]
+    set rout_csa [expr {$ct_tt/([dict get $tt gm_in_ms]*1e-3*$cf_tt)}]
+    # C1/C2 a whole number of units that puts full scale near the output swing
+    set csa_swing [expr {[dict get $spec full_scale_pc]*1e-12/$cf_tt}]
+    set ratio [expr {max(1, round($output_swing_v/($csa_swing*(1.0 - exp(-$x)))))}]
+    set c1x8_units [expr {$c2x8_units*$ratio*8.0/$gain}]
+    if {$c1x8_units != round($c1x8_units)} {
+        return [dict create candidate $name x $x fails [list "C1x8 of $c1x8_units units is not whole"]]
+    }
+    set unit [expr {$cap_unit_pf*1e-12}]
+    set c1x1 [expr {$c2x1_units*$ratio*$unit}]
+    set c2x1 [expr {$c2x1_units*$unit}]
+    set c1x8 [expr {$c1x8_units*$unit}]
+    set c2x8 [expr {$c2x8_units*$unit}]
+    set rota1 [expr {(1.0 + $load_f/$c2x1)/[dict get $devices_tt gm_ota]}]
+    set rota8 [expr {(1.0 + $load_f/$c2x8)/[dict get $devices_tt gm_ota]}]
+    set ng8 [eqn::noise_gain $cin8 $cfb8 [dict get $devices_tt cp8]]
+    set ro8 [expr {$ng8/[dict get $devices_tt gm8]}]
+    set r1x1 [expr {$tau/$c1x1 - $gate_ohm - $rout_csa - $rota1}]
+    set r1x8 [expr {[dict get $candidate resistor] ? $tau/$c1x8 - $gate_ohm - $ro8 - $rota8 : 0.0}]
+    set result [dict create candidate $name x $x ratio $ratio c1x1_f $c1x1 c2x1_f $c2x1 c1x8_f $c1x8 c2x8_f $c2x8 \
+        r1x1_ohm $r1x1 r1x8_ohm $r1x8 cin8_f $cin8 cfb8_f $cfb8 gain $gain fails {}]
+    if {$r1x8 < 0} {
+        dict lappend result fails [format "gain8 and the OTA alone make tau x8 %.0f ns, above %.0f ns" \
+            [expr {($gate_ohm + $ro8 + $rota8)*$c1x8*1e9}] [expr {$tau*1e9}]]
+        return $result
+    }
+    if {$r1x1 < 0} {
+        return $result
+    }
+
+    # every corner: budget, gap with the simulated and with the real resistor, peaks
+    set worst_x8 0.0
+    set worst_deficit 0.0
+    set gaps {}
+    set real_gaps {}
+    set peak_ota 0.0
+    set peak8 0.0
+    foreach corner [dict get $inputs corners] {
+        set corner_name [dict get $corner name]
+        set p [dict get $predictions $corner_name]
+        set devices [chain_devices $inputs $corner $gain8_w_um]
+        lassign [passive_scales $inputs $corner 0] r_scale c_scale
+        set gm8 [dict get $devices gm8]
+        if {[dict get $candidate constant_gm]} {
+            set gm8 [expr {[dict get $devices_tt gm8]/$r_scale}]
+        }
+        set point [dict create temp_c [dict get $corner temp] window_s $window \
+            leakage_a [expr {[dict get $spec leakage_na]*1e-9}] reset_lead_s $reset_lead_s \
+            cd_f [expr {[dict get $spec cd_pf]*1e-12}] cgs_f [expr {[dict get $p cgs_pf]*1e-12}] \
+            cf_f [expr {[dict get $p cf_cal_x${x}_pf]*1e-12}] cbank_f 0 \
+            gm_in_siemens [expr {[dict get $p gm_in_ms]*1e-3}] sink_rs_ohm [dict get $p sink_rs_ohm] \
+            gm_sink_siemens [expr {[dict get $p gm_sink_ms]*1e-3}] \
+            gm_load_siemens [expr {[dict get $p gm_load_ms]*1e-3}] \
+            gain8 $gain gm8_siemens $gm8 gain8_excess $gain8_excess \
+            cin8_f [expr {$cin8*$c_scale}] cfb8_f [expr {$cfb8*$c_scale}] cp8_f [dict get $devices cp8] \
+            r1x1_ohm [expr {$r1x1*$r_scale}] c1x1_f [expr {$c1x1*$c_scale}] c2x1_f [expr {$c2x1*$c_scale}] \
+            r1x8_ohm [expr {$r1x8*$r_scale}] c1x8_f [expr {$c1x8*$c_scale}] c2x8_f [expr {$c2x8*$c_scale}] \
+            gate_ohm $gate_ohm gm_ota_x1_siemens [dict get $devices gm_ota] \
+            gm_ota_x8_siemens [dict get $devices gm_ota] ota_excess $ota_excess load_f $load_f \
+            dac_x1_v2_hz $dac_density_v2_hz dac_x8_v2_hz $dac_density_v2_hz]
+        set budget [eqn::budget $point]
+        dict set result corners $corner_name budget $budget
+
+        # deficit with the x1 branch as sized, against the csa's share for the model
+        set cd [dict get $point cd_f]
+        set cf_base [expr {[dict get $p cf_pf]*1e-12}]
+        set ct_base [expr {$cd + [dict get $point cgs_f] + $cf_base}]
+        set deficit [dict get [eqn::deficit $cd $ct_base $cf_base [dict get $p g0] \
+            [dict get $point gm_in_siemens] $window \
+            [list x1 [list [dict get $point r1x1_ohm] [dict get $budget tau_x1_s]]]] deficit]
+        dict set result corners $corner_name deficit_pct [expr {100.0*$deficit}]
+        set worst_deficit [expr {max($worst_deficit, 100.0*$deficit)}]
+        dict set result corners $corner_name gm8 $gm8
+        dict set result corners $corner_name gm_ota [dict get $devices gm_ota]
+        set worst_x8 [expr {max($worst_x8, [dict get $budget enc_x8_e])}]
+
+        # gap of x8 against x1
+        set ng [dict get $budget noise_gain8]
+        foreach real {0 1} {
+            set tau_x1 [dict get $budget tau_x1_s]
+            set tau_x8 [dict get $budget tau_x8_s]
+            if {$real} {
+                lassign [passive_scales $inputs $corner 1] real_scale
+                set extra [expr {($real_scale - $r_scale)*1.0}]
+                set tau_x1 [expr {$tau_x1 + $extra*$r1x1*$c1x1*$c_scale}]
+                set r8_extra [expr {$extra*$r1x8}]
+                if {[dict get $candidate constant_gm]} {
+                    set r8_extra [expr {$ro8*($real_scale - $r_scale)}]
+                }
+                set tau_x8 [expr {$tau_x8 + $r8_extra*$c1x8*$c_scale}]
+            }
+            set x1 [dict create cf_f 1 c1_f $c1x1 c2_f $c2x1 tau_s $tau_x1 window_s $window \
+                a0_integrator $ota_a0]
+            set x8 [dict create cf_f 1 gain $gain c1_f $c1x8 c2_f $c2x8 tau_s $tau_x8 \
+                window_s $window a0_integrator $ota_a0 a0_gain8 $gain8_a0 noise_gain8 $ng]
+            # the x8 integrator's C1/C2 is 8/G of the x1's, so the gain ahead counts as 8
+            set gap [expr {(1.0 + [eqn::gap $x1 $x8])*$gain/8.0 - 1.0}]
+            if {$real} {
+                dict set real_gaps $corner_name $gap
+            } else {
+                dict set gaps $corner_name $gap
+                dict set result corners $corner_name gap $gap
+            }
+        }
+
+        # peak currents at full scale of each output
+        set cf_corner [dict get $point cf_f]
+        set v1 [expr {[dict get $spec full_scale_pc]*1e-12/$cf_corner}]
+        set v8 [expr {$gain*$x8_full_scale_pc*1e-12/$cf_corner}]
+        set peak_ota [expr {max($peak_ota,
+            [eqn::peak_current [dict get $point c1x1_f] $v1 [dict get $budget tau_x1_s] $load_f [dict get $point c2x1_f]],
+            [eqn::peak_current [dict get $point c1x8_f] $v8 [dict get $budget tau_x8_s] $load_f [dict get $point c2x8_f]])}]
+        set peak8 [expr {max($peak8, [dict get $point c1x8_f]*$v8/[dict get $budget tau_x8_s])}]
+    }
+    # gain spread of x1 that the common bank must cover: every corner at
+    # -20, 27 and 85 C with the real resistor
+    set settled {}
+    foreach corner [dict get $inputs corners] {
+        set budget [dict get $result corners [dict get $corner name] budget]
+        set fixed [expr {[dict get $budget tau_x1_s] - $r1x1*[lindex [passive_scales $inputs $corner 0] 0]
+            *$c1x1*[lindex [passive_scales $inputs $corner 0] 1]}]
+        foreach temp {-20 27 85} {
+            set row [passive $inputs [dict get $corner name] $temp]
+            set r_real [expr {[dict get $row r_unit_tc_kohm]/[dict get [passive $inputs tt 27] r_unit_kohm]}]
+            set c_real [lindex [passive_scales $inputs $corner 0] 1]
+            set tau_real [expr {$fixed + $r1x1*$r_real*$c1x1*$c_real}]
+            lappend settled [expr {1.0 - exp(-$window/$tau_real)}]
+        }
+    }
+    set gain_spread [expr {100.0*([tcl::mathfunc::max {*}$settled]/[tcl::mathfunc::min {*}$settled] - 1.0)}]
+    dict set result gain_spread_pct $gain_spread
+    if {$gain_spread > $bank_range_pct} {
+        dict lappend result fails [format "the x1 gain spreads %.1f %% over corners and temperatures, beyond the bank's %g %%" \
+            $gain_spread $bank_range_pct]
+    }
+
+    set spread [dict get [eqn::gap_spread $gaps] spread]
+    set real_spread [dict get [eqn::gap_spread $real_gaps] spread]
+    dict set result worst_enc_x8_e $worst_x8
+    dict set result gap_spread_pct [expr {100.0*$spread}]
+    dict set result real_gap_spread_pct [expr {100.0*$real_spread}]
+    dict set result peak_ota_ua [expr {$peak_ota*1e6}]
+    dict set result peak_gain8_ua [expr {$peak8*1e6}]
+    dict set result current_ma [expr {$gain8_current_ma + 2.0*$ota_current_ma}]
+    variable shares
+    dict set result deficit_pct $worst_deficit
+    if {$worst_deficit > [dict get $shares deficit_pct]} {
+        dict lappend result fails [format "the deficit with the x1 branch is %.3f %%, above the model's %g %%" \
+            $worst_deficit [dict get $shares deficit_pct]]
+    }
+    if {$peak_ota*1e6 > $ota_peak_ua} {
+        dict lappend result fails [format "the OTAs must deliver %.0f uA, above %g uA" [expr {$peak_ota*1e6}] $ota_peak_ua]
+    }
+    if {$peak8 > $gain8_current_ma*1e-3} {
+        dict lappend result fails [format "gain8 must deliver %.0f uA, above its %g mA" [expr {$peak8*1e6}] $gain8_current_ma]
+    }
+    if {100.0*$real_spread > $trim_range_pct} {
+        dict lappend result fails [format "the x8/x1 gap spreads %.2f %% with the real resistor, beyond the %g %% trim" \
+            [expr {100.0*$real_spread}] $trim_range_pct]
+    }
+    return $result
+}
+
+# Least ENC of x8 among the points that meet every share
+proc sizer::best_chain {points} {
+    set best ""
+    foreach point $points {
+        if {[llength [dict get $point fails]] > 0 || ![dict exists $point worst_enc_x8_e]} {
+            continue
+        }
+        if {$best eq "" || [dict get $point worst_enc_x8_e] < [dict get $best worst_enc_x8_e]} {
+            set best $point
+        }
+    }
+    return $best
+}
+
+# Size the x8 path and the integrators: every candidate, x and C1
+proc sizer::size_chain {inputs spec csa} {
+    variable chain
+    variable candidates
+    set gain8_w_um [gain8_width $inputs]
+    set points {}
+    foreach name [dict keys $candidates] {
+        foreach x [dict get $chain x_choices] {
+            foreach c2x8_units [dict get $chain c2x8_choices] {
+                foreach c2x1_units [dict get $chain c2x1_choices] {
+                    lappend points [chain_point $inputs $spec $csa $name $x $c2x8_units $c2x1_units $gain8_w_um]
+                }
+            }
+        }
+    }
+    puts "sizer: [llength $points] points of the x8 path and integrators evaluated"
+
+    # the best of each candidate side by side, then the best of all
+    set table {}
+    foreach name [dict keys $candidates] {
+        set best [best_chain [lsearch -all -inline -index 1 $points $name]]
+        dict set table $name $best
+    }
+    # with no point that meets every share, the nearest is sized and its
+    # failures are written beside it
+    set best [best_chain $points]
+    if {$best eq ""} {
+        set best [chain_nearest $points]
+        if {$best eq ""} {
+            error "no point of the x8 path reaches a tau of window/x"
+        }
+        puts "sizer: no x8 path meets every share; the nearest fails: [join [dict get $best fails] {; }]"
+    }
+    puts [format "sizer: x8 path %s (%s), x = %g, C1x8 %.0f pF, C1x1 %.0f pF, ENC x8 %.0f e- at worst" \
+        [dict get $best candidate] [dict get $candidates [dict get $best candidate] label] [dict get $best x] \
+        [expr {[dict get $best c1x8_f]*1e12}] [expr {[dict get $best c1x1_f]*1e12}] [dict get $best worst_enc_x8_e]]
+    dict create best $best table $table gain8_w_um $gain8_w_um points $points
+}
+
+proc sizer::chain_nearest {points} {
+    set nearest ""
+    foreach point $points {
+        if {![dict exists $point worst_enc_x8_e]} {
+            continue
+        }
+        # fewest failures, then the least deficit, since that row binds at 1 %
+        set count [llength [dict get $point fails]]
+        if {$nearest eq "" || $count < [llength [dict get $nearest fails]]
+                || ($count == [llength [dict get $nearest fails]]
+                    && [dict get $point deficit_pct] < [dict get $nearest deficit_pct])} {
+            set nearest $point
+        }
+    }
+    return $nearest
+}
+
+# Sizes of gain8 and both integrators for the netlister
+proc sizer::chain_sizes {chain_result csa_choice} {
+    variable chain
+    dict with chain {}
+    set best [dict get $chain_result best]
+    set ibias [dict get $csa_choice ibias_ua]
+    set unit_w [format %.2f [expr {sqrt($cap_unit_pf*1e3/2.0) - 0.15}]]
+    set gain [dict get $best gain]
+    set cfb_units 1
+    set gain8 [dict create \
+        input_fingers [expr {int(round([dict get $chain_result gain8_w_um]/10.0))}] \
+        input_l_um $gain8_l_um current_ratio [expr {int(round($gain8_current_ma*1e3/$ibias))}] \
+        cin_units [expr {$gain*$cfb_units}] cfb_units $cfb_units \
+        cap_w_um [format %.2f [expr {sqrt(double($cin8_pf)/$gain*1e3/2.0) - 0.15}]] ibias_ua $ibias]
+    set result [dict create gain8 $gain8]
+    foreach output {x1 x8} {
+        set r1 [dict get $best r1${output}_ohm]
+        set units [expr {$r1 > 0 ? int(ceil($r1/$r1_unit_most_ohm)) : 0}]
+        set length [expr {$units > 0 ? [format %.2f [expr {$r1/$units/$r1_ohm_per_um}]] : 1.0}]
+        dict set result integrator_$output [dict create \
+            c1_units [expr {int(round([dict get $best c1${output}_f]/($cap_unit_pf*1e-12)))}] \
+            c2_units [expr {int(round([dict get $best c2${output}_f]/($cap_unit_pf*1e-12)))}] \
+            cap_w_um $unit_w r1_units $units r1_l_um $length gate_w_um $gate_w_um \
+            ota_ratio [expr {int(round($ota_current_ma*1e3/$ibias))}] ibias_ua $ibias]
+    }
+    return $result
+}
+
+# Predictions of the chain at every corner: ENC of both outputs with every
+# term, tau of each branch, x, the gap and the currents
+proc sizer::chain_predictions {chain_result} {
+    set best [dict get $chain_result best]
+    set predictions {}
+    dict for {corner figures} [dict get $best corners] {
+        set budget [dict get $figures budget]
+        dict set predictions $corner [dict create \
+            enc_x8_e [dict get $budget enc_x8_e] enc_x1_e [dict get $budget enc_x1_e] \
+            tau_x1_ns [expr {[dict get $budget tau_x1_s]*1e9}] tau_x8_ns [expr {[dict get $budget tau_x8_s]*1e9}] \
+            x_x1 [dict get $budget x_x1] x_x8 [dict get $budget x_x8] \
+            ro8_ohm [dict get $budget ro8_ohm] gap_pct [expr {100.0*[dict get $figures gap]}] \
+            gm8_ms [expr {[dict get $figures gm8]*1e3}] gm_ota_ms [expr {[dict get $figures gm_ota]*1e3}] \
+            noise_gain8 [dict get $budget noise_gain8] \
+            terms_x8 [dict get $budget terms_x8] terms_x1 [dict get $budget terms_x1]]
+    }
+    return $predictions
+}
+
+# The best point of each x8 candidate, side by side
+proc sizer::chain_table {chain_result} {
+    variable candidates
+    set table {}
+    dict for {name best} [dict get $chain_result table] {
+        set row [dict create label [dict get $candidates $name label]]
+        if {$best eq ""} {
+            dict set row result "no point meets every share"
+        } else {
+            foreach key {x worst_enc_x8_e deficit_pct gap_spread_pct real_gap_spread_pct gain_spread_pct
+                    peak_ota_ua peak_gain8_ua current_ma r1x8_ohm} {
+                dict set row $key [dict get $best $key]
+            }
+            dict set row c1x8_pf [expr {[dict get $best c1x8_f]*1e12}]
+        }
+        dict set table $name $row
+    }
+    dict set table chosen [dict get $chain_result best candidate]
+    dict set table chosen_fails [dict get $chain_result best fails]
+    return $table
+}

@@ -70,13 +70,13 @@ plain number in the unit that ends its key, except `polarity`.
 | `lib/charz/` | the device characterisation: ngspice decks, the wrdata reader, the tables and their lookup, the lone-device check and the plot |
 | `lib/eqn/` | the equation layer: noise sources, ENC of CRRC2 and of the gated integrator, ENC from an ngspice noise table, the channel's ENC budget, deficit, slewing, settling, gain, x8/x1 gap and trim step |
 | `lib/sizer/` | spec dict to the csa's sizes and predictions, by gm/ID lookup and the equation layer, with the study's plots |
-| `lib/netlist/` | the csa's sizes to SPICE and to the benches' size parameters |
+| `lib/netlist/` | sizes to SPICE for the csa, gain8 and the integrators, and the benches' size parameters |
 | `sizing/` | `channel.tcl`, the sizes and predictions that `bookend size` writes, committed |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
 | `spec/` | `channel.tcl`, the default spec; `crossings.toml`, the crossings that the characterisation adds to the corners; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | device and passive tables written by `bookend characterise`, committed; sign-off compares them with the ones `make test` builds |
-| `netlists/` | `csa.spice`, written by `bookend netlist` from `sizing/channel.tcl` |
+| `netlists/` | `csa.spice`, `gain8.spice`, `integrator_x1.spice` and `integrator_x8.spice`, written by `bookend netlist` from `sizing/channel.tcl` |
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) and `csa_sizes.inc`, their size parameters, written by `bookend netlist` |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
 | `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
