@@ -5,6 +5,7 @@ namespace import tcltest::*
 set tests_dir [file dirname [file normalize [info script]]]
 set root [file dirname $tests_dir]
 set cases [file join $tests_dir cases]
+source [file join $tests_dir helpers.tcl]
 set scratch [file join $root build tests chain]
 lappend auto_path [file join $root lib]
 package require sizer
@@ -18,50 +19,6 @@ set kit [file join $pdk_root sky130A libs.tech combined]
 
 file delete -force $scratch
 file mkdir $scratch
-
-proc failure {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance*abs($expected)}
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Keys listed in signoff/pending
-proc pending_keys {} {
-    set keys {}
-    foreach line [split [read_file [file join $::root signoff pending]] \n] {
-        if {[regexp {^([^#\s]\S*)} $line -> key]} {
-            lappend keys $key
-        }
-    }
-    return $keys
-}
-
-# A prediction within 20 % of the simulation and not listed, or outside and listed
-proc predicted_or_listed {simulated predicted key} {
-    set inside [near $predicted $simulated 0.20]
-    set listed [expr {$key in [pending_keys]}]
-    set off [format "%+.1f %%" [expr {100.0*($predicted/$simulated - 1.0)}]]
-    puts "    $key: predicted $predicted against simulated $simulated ($off)"
-    if {$inside != $listed} {
-        return ok
-    }
-    if {$inside} {
-        return "$key is met ($off) but still listed in signoff/pending"
-    }
-    return "the prediction is $off off and $key is not listed in signoff/pending"
-}
 
 set spec [dict create vdd_v 1.8 cd_pf 100 window_ns 200 full_scale_pc 10 polarity holes \
     leakage_na 30 idd_max_ma 1.0 enc_max_e 4000 gain_x1 1 gain_x8 8 iref_ua 10 iref_tolerance_pct 3]
@@ -224,19 +181,6 @@ test chain-integrator-tau {x1 integrator's tau at tt within 20 % of the predicti
     set predicted [expr {[dict get $chain_tt tau_x1_ns] - $rout*$c1*1e9}]
     predicted_or_listed [dict get $x1_figures tau_ns] $predicted sizer:integrator_tau
 } -result ok
-
-# A requirement met and not listed, or missed and listed in signoff/pending
-proc met_or_listed {met key what} {
-    set listed [expr {$key in [pending_keys]}]
-    if {$met && !$listed} {
-        return ok
-    }
-    if {!$met && $listed} {
-        puts "    listed miss $key: $what"
-        return ok
-    }
-    return [expr {$met ? "$key is met but still listed" : "$what, and $key is not listed"}]
-}
 
 test chain-integrator-a0 {x1 integrator's OTA has 70 dB or more at rest} -body {
     expr {[dict get $x1_figures a0] >= 3162}

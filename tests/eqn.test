@@ -5,6 +5,7 @@ namespace import tcltest::*
 set tests_dir [file dirname [file normalize [info script]]]
 set root [file dirname $tests_dir]
 set cases [file join $tests_dir cases]
+source [file join $tests_dir helpers.tcl]
 set scratch [file join $root build tests eqn]
 set bookend [file join $root bin bookend]
 lappend auto_path [file join $root lib]
@@ -13,17 +14,6 @@ package require charz
 
 file delete -force $scratch
 file mkdir $scratch
-
-proc failure {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance*abs($expected)}
-}
 
 # Run bookend, return exit status and output
 proc bookend {args} {
@@ -37,17 +27,6 @@ proc bookend {args} {
         regsub {\n?child process exited abnormally$} $output {} output
     }
     return [list $status $output]
-}
-
-# Keys listed in signoff/pending
-proc pending_keys {} {
-    set keys {}
-    foreach line [charz::read_lines [file join $::root signoff pending] "pending list"] {
-        if {[regexp {^([^#\s]\S*)} $line -> key]} {
-            lappend keys $key
-        }
-    }
-    return $keys
 }
 
 # A figure held to a document's value: within the tolerance and not listed,

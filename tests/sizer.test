@@ -5,6 +5,7 @@ namespace import tcltest::*
 set tests_dir [file dirname [file normalize [info script]]]
 set root [file dirname $tests_dir]
 set cases [file join $tests_dir cases]
+source [file join $tests_dir helpers.tcl]
 set scratch [file join $root build tests sizer]
 set bookend [file join $root bin bookend]
 lappend auto_path [file join $root lib]
@@ -20,17 +21,6 @@ set kit [file join $pdk_root sky130A libs.tech combined]
 file delete -force $scratch
 file mkdir $scratch
 
-proc failure {script} {
-    if {[catch {uplevel 1 $script} message]} {
-        return $message
-    }
-    return "no error"
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance*abs($expected)}
-}
-
 # Run bookend, return exit status and last line of output
 proc bookend {args} {
     set status 0
@@ -43,39 +33,6 @@ proc bookend {args} {
         regsub {\n?child process exited abnormally$} $output {} output
     }
     return [list $status [lindex [split [string trim $output] \n] end]]
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Keys listed in signoff/pending
-proc pending_keys {} {
-    set keys {}
-    foreach line [split [read_file [file join $::root signoff pending]] \n] {
-        if {[regexp {^([^#\s]\S*)} $line -> key]} {
-            lappend keys $key
-        }
-    }
-    return $keys
-}
-
-# A prediction within 20 % of the simulation and not listed, or outside and listed
-proc predicted_or_listed {simulated predicted key} {
-    set inside [near $predicted $simulated 0.20]
-    set listed [expr {$key in [pending_keys]}]
-    set off [format "%+.1f %%" [expr {100.0*($predicted/$simulated - 1.0)}]]
-    puts "    predicted $predicted against simulated $simulated ($off)"
-    if {$inside != $listed} {
-        return ok
-    }
-    if {$inside} {
-        return "$key is met ($off) but still listed in signoff/pending"
-    }
-    return "the prediction is $off off and $key is not listed in signoff/pending"
 }
 
 set default_spec [dict create vdd_v 1.8 cd_pf 100 window_ns 200 full_scale_pc 10 polarity holes \

@@ -1,0 +1,59 @@
+# Shared test procedures
+
+# Error message of a script that must fail, or a note that it passed
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance*abs($expected)}
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Keys listed in signoff/pending
+proc pending_keys {} {
+    set keys {}
+    foreach line [split [read_file [file join $::root signoff pending]] \n] {
+        if {[regexp {^([^#\s]\S*)} $line -> key]} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+# A prediction within 20 % of the simulation and not listed, or outside and listed
+proc predicted_or_listed {simulated predicted key} {
+    set inside [near $predicted $simulated 0.20]
+    set listed [expr {$key in [pending_keys]}]
+    set off [format "%+.1f %%" [expr {100.0*($predicted/$simulated - 1.0)}]]
+    puts "    $key: predicted $predicted against simulated $simulated ($off)"
+    if {$inside != $listed} {
+        return ok
+    }
+    if {$inside} {
+        return "$key is met ($off) but still listed in signoff/pending"
+    }
+    return "the prediction is $off off and $key is not listed in signoff/pending"
+}
+
+# A requirement met and not listed, or missed and listed in signoff/pending
+proc met_or_listed {met key what} {
+    set listed [expr {$key in [pending_keys]}]
+    if {$met && !$listed} {
+        return ok
+    }
+    if {!$met && $listed} {
+        puts "    listed miss $key: $what"
+        return ok
+    }
+    return [expr {$met ? "$key is met but still listed" : "$what, and $key is not listed"}]
+}
