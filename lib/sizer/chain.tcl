@@ -311,7 +311,7 @@ proc sizer::size_chain {inputs spec csa} {
     # failures are written beside it
     set best [best_chain $points]
     if {$best eq ""} {
-        set best [chain_nearest $points]
+        set best [nearest $points deficit_pct]
         if {$best eq ""} {
             error "no point of the x8 path reaches a tau of window/x"
         }
@@ -321,23 +321,6 @@ proc sizer::size_chain {inputs spec csa} {
         [dict get $best candidate] [dict get $candidates [dict get $best candidate] label] [dict get $best x] \
         [expr {[dict get $best c1x8_f]*1e12}] [expr {[dict get $best c1x1_f]*1e12}] [dict get $best worst_enc_x8_e]]
     dict create best $best table $table gain8_w_um $gain8_w_um points $points
-}
-
-proc sizer::chain_nearest {points} {
-    set nearest ""
-    foreach point $points {
-        if {![dict exists $point worst_enc_x8_e]} {
-            continue
-        }
-        # fewest failures, then the least deficit, since that row binds at 1 %
-        set count [llength [dict get $point fails]]
-        if {$nearest eq "" || $count < [llength [dict get $nearest fails]]
-                || ($count == [llength [dict get $nearest fails]]
-                    && [dict get $point deficit_pct] < [dict get $nearest deficit_pct])} {
-            set nearest $point
-        }
-    }
-    return $nearest
 }
 
 # Sizes of gain8 and both integrators for the netlister

@@ -220,7 +220,7 @@ proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled}
 }
 
 # All corners of a choice with its Cf, the worst ENC and what fails
-proc sizer::csa_candidate {inputs spec choice} {
+proc sizer::csa_candidate {inputs spec choice {least ""}} {
     variable shares
     variable search
     lassign [cf_units $inputs $choice $spec] units least_room
@@ -232,7 +232,9 @@ proc sizer::csa_candidate {inputs spec choice} {
         return $result
     }
     set x_nominal [dict get $shares x_nominal]
-    set least [least_settled $inputs $x_nominal]
+    if {$least eq ""} {
+        set least [least_settled $inputs $x_nominal]
+    }
     set low [expr {1.0 - [dict get $spec iref_tolerance_pct]/100.0}]
     set enc_share [expr {sqrt(max(0.0, [dict get $spec enc_max_e]**2 - [dict get $shares rest_enc_e]**2))}]
     set worst 0.0
@@ -289,6 +291,24 @@ proc sizer::best_candidate {candidates} {
 proc sizer::input_area {candidate} {
     set choice [dict get $candidate choice]
     expr {[dict get $choice input_fingers]*[dict get $choice input_l_um]}
+}
+
+# Candidate with the fewest failures, then the least of a figure; points
+# without that figure did not get that far
+proc sizer::nearest {points figure} {
+    set nearest ""
+    foreach point $points {
+        if {![dict exists $point $figure]} {
+            continue
+        }
+        set count [llength [dict get $point fails]]
+        if {$nearest eq "" || $count < [llength [dict get $nearest fails]]
+                || ($count == [llength [dict get $nearest fails]]
+                    && [dict get $point $figure] < [dict get $nearest $figure])} {
+            set nearest $point
+        }
+    }
+    return $nearest
 }
 
 # Device with the most room in the charge's direction over every corner;

@@ -31,6 +31,7 @@ proc sizer::size_csa {inputs spec} {
     # search every length, width and sink resistor; the other device is
     # studied with the charge that makes its output move its own way
     set other_spec [dict replace $spec polarity [expr {$polarity eq "holes" ? "electrons" : "holes"}]]
+    set least [least_settled $inputs [dict get $shares x_nominal]]
     set candidates {}
     set study {}
     foreach candidate_device [dict get $search devices] {
@@ -40,10 +41,10 @@ proc sizer::size_csa {inputs spec} {
                     set choice [dict create device $candidate_device input_l_um $l_um input_fingers $fingers \
                         sink_res_l_um $res_l ibias_ua $ibias_ua]
                     if {$candidate_device eq $device} {
-                        set candidate [csa_candidate $inputs $spec $choice]
+                        set candidate [csa_candidate $inputs $spec $choice $least]
                         lappend candidates $candidate
                     } else {
-                        set candidate [csa_candidate $inputs $other_spec $choice]
+                        set candidate [csa_candidate $inputs $other_spec $choice $least]
                     }
                     lappend study $candidate
                 }
@@ -53,15 +54,7 @@ proc sizer::size_csa {inputs spec} {
     puts "sizer: [llength $study] csa candidates evaluated"
     set best [best_candidate $candidates]
     if {$best eq ""} {
-        set least ""
-        foreach candidate $candidates {
-            set count [llength [dict get $candidate fails]]
-            if {$least eq "" || $count < [llength [dict get $least fails]]
-                    || ($count == [llength [dict get $least fails]]
-                        && [dict get $candidate score] < [dict get $least score])} {
-                set least $candidate
-            }
-        }
+        set least [nearest $candidates score]
         set choice [dict get $least choice]
         error [format "no csa size meets the spec (enc_max_e %s, idd_max_ma %s); the nearest, L %g um and %d fingers, fails: %s" \
             [dict get $spec enc_max_e] [dict get $spec idd_max_ma] [dict get $choice input_l_um] \
@@ -82,16 +75,19 @@ proc sizer::csa_predictions {inputs spec choice} {
     set x_nominal [dict get $shares x_nominal]
     set high [expr {1.0 + [dict get $spec iref_tolerance_pct]/100.0}]
     set low [expr {1.0 - [dict get $spec iref_tolerance_pct]/100.0}]
+    set least [least_settled $inputs $x_nominal]
+    set least_at {}
+    foreach x [dict get $shares x_study] {
+        dict set least_at $x [least_settled $inputs $x]
+    }
     set predictions {}
     foreach corner [dict get $inputs corners] {
         set name [dict get $corner name]
-        set least [least_settled $inputs $x_nominal]
         set figures [csa_corner $inputs $spec $choice $corner 1.0 $x_nominal $least]
         dict set figures idd_iref_high_ma [dict get [csa_corner $inputs $spec $choice $corner $high $x_nominal $least] idd_ma]
         dict set figures enc_csa_iref_low_e [dict get [csa_corner $inputs $spec $choice $corner $low $x_nominal $least] enc_csa_e]
         foreach x [dict get $shares x_study] {
-            set least_x [least_settled $inputs $x]
-            set at_x [csa_corner $inputs $spec $choice $corner 1.0 $x $least_x]
+            set at_x [csa_corner $inputs $spec $choice $corner 1.0 $x [dict get $least_at $x]]
             dict set figures enc_csa_x${x}_e [dict get $at_x enc_csa_e]
             dict set figures cf_cal_x${x}_pf [dict get $at_x cf_cal_pf]
         }
