@@ -25,8 +25,10 @@ The runs named here are:
   ``tclsh bin/bookend budget doc/runs/hand_point.tcl``, its ENC budget at the hand-sized
   point;
 - ``tclsh bin/bookend size spec/channel.tcl``, the sizer, with its predictions in
-  ``sizing/channel.tcl``, its tests ``tests/sizer.test`` and the schematic runs of the sized csa
-  at the corners and crossings in *Sizing*.
+  ``sizing/channel.tcl``, its tests ``tests/sizer.test`` and ``tests/chain.test`` and the
+  schematic runs of the sized csa at the corners and crossings in *Sizing*;
+- ``tclsh doc/runs/integrator_corners.tcl``, the sized integrators' bench at every corner and
+  crossing, run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -181,25 +183,31 @@ The runs named here are:
        gap by twice its budget.
      - S
      - gm of gain8 about 2.4 mS or more, A0 at least 70 dB, R1x8 at least 10 Ro8, the C2x8 trim.
-     - The formulas only: Ro8 and the OTA's (1 + CL/C2)/gm in τx8 (``eqn-budget-tau``) and
-       the gap tests of row 6. The sizer's x8-path table gives each candidate's gap spread
-       with the simulated and the real resistor (*Sizing*), and the gain8 template's
-       closed-loop output resistance at tt is 4.38 kΩ against 4.33 kΩ predicted
-       (``chain-gain8-ro``). gain8 is not laid out.
+     - Ro8 and the OTA's share in τx8 (``eqn-budget-tau``, ``chain-tau-x8``) and the gap tests
+       of row 6. The sizer's x8-path table gives each candidate's gap spread with the simulated
+       and the real resistor (*Sizing*); the chosen x16 path spreads 1.2 % (1.7 % with the real
+       resistor) against the 4 % C2x8 trim, which part three builds. The sized gain8's
+       closed-loop output resistance at tt is 8.31 kΩ against 8.24 kΩ predicted
+       (``chain-gain8-ro``) and its A0 3,700 at full swing (``chain-gain8-a0``). gain8 is not
+       laid out.
    * - 17
      - change
      - A differential gain8 at 0.06 mA adds 1,900 to 3,200 e-.
      - S
      - A single cascoded input device at about 0.12 mA.
      - ``eqn-term-gain8`` gives 1,415 e- at 2.4 mS and 85 °C with the noise gain 9/8. gain8 is
-       a single cascoded nfet at 0.12 mA in its template, 2.30 mS at tt (``chain-gain8-gm``),
-       with A0 of 70 dB or more (``chain-gain8-a0``). It is not laid out.
+       a single cascoded nfet at 0.12 mA in its template, 2.29 mS at tt (``chain-gain8-gm``),
+       drawing 0.129 mA with its biases (``chain-gain8-current``). Its term is 1,790 e- at
+       ss_hot in the budget of *Sizing*. It is not laid out.
    * - 18
      - change
      - A bias referenced to res_xhigh_po draws 1.25 mA at res low and 85 °C.
      - M
      - A bias that does not follow the resistor; the op bench run at that crossing.
-     - Nothing yet: the bias cell is not built.
+     - The sizer takes candidate (b)'s constant-gm gain8 at each corner with the real
+       resistor: it draws 0.20 mA at res low and 85 °C and puts the channel at 1.07 mA, so (b)
+       fails (``chain-current-constant-gm``, ``chain-current-past``). The bias cell is not
+       built.
    * - 19
      - change
      - gain8's reset leaves √(kT (Cin + Cfb)) unless it is released with rst_csa.
@@ -228,7 +236,7 @@ The runs named here are:
        switch's diffusion.
      - M
      - A PMOS or transmission-gate reset, or a clamp, and an over-range case on the benches.
-     - Nothing yet: gain8 is not built.
+     - gain8's template resets through a transmission gate. The over-range case is not built.
    * - 22
      - change
      - The csa's GBP is about 3.4e8 rad/s against the course notes' 1e9 rad/s.
@@ -256,7 +264,11 @@ The runs named here are:
      - S
      - A gate switch in series with each R1 that opens at the end of the window, a stated hold
        time, and the outputs read at its end.
-     - Nothing yet: the rule is a case row of ``signoff/pending``, beside the integrator's.
+     - The integrator template has the gate switch and holds its output; its bench reads the
+       held output 1 to 3 µs after the gate opens, with the droop and the recovery from the
+       hold capacitor's switch (0.49 to 0.95 µs) at every corner (*Sizing*,
+       ``doc/runs/integrator_corners.tcl``). The channel's benches are not built, so the case
+       row stays.
    * - 25
      - operation
      - The outputs have no stated load; a 2 pF sampling load adds (1 + CL/C2)/gm to R1 and
@@ -264,7 +276,10 @@ The runs named here are:
      - S
      - State the largest output load and put it on both outputs in every bench; size the OTAs
        and C2 for it, with an x8 trim if the gains still separate.
-     - Nothing yet: the rule is a case row of ``signoff/pending``, beside the integrator's.
+     - The sizer takes the 2 pF load in the OTA's share of each branch, Cc/(C2 gm1) +
+       CL/(C2 gm2) for the Miller OTA, and in the peak currents; the integrator benches carry
+       it (``chain-integrator-x1-tau``, ``chain-integrator-x8-tau``). The channel's benches are
+       not built, so the case row stays.
 
    * - 26
      - measured
@@ -275,8 +290,9 @@ The runs named here are:
        lever with its cost.
      - ``csa_enc`` at every corner. The sizer gives the csa's part at x = 2, 2.5 and 3 at
        every corner with that corner's τ and calibrated Cf (``doc/sizing_corners.png``), and
-       sizes the csa for a share of 3,464 e- that leaves 2,000 e- for the rest. The trade of
-       the whole chain is part two's.
+       sizes the csa for a share of 3,464 e- that leaves 2,000 e- for the rest. Part two
+       trades the chain: the x16 path at x = 2.5 is predicted at 3,036 to 3,887 e- at the five
+       corners and 4,396 e- at the fs, 85 °C crossing, which is listed (*Sizing*).
    * - 27
      - change
      - The x8 branch can't reach its τ with C1x8 = 20 pF, because the closed-loop output
@@ -284,16 +300,19 @@ The runs named here are:
      - S
      - The x8 path as one problem, with three candidates compared side by side.
      - The τx8 formula (``eqn-budget-tau``, ``chain-tau-x8``), and the sizer's side-by-side
-       table of the three candidates (*Sizing*, ``doc/sizing_x8_path.png``). No point meets
-       every share at the default spec; the nearest and its failures are listed.
+       table of the three candidates (*Sizing*, ``doc/sizing_x8_path.png``). The sizer chooses
+       (c), a gain of 16 ahead, where R1x8 (21.5 kΩ) is most of τx8; the sized x8 integrator's
+       τ at tt is 62.1 ns against 62.7 ns predicted (``chain-integrator-x8-tau``).
    * - 28
      - change
      - A class-A x8 OTA on 0.04 mA slews at x8 full scale and fails INL x8.
      - S
      - The OTAs and gain8 deliver C1·V/τ·(1 + CL/C2) at full scale without slewing.
      - The formula (``eqn-peak-current``), and the sizer's peak-current check
-       (``chain-peak-past``) against 0.1 mA for the OTA. The integrator template's OTA is a
-       class-AB output; the linearity bench is not built.
+       (``chain-peak-past``) against 0.1 mA for the OTA. The integrator's OTA has a class AB
+       output; at full scale its gain is within 0.5 % of a tenth step's at tt
+       (``chain-integrator-x8-linear``) but up to 1.17 % off at ss_hot, which is listed. The
+       channel's linearity bench is not built.
    * - 29
      - change
      - ENC was budgeted at nominal τ; calibration adds Cf where τ is short. The row also put the

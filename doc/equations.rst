@@ -171,14 +171,22 @@ A missing or unknown key fails.
      - gain8's gain, input device, the noise its own load adds, and its capacitors
    * - ``r1x1_ohm``, ``c1x1_f``, ``c2x1_f``, ``r1x8_ohm``, ``c1x8_f``, ``c2x8_f``, ``gate_ohm``
      - the integrators' branches and the gate switch
-   * - ``gm_ota_x1_siemens``, ``gm_ota_x8_siemens``, ``ota_excess``, ``load_f``
-     - the OTAs and the output load
+   * - ``gm_ota_x1_siemens``, ``gm_ota_x8_siemens``, ``ota_excess``
+     - each OTA's input device and the noise that the rest of the OTA adds to the pair
+   * - ``ota_x1_ohm``, ``ota_x8_ohm``
+     - each OTA's share of its branch's resistance, (1 + CL/C2)/gm for a single stage
+       (``eqn::ota_single``) or Cc/(C2 gm1) + CL/(C2 gm2) for a Miller OTA (``eqn::ota_miller``)
+   * - ``hold_x1_f``, ``hold_x8_f``, ``hold_excess``
+     - the capacitance that sets the held output's noise bandwidth (CL for a single stage, the
+       feedback factor times Cc for a Miller OTA) and the excess of the held output's noise
+       over (2/3) kT/C
    * - ``dac_x1_v2_hz``, ``dac_x8_v2_hz``
      - the pedestal DACs' output density at each integrator's reference
 
 The time constants include the source that drives each branch:
-τx1 = (R1x1 + Rgate + Ct/(gm Cf) + (1 + CL/C2x1)/gm_ota) C1x1 and
-τx8 = (R1x8 + Rgate + Ro8 + (1 + CL/C2x8)/gm_ota) C1x8, with Ro8 = (Cin + Cfb + Cp)/(Cfb gm8).
+τx1 = (R1x1 + Rgate + Ct/(gm Cf) + Rota,x1) C1x1 and
+τx8 = (R1x8 + Rgate + Ro8 + Rota,x8) C1x8, with Ro8 = (Cin + Cfb + Cp)/(Cfb gm8) and Rota the
+OTA's share.
 Each branch's terms then use its own τ.
 
 .. list-table::
@@ -205,14 +213,16 @@ Each branch's terms then use its own τ.
    * - ``kt_c2``
      - √(kT/C2) at the output, referred by Cf C2/(G C1 (1 - e^-x))
    * - ``hold``
-     - the OTA's output noise in the hold, (2/3) kT (1 + excess)/CL, referred like kT/C2
+     - the OTA's output noise in the hold, (2/3) kT (1 + excess)/C, referred like kT/C2, with
+       C the hold capacitance of the point
    * - ``gain8_reset``
      - √(kT (Cin + Cfb))/Cfb at gain8's output, by e^(-lead/τx8)
    * - ``csa_reset``
      - √(kT Cf), by e^(-lead/τ)
 
 The ``hold`` term is not in the plan's table. The converter samples the output while the
-integrator holds, and a single-stage OTA then shows about kT/CL of its own noise.
+integrator holds, and the OTA then shows about kT/C of its own noise: C is CL for a single
+stage and the feedback factor times the Miller capacitance for a Miller OTA.
 
 Budget at the hand-sized point
 ------------------------------

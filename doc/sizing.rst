@@ -693,39 +693,761 @@ The x8 path and the integrators
 
 ``bookend size`` then sizes gain8 and both integrators from the csa as sized, and
 ``bookend netlist`` writes ``netlists/gain8.spice``, ``netlists/integrator_x1.spice`` and
-``netlists/integrator_x8.spice``. The cells are transistor-level templates: gain8 is an nfet
-input with a cascode into a cascoded pfet load, reset by a transmission gate across Cfb, and
-the integrator is an OTA with C1, R1 (res_xhigh_po_0p35) and a transmission-gate gate switch
-at its input, C2 with a transmission-gate reset as feedback. Neither is laid out yet, and
-neither is in the sign-off's cells.
+``netlists/integrator_x8.spice``. The cells are transistor-level templates. Neither is laid out
+yet (so R1 has no dummies drawn), and neither is in the sign-off's cells.
 
-The sizer compares the three x8 paths of the plan at x = 2, 2.5 and 3, with every C2x8 and
-C2x1 of its grid of 0.35 pF units, and C1/C2 the whole number that puts full scale near 0.9 V
-at the output. At every corner and crossing it takes the whole ENC budget of lib/eqn (the csa
-as sized, gain8 with its noise gain, R1, the OTA, a DAC of 10 kΩ, kT/C2, the hold and both
-resets), τ of each branch with the csa's output resistance, Ro8 and the OTA's
-(1 + CL/C2)/gm, the x8/x1 gap with the simulated and with the real resistor, the x1 gain's
-spread over the corners at -20, 27 and 85 °C, the peak currents and the deficit with the x1
-branch as sized. A point must keep the gap's spread within the 4 % C2x8 trim, the gain's
-spread within 21 % (15 steps of 1.4 %), the peak currents within what the OTA (0.1 mA) and
-gain8 deliver, and the modelled deficit within 0.35 %. Candidate (b) takes gm8 from a
-constant-gm line on res_xhigh_po, so Ro8 follows the resistor.
+- gain8 is one cascoded nfet input into a cascoded pfet load, with Cin and Cfb of MiM and a
+  transmission-gate reset across Cfb. Its load is ``current_ratio`` units of ``ibias`` and its
+  biases take 1.25 units more.
+- The integrator is R1 (res_xhigh_po_0p35 units in series), C1 and the gate switch in series
+  at the OTA's inverting input, and C2 with its reset switch as feedback. The OTA is a folded
+  cascode with a native nfet_03v3_nvt input pair, which takes a reference from 0.5 V (x1, whose
+  output rises) to 1.3 V (x8, whose output falls), a class AB output pair and a Miller
+  capacitor that shrinks with C2/(C1 + C2). In hold and in reset a second Miller capacitor of
+  2.9 pF is switched in, so that the held loop is stable at a feedback factor near one and
+  its output noise is low. The OTA draws ``ota_ratio`` times ``ibias``.
+
+The sizes, from ``tclsh bin/bookend size spec/channel.tcl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sizes
+   * - gain8
+     - 15 fingers of 10/0.5 µm at 0.12 mA (11 units of 10.9 µA); Cin 16 and Cfb 1 MiM unit of
+       11.03 µm (0.25 pF), so G = 16
+   * - integrator_x1
+     - C1 3 and C2 1 unit of 13.08 µm (1.05 and 0.35 pF); R1 6 units of 1.16 µm (50 kΩ); gate
+       switch nfet 4 µm, pfet 16 µm; OTA 3 units of 10.9 µA; reference 0.5 V
+   * - integrator_x8
+     - C1 6 and C2 4 units (2.1 and 1.4 pF); R1 3 units of 1.0 µm (21.5 kΩ); the same gate
+       switch and OTA; reference 1.3 V
+
+The search
+~~~~~~~~~~
+
+The sizer compares the plan's three x8 paths at x = 2, 2.5 and 3, with every C2x8 and C2x1 of
+its grid of 0.35 pF units and C1/C2 the whole number that puts full scale near 0.9 V at the
+output. C1 and C2 stay within what the OTA was simulated stable with (C1 0.7 to 4 pF, C2 0.35
+to 2 pF). At every corner and crossing it takes:
+
+- the whole ENC budget of lib/eqn, that is the csa as sized, gain8 with its noise gain, R1 with
+  the gate switch, the OTA at its input, a DAC of 10 kΩ at each reference (a stand-in until
+  part three), kT/C2, the held output's noise and both resets;
+- τ of each branch with the csa's output resistance or Ro8 and the OTA's share of the branch;
+- the x8/x1 gap with the simulated and with the real resistor, and the x1 gain's spread over
+  the corners at -20, 27 and 85 °C;
+- the peak currents at full scale, the deficit with the x1 branch as sized, and the channel's
+  current with ``iref`` 3 % high.
+
+A point must keep the gap's spread within the 4 % C2x8 trim, the gain's spread within 21 %
+(15 steps of 1.4 %), the peak currents within what the OTA (0.1 mA) and gain8 deliver, the
+modelled deficit within 0.35 % and the channel within 1.0 mA. The deficit's branch term takes
+the branch's whole resistance (R1, the gate switch and the OTA's share), which leaves out the
+csa's own output resistance and so errs high. The channel's current is the csa's 0.741 mA,
+gain8's load and biases, two OTAs and 0.05 mA for the bias cell, every mirror with ``iref``
+3 % high. The constant-gm line of candidate (b) follows the real resistor instead, so its
+current is taken at each corner's temperature with the model file's tc1.
+
+The OTA model follows the template:
+
+- gm1 of one input device is its side current over n kT/q with n = 1.4, because the tables hold
+  no native device. 4.1 µA a side gives 0.113 mS at tt.
+- gm2 of the output pair (pfet_01v8 and nfet_01v8 at their rest current) is looked up in the
+  tables.
+- The OTA's share of the branch is Cc/(C2 gm1) + CL/(C2 gm2), the Miller form. The single-stage
+  (1 + CL/C2)/gm1 of the plan was 2.7 to 3 times the simulated share.
+- The OTA's input noise is 8kT/(3 gm1) times 1 + 4.3, and the held output's noise is
+  (2/3) kT (1 + 10.8)/(Cc + Cc_hold). Both excess factors come from runs that injected each
+  device's thermal noise as an ac current (x8 at tt and ss_hot). Those runs were made outside
+  CI and are not in the repository, so the noise model is listed in ``signoff/pending``
+  (``sizer:ota_noise``).
+
+The candidates
+~~~~~~~~~~~~~~
+
+The table gives each candidate's best point, or the point nearest to meeting every share
+where none does, with its ENC terms at its worst corner. It is printed by ``tclsh
+doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - (a) gain8, R1x8 and C1x8
+     - (b) gain8 into C1x8, constant-gm bias
+     - (c) x16 ahead, C1x8/C2x8 halved
+   * - ``result``
+     - meets every share
+     - nearest
+     - meets every share
+   * - ``x``
+     - 2.5
+     - 3
+     - 2.5
+   * - ``c1x8_pf``
+     - 3.15
+     - 3.15
+     - 2.1
+   * - ``c2x8_pf``
+     - 1.05
+     - 1.05
+     - 1.4
+   * - ``r1x8_ohm``
+     - 1.268e+04
+     - 0
+     - 2.218e+04
+   * - ``worst_corner``
+     - fs_hot
+     - fs_hot
+     - fs_hot
+   * - ``worst_enc_x8_e``
+     - 4914
+     - 5994
+     - 4396
+   * - ``deficit_pct``
+     - 0.3051
+     - 0.2902
+     - 0.3051
+   * - ``gap_spread_pct``
+     - 1.927
+     - 6.348
+     - 1.217
+   * - ``real_gap_spread_pct``
+     - 2.89
+     - 3.926
+     - 1.709
+   * - ``gain_spread_pct``
+     - 16.02
+     - 10.76
+     - 16.02
+   * - ``peak_ota_ua``
+     - 45.53
+     - 92.06
+     - 50.89
+   * - ``peak_gain8_ua``
+     - 14.44
+     - 29.19
+     - 19.46
+   * - ``current_ma``
+     - 0.2564
+     - 0.3298
+     - 0.2564
+   * - ``channel_current_ma``
+     - 0.9974
+     - 1.071
+     - 0.9974
+   * - ENC ``input`` at the worst corner
+     - 2882
+     - 3806
+     - 2900
+   * - ENC ``sink`` at the worst corner
+     - 1646
+     - 2174
+     - 1656
+   * - ENC ``load`` at the worst corner
+     - 786.7
+     - 1039
+     - 791.4
+   * - ENC ``leakage`` at the worst corner
+     - 167.8
+     - 172.6
+     - 167.8
+   * - ENC ``gain8`` at the worst corner
+     - 2146
+     - 2412
+     - 2052
+   * - ENC ``r1`` at the worst corner
+     - 1094
+     - 234
+     - 723.7
+   * - ENC ``ota`` at the worst corner
+     - 2009
+     - 2611
+     - 1010
+   * - ENC ``dac`` at the worst corner
+     - 952.3
+     - 1238
+     - 479
+   * - ENC ``kt_c2`` at the worst corner
+     - 704.7
+     - 627.2
+     - 607.8
+   * - ENC ``hold`` at the worst corner
+     - 1116
+     - 992.8
+     - 1078
+   * - ENC ``gain8_reset`` at the worst corner
+     - 27.32
+     - 0.1252
+     - 24.2
+   * - ENC ``csa_reset`` at the worst corner
+     - 8.903
+     - 0.04122
+     - 8.114
+
+(b) fails: the channel draws 1.071 mA with iref 3 % high, above 1 mA.
+
+The sizer takes the point of least ENC at the worst corner or crossing among those that meet
+every share, which is candidate (c) at x = 2.5. Candidate (b) would have the least noise,
+because it has no R1x8 and takes C1x8 at 3.15 pF, but its constant-gm gain8 draws 0.20 mA at
+res low and 85 °C and puts the channel at 1.07 mA. Candidate (a) holds C1x8 at 3.15 pF, where
+R1x8 plus Ro8 plus the OTA fill τx8, and its OTA and R1 terms are 1.5 to 2 times those of (c). (c) puts
+a gain of 16 ahead, so the terms after gain8 are divided by 16, and its gap spreads least
+(1.2 %, 1.7 % with the real resistor), because R1x8 is most of τx8.
 
 .. figure:: sizing_x8_path.png
 
    ENC of x8 at the worst corner or crossing against C1x8 for each candidate and x, each
-   point with its best x1 branch (``bookend size -plots doc``). No point meets every share
-   at the default spec.
+   point with its best x1 branch (``bookend size -plots doc``). Dots meet every share.
 
-No point meets every share. The OTA's (1 + CL/C2)/gm with C2x1 of 1 pF or more leaves R1x1 too
-small for the x1 branch's deficit term Ct e^-x/(Cf gm R1). The sizer then writes the point
-with the fewest failures and the least deficit, candidate (a) at x = 3 with C1x8 = 3 pF, and
-lists its failures in ``sizing/channel.tcl`` (``chain x8_path chosen_fails``) and in
-``signoff/pending``: the modelled deficit is 0.56 %, and ENC x8 is 3,645 to 4,200 e- at the
-five corners (4,619 e- at the fs, 85 °C crossing), above the row at ss_hot and sf_hot.
+The x1 branch is set by the deficit. Its term Ct e^-x/(Cf gm R) wants the branch's resistance
+high, so C1x1 is the least the grid and the template allow (3 units, 1.05 pF, with R1x1 of
+50 kΩ). The x1 output's own ENC is then 21,400 to 27,000 e- at the five corners, mostly R1, the OTA and the hold,
+which only the x1 stretch row asks about.
 
-``tests/chain.test`` simulates the sized gain8 and the x1 integrator at tt. gain8's input gm
-is 2.30 mS against 2.38 mS predicted and its closed-loop output resistance 4.38 kΩ against
-4.33 kΩ. The integrator's τ is 97.8 ns against 65.2 ns predicted, because the template's OTA
-is not the one the sizer models, and its A0 holds at rest (1.4e5) but not 1 V above it. Both
-misses are listed.
+The ENC budget
+~~~~~~~~~~~~~~
+
+Term by term, in electrons, at ss_hot and at the fs, 85 °C, 1.71 V crossing, each with its own
+τ and the Cf that calibration picks there (``tclsh doc/runs/chain_table.tcl sizing/channel.tcl
+budget ss_hot fs_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - x8 ss_hot
+     - x1 ss_hot
+     - x8 fs_hot
+     - x1 fs_hot
+   * - ``input``
+     - 2603
+     - 2606
+     - 2900
+     - 2935
+   * - ``sink``
+     - 1311
+     - 1313
+     - 1656
+     - 1677
+   * - ``load``
+     - 691.2
+     - 692.1
+     - 791.4
+     - 801
+   * - ``leakage``
+     - 168.8
+     - 168.8
+     - 167.8
+     - 167.7
+   * - ``gain8``
+     - 1787
+     - 
+     - 2052
+     - 
+   * - ``r1``
+     - 730.3
+     - 1.771e+04
+     - 723.7
+     - 1.772e+04
+   * - ``ota``
+     - 878.5
+     - 1.407e+04
+     - 1010
+     - 1.636e+04
+   * - ``dac``
+     - 416.4
+     - 6671
+     - 479
+     - 7757
+   * - ``kt_c2``
+     - 588.7
+     - 9408
+     - 607.8
+     - 9648
+   * - ``hold``
+     - 1044
+     - 8598
+     - 1078
+     - 8817
+   * - ``gain8_reset``
+     - 54.78
+     - 
+     - 24.2
+     - 
+   * - ``csa_reset``
+     - 19.12
+     - 18.77
+     - 8.114
+     - 6.713
+   * - total
+     - 3887
+     - 2.698e+04
+     - 4396
+     - 2.872e+04
+
+At the five corners ENC x8 is predicted at 3,036 to 3,887 e-, within the 4,000 e- row. At the
+fs, 85 °C crossing it is 4,396 e-, since the csa alone takes 3,600 e- there; that is listed
+(``sizer:x8_fs_hot``). The csa and gain8 are 3,490 e- of the 3,887 e- at ss_hot, and the held
+output's noise is the largest of the rest.
+
+Predictions at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Printed by ``tclsh doc/runs/sizing_table.tcl sizing/channel.tcl -cell chain`` with the figures
+named in its first column. The gains are before trim, with the corner's Cf alone. The currents
+are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bias cell's
+0.05 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - sf_cold
+   * - ``enc_x8_e``
+     - 3635
+     - 3887
+     - 3422
+     - 3831
+     - 3489
+     - 4396
+     - 3036
+   * - ``enc_x1_e``
+     - 2.406e+04
+     - 2.698e+04
+     - 2.136e+04
+     - 2.438e+04
+     - 2.397e+04
+     - 2.872e+04
+     - 2.037e+04
+   * - ``tau_x1_ns``
+     - 80
+     - 101.5
+     - 61.9
+     - 83.6
+     - 75.07
+     - 83.43
+     - 76.17
+   * - ``tau_x8_ns``
+     - 80
+     - 101.9
+     - 62
+     - 82.56
+     - 76.49
+     - 86.15
+     - 74.45
+   * - ``x_x8``
+     - 2.5
+     - 1.963
+     - 3.226
+     - 2.422
+     - 2.615
+     - 2.321
+     - 2.686
+   * - ``gap_pct``
+     - -0.569
+     - -0.6777
+     - -0.6032
+     - -0.283
+     - -0.9379
+     - -1.343
+     - -0.1261
+   * - ``gain_x1_v_pc``
+     - 0.08899
+     - 0.07435
+     - 0.1053
+     - 0.09959
+     - 0.08038
+     - 0.07854
+     - 0.1017
+   * - ``gain_x8_v_pc``
+     - 0.7078
+     - 0.5908
+     - 0.8372
+     - 0.7945
+     - 0.637
+     - 0.6199
+     - 0.8124
+   * - ``gm8_ms``
+     - 2.378
+     - 2.087
+     - 2.657
+     - 2.095
+     - 2.643
+     - 2.094
+     - 2.641
+   * - ``ro8_ohm``
+     - 8242
+     - 9243
+     - 7522
+     - 9502
+     - 7321
+     - 9214
+     - 7568
+   * - ``gm_ota_ms``
+     - 0.1129
+     - 0.0946
+     - 0.1338
+     - 0.0946
+     - 0.1338
+     - 0.0946
+     - 0.1338
+   * - ``gm_ota_out_ms``
+     - 0.4133
+     - 0.3612
+     - 0.4747
+     - 0.3612
+     - 0.4745
+     - 0.3613
+     - 0.4743
+   * - ``ota_x1_ohm``
+     - 2.426e+04
+     - 2.654e+04
+     - 2.241e+04
+     - 3.033e+04
+     - 1.953e+04
+     - 2.654e+04
+     - 2.242e+04
+   * - ``ota_x8_ohm``
+     - 7368
+     - 8192
+     - 6702
+     - 9139
+     - 5982
+     - 8191
+     - 6705
+   * - ``peak_x1_ua``
+     - 26.59
+     - 20.39
+     - 36.36
+     - 28.38
+     - 25.45
+     - 22.9
+     - 31.15
+   * - ``peak_x8_ua``
+     - 38.47
+     - 30.32
+     - 50.89
+     - 40.3
+     - 37.28
+     - 33.1
+     - 44.69
+   * - ``peak_gain8_ua``
+     - 15.84
+     - 13.34
+     - 19.46
+     - 15.41
+     - 16.4
+     - 14.56
+     - 17.09
+   * - ``gain8_current_ma``
+     - 0.1375
+     - 0.1375
+     - 0.1375
+     - 0.1375
+     - 0.1375
+     - 0.1375
+     - 0.1375
+   * - ``ota_current_ma``
+     - 0.03368
+     - 0.03368
+     - 0.03368
+     - 0.03368
+     - 0.03368
+     - 0.03368
+     - 0.03368
+   * - ``chain_current_ma``
+     - 0.2564
+     - 0.2564
+     - 0.2564
+     - 0.2564
+     - 0.2564
+     - 0.2564
+     - 0.2564
+
+Simulation
+~~~~~~~~~~
+
+``tests/chain.test`` simulates the sized gain8 and both integrators at tt, each loaded as in
+the channel (gain8 with the x8 branch, each integrator with 2 pF) and driven at full scale
+with a 10 ns ramp, which stands for the csa's rise time. gain8's input gm is 2.29 mS against
+2.38 mS predicted, Ro8 8.31 kΩ against 8.24 kΩ, its current 0.129 mA against 0.134 mA and its
+A0 8,900 at rest and 3,700 at full swing. The integrators' τ is 72.4 ns (x1) and 62.1 ns (x8)
+against 79.5 and 62.7 ns predicted without the source's resistance, their A0 is 2.6e5 or more
+over the 0.9 V swing, and each draws 30 to 32 µA against 32.7 µA.
+
+The same bench at every corner and crossing is run outside CI by ``tclsh
+doc/runs/integrator_corners.tcl``. ``tau_pred_ns`` and ``gain_pred`` are the sizer's τ without
+the source's resistance and 1 - e^(-200 ns/τ); the bench's gains are the output over
+(C1/C2) times the step, read at the end of the window, for a full-scale step and a tenth of
+it. The droop is taken from 1 to 3 µs after the gate opens, and the pedestal at 1 µs.
+
+integrator_corners: running 14 ngspice decks, 3 at a time
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ``corner``
+     - ``tau_pred_ns``
+     - ``tau_small_ns``
+     - ``gain_pred``
+     - ``gain_ratio_small``
+     - ``gain_ratio``
+     - ``a0``
+     - ``a0_high``
+     - ``high_v``
+     - ``droop_mv``
+     - ``recovery_ns``
+     - ``pedestal_mv``
+     - ``peak_out_ma``
+     - ``idd_ma``
+     - ``ron_gate_ohm``
+   * - x1
+     - tt
+     - 79.53
+     - 72.38
+     - 0.9191
+     - 0.9484
+     - 0.9443
+     - 3.789e+05
+     - 3.608e+05
+     - 0.8997
+     - -0.376
+     - 583
+     - 10.91
+     - 0.03996
+     - 0.03048
+     - 287.7
+   * - x1
+     - ss_hot
+     - 101
+     - 93.12
+     - 0.8621
+     - 0.8932
+     - 0.8882
+     - 2.783e+05
+     - 2.985e+05
+     - 0.8996
+     - -0.319
+     - 683.2
+     - 8.079
+     - 0.03325
+     - 0.03058
+     - 454
+   * - x1
+     - ff_cold
+     - 61.48
+     - 53.52
+     - 0.9613
+     - 0.9833
+     - 0.9799
+     - 4.299e+05
+     - 4.569e+05
+     - 0.8996
+     - -0.414
+     - 820.7
+     - 14.41
+     - 0.04716
+     - 0.03046
+     - 170.4
+   * - x1
+     - sf_hot
+     - 83.11
+     - 72.91
+     - 0.9099
+     - 0.9479
+     - 0.9435
+     - 2.718e+05
+     - 2.813e+05
+     - 0.8996
+     - -0.432
+     - 813.2
+     - 11.84
+     - 0.04044
+     - 0.03079
+     - 350.3
+   * - x1
+     - fs_cold
+     - 74.62
+     - 69.78
+     - 0.9315
+     - 0.9534
+     - 0.9484
+     - 4.565e+05
+     - 5.246e+05
+     - 0.8997
+     - -0.358
+     - 628.7
+     - 9.997
+     - 0.03885
+     - 0.03024
+     - 234.4
+   * - x1
+     - fs_hot
+     - 82.87
+     - 75.2
+     - 0.9105
+     - 0.9431
+     - 0.9363
+     - 2.257e+05
+     - -1.953e+04
+     - 0.8687
+     - -8.505
+     - 2866
+     - -0.2182
+     - 0.03623
+     - 0.03077
+     - 371.4
+   * - x1
+     - sf_cold
+     - 75.76
+     - 69.12
+     - 0.9286
+     - 0.9548
+     - 0.9512
+     - 4.352e+05
+     - 4.383e+05
+     - 0.8997
+     - -0.29
+     - 523.9
+     - 11.51
+     - 0.04384
+     - 0.02962
+     - 278.8
+   * - x8
+     - tt
+     - 62.69
+     - 62.15
+     - 0.9588
+     - 0.97
+     - 0.965
+     - 3.012e+05
+     - 2.658e+05
+     - 0.8999
+     - 0.4206
+     - 811.9
+     - -18.99
+     - 0.04279
+     - 0.03221
+     - 357.4
+   * - x8
+     - ss_hot
+     - 79.94
+     - 81.34
+     - 0.9181
+     - 0.9277
+     - 0.9169
+     - 1.89e+05
+     - 1.657e+05
+     - 0.8999
+     - 0.3581
+     - 639.9
+     - -17.01
+     - 0.03758
+     - 0.03202
+     - 440.7
+   * - x8
+     - ff_cold
+     - 48.14
+     - 44.06
+     - 0.9843
+     - 0.9923
+     - 0.9902
+     - 3.831e+05
+     - 3.381e+05
+     - 0.8999
+     - 0.4726
+     - 948.8
+     - -22.15
+     - 0.04556
+     - 0.03253
+     - 287.6
+   * - x8
+     - sf_hot
+     - 65.05
+     - 61.73
+     - 0.9538
+     - 0.9689
+     - 0.9599
+     - 1.736e+05
+     - 1.501e+05
+     - 0.8999
+     - 0.4665
+     - 923.3
+     - -20.05
+     - 0.03549
+     - 0.03235
+     - 452.4
+   * - x8
+     - fs_cold
+     - 59.1
+     - 60.2
+     - 0.9661
+     - 0.9735
+     - 0.9666
+     - 4.241e+05
+     - 3.722e+05
+     - 0.8999
+     - 0.4173
+     - 809.7
+     - -18.78
+     - 0.04451
+     - 0.03215
+     - 282.4
+   * - x8
+     - fs_hot
+     - 64.26
+     - 64.27
+     - 0.9555
+     - 0.9674
+     - 0.9566
+     - 1.889e+05
+     - 1.443e+05
+     - 0.8981
+     - -3.698
+     - 2734
+     - -24.43
+     - 0.03934
+     - 0.03231
+     - 347.5
+   * - x8
+     - sf_cold
+     - 60.51
+     - 60.45
+     - 0.9633
+     - 0.9728
+     - 0.9697
+     - 3.397e+05
+     - 3.155e+05
+     - 0.8999
+     - 0.3524
+     - 490.3
+     - -13.84
+     - 0.04354
+     - 0.03151
+     - 405.6
+
+- τ is within 14 % of the prediction at every point.
+- A full-scale step's gain is 0.36 to 0.72 % (x1) and 0.22 to 1.17 % (x8) below a tenth step's,
+  because the first stage can drive the small Miller capacitor with half its tail at most and
+  the error at the inverting input reaches 90 to 160 mV at the step. This is listed
+  (``sizer:integrator_corner_linear``); the channel's INL rows are not measured yet.
+- When the gate opens, the hold capacitor's switch kicks the Miller node, and the output
+  recovers to within 0.5 mV of its held value in 0.49 to 0.95 µs. The hold time is therefore stated as 2 µs or
+  more with the outputs read at its end, never in its first microsecond. The droop after that
+  is 0.29 to 0.47 mV over 2 µs, except at the fs, 85 °C crossing, where the lvt switches at the
+  inverting input leak, the x1 output falls 8.5 mV (x8 3.7 mV) and never settles within 0.5 mV
+  before 2.7 µs. There, x1 also reaches only
+  0.87 V of its swing. Both are listed (``sizer:integrator_fs_hot``).
+- The gate switch's on-resistance is 170 to 454 Ω at both references, against the 300 Ω that
+  the sizer adds to R1. The gate, hold and reset switches leave a pedestal of up to 14 mV (x1)
+  and -24 mV (x8), which the pedestal DAC of part three must take with the offsets
+  (``sizer:integrator_pedestal``).

@@ -361,33 +361,33 @@ gain8 {
         input_fingers          15
         input_l_um             0.5
         current_ratio          11
-        cin_units              8
+        cin_units              16
         cfb_units              1
-        cap_w_um               15.66
+        cap_w_um               11.03
         ibias_ua               10.9
     }
 }
 integrator_x1 {
     sizes {
-        c1_units               9
-        c2_units               3
+        c1_units               3
+        c2_units               1
         cap_w_um               13.08
-        r1_units               2
-        r1_l_um                0.73
+        r1_units               6
+        r1_l_um                1.16
         gate_w_um              4
-        ota_ratio              4
+        ota_ratio              3
         ibias_ua               10.9
     }
 }
 integrator_x8 {
     sizes {
-        c1_units               9
-        c2_units               3
+        c1_units               6
+        c2_units               4
         cap_w_um               13.08
-        r1_units               1
-        r1_l_um                0.94
+        r1_units               3
+        r1_l_um                1
         gate_w_um              4
-        ota_ratio              4
+        ota_ratio              3
         ibias_ua               10.9
     }
 }
@@ -395,291 +395,455 @@ chain {
     x8_path {
         a {
             label                  {gain8, R1x8 and C1x8}
-            result                 {no point meets every share}
+            result                 {meets every share}
+            x                      2.5
+            worst_enc_x8_e         4914.4
+            deficit_pct            0.30508
+            gap_spread_pct         1.9265
+            real_gap_spread_pct    2.8897
+            gain_spread_pct        16.025
+            peak_ota_ua            45.532
+            peak_gain8_ua          14.438
+            current_ma             0.25639
+            channel_current_ma     0.99737
+            r1x8_ohm               12680
+            c1x8_pf                3.15
+            c2x8_pf                1.05
+            worst_corner           fs_hot
+            terms_x8 {
+                input                  2882.5
+                sink                   1646.5
+                load                   786.67
+                leakage                167.84
+                gain8                  2145.6
+                r1                     1094
+                ota                    2008.9
+                dac                    952.27
+                kt_c2                  704.73
+                hold                   1115.5
+                gain8_reset            27.321
+                csa_reset              8.9031
+            }
+            fails                  {}
         }
         b {
             label                  {gain8 into C1x8, constant-gm bias}
-            result                 {no point meets every share}
+            result                 nearest
+            x                      3
+            worst_enc_x8_e         5994.2
+            deficit_pct            0.29017
+            gap_spread_pct         6.3482
+            real_gap_spread_pct    3.9256
+            gain_spread_pct        10.755
+            peak_ota_ua            92.062
+            peak_gain8_ua          29.192
+            current_ma             0.32976
+            channel_current_ma     1.0707
+            r1x8_ohm               0
+            c1x8_pf                3.15
+            c2x8_pf                1.05
+            worst_corner           fs_hot
+            terms_x8 {
+                input                  3806.4
+                sink                   2174.2
+                load                   1038.8
+                leakage                172.63
+                gain8                  2412.5
+                r1                     234.04
+                ota                    2611.4
+                dac                    1237.9
+                kt_c2                  627.18
+                hold                   992.75
+                gain8_reset            0.12516
+                csa_reset              0.041221
+            }
+            fails                  {{the channel draws 1.071 mA with iref 3 % high, above 1 mA}}
         }
         c {
             label                  {x16 ahead, C1x8/C2x8 halved}
-            result                 {no point meets every share}
+            result                 {meets every share}
+            x                      2.5
+            worst_enc_x8_e         4395.9
+            deficit_pct            0.30508
+            gap_spread_pct         1.2167
+            real_gap_spread_pct    1.709
+            gain_spread_pct        16.025
+            peak_ota_ua            50.893
+            peak_gain8_ua          19.46
+            current_ma             0.25639
+            channel_current_ma     0.99737
+            r1x8_ohm               22185
+            c1x8_pf                2.1
+            c2x8_pf                1.4
+            worst_corner           fs_hot
+            terms_x8 {
+                input                  2899.8
+                sink                   1656.4
+                load                   791.4
+                leakage                167.79
+                gain8                  2052.1
+                r1                     723.68
+                ota                    1010.5
+                dac                    479
+                kt_c2                  607.81
+                hold                   1077.8
+                gain8_reset            24.198
+                csa_reset              8.1142
+            }
+            fails                  {}
         }
-        chosen                 a
-        chosen_fails           {{the deficit with the x1 branch is 0.563 %, above the model's 0.35 %}}
+        chosen                 c
+        chosen_fails           {}
     }
     predictions {
         tt {
-            enc_x8_e               3909.8
-            enc_x1_e               13817
-            tau_x1_ns              66.661
-            tau_x8_ns              66.667
-            x_x1                   3.0003
-            x_x8                   3
-            ro8_ohm                4331.3
-            gap_pct                -0.32616
+            enc_x8_e               3634.6
+            enc_x1_e               24065
+            tau_x1_ns              80
+            tau_x8_ns              80
+            x_x1                   2.5
+            x_x8                   2.5
+            ro8_ohm                8242
+            gap_pct                -0.56899
             gm8_ms                 2.3783
-            gm_ota_ms              0.30279
-            noise_gain8            10.301
+            gm_ota_ms              0.11288
+            gm_ota_out_ms          0.41332
+            ota_x1_ohm             24256
+            ota_x8_ohm             7367.7
+            noise_gain8            19.602
+            gain_x1_v_pc           0.088988
+            gain_x8_v_pc           0.70785
+            peak_x1_ua             26.589
+            peak_x8_ua             38.469
+            peak_gain8_ua          15.84
+            gain8_current_ma       0.13753
+            ota_current_ma         0.033681
+            chain_current_ma       0.25639
             terms_x8 {
-                input                  2654.8
-                sink                   1383.3
-                load                   725.91
-                leakage                168.34
-                gain8                  1806.3
-                r1                     781.56
-                ota                    681.49
-                dac                    919.23
-                kt_c2                  559.66
-                hold                   523.51
-                gain8_reset            3.8361
-                csa_reset              1.2678
+                input                  2476.3
+                sink                   1290.2
+                load                   677.09
+                leakage                167.71
+                gain8                  1625.3
+                r1                     651.33
+                ota                    768.48
+                dac                    434.67
+                kt_c2                  510.88
+                hold                   905.89
+                gain8_reset            13.249
+                csa_reset              4.4654
             }
             terms_x1 {
-                input                  2654.9
-                sink                   1383.3
-                load                   725.93
-                leakage                168.34
-                r1                     7746.2
-                ota                    5452.2
-                dac                    7354.1
-                kt_c2                  4477.2
-                hold                   4188
-                csa_reset              1.267
+                input                  2476.3
+                sink                   1290.2
+                load                   677.09
+                leakage                167.71
+                r1                     15769
+                ota                    12296
+                dac                    6954.7
+                kt_c2                  8174.1
+                hold                   7470.2
+                csa_reset              4.4654
             }
         }
         ss_hot {
-            enc_x8_e               4200
-            enc_x1_e               15210
-            tau_x1_ns              82.557
-            tau_x8_ns              82.342
-            x_x1                   2.4226
-            x_x8                   2.4289
-            ro8_ohm                4861.1
-            gap_pct                -0.25849
+            enc_x8_e               3887.2
+            enc_x1_e               26977
+            tau_x1_ns              101.52
+            tau_x8_ns              101.9
+            x_x1                   1.97
+            x_x8                   1.9627
+            ro8_ohm                9243.2
+            gap_pct                -0.67769
             gm8_ms                 2.0871
-            gm_ota_ms              0.26562
-            noise_gain8            10.146
+            gm_ota_ms              0.0946
+            gm_ota_out_ms          0.36121
+            ota_x1_ohm             26545
+            ota_x8_ohm             8192
+            noise_gain8            19.291
+            gain_x1_v_pc           0.074351
+            gain_x8_v_pc           0.59077
+            peak_x1_ua             20.389
+            peak_x8_ua             30.315
+            peak_gain8_ua          13.336
+            gain8_current_ma       0.13753
+            ota_current_ma         0.033681
+            chain_current_ma       0.25639
             terms_x8 {
-                input                  2811.1
-                sink                   1415.9
-                load                   746.58
-                leakage                167.72
-                gain8                  2030
-                r1                     893.47
-                ota                    777.8
-                dac                    899.54
-                kt_c2                  640.73
-                hold                   634.88
-                gain8_reset            17.572
-                csa_reset              5.9601
+                input                  2602.7
+                sink                   1310.9
+                load                   691.24
+                leakage                168.8
+                gain8                  1787
+                r1                     730.3
+                ota                    878.5
+                dac                    416.43
+                kt_c2                  588.69
+                hold                   1043.9
+                gain8_reset            54.781
+                csa_reset              19.119
             }
             terms_x1 {
-                input                  2808.3
-                sink                   1414.5
-                load                   745.83
-                leakage                167.72
-                r1                     8854.5
-                ota                    6216.1
-                dac                    7189.1
-                kt_c2                  5129
-                hold                   5082.1
-                csa_reset              6.0553
+                input                  2606
+                sink                   1312.6
+                load                   692.12
+                leakage                168.76
+                r1                     17712
+                ota                    14074
+                dac                    6671.4
+                kt_c2                  9407.8
+                hold                   8597.6
+                csa_reset              18.773
             }
         }
         ff_cold {
-            enc_x8_e               3644.8
-            enc_x1_e               12533
-            tau_x1_ns              53.07
-            tau_x8_ns              53.655
-            x_x1                   3.7686
-            x_x8                   3.7275
-            ro8_ohm                3949.4
-            gap_pct                -0.4294
+            enc_x8_e               3422.2
+            enc_x1_e               21359
+            tau_x1_ns              61.898
+            tau_x8_ns              62.003
+            x_x1                   3.2311
+            x_x8                   3.2257
+            ro8_ohm                7522.5
+            gap_pct                -0.60321
             gm8_ms                 2.6567
-            gm_ota_ms              0.34615
-            noise_gain8            10.492
+            gm_ota_ms              0.13384
+            gm_ota_out_ms          0.47466
+            ota_x1_ohm             22409
+            ota_x8_ohm             6701.9
+            noise_gain8            19.985
+            gain_x1_v_pc           0.10528
+            gain_x8_v_pc           0.83718
+            peak_x1_ua             36.359
+            peak_x8_ua             50.893
+            peak_gain8_ua          19.46
+            gain8_current_ma       0.13753
+            ota_current_ma         0.033681
+            chain_current_ma       0.25639
             terms_x8 {
-                input                  2509.6
-                sink                   1349.9
-                load                   701.04
-                leakage                170.36
-                gain8                  1606.4
-                r1                     667.38
-                ota                    588.17
-                dac                    923.65
-                kt_c2                  486.12
-                hold                   427.64
-                gain8_reset            0.55512
-                csa_reset              0.18052
+                input                  2371.7
+                sink                   1275.7
+                load                   662.52
+                leakage                168.88
+                gain8                  1485.3
+                r1                     569.58
+                ota                    668.61
+                dac                    448.4
+                kt_c2                  442.97
+                hold                   785.47
+                gain8_reset            1.9586
+                csa_reset              0.64412
             }
             terms_x1 {
-                input                  2522.1
-                sink                   1356.6
-                load                   704.54
-                leakage                170.49
-                r1                     6638.8
-                ota                    4728.9
-                dac                    7426.1
-                kt_c2                  3885.1
-                hold                   3417.7
-                csa_reset              0.16292
+                input                  2373.4
+                sink                   1276.6
+                load                   663
+                leakage                168.9
+                r1                     13791
+                ota                    10706
+                dac                    7179.6
+                kt_c2                  7085.9
+                hold                   6475.7
+                csa_reset              0.63544
             }
         }
         sf_hot {
-            enc_x8_e               4060.3
-            enc_x1_e               13437
-            tau_x1_ns              69.951
-            tau_x8_ns              69.953
-            x_x1                   2.8591
-            x_x8                   2.8591
-            ro8_ohm                4989.5
-            gap_pct                -0.33
+            enc_x8_e               3830.7
+            enc_x1_e               24376
+            tau_x1_ns              83.596
+            tau_x8_ns              82.561
+            x_x1                   2.3924
+            x_x8                   2.4224
+            ro8_ohm                9501.8
+            gap_pct                -0.28298
             gm8_ms                 2.0951
-            gm_ota_ms              0.26636
-            noise_gain8            10.454
+            gm_ota_ms              0.0946
+            gm_ota_out_ms          0.36122
+            ota_x1_ohm             30332
+            ota_x8_ohm             9138.9
+            noise_gain8            19.907
+            gain_x1_v_pc           0.099594
+            gain_x8_v_pc           0.7945
+            peak_x1_ua             28.383
+            peak_x8_ua             40.295
+            peak_gain8_ua          15.408
+            gain8_current_ma       0.13753
+            ota_current_ma         0.033681
+            chain_current_ma       0.25639
             terms_x8 {
-                input                  2852.9
-                sink                   1425.5
-                load                   752.93
-                leakage                168.07
-                gain8                  1844.3
-                r1                     789.32
-                ota                    686.17
-                dac                    794.68
-                kt_c2                  577.97
-                hold                   508.44
-                gain8_reset            5.5903
-                csa_reset              1.8501
+                input                  2680.6
+                sink                   1339.4
+                load                   707.44
+                leakage                167.72
+                gain8                  1672.2
+                r1                     663.51
+                ota                    798.16
+                dac                    378.35
+                kt_c2                  526.62
+                hold                   933.79
+                gain8_reset            16.46
+                csa_reset              5.5582
             }
             terms_x1 {
-                input                  2852.9
-                sink                   1425.5
-                load                   752.94
-                leakage                168.07
-                r1                     7830.3
-                ota                    5489.4
-                dac                    6357.5
-                kt_c2                  4623.7
-                hold                   4067.5
-                csa_reset              1.8498
+                input                  2667.9
+                sink                   1333
+                load                   704.09
+                leakage                167.74
+                r1                     15996
+                ota                    12710
+                dac                    6024.9
+                kt_c2                  8451
+                hold                   7723.2
+                csa_reset              5.991
             }
         }
         fs_cold {
-            enc_x8_e               3806.1
-            enc_x1_e               14381
-            tau_x1_ns              62.582
-            tau_x8_ns              63.182
-            x_x1                   3.1958
-            x_x8                   3.1655
-            ro8_ohm                3849.7
-            gap_pct                -0.45188
+            enc_x8_e               3489
+            enc_x1_e               23967
+            tau_x1_ns              75.073
+            tau_x8_ns              76.49
+            x_x1                   2.6641
+            x_x8                   2.6147
+            ro8_ohm                7321
+            gap_pct                -0.93793
             gm8_ms                 2.6434
-            gm_ota_ms              0.34463
-            noise_gain8            10.176
+            gm_ota_ms              0.13384
+            gm_ota_out_ms          0.47451
+            ota_x1_ohm             19530
+            ota_x8_ohm             5982.1
+            noise_gain8            19.352
+            gain_x1_v_pc           0.080381
+            gain_x8_v_pc           0.63702
+            peak_x1_ua             25.451
+            peak_x8_ua             37.28
+            peak_gain8_ua          16.4
+            gain8_current_ma       0.13753
+            ota_current_ma         0.033681
+            chain_current_ma       0.25639
             terms_x8 {
-                input                  2480.7
-                sink                   1349
-                load                   699.29
-                leakage                168.73
-                gain8                  1797.1
-                r1                     767.89
-                ota                    678.25
-                dac                    1062.8
-                kt_c2                  543.95
-                hold                   538.98
-                gain8_reset            2.485
-                csa_reset              0.81842
+                input                  2304.6
+                sink                   1253.2
+                load                   649.64
+                leakage                167.76
+                gain8                  1612.6
+                r1                     636.97
+                ota                    747.72
+                dac                    501.45
+                kt_c2                  497.24
+                hold                   881.7
+                gain8_reset            9.7741
+                csa_reset              3.2775
             }
             terms_x1 {
-                input                  2491
-                sink                   1354.6
-                load                   702.17
-                leakage                168.81
-                r1                     7632
-                ota                    5448.3
-                dac                    8537.1
-                kt_c2                  4345.9
-                hold                   4306.2
-                csa_reset              0.75863
+                input                  2321.8
+                sink                   1262.6
+                load                   654.5
+                leakage                167.8
+                r1                     15526
+                ota                    12053
+                dac                    8083.3
+                kt_c2                  7925.7
+                hold                   7243.1
+                csa_reset              2.897
             }
         }
         fs_hot {
-            enc_x8_e               4619
-            enc_x1_e               16037
-            tau_x1_ns              70.936
-            tau_x8_ns              74.755
-            x_x1                   2.8194
-            x_x8                   2.6754
-            ro8_ohm                4845.9
-            gap_pct                -1.2994
+            enc_x8_e               4395.9
+            enc_x1_e               28723
+            tau_x1_ns              83.427
+            tau_x8_ns              86.151
+            x_x1                   2.3973
+            x_x8                   2.3215
+            ro8_ohm                9214.1
+            gap_pct                -1.3428
             gm8_ms                 2.0935
-            gm_ota_ms              0.26692
-            noise_gain8            10.145
+            gm_ota_ms              0.0946
+            gm_ota_out_ms          0.36133
+            ota_x1_ohm             26541
+            ota_x8_ohm             8190.9
+            noise_gain8            19.29
+            gain_x1_v_pc           0.078541
+            gain_x8_v_pc           0.61989
+            peak_x1_ua             22.902
+            peak_x8_ua             33.098
+            peak_gain8_ua          14.56
+            gain8_current_ma       0.13753
+            ota_current_ma         0.033681
+            chain_current_ma       0.25639
             terms_x8 {
-                input                  3047.1
-                sink                   1740.5
-                load                   831.59
-                leakage                167.81
-                gain8                  2232.7
-                r1                     851.6
-                ota                    854.74
-                dac                    990.95
-                kt_c2                  665.55
-                hold                   659.47
-                gain8_reset            10.064
-                csa_reset              3.3144
+                input                  2899.8
+                sink                   1656.4
+                load                   791.4
+                leakage                167.79
+                gain8                  2052.1
+                r1                     723.68
+                ota                    1010.5
+                dac                    479
+                kt_c2                  607.81
+                hold                   1077.8
+                gain8_reset            24.198
+                csa_reset              8.1142
             }
             terms_x1 {
-                input                  3112.7
-                sink                   1777.9
-                load                   849.48
-                leakage                168
-                r1                     8610.7
-                ota                    6985
-                dac                    8098.1
-                kt_c2                  5272.1
-                hold                   5223.9
-                csa_reset              2.3121
+                input                  2935.2
+                sink                   1676.6
+                load                   801.04
+                leakage                167.73
+                r1                     17722
+                ota                    16365
+                dac                    7757.3
+                kt_c2                  9648.3
+                hold                   8817.3
+                csa_reset              6.7135
             }
         }
         sf_cold {
-            enc_x8_e               3341.6
-            enc_x1_e               11972
-            tau_x1_ns              62.218
-            tau_x8_ns              59.651
-            x_x1                   3.2145
-            x_x8                   3.3528
-            ro8_ohm                3973.2
-            gap_pct                0.20801
+            enc_x8_e               3036.2
+            enc_x1_e               20368
+            tau_x1_ns              76.165
+            tau_x8_ns              74.451
+            x_x1                   2.6259
+            x_x8                   2.6863
+            ro8_ohm                7567.8
+            gap_pct                -0.12608
             gm8_ms                 2.6409
-            gm_ota_ms              0.34437
-            noise_gain8            10.493
+            gm_ota_ms              0.13384
+            gm_ota_out_ms          0.47429
+            ota_x1_ohm             22420
+            ota_x8_ohm             6704.6
+            noise_gain8            19.986
+            gain_x1_v_pc           0.10168
+            gain_x8_v_pc           0.81242
+            peak_x1_ua             31.153
+            peak_x8_ua             44.685
+            peak_gain8_ua          17.086
+            gain8_current_ma       0.13753
+            ota_current_ma         0.033681
+            chain_current_ma       0.25639
             terms_x8 {
-                input                  2322.7
-                sink                   1102.6
-                load                   634.81
-                leakage                169.23
-                gain8                  1483.7
-                r1                     710.28
-                ota                    543.02
-                dac                    850.54
-                kt_c2                  474.66
-                hold                   417.56
-                gain8_reset            1.3677
-                csa_reset              0.45266
+                input                  2123.4
+                sink                   1008
+                load                   580.34
+                leakage                167.83
+                gain8                  1309.1
+                r1                     580.92
+                ota                    587.49
+                dac                    393.99
+                kt_c2                  432.96
+                hold                   767.72
+                gain8_reset            7.1546
+                csa_reset              2.4159
             }
             terms_x1 {
-                input                  2280.4
-                sink                   1082.6
-                load                   623.26
-                leakage                168.86
-                r1                     6917.8
-                ota                    4265.1
-                dac                    6680.5
-                kt_c2                  3817.8
-                hold                   3358.5
-                csa_reset              0.6396
+                input                  2104.2
+                sink                   998.9
+                load                   575.09
+                leakage                167.77
+                r1                     13944
+                ota                    9314.7
+                dac                    6246.8
+                kt_c2                  6959.1
+                hold                   6359.8
+                csa_reset              2.81
             }
         }
     }

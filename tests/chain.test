@@ -35,12 +35,22 @@ set point [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8_w]
 set tt [dict get $point corners tt budget]
 set ss_hot [dict get $point corners ss_hot budget]
 
-test chain-tau-x8 {tau x8 at tt: (R1x8 + Rgate + Ro8 + (1 + CL/C2x8)/gm_ota) C1x8 = window/x} -body {
-    set gm_ota [dict get $point corners tt gm_ota]
+test chain-tau-x8 {tau x8 at tt: (R1x8 + Rgate + Ro8 + Cc/(C2x8 gm1) + CL/(C2x8 gm2)) C1x8 = window/x} -body {
+    set gm1 [dict get $point corners tt gm_ota]
+    set gm2 [dict get $point corners tt gm_out]
+    set c2 [dict get $point c2x8_f]
+    set cc [expr {[lindex [netlist::ota_capacitors [expr {round([dict get $point c1x8_f]/0.35e-12)}] \
+        [expr {round($c2/0.35e-12)}]] 0]*1e-12}]
     set hand [expr {([dict get $point r1x8_ohm] + 300 + [dict get $tt ro8_ohm]
-        + (1 + 2e-12/[dict get $point c2x8_f])/$gm_ota)*[dict get $point c1x8_f]}]
+        + $cc/($c2*$gm1) + 2e-12/($c2*$gm2))*[dict get $point c1x8_f]}]
     list [near [dict get $tt tau_x8_s] $hand 1e-9] [near $hand 80e-9 1e-9]
 } -result {1 1}
+
+test chain-ota-gm {the OTA input's gm at tt is its side current over n kT/q} -body {
+    # 14 of 32 units of 3 x 10.9 uA in the tail, half a side: 7.153 uA; n kT/q = 1.4 x 25.85 mV
+    set side [expr {[dict get $netlist::ota_units tail]*3*10.9e-6/64}]
+    near [dict get $point corners tt gm_ota] [expr {$side/(1.4*1.380649e-23*300.15/1.602176634e-19)}] 1e-9
+} -result 1
 
 test chain-ro8 {Ro8 is the noise gain (Cin + Cfb + Cp)/Cfb over gm8} -body {
     set gm8 [dict get $point corners tt gm8]
@@ -101,10 +111,62 @@ test chain-peak-past {a peak current just past what the OTA delivers is flagged}
         [llength [lsearch -all -glob [dict get $within fails] "the OTAs must deliver*"]]
 } -result {1 0}
 
-test chain-tau-short {a C1x8 too large for gain8 and the OTA alone is refused} -body {
-    set large [sizer::chain_point $inputs $spec $csa a 2.5 16 1 $gain8_w]
-    lsearch -inline -glob [dict get $large fails] "gain8 and the OTA alone make tau x8*"
+test chain-gain8-current {a constant-gm line's current: the table's gm at 0.12 mA gives 0.12 mA back, and more gm more current} -body {
+    set corner [lindex [dict get $inputs corners] 0]
+    set gm [dict get $point corners tt gm8]
+    list [near [sizer::gain8_current $inputs $corner $gain8_w $gm] 0.12e-3 0.01] \
+        [expr {[sizer::gain8_current $inputs $corner $gain8_w [expr {1.2*$gm}]] > 0.13e-3}]
+} -result {1 1}
+
+test chain-gain8-current-none {a gm that no current up to 1 mA gives fails} -body {
+    failure {sizer::gain8_current $inputs [lindex [dict get $inputs corners] 0] $gain8_w 1.0}
+} -match glob -result "gain8: no current up to 1 mA gives gm*"
+
+test chain-ota-ratio {the OTA takes whole units of ibias within its 0.04 mA} -body {
+    list [sizer::ota_ratio 10.9] [sizer::ota_ratio 10] [sizer::ota_ratio 13.4] [sizer::ota_ratio 45]
+} -result {3 4 2 1}
+
+test chain-current-past {a channel current just past the row is flagged} -body {
+    set total [dict get $point channel_current_ma]
+    set past [sizer::chain_point $inputs [dict replace $spec idd_max_ma [expr {$total*0.99}]] \
+        $csa a 2.5 2 2 $gain8_w]
+    set within [sizer::chain_point $inputs [dict replace $spec idd_max_ma [expr {$total*1.01}]] \
+        $csa a 2.5 2 2 $gain8_w]
+    list [llength [lsearch -all -glob [dict get $past fails] "the channel draws*"]] \
+        [llength [lsearch -all -glob [dict get $within fails] "the channel draws*"]]
+} -result {1 0}
+
+test chain-current-constant-gm {the constant-gm candidate draws more than the mirrored one at res low and 85 C} -body {
+    set b [sizer::chain_point $inputs $spec $csa b 2.5 2 2 $gain8_w]
+    # the mirrored gain8: 11 load units of 10.9 uA and 1.25 units of biases, iref 3 % high
+    set mirrored [expr {12.25*10.9e-3*1.03}]
+    list [expr {[dict get $b corners fs_hot gain8_current_ma] > $mirrored}] \
+        [near [dict get $point corners fs_hot gain8_current_ma] $mirrored 1e-9]
+} -result {1 1}
+
+test chain-table-side-by-side {every candidate is in the table with its figures, terms and failures} -body {
+    set table [sizer::chain_table [dict create table [dict create a $point] best $point]]
+    list [dict get $table chosen] [dict exists $table a terms_x8 gain8] [dict exists $table a fails] \
+        [dict exists $table a worst_corner]
+} -result {a 1 1 1}
+
+test chain-tau-short {a gain8 too weak for tau x8 is refused} -body {
+    set saved [dict get $sizer::chain gain8_current_ma]
+    dict set sizer::chain gain8_current_ma 0.005
+    set weak [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8_w]
+    dict set sizer::chain gain8_current_ma $saved
+    lsearch -inline -glob [dict get $weak fails] "gain8 and the OTA alone make tau x8*"
 } -match glob -result "gain8 and the OTA alone make tau x8 * ns, above 80 ns"
+
+test chain-template-range {a C1x8 beyond what the integrator template is drawn for is refused} -body {
+    set large [sizer::chain_point $inputs $spec $csa a 2.5 16 1 $gain8_w]
+    lindex [dict get $large fails] 0
+} -result "c1x8 of 16.8 pF is outside the integrator template's 0.7 to 4 pF"
+
+test chain-bench-params {a bench's .param value is set by its whole name, and a name it lacks fails} -body {
+    list [netlist::bench_params {{.param ab=1 b=2} {vb b 0 {b}}} {b 5}] \
+        [failure {netlist::bench_params {{.param a=1}} {c 1}}]
+} -result {{{.param ab=1 b=5} {vb b 0 {b}}} {bench has no .param c}}
 
 test chain-missing-csa {a csa result without predictions fails} -body {
     failure {sizer::chain_point $inputs $spec [dict create choice {}] a 2.5 1 1 $gain8_w}
@@ -128,7 +190,7 @@ test chain-netlists {the committed netlists are the ones the committed sizes giv
 } -result {1 1 1 1}
 
 # sized gain8 and x8 integrator at tt against the predictions
-proc run_bench {name netlist subckt bench} {
+proc run_bench {name netlist subckt bench {params {}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set text [read_file [file join $::root netlists $netlist.spice]]
@@ -136,7 +198,7 @@ proc run_bench {name netlist subckt bench} {
     set channel [open [file join $folder cell.spice] w]
     puts -nonewline $channel $text
     close $channel
-    set lines [split [read_file [file join $::cases $bench]] \n]
+    set lines [netlist::bench_params [split [read_file [file join $::cases $bench]] \n] $params]
     set deck [list "* $name at tt" ".lib [file join $::kit sky130.lib.spice] tt" \
         ".include [file join $folder cell.spice]" {*}[lrange $lines 1 end]]
     set channel [open [file join $folder run.sp] w]
@@ -155,7 +217,18 @@ proc run_bench {name netlist subckt bench} {
     return $figures
 }
 set chain_tt [dict get $sizing chain predictions tt]
-set gain8_figures [run_bench gain8 gain8 gain8 gain8_tt.sp]
+# load gain8 with the x8 branch as sized, and probe A0 at its full-scale swing
+set gain8_sizes [dict get $sizing gain8 sizes]
+set x8_sizes [dict get $sizing integrator_x8 sizes]
+set gain [expr {[dict get $gain8_sizes cin_units]/[dict get $gain8_sizes cfb_units]}]
+set x_tt [format %g [expr {round(2*[dict get $chain_tt x_x8])/2.0}]]
+set cf_tt [dict get $sizing csa predictions tt cf_cal_x${x_tt}_pf]
+set gain8_params [dict create gain $gain \
+    cload_pf [format %.4g [expr {[dict get $x8_sizes c1_units]*[netlist::mim_pf [dict get $x8_sizes cap_w_um]]}]] \
+    rload_kohm [format %.4g [expr {[dict get $x8_sizes r1_units]*[netlist::xhigh_kohm [dict get $x8_sizes r1_l_um]] + 0.3}]] \
+    swing_v [format %.3g [expr {$gain*[dict get $sizer::chain x8_full_scale_pc]/$cf_tt}]]]
+puts "chain tests: gain8 bench with $gain8_params"
+set gain8_figures [run_bench gain8 gain8 gain8 gain8_tt.sp $gain8_params]
 
 test chain-gain8-gm {gain8's input gm at tt within 20 % of the prediction} -body {
     predicted_or_listed [dict get $gain8_figures gm_in_ms] [dict get $chain_tt gm8_ms] sizer:gain8_gm
@@ -165,30 +238,74 @@ test chain-gain8-ro {gain8's closed-loop output resistance at tt within 20 % of 
     predicted_or_listed [dict get $gain8_figures ro_closed_ohm] [dict get $chain_tt ro8_ohm] sizer:gain8_ro8
 } -result ok
 
+test chain-gain8-current {gain8's supply current at tt within 20 % of its load and bias units of ibias} -body {
+    set units [expr {[dict get $gain8_sizes current_ratio] + $netlist::gain8_bias_units}]
+    predicted_or_listed [dict get $gain8_figures idd_ma] [expr {$units*[dict get $gain8_sizes ibias_ua]*1e-3}] \
+        sizer:gain8_current
+} -result ok
+
 test chain-gain8-a0 {gain8's open-loop gain at tt is 70 dB or more at rest and up its swing} -body {
     list [expr {[dict get $gain8_figures a0] >= 3162}] [expr {[dict get $gain8_figures a0_swing] >= 3162}]
 } -result {1 1}
 
-set x1_figures [run_bench integrator_x1 integrator_x1 integrator integrator_tt.sp]
-set x1_sizes [dict get $sizing integrator_x1 sizes]
+# both integrators as sized, each at its full-scale step and output swing
+set full_x1_v [format %.3g [expr {[dict get $spec full_scale_pc]/$cf_tt}]]
+set full_x8_v [format %.3g [expr {$gain*[dict get $sizer::chain x8_full_scale_pc]/$cf_tt}]]
+set swing_v [dict get $sizer::chain output_swing_v]
+set integrator_figures [dict create]
+foreach {output ref_v in_v sense step_v} [list x1 0.5 1.3 1 $full_x1_v x8 1.3 0.5 -1 $full_x8_v] {
+    set params [dict create ref_v $ref_v in_v $in_v sense $sense step_v $step_v \
+        small_v [format %.3g [expr {$step_v/10.0}]] swing_v $swing_v]
+    puts "chain tests: integrator_$output bench with $params"
+    dict set integrator_figures $output [run_bench integrator_$output integrator_$output integrator \
+        integrator_tt.sp $params]
+}
 
-test chain-integrator-tau {x1 integrator's tau at tt within 20 % of the prediction without the csa's output} -body {
-    # the bench drives the branch from a source, so the csa's Ct/(gm Cf) comes off the prediction
+# The bench drives the branch from a source, so the source's own resistance
+# (the csa's Ct/(gm Cf) for x1, Ro8 for x8) comes off the prediction
+proc source_ohm {output} {
+    global sizing chain_tt
+    if {$output eq "x8"} {
+        return [dict get $chain_tt ro8_ohm]
+    }
     set csa_tt [dict get $sizing csa predictions tt]
     set x [format %g [expr {round(2*[dict get $chain_tt x_x1])/2.0}]]
-    set rout [expr {[dict get $csa_tt ct_pf]/([dict get $csa_tt gm_in_ms]*1e-3*[dict get $csa_tt cf_cal_x${x}_pf])}]
-    set c1 [expr {[dict get $x1_sizes c1_units]*[netlist::mim_pf [dict get $x1_sizes cap_w_um]]*1e-12}]
-    set predicted [expr {[dict get $chain_tt tau_x1_ns] - $rout*$c1*1e9}]
-    predicted_or_listed [dict get $x1_figures tau_ns] $predicted sizer:integrator_tau
-} -result ok
+    expr {[dict get $csa_tt ct_pf]/([dict get $csa_tt gm_in_ms]*1e-3*[dict get $csa_tt cf_cal_x${x}_pf])}
+}
 
-test chain-integrator-a0 {x1 integrator's OTA has 70 dB or more at rest} -body {
-    expr {[dict get $x1_figures a0] >= 3162}
-} -result 1
+foreach output {x1 x8} {
+    set figures [dict get $integrator_figures $output]
 
-test chain-integrator-a0-high {x1 integrator's OTA has 70 dB or more 1 V above rest} -body {
-    met_or_listed [expr {[dict get $x1_figures a0_high] >= 3162}] sizer:integrator_a0_swing \
-        "A0 is [dict get $x1_figures a0_high] 1 V above rest"
-} -result ok
+    test chain-integrator-$output-tau "$output integrator's tau at tt within 20 % of the prediction" -body {
+        set predicted [expr {[dict get $chain_tt tau_${output}_ns] - [source_ohm $output]*[dict get $figures c1_pf]*1e-3}]
+        predicted_or_listed [dict get $figures tau_small_ns] $predicted sizer:integrator_${output}_tau
+    } -result ok
+
+    test chain-integrator-$output-a0 "$output integrator's OTA has 70 dB or more at rest" -body {
+        expr {[dict get $figures a0] >= 3162}
+    } -result 1
+
+    test chain-integrator-$output-a0-swing "$output integrator's OTA has 70 dB or more at full swing" -body {
+        met_or_listed [expr {[dict get $figures a0_high] >= 3162 && [dict get $figures high_v] >= 0.99*$swing_v}] \
+            sizer:integrator_${output}_a0_swing \
+            "A0 is [dict get $figures a0_high] [dict get $figures high_v] V from rest"
+    } -result ok
+
+    test chain-integrator-$output-current "$output integrator draws no more than ota_ratio times ibias" -body {
+        set sizes [dict get $sizing integrator_$output sizes]
+        expr {[dict get $figures idd_ma] <= [dict get $sizes ota_ratio]*[dict get $sizes ibias_ua]*1e-3}
+    } -result 1
+
+    test chain-integrator-$output-linear "$output integrator's full-step gain within 0.5 % of a tenth step's" -body {
+        set drop [expr {100.0*(1.0 - [dict get $figures gain_ratio]/[dict get $figures gain_ratio_small])}]
+        met_or_listed [expr {abs($drop) <= 0.5}] sizer:integrator_${output}_linear \
+            [format "the full step's gain is %.2f %% below a tenth step's" $drop]
+    } -result ok
+
+    test chain-integrator-$output-gate "$output gate switch's on-resistance at tt within 20 % of the sizer's" -body {
+        predicted_or_listed [dict get $figures ron_gate_ohm] [dict get $sizer::chain gate_ohm] \
+            sizer:integrator_${output}_gate
+    } -result ok
+}
 
 cleanupTests

@@ -357,6 +357,26 @@ test eqn-budget-tau {tau x8 of the hand point: (R1 + gate + Ro8 + (1 + CL/C2)/gm
     format %.2f [expr {[dict get [eqn::budget [hand_point]] tau_x8_s]*1e9}]
 } -result 78.60
 
+test eqn-ota-single {a single-stage OTA's share: (1 + 2/6)/0.8 mS = 1,666.7 ohm} -body {
+    format %.1f [eqn::ota_single 0.8e-3 2e-12 6e-12]
+} -result 1666.7
+
+test eqn-ota-miller {a Miller OTA's share: 2.93/(1.05 x 0.263) + 2/(1.05 x 0.427) = 15,071 ohm} -body {
+    # 10,610 ohm through Cc and 4,461 ohm through the output stage
+    expr {round([eqn::ota_miller 0.263e-3 0.427e-3 2.93e-12 1.05e-12 2e-12])}
+} -result 15071
+
+test eqn-ota-garbled {an OTA share with a zero or garbled gm fails} -body {
+    list [failure {eqn::ota_miller 0 0.4e-3 1e-12 1e-12 2e-12}] [failure {eqn::ota_single abc 2e-12 1e-12}]
+} -match glob -result "*gm1* *gm*"
+
+test eqn-budget-hold-capacitance {the hold term falls as 1/sqrt of the hold capacitance, x8 alone} -body {
+    set base [eqn::budget [hand_point]]
+    set wide [eqn::budget [dict replace [hand_point] hold_x8_f 8e-12]]
+    list [near [dict get $wide terms_x8 hold] [expr {[dict get $base terms_x8 hold]/2.0}] 1e-9] \
+        [expr {[dict get $wide terms_x1 hold] == [dict get $base terms_x1 hold]}]
+} -result {1 1}
+
 test eqn-budget-missing-key {a budget point without a key fails} -body {
     failure {eqn::budget {temp_c 27}}
 } -match glob -result "budget point: missing key window_s"

@@ -1,9 +1,14 @@
 #!/usr/bin/env tclsh
-# csa predictions as a reStructuredText table
-# usage: tclsh doc/runs/sizing_table.tcl sizing/channel.tcl FIGURE...
+# Predictions as a reStructuredText table
+# usage: tclsh doc/runs/sizing_table.tcl sizing/channel.tcl [-cell csa|chain] FIGURE...
 
+set cell csa
+if {[lindex $argv 1] eq "-cell"} {
+    set cell [lindex $argv 2]
+    set argv [lreplace $argv 1 2]
+}
 if {[llength $argv] < 2} {
-    puts stderr "usage: sizing_table.tcl SIZING FIGURE..."
+    puts stderr "usage: sizing_table.tcl SIZING \[-cell csa|chain\] FIGURE..."
     exit 1
 }
 set path [lindex $argv 0]
@@ -14,8 +19,8 @@ if {[catch {open $path r} channel]} {
 set text [read $channel]
 close $channel
 regsub -all -line {^\s*#.*$} $text {} text
-if {[catch {dict get $text csa predictions} predictions]} {
-    puts stderr "sizing_table: $path: no csa predictions"
+if {[catch {dict get $text $cell predictions} predictions]} {
+    puts stderr "sizing_table: $path: no $cell predictions"
     exit 1
 }
 

@@ -8,12 +8,13 @@ namespace eval eqn {
         sink_rs_ohm gm_sink_siemens gm_load_siemens
         gain8 gm8_siemens gain8_excess cin8_f cfb8_f cp8_f
         r1x1_ohm c1x1_f c2x1_f r1x8_ohm c1x8_f c2x8_f gate_ohm
-        gm_ota_x1_siemens gm_ota_x8_siemens ota_excess load_f
+        gm_ota_x1_siemens gm_ota_x8_siemens ota_excess
+        ota_x1_ohm ota_x8_ohm hold_x1_f hold_x8_f hold_excess
         dac_x1_v2_hz dac_x8_v2_hz reset_lead_s
     }
     variable nonnegative_keys {
         leakage_a cbank_f cp8_f gain8_excess r1x1_ohm r1x8_ohm gate_ohm ota_excess
-        dac_x1_v2_hz dac_x8_v2_hz
+        ota_x1_ohm ota_x8_ohm hold_excess dac_x1_v2_hz dac_x8_v2_hz
     }
 }
 
@@ -65,13 +66,29 @@ proc eqn::ro_closed_loop {gm_siemens noise_gain} {
     expr {$noise_gain/double($gm_siemens)}
 }
 
+# The OTA's share of an integrator branch's resistance: (1 + CL/C2)/gm for a
+# single stage
+proc eqn::ota_single {gm_siemens load_f c2_f} {
+    positive ota_single gm $gm_siemens C2 $c2_f
+    nonnegative ota_single CL $load_f
+    expr {(1.0 + $load_f/$c2_f)/$gm_siemens}
+}
+
+# The same for a Miller two-stage OTA whose output stage drives the load:
+# Cc/(C2 gm1) + CL/(C2 gm2)
+proc eqn::ota_miller {gm1_siemens gm2_siemens cc_f c2_f load_f} {
+    positive ota_miller gm1 $gm1_siemens gm2 $gm2_siemens Cc $cc_f C2 $c2_f
+    nonnegative ota_miller CL $load_f
+    expr {$cc_f/($c2_f*$gm1_siemens) + $load_f/($c2_f*$gm2_siemens)}
+}
+
 # Time constant of an integrator branch: R1, the gate switch, the source's
-# output resistance and the OTA's (1 + CL/C2)/gm, all in series with C1
-proc eqn::tau_branch {r1_ohm c1_f gate_ohm source_ohm gm_ota_siemens load_f c2_f} {
+# output resistance and the OTA's share, all in series with C1
+proc eqn::tau_branch {r1_ohm c1_f gate_ohm source_ohm ota_ohm} {
     nonnegative tau_branch R1 $r1_ohm "gate switch" $gate_ohm "source resistance" $source_ohm \
-        CL $load_f
-    positive tau_branch C1 $c1_f "gm of the OTA" $gm_ota_siemens C2 $c2_f
-    expr {($r1_ohm + $gate_ohm + $source_ohm + (1.0 + $load_f/$c2_f)/$gm_ota_siemens)*$c1_f}
+        "OTA resistance" $ota_ohm
+    positive tau_branch C1 $c1_f
+    expr {($r1_ohm + $gate_ohm + $source_ohm + $ota_ohm)*$c1_f}
 }
 
 # Thermal noise of the resistance in an integrator branch. With all of tau
@@ -90,14 +107,15 @@ proc eqn::enc_kt_c2 {temp_c c2_f c1_f cf_f gain tau_s window_s} {
     electrons [expr {sqrt([kt $temp_c]/$c2_f)*$cf_f*$c2_f/($gain*$c1_f*$settled)}]
 }
 
-# Noise of a single-stage OTA at its output in the hold, (2/3) kT (1 + excess)/CL,
-# sampled by the converter and referred like kT/C2
-proc eqn::enc_hold {temp_c load_f excess c2_f c1_f cf_f gain tau_s window_s} {
+# Noise of an OTA at its output in the hold, (2/3) kT (1 + excess)/C, sampled
+# by the converter and referred like kT/C2. C sets the held loop's bandwidth:
+# CL for a single stage, the feedback factor times Cc for a Miller OTA.
+proc eqn::enc_hold {temp_c hold_f excess c2_f c1_f cf_f gain tau_s window_s} {
     variable gamma
-    positive enc_hold CL $load_f C2 $c2_f C1 $c1_f Cf $cf_f gain $gain
+    positive enc_hold "hold capacitance" $hold_f C2 $c2_f C1 $c1_f Cf $cf_f gain $gain
     nonnegative enc_hold excess $excess
     set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
-    set output_v [expr {sqrt($gamma*[kt $temp_c]*(1.0 + $excess)/$load_f)}]
+    set output_v [expr {sqrt($gamma*[kt $temp_c]*(1.0 + $excess)/$hold_f)}]
     electrons [expr {$output_v*$cf_f*$c2_f/($gain*$c1_f*$settled)}]
 }
 
@@ -143,8 +161,8 @@ proc eqn::budget {point} {
     set rout_csa_ohm [expr {$ct_f/($gm_in_siemens*$cf_f)}]
     set noise_gain8 [noise_gain $cin8_f $cfb8_f $cp8_f]
     set ro8_ohm [ro_closed_loop $gm8_siemens $noise_gain8]
-    set tau_x1_s [tau_branch $r1x1_ohm $c1x1_f $gate_ohm $rout_csa_ohm $gm_ota_x1_siemens $load_f $c2x1_f]
-    set tau_x8_s [tau_branch $r1x8_ohm $c1x8_f $gate_ohm $ro8_ohm $gm_ota_x8_siemens $load_f $c2x8_f]
+    set tau_x1_s [tau_branch $r1x1_ohm $c1x1_f $gate_ohm $rout_csa_ohm $ota_x1_ohm]
+    set tau_x8_s [tau_branch $r1x8_ohm $c1x8_f $gate_ohm $ro8_ohm $ota_x8_ohm]
 
     # input stage densities at the csa output
     set en2_in [en2_thermal $gm_in_siemens $temp_c]
@@ -176,7 +194,7 @@ proc eqn::budget {point} {
         dict set terms ota [enc_white [expr {$ota2*(1.0 + $ota_excess)}] $charge_gain $tau $window_s]
         dict set terms dac [enc_white [set dac_${output}_v2_hz] $charge_gain $tau $window_s]
         dict set terms kt_c2 [enc_kt_c2 $temp_c $c2 $c1 $cf_f $gain $tau $window_s]
-        dict set terms hold [enc_hold $temp_c $load_f $ota_excess $c2 $c1 $cf_f $gain $tau $window_s]
+        dict set terms hold [enc_hold $temp_c [set hold_${output}_f] $hold_excess $c2 $c1 $cf_f $gain $tau $window_s]
         if {$output eq "x8"} {
             set step_v [expr {sqrt($kt*($cin8_f + $cfb8_f))/$cfb8_f}]
             dict set terms gain8_reset [enc_reset_step $step_v $charge_gain $reset_lead_s $tau]

@@ -13,11 +13,15 @@ namespace eval netlist {
         cascode_w_um 10  cascode_l_um 1  cascode_fingers 16
         load_w_um 15  load_l_um 2
         pcascode_w_um 10  pcascode_l_um 2  pcascode_fingers 48
-        pcascode_bias_w_um 1  pcascode_bias_l_um 2
-        ncascode_bias_w_um 0.8  ncascode_bias_l_um 2
-        leg_w_um 7.5
-        ref_w_um 2  ref_l_um 2
+        pcascode_bias_w_um 0.42  pcascode_bias_l_um 3.36
+        ncascode_bias_w_um 0.42  ncascode_bias_l_um 4.2
+        leg_w_um 1.875
+        ref_w_um 0.5  ref_l_um 2  ref_fingers 4
+        cascode_ref_w_um 0.5  cascode_ref_l_um 4
     }
+    # ibias units that gain8 draws beside its load: one in the reference
+    # mirror and an eighth in each cascode bias
+    variable gain8_bias_units 1.25
     # the sizes keys and the ranges the template supports: kind, least, most
     variable gain8_ranges {
         input_fingers  {integer 15 120}
@@ -95,13 +99,13 @@ proc netlist::gain8 {sizes command} {
         "xmrip rst_b rst vdd vdd $p w=1 l=0.15" \
         "xmrin rst_b rst vss vss $n w=0.5 l=0.15" \
         "" "* reference: ibias into a diode, mirrored 1:1 into one load unit" \
-        "xmnb ibias ibias vss vss $n w=$ref_w_um l=$ref_l_um" \
-        "xmnm vbp ibias vss vss $n w=$ref_w_um l=$ref_l_um" \
+        "xmnb ibias ibias vss vss $n w=$ref_w_um l=$ref_l_um m=$ref_fingers" \
+        "xmnm vbp ibias vss vss $n w=$ref_w_um l=$ref_l_um m=$ref_fingers" \
         "xmpb vbp vbp vdd vdd $p w=$load_w_um l=$load_l_um" \
-        "" "* pfet cascode gate: half the reference into a narrow pfet diode" \
-        "xmnmc vcp ibias vss vss $n w=[expr {$ref_w_um / 2.0}] l=$ref_l_um" \
+        "" "* pfet cascode gate: an eighth of the reference into a narrow pfet diode" \
+        "xmnmc vcp ibias vss vss $n w=$cascode_ref_w_um l=$cascode_ref_l_um" \
         "xmpcb vcp vcp vdd vdd ${p}_lvt w=$pcascode_bias_w_um l=$pcascode_bias_l_um" \
-        "" "* nfet cascode gate: half a load unit into a narrow nfet diode" \
+        "" "* nfet cascode gate: an eighth of a load unit into a narrow nfet diode" \
         "xmpm vcn vbpf vdd vdd $p w=$leg_w_um l=$load_l_um" \
         "xmncb vcn vcn vss vss $n w=$ncascode_bias_w_um l=$ncascode_bias_l_um" \
         "" "* filter the load's gate, about 2.6 Mohm and 20 pF"]

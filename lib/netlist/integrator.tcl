@@ -6,6 +6,25 @@ namespace eval netlist {
     variable integrator_keys {
         c1_units c2_units cap_w_um r1_units r1_l_um gate_w_um ota_ratio ibias_ua
     }
+
+    # C1 and C2 that the OTA was simulated stable with, nominal pF
+    variable integrator_capacitor_pf {c1 {0.7 4} c2 {0.35 2}}
+
+    # OTA currents in ibias/32 units for each ota_ratio: the tail, each
+    # cascode branch and the output pair's rest current; the folding sources
+    # carry half the tail and a cascode branch each, and the four biases one
+    # unit each, 30 units in all. The two spare units cover the output pair,
+    # which draws up to a sixth more than its mirror with out at 1.3 V. A
+    # cascode branch carries half the tail, so the first stage can put the
+    # whole tail into Cc. Cc shrinks with C2/(C1 + C2) from cc_units; in hold
+    # and reset cc_hold_units more are switched in parallel, for a quiet and
+    # stable held loop. The gate switch's pfet is gate_p_ratio times wider
+    # than its nfet, since the nfet barely conducts at ref 1.3 V.
+    variable ota_units {
+        tail 8  pair 8  cascode 4  output 10  output_width 4
+        cc_w_um 10  cc_units 6  rz_l_um 3  gate_p_ratio 4
+        output_n_l_um 0.5  cc_hold_units 14
+    }
 }
 
 # Check the integrator sizes against what the template draws
@@ -38,7 +57,10 @@ proc netlist::check_integrator {sizes} {
         }
     }
     set unit_pf [mim_pf $cap_w_um]
-    foreach {key low high} {c1_units 2 24  c2_units 1 12} {
+    variable integrator_capacitor_pf
+    foreach {key range} [list c1_units [dict get $integrator_capacitor_pf c1] \
+            c2_units [dict get $integrator_capacitor_pf c2]] {
+        lassign $range low high
         set pf [expr {[set $key]*$unit_pf}]
         if {[set $key] < 1 || $pf < $low || $pf > $high} {
             error [format "integrator sizes: %s is %s, %.3g pF of %g um units, outside %g to %g pF" \
@@ -46,8 +68,8 @@ proc netlist::check_integrator {sizes} {
         }
     }
     set r1_kohm [expr {$r1_units*[xhigh_kohm $r1_l_um]}]
-    if {$r1_units < 0 || $r1_kohm > 40} {
-        error [format "integrator sizes: r1_units is %s, %.3g kohm of %g um units, outside 0 to 40 kohm" \
+    if {$r1_units < 0 || $r1_kohm > 80} {
+        error [format "integrator sizes: r1_units is %s, %.3g kohm of %g um units, outside 0 to 80 kohm" \
             $r1_units $r1_kohm $r1_l_um]
     }
     set ota_ua [expr {$ota_ratio*$ibias_ua}]
@@ -67,13 +89,30 @@ proc netlist::xhigh_kohm {length_um} {
     expr {2.0*($length_um - 0.0592)/0.2712 + 0.224}
 }
 
+# Units of Cc and of Cc_hold for C1 and C2 in units
+proc netlist::ota_cc_units {c1_units c2_units} {
+    variable ota_units
+    set feedback [expr {double($c2_units)/($c1_units + $c2_units)}]
+    set cc_count [expr {max(1, int(ceil([dict get $ota_units cc_units]*$feedback - 1e-9)))}]
+    list $cc_count [dict get $ota_units cc_hold_units]
+}
+
+# Nominal Cc and Cc_hold in pF for C1 and C2 in units
+proc netlist::ota_capacitors {c1_units c2_units} {
+    variable ota_units
+    set unit_pf [mim_pf [dict get $ota_units cc_w_um]]
+    lmap count [ota_cc_units $c1_units $c2_units] {expr {$count*$unit_pf}}
+}
+
 # The integrator as one subcircuit. Every OTA current is a whole number of
-# ibias/32 units times ota_ratio: 8 in the folded stage, 4 in the biases and 20
-# in the output pair, so the OTA draws ota_ratio times ibias.
+# ibias/32 units times ota_ratio, 30 of them in all, so the OTA draws less
+# than ota_ratio times ibias from vdd.
 proc netlist::integrator {sizes command} {
     variable kit
+    variable ota_units
     check_integrator $sizes
     dict with sizes {}
+    dict with ota_units {}
     set nfet ${kit}nfet_01v8
     set pfet ${kit}pfet_01v8
     set lvt ${kit}pfet_01v8_lvt
@@ -96,9 +135,10 @@ proc netlist::integrator {sizes command} {
         lappend lines "" "* C1 without R1, gate switch and its inverter" \
             "xc1 in switch_in $mim w=$cap_w_um l=$cap_w_um m=$c1_units"
     }
+    set gate_p_w_um [expr {$gate_p_ratio*$gate_w_um}]
     lappend lines \
         "xmgn switch_in gate inv vss $nfet w=$gate_w_um l=0.15" \
-        "xmgp switch_in gate_b inv vdd $lvt w=$gate_w_um l=0.35" \
+        "xmgp switch_in gate_b inv vdd $lvt w=$gate_p_w_um l=0.35" \
         "xmgip gate_b gate vdd vdd $pfet w=2 l=0.15" \
         "xmgin gate_b gate vss vss $nfet w=1 l=0.15"
 
@@ -111,50 +151,58 @@ proc netlist::integrator {sizes command} {
 
     lappend lines "" "* reference and tail" \
         "xmnb ibias ibias vss vss $nfet w=1 l=2 m=32" \
-        "xmnt tail ibias vss vss $nfet w=1 l=2 m=[expr {4*$r}]" \
-        "" "* native input pair, which takes ref from 0.3 V to 1.5 V" \
-        "xmil fold_left inv source_left vss $native w=5 l=0.9 m=[expr {4*$r}]" \
-        "xmir fold_right ref source_right vss $native w=5 l=0.9 m=[expr {4*$r}]"
+        "xmnt tail ibias vss vss $nfet w=1 l=2 m=[expr {$tail*$r}]" \
+        "" "* native input pair without degeneration, for ref from 0.5 V to 1.3 V" \
+        "xmil fold_left inv tail vss $native w=5 l=0.9 m=[expr {$pair*$r}]" \
+        "xmir fold_right ref tail vss $native w=5 l=0.9 m=[expr {$pair*$r}]"
 
-    # Degenerate the pair about 3:1, so that it stays linear with the 0.1 V to
-    # 0.2 V of error that a full step puts on inv. The units are in parallel
-    # because the kit's resistor ignores m.
-    lappend lines "" "* degeneration, ota_ratio units in parallel on each side"
-    for {set i 0} {$i < $r} {incr i} {
-        lappend lines "xrsl$i source_left tail vss $xhigh l=14.6" \
-            "xrsr$i source_right tail vss $xhigh l=14.6"
-    }
-
+    set source [expr {$tail/2 + $cascode}]
     lappend lines "" "* folding sources and cascodes" \
-        "xmpsl fold_left source_bias vdd vdd $pfet w=1 l=2 m=[expr {4*$r}]" \
-        "xmpsr fold_right source_bias vdd vdd $pfet w=1 l=2 m=[expr {4*$r}]" \
-        "xmpcl mirror cascode_p fold_left vdd $pfet w=1 l=1 m=[expr {2*$r}]" \
-        "xmpcr gate_p cascode_p fold_right vdd $pfet w=1 l=1 m=[expr {2*$r}]" \
+        "xmpsl fold_left source_bias vdd vdd $pfet w=1 l=2 m=[expr {$source*$r}]" \
+        "xmpsr fold_right source_bias vdd vdd $pfet w=1 l=2 m=[expr {$source*$r}]" \
+        "xmpcl mirror cascode_p fold_left vdd $pfet w=1 l=1 m=[expr {$cascode*$r}]" \
+        "xmpcr gate_p cascode_p fold_right vdd $pfet w=1 l=1 m=[expr {$cascode*$r}]" \
         "" "* bottom cascodes and mirror" \
-        "xmncl mirror cascode_n sink_left vss $nfet w=2 l=0.5 m=[expr {2*$r}]" \
-        "xmncr gate_p cascode_n sink_right vss $nfet w=2 l=0.5 m=[expr {2*$r}]" \
-        "xmnsl sink_left mirror vss vss $nfet w=1 l=1 m=[expr {2*$r}]" \
-        "xmnsr sink_right mirror vss vss $nfet w=1 l=1 m=[expr {2*$r}]"
+        "xmncl mirror cascode_n sink_left vss $nfet w=2 l=0.5 m=[expr {$cascode*$r}]" \
+        "xmncr gate_p cascode_n sink_right vss $nfet w=2 l=0.5 m=[expr {$cascode*$r}]" \
+        "xmnsl sink_left mirror vss vss $nfet w=1 l=1 m=[expr {$cascode*$r}]" \
+        "xmnsr sink_right mirror vss vss $nfet w=1 l=1 m=[expr {$cascode*$r}]"
 
     # The sink is biased as a mirror at DC and follows gate_p through cb above
     # about 0.2 MHz, which makes the output pair class AB for the step.
     lappend lines "" "* class AB output pair" \
-        "xmpo out gate_p vdd vdd $pfet w=1 l=0.5 m=[expr {20*$r}]" \
-        "xmno out gate_n vss vss $nfet w=1 l=0.5 m=[expr {20*$r}]" \
+        "xmpo out gate_p vdd vdd $pfet w=1 l=0.5 m=[expr {$output*$output_width*$r}]" \
+        "xmno out gate_n vss vss $nfet w=1 l=$output_n_l_um m=[expr {$output*$output_width*$r}]" \
         "xcb gate_p gate_n $mim w=10 l=10 m=$r"
     lappend lines {*}[string_of rb output_bias gate_n 3 res_xhigh_po_0p35 35]
 
+    lassign [ota_cc_units $c1_units $c2_units] cc_count hold_count
     lappend lines "" "* Miller capacitor and its zero resistor" \
-        "xcc out compensation $mim w=4.85 l=4.85 m=[expr {$r + 2}]"
+        "xcc out compensation $mim w=$cc_w_um l=$cc_w_um m=$cc_count"
     for {set i 0} {$i < $r} {incr i} {
-        lappend lines "xrz$i compensation gate_p vss $xhigh l=16.4"
+        lappend lines "xrz$i compensation gate_p vss $xhigh l=$rz_l_um"
     }
+
+    # Switch Cc_hold in whenever the gate is open or the reset closed. Its
+    # switch is on the output side, so that its open plate stays at the reset
+    # level through the integration and never passes a rail. The loop puts
+    # back the output's step on Cc_hold after the gate opens.
+    lappend lines "" "* hold compensation capacitor, its switch and the switch's gate" \
+        "xcch hold_plate compensation $mim w=$cc_w_um l=$cc_w_um m=$hold_count" \
+        "xmhn hold_plate hold_on out vss $nfet w=2 l=0.15" \
+        "xmhp hold_plate hold_off out vdd $pfet w=4 l=0.15" \
+        "xmhgn hold_on gate hold_stack vss $nfet w=1 l=0.15" \
+        "xmhrn hold_stack rst_b vss vss $nfet w=1 l=0.15" \
+        "xmhgp hold_on gate vdd vdd $pfet w=1 l=0.15" \
+        "xmhrp hold_on rst_b vdd vdd $pfet w=1 l=0.15" \
+        "xmhip hold_off hold_on vdd vdd $pfet w=2 l=0.15" \
+        "xmhin hold_off hold_on vss vss $nfet w=1 l=0.15"
 
     lappend lines "" "* source and output biases" \
         "xmnbs source_bias ibias vss vss $nfet w=1 l=2 m=$r" \
         "xmpbs source_bias source_bias vdd vdd $pfet w=1 l=2 m=$r" \
         "xmpbo output_bias source_bias vdd vdd $pfet w=1 l=2 m=$r" \
-        "xmnbo output_bias output_bias vss vss $nfet w=1 l=0.5 m=$r" \
+        "xmnbo output_bias output_bias vss vss $nfet w=1 l=$output_n_l_um m=[expr {$output_width*$r}]" \
         "" "* cascode biases, each a diode over a device in triode that sets the room below it" \
         "xmnbp cascode_p ibias vss vss $nfet w=1 l=2 m=$r" \
         "xmpbpa cascode_p cascode_p drop_p vdd $pfet w=1 l=1 m=$r" \

@@ -127,6 +127,27 @@ proc netlist::csa_bench {sizes command} {
         ".param ibias_ua=[dict get $sizes ibias_ua] cf_units=[dict get $sizes cf_units]"] \n]\n
 }
 
+# A bench's lines with .param values set, failing on a name it lacks
+proc netlist::bench_params {lines params} {
+    set found {}
+    set result [lmap line $lines {
+        if {[string match ".param *" $line]} {
+            dict for {key value} $params {
+                if {[regsub "(\\s)$key=\\S+" $line "\\1$key=$value" line]} {
+                    lappend found $key
+                }
+            }
+        }
+        set line
+    }]
+    foreach key [dict keys $params] {
+        if {$key ni $found} {
+            error "bench has no .param $key"
+        }
+    }
+    return $result
+}
+
 foreach part {gain8 integrator} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

@@ -5,6 +5,7 @@ namespace eval sizer {
     variable chain {
         gain8_current_ma    0.12
         ota_current_ma      0.04
+        bias_current_ma     0.05
         load_f              2e-12
         output_swing_v      0.9
         x8_full_scale_pc    1.25
@@ -13,7 +14,7 @@ namespace eval sizer {
         x_choices           {2 2.5 3}
         cap_unit_pf         0.35
         c2x8_choices        {3 4 5 6 8 10 12 14 16 20 24 28}
-        c2x1_choices        {3 4 6 8 12 16}
+        c2x1_choices        {1 2 3 4 6 8 12 16}
         r1_ohm_per_um       7370
         r1_unit_most_ohm    10000
         cin8_pf             4
@@ -22,10 +23,10 @@ namespace eval sizer {
         gain8_l_um          0.5
         gain8_excess        0.3
         gain8_a0            3162
-        ota_device          pfet_01v8
-        ota_l_um            0.5
-        ota_w_um            40
-        ota_excess          1.5
+        ota_slope           1.4
+        ota_excess          4.3
+        hold_excess         10.8
+        ota_output_l_um     0.5
         ota_a0              3162
         ota_peak_ua         100
         gate_ohm            300
@@ -60,9 +61,79 @@ proc sizer::chain_devices {inputs corner gain8_w_um} {
     # the reset switch and the cascode's overlap add to the input's own Cgg
     set cp8 [expr {[device $inputs $gain8_device $name $gain8_l_um 0.5 $id_w8 cgg_w_ff_um]*$gain8_w_um*1e-15
         + $gain8_extra_cp_f}]
-    set i_ota [expr {$ota_current_ma*1e-3/2.0}]
-    set gm_ota [expr {[device $inputs $ota_device $name $ota_l_um 0.5 [expr {$i_ota*1e6/$ota_w_um}] gm_id_per_v]*$i_ota}]
-    dict create gm8 $gm8 cp8 $cp8 gm_ota $gm_ota
+    dict create gm8 $gm8 cp8 $cp8
+}
+
+# gm of one OTA input and of its output stage at a corner. The native input
+# pair runs in weak inversion, gm = I/(n kT/q), since the tables hold no
+# native device; the output pair's gm is looked up.
+proc sizer::ota_devices {inputs corner ibias_ua} {
+    variable chain
+    set units $netlist::ota_units
+    set ratio [ota_ratio $ibias_ua]
+    set unit_a [expr {$ratio*$ibias_ua*1e-6/32.0}]
+    set side_a [expr {[dict get $units tail]*$unit_a/2.0}]
+    set thermal_v [expr {[eqn::kt [dict get $corner temp]]/1.602176634e-19}]
+    set gm1 [expr {$side_a/([dict get $chain ota_slope]*$thermal_v)}]
+    set output_a [expr {[dict get $units output]*$unit_a}]
+    set fingers [expr {[dict get $units output]*[dict get $units output_width]*$ratio}]
+    set id_w [expr {$output_a*1e6/$fingers}]
+    set name [dict get $corner name]
+    set l_um [dict get $chain ota_output_l_um]
+    set gm2 [expr {([device $inputs pfet_01v8 $name $l_um 0.5 $id_w gm_id_per_v]
+        + [device $inputs nfet_01v8 $name $l_um 0.5 $id_w gm_id_per_v])*$output_a}]
+    lassign [passive_scales $inputs $corner 0] r_scale c_scale
+    dict create gm_ota $gm1 gm_out $gm2 c_scale $c_scale
+}
+
+# The OTA's share of a branch and the capacitance of its held loop, with
+# C1 and C2 at the corner; the template sets its Miller and hold capacitors
+# from C1 and C2 in units
+proc sizer::ota_share {ota c1_f c2_f} {
+    variable chain
+    set unit [expr {[dict get $chain cap_unit_pf]*1e-12*[dict get $ota c_scale]}]
+    lassign [netlist::ota_capacitors [expr {int(round($c1_f/$unit))}] [expr {int(round($c2_f/$unit))}]] \
+        cc_pf hold_pf
+    set cc [expr {$cc_pf*1e-12*[dict get $ota c_scale]}]
+    set share [eqn::ota_miller [dict get $ota gm_ota] [dict get $ota gm_out] $cc $c2_f [dict get $chain load_f]]
+    # the held loop has both capacitors and a feedback factor near one
+    list $share [expr {$cc + $hold_pf*1e-12*[dict get $ota c_scale]}]
+}
+
+# Whole units of ibias in one OTA, never above its share
+proc sizer::ota_ratio {ibias_ua} {
+    variable chain
+    expr {max(1, int(floor([dict get $chain ota_current_ma]*1e3/$ibias_ua + 1e-9)))}
+}
+
+# Current of one OTA as drawn
+proc sizer::ota_current {csa} {
+    set ibias_ua [dict get $csa choice ibias_ua]
+    expr {[ota_ratio $ibias_ua]*$ibias_ua*1e-6}
+}
+
+# Current that gives gain8's input a gm at a corner, by bisection in the
+# table; a constant-gm bias sets gm, and the current follows
+proc sizer::gain8_current {inputs corner gain8_w_um gm_siemens} {
+    variable chain
+    set low 1e-6
+    set high 1e-3
+    set name [dict get $corner name]
+    set l_um [dict get $chain gain8_l_um]
+    set device [dict get $chain gain8_device]
+    foreach step [lrepeat 40 {}] {
+        set current [expr {sqrt($low*$high)}]
+        set gm [expr {[device $inputs $device $name $l_um 0.5 [expr {$current*1e6/$gain8_w_um}] gm_id_per_v]*$current}]
+        if {$gm < $gm_siemens} {
+            set low $current
+        } else {
+            set high $current
+        }
+    }
+    if {$high >= 1e-3 || $low <= 1e-6} {
+        error [format "gain8: no current up to 1 mA gives gm %.3g mS at %s" [expr {$gm_siemens*1e3}] $name]
+    }
+    expr {sqrt($low*$high)}
 }
 
 # Width of gain8's input: the one of least gain8 noise, (Cin + Cfb + Cp)/Cin
@@ -120,8 +191,18 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set c2x1 [expr {$c2x1_units*$unit}]
     set c1x8 [expr {$c1x8_units*$unit}]
     set c2x8 [expr {$c2x8_units*$unit}]
-    set rota1 [expr {(1.0 + $load_f/$c2x1)/[dict get $devices_tt gm_ota]}]
-    set rota8 [expr {(1.0 + $load_f/$c2x8)/[dict get $devices_tt gm_ota]}]
+    # keep to the capacitors the integrator template is drawn for
+    foreach {name_c value} [list c1x1 $c1x1 c2x1 $c2x1 c1x8 $c1x8 c2x8 $c2x8] {
+        lassign [dict get $netlist::integrator_capacitor_pf [string range $name_c 0 1]] least most
+        if {$value*1e12 < $least - 1e-9 || $value*1e12 > $most + 1e-9} {
+            return [dict create candidate $name x $x fails [list [format \
+                "%s of %.3g pF is outside the integrator template's %g to %g pF" $name_c [expr {$value*1e12}] $least $most]]]
+        }
+    }
+    set ibias_ua [dict get $csa choice ibias_ua]
+    set ota_tt [ota_devices $inputs $tt_corner $ibias_ua]
+    set rota1 [lindex [ota_share $ota_tt $c1x1 $c2x1] 0]
+    set rota8 [lindex [ota_share $ota_tt $c1x8 $c2x8] 0]
     set ng8 [eqn::noise_gain $cin8 $cfb8 [dict get $devices_tt cp8]]
     set ro8 [expr {$ng8/[dict get $devices_tt gm8]}]
     set r1x1 [expr {$tau/$c1x1 - $gate_ohm - $rout_csa - $rota1}]
@@ -144,15 +225,33 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set real_gaps {}
     set peak_ota 0.0
     set peak8 0.0
+    set worst_current 0.0
+    set iref_high [expr {[dict get $spec iref_tolerance_pct]/100.0}]
     foreach corner [dict get $inputs corners] {
         set corner_name [dict get $corner name]
         set p [dict get $predictions $corner_name]
         set devices [chain_devices $inputs $corner $gain8_w_um]
         lassign [passive_scales $inputs $corner 0] r_scale c_scale
         set gm8 [dict get $devices gm8]
+        # gain8 draws its load and its bias units, each a mirror of ibias
+        set ibias_a [expr {$ibias_ua*1e-6*(1.0 + $iref_high)}]
+        set gain8_ratio [expr {int(round($gain8_current_ma*1e3/$ibias_ua))}]
+        set i8 [expr {($gain8_ratio + $netlist::gain8_bias_units)*$ibias_a}]
         if {[dict get $candidate constant_gm]} {
             set gm8 [expr {[dict get $devices_tt gm8]/$r_scale}]
+            # the real resistor drifts with temperature, and the current with it
+            set gm8_real [expr {[dict get $devices_tt gm8]/[lindex [passive_scales $inputs $corner 1] 0]}]
+            set i8 [expr {[gain8_current $inputs $corner $gain8_w_um $gm8_real]
+                + $netlist::gain8_bias_units*$ibias_a}]
         }
+        set current [expr {$i8 + (2.0*[ota_current $csa] + $bias_current_ma*1e-3)*(1.0 + $iref_high)}]
+        dict set result corners $corner_name current_ma [expr {$current*1e3}]
+        dict set result corners $corner_name gain8_current_ma [expr {$i8*1e3}]
+        dict set result corners $corner_name ota_current_ma [expr {[ota_current $csa]*(1.0 + $iref_high)*1e3}]
+        set worst_current [expr {max($worst_current, $current)}]
+        set ota [ota_devices $inputs $corner $ibias_ua]
+        lassign [ota_share $ota [expr {$c1x1*$c_scale}] [expr {$c2x1*$c_scale}]] ota_x1 hold_x1
+        lassign [ota_share $ota [expr {$c1x8*$c_scale}] [expr {$c2x8*$c_scale}]] ota_x8 hold_x8
         set point [dict create temp_c [dict get $corner temp] window_s $window \
             leakage_a [expr {[dict get $spec leakage_na]*1e-9}] reset_lead_s $reset_lead_s \
             cd_f [expr {[dict get $spec cd_pf]*1e-12}] cgs_f [expr {[dict get $p cgs_pf]*1e-12}] \
@@ -164,23 +263,32 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             cin8_f [expr {$cin8*$c_scale}] cfb8_f [expr {$cfb8*$c_scale}] cp8_f [dict get $devices cp8] \
             r1x1_ohm [expr {$r1x1*$r_scale}] c1x1_f [expr {$c1x1*$c_scale}] c2x1_f [expr {$c2x1*$c_scale}] \
             r1x8_ohm [expr {$r1x8*$r_scale}] c1x8_f [expr {$c1x8*$c_scale}] c2x8_f [expr {$c2x8*$c_scale}] \
-            gate_ohm $gate_ohm gm_ota_x1_siemens [dict get $devices gm_ota] \
-            gm_ota_x8_siemens [dict get $devices gm_ota] ota_excess $ota_excess load_f $load_f \
+            gate_ohm $gate_ohm gm_ota_x1_siemens [dict get $ota gm_ota] \
+            gm_ota_x8_siemens [dict get $ota gm_ota] ota_excess $ota_excess \
+            ota_x1_ohm $ota_x1 ota_x8_ohm $ota_x8 hold_x1_f $hold_x1 hold_x8_f $hold_x8 \
+            hold_excess $hold_excess \
             dac_x1_v2_hz $dac_density_v2_hz dac_x8_v2_hz $dac_density_v2_hz]
         set budget [eqn::budget $point]
         dict set result corners $corner_name budget $budget
 
-        # deficit with the x1 branch as sized, against the csa's share for the model
+        # deficit with the x1 branch as sized, against the csa's share for the
+        # model. The branch draws its current through R1, the gate switch and
+        # the OTA's input; the csa's own output resistance is left out, which
+        # errs on the high side.
         set cd [dict get $point cd_f]
         set cf_base [expr {[dict get $p cf_pf]*1e-12}]
         set ct_base [expr {$cd + [dict get $point cgs_f] + $cf_base}]
+        set r_branch [expr {[dict get $budget tau_x1_s]/[dict get $point c1x1_f] - [dict get $budget rout_csa_ohm]}]
         set deficit [dict get [eqn::deficit $cd $ct_base $cf_base [dict get $p g0] \
             [dict get $point gm_in_siemens] $window \
-            [list x1 [list [dict get $point r1x1_ohm] [dict get $budget tau_x1_s]]]] deficit]
+            [list x1 [list $r_branch [dict get $budget tau_x1_s]]]] deficit]
         dict set result corners $corner_name deficit_pct [expr {100.0*$deficit}]
         set worst_deficit [expr {max($worst_deficit, 100.0*$deficit)}]
         dict set result corners $corner_name gm8 $gm8
-        dict set result corners $corner_name gm_ota [dict get $devices gm_ota]
+        dict set result corners $corner_name gm_ota [dict get $ota gm_ota]
+        dict set result corners $corner_name gm_out [dict get $ota gm_out]
+        dict set result corners $corner_name ota_x1_ohm $ota_x1
+        dict set result corners $corner_name ota_x8_ohm $ota_x8
         set worst_x8 [expr {max($worst_x8, [dict get $budget enc_x8_e])}]
 
         # gap of x8 against x1
@@ -207,6 +315,12 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             if {$real} {
                 dict set real_gaps $corner_name $gap
             } else {
+                # gains before trim, with the corner's Cf alone
+                set cf_untrimmed [expr {[dict get $p cf_pf]*1e-12}]
+                dict set result corners $corner_name gain_x1_v_pc \
+                    [dict get [eqn::gain [dict replace $x1 cf_f $cf_untrimmed]] gain_v_per_pc]
+                dict set result corners $corner_name gain_x8_v_pc \
+                    [dict get [eqn::gain [dict replace $x8 cf_f $cf_untrimmed]] gain_v_per_pc]
                 dict set gaps $corner_name $gap
                 dict set result corners $corner_name gap $gap
             }
@@ -216,10 +330,16 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
         set cf_corner [dict get $point cf_f]
         set v1 [expr {[dict get $spec full_scale_pc]*1e-12/$cf_corner}]
         set v8 [expr {$gain*$x8_full_scale_pc*1e-12/$cf_corner}]
-        set peak_ota [expr {max($peak_ota,
-            [eqn::peak_current [dict get $point c1x1_f] $v1 [dict get $budget tau_x1_s] $load_f [dict get $point c2x1_f]],
-            [eqn::peak_current [dict get $point c1x8_f] $v8 [dict get $budget tau_x8_s] $load_f [dict get $point c2x8_f]])}]
-        set peak8 [expr {max($peak8, [dict get $point c1x8_f]*$v8/[dict get $budget tau_x8_s])}]
+        set peak_x1 [eqn::peak_current [dict get $point c1x1_f] $v1 [dict get $budget tau_x1_s] $load_f \
+            [dict get $point c2x1_f]]
+        set peak_x8 [eqn::peak_current [dict get $point c1x8_f] $v8 [dict get $budget tau_x8_s] $load_f \
+            [dict get $point c2x8_f]]
+        set peak_gain8 [expr {[dict get $point c1x8_f]*$v8/[dict get $budget tau_x8_s]}]
+        dict set result corners $corner_name peak_x1_ua [expr {$peak_x1*1e6}]
+        dict set result corners $corner_name peak_x8_ua [expr {$peak_x8*1e6}]
+        dict set result corners $corner_name peak_gain8_ua [expr {$peak_gain8*1e6}]
+        set peak_ota [expr {max($peak_ota, $peak_x1, $peak_x8)}]
+        set peak8 [expr {max($peak8, $peak_gain8)}]
     }
     # gain spread of x1 that the common bank must cover: every corner at
     # -20, 27 and 85 C with the real resistor
@@ -250,8 +370,18 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     dict set result real_gap_spread_pct [expr {100.0*$real_spread}]
     dict set result peak_ota_ua [expr {$peak_ota*1e6}]
     dict set result peak_gain8_ua [expr {$peak8*1e6}]
-    dict set result current_ma [expr {$gain8_current_ma + 2.0*$ota_current_ma}]
+    dict set result current_ma [expr {$worst_current*1e3}]
     variable shares
+    set csa_worst 0.0
+    dict for {corner_name p} $predictions {
+        set csa_worst [expr {max($csa_worst, [dict get $p idd_iref_high_ma])}]
+    }
+    set total_ma [expr {$csa_worst + $worst_current*1e3}]
+    dict set result channel_current_ma $total_ma
+    if {$total_ma > [dict get $spec idd_max_ma]} {
+        dict lappend result fails [format "the channel draws %.3f mA with iref %g %% high, above %g mA" \
+            $total_ma [dict get $spec iref_tolerance_pct] [dict get $spec idd_max_ma]]
+    }
     dict set result deficit_pct $worst_deficit
     if {$worst_deficit > [dict get $shares deficit_pct]} {
         dict lappend result fails [format "the deficit with the x1 branch is %.3f %%, above the model's %g %%" \
@@ -301,17 +431,22 @@ proc sizer::size_chain {inputs spec csa} {
     }
     puts "sizer: [llength $points] points of the x8 path and integrators evaluated"
 
-    # the best of each candidate side by side, then the best of all
+    # the best of each candidate side by side, or its nearest with its
+    # failures, then the best of all
     set table {}
     foreach name [dict keys $candidates] {
-        set best [best_chain [lsearch -all -inline -index 1 $points $name]]
+        set own [lsearch -all -inline -index 1 $points $name]
+        set best [best_chain $own]
+        if {$best eq ""} {
+            set best [nearest $own worst_enc_x8_e]
+        }
         dict set table $name $best
     }
     # with no point that meets every share, the nearest is sized and its
     # failures are written beside it
     set best [best_chain $points]
     if {$best eq ""} {
-        set best [nearest $points deficit_pct]
+        set best [nearest $points worst_enc_x8_e]
         if {$best eq ""} {
             error "no point of the x8 path reaches a tau of window/x"
         }
@@ -346,7 +481,7 @@ proc sizer::chain_sizes {chain_result csa_choice} {
             c1_units [expr {int(round([dict get $best c1${output}_f]/($cap_unit_pf*1e-12)))}] \
             c2_units [expr {int(round([dict get $best c2${output}_f]/($cap_unit_pf*1e-12)))}] \
             cap_w_um $unit_w r1_units $units r1_l_um $length gate_w_um $gate_w_um \
-            ota_ratio [expr {int(round($ota_current_ma*1e3/$ibias))}] ibias_ua $ibias]
+            ota_ratio [ota_ratio $ibias] ibias_ua $ibias]
     }
     return $result
 }
@@ -364,27 +499,49 @@ proc sizer::chain_predictions {chain_result} {
             x_x1 [dict get $budget x_x1] x_x8 [dict get $budget x_x8] \
             ro8_ohm [dict get $budget ro8_ohm] gap_pct [expr {100.0*[dict get $figures gap]}] \
             gm8_ms [expr {[dict get $figures gm8]*1e3}] gm_ota_ms [expr {[dict get $figures gm_ota]*1e3}] \
+            gm_ota_out_ms [expr {[dict get $figures gm_out]*1e3}] \
+            ota_x1_ohm [dict get $figures ota_x1_ohm] ota_x8_ohm [dict get $figures ota_x8_ohm] \
             noise_gain8 [dict get $budget noise_gain8] \
+            gain_x1_v_pc [dict get $figures gain_x1_v_pc] gain_x8_v_pc [dict get $figures gain_x8_v_pc] \
+            peak_x1_ua [dict get $figures peak_x1_ua] peak_x8_ua [dict get $figures peak_x8_ua] \
+            peak_gain8_ua [dict get $figures peak_gain8_ua] \
+            gain8_current_ma [dict get $figures gain8_current_ma] ota_current_ma [dict get $figures ota_current_ma] \
+            chain_current_ma [dict get $figures current_ma] \
             terms_x8 [dict get $budget terms_x8] terms_x1 [dict get $budget terms_x1]]
     }
     return $predictions
 }
 
-# The best point of each x8 candidate, side by side
+# The best point of each x8 candidate, side by side, with its failures and
+# the x8 terms at its worst corner
 proc sizer::chain_table {chain_result} {
     variable candidates
     set table {}
     dict for {name best} [dict get $chain_result table] {
         set row [dict create label [dict get $candidates $name label]]
         if {$best eq ""} {
-            dict set row result "no point meets every share"
-        } else {
-            foreach key {x worst_enc_x8_e deficit_pct gap_spread_pct real_gap_spread_pct gain_spread_pct
-                    peak_ota_ua peak_gain8_ua current_ma r1x8_ohm} {
-                dict set row $key [dict get $best $key]
-            }
-            dict set row c1x8_pf [expr {[dict get $best c1x8_f]*1e12}]
+            dict set row result "no point reaches a tau of window/x"
+            dict set table $name $row
+            continue
         }
+        dict set row result [expr {[llength [dict get $best fails]] ? "nearest" : "meets every share"}]
+        foreach key {x worst_enc_x8_e deficit_pct gap_spread_pct real_gap_spread_pct gain_spread_pct
+                peak_ota_ua peak_gain8_ua current_ma channel_current_ma r1x8_ohm} {
+            dict set row $key [dict get $best $key]
+        }
+        dict set row c1x8_pf [expr {[dict get $best c1x8_f]*1e12}]
+        dict set row c2x8_pf [expr {[dict get $best c2x8_f]*1e12}]
+        set worst ""
+        dict for {corner figures} [dict get $best corners] {
+            set enc [dict get $figures budget enc_x8_e]
+            if {$worst eq "" || $enc > $worst_enc} {
+                set worst $corner
+                set worst_enc $enc
+            }
+        }
+        dict set row worst_corner $worst
+        dict set row terms_x8 [dict get $best corners $worst budget terms_x8]
+        dict set row fails [dict get $best fails]
         dict set table $name $row
     }
     dict set table chosen [dict get $chain_result best candidate]

@@ -3,6 +3,7 @@ package require Tcl 8.6
 package provide sizer 0.1
 package require charz
 package require eqn
+package require netlist
 
 namespace eval sizer {
     variable here [file dirname [file normalize [info script]]]

@@ -2,6 +2,7 @@
 * The test prepends the kit's .lib and the .include of the gain8 netlist. Vectors named
 * *_m are the measures; each figure is printed once as `name = value`.
 .param vdd=1.8 ibias_ua=10.9 vin_rest=1.3 step_v=-0.04 swing_v=0.35
+.param gain=8 cload_pf=12 rload_kohm=5
 .param t_release=0.5u t_step=1u t_end=3u
 
 * the cell: a supply of its own, reset high until t_release, bias current from outside
@@ -16,8 +17,8 @@ vin in 0 dc {vin_rest} pwl(0 {vin_rest} {t_step} {vin_rest} {t_step+0.1n} {vin_r
 xdut in out rst ibias vdd vss gain8
 
 * load standing for the x8 integrator's input branch
-cload out load_mid 12p
-rload load_mid ground_x 5k
+cload out load_mid {cload_pf*1p}
+rload load_mid ground_x {rload_kohm*1k}
 vground_x ground_x 0 0.9
 
 * open-loop gain: the loop opened at ac and closed at dc by a huge inductor from the
@@ -30,16 +31,16 @@ iref_a0 bias_supply ibias_a0 {ibias_ua*1u}
 vin_a0 in_a0 0 dc {vin_rest} ac 1
 xa0 in_a0 out_a0 vss ibias_a0 vdd_aux vss gain8
 la0 out_a0 xa0.vg 1e12
-cload_a0 out_a0 load_a0 12p
-rload_a0 load_a0 ground_x 5k
+cload_a0 out_a0 load_a0 {cload_pf*1p}
+rload_a0 load_a0 ground_x {rload_kohm*1k}
 
 iref_sw bias_supply ibias_sw {ibias_ua*1u}
 vin_sw in_sw 0 dc {vin_rest} ac 1
 xsw in_sw out_sw vss ibias_sw vdd_aux vss gain8
 lsw out_sw fb_sw 1e12
 vshift_sw fb_sw xsw.vg dc {swing_v}
-cload_sw out_sw load_sw 12p
-rload_sw load_sw ground_x 5k
+cload_sw out_sw load_sw {cload_pf*1p}
+rload_sw load_sw ground_x {rload_kohm*1k}
 
 * closed-loop output resistance: the loop closed at dc through a huge inductor from
 * the output to xro.vg and at ac through Cfb, the reset open, a test current into
@@ -54,6 +55,7 @@ iout_ro 0 out_ro dc 0 ac 1
 vconst_step const_step 0 {step_v}
 vconst_tstep const_tstep 0 {t_step}
 vconst_tend const_tend 0 {t_end}
+vconst_gain const_gain 0 {gain}
 
 .control
 set num_threads=1
@@ -70,11 +72,13 @@ let step_v = v(const_step)
 let t_step = v(const_tstep)
 let t_before = v(const_tstep) - 10n
 let t_end = v(const_tend)
+let gain_value = v(const_gain)
 print idd_ma gm_in_ms id_in_ma gm_id cgg_in_pf reset_v fold_v swing_out_v
 set step_v = $&step_v
 set t_step = $&t_step
 set t_before = $&t_before
 set t_end = $&t_end
+set gain_value = $&gain_value
 let gm_in = gm_in_ms*1e-3
 set gm_in = $&gm_in
 
@@ -92,7 +96,7 @@ let a0_swing = a0_swing_m
 let a0_swing_db = 20*log10(a0_swing)
 let ro_closed_ohm = ro_m
 let noise_gain = ro_closed_ohm*$gm_in
-let gain_expected = -8/(1 + noise_gain/a0)
+let gain_expected = -$gain_value/(1 + noise_gain/a0)
 print a0 a0_db a0_swing a0_swing_db ro_closed_ohm noise_gain gain_expected
 
 * step with the reset open: the output step, and the time from the step to 63 % of it
@@ -105,7 +109,7 @@ let out_63 = out_before_m + 0.632*out_step
 set out_63 = $&out_63
 meas tran t63_m when v(out)=$out_63 rise=1 from=$t_step
 let tau_ns = (t63_m - $t_step)*1e9
-* the slow tail after the fast part, (Ro8 + 5 kohm) 12 pF, from 100 to 300 ns after the step
+* the slow tail after the fast part, (Ro8 + R load) C load, from 100 to 300 ns after the step
 let t_tail1 = $t_step + 100n
 let t_tail2 = $t_step + 300n
 set t_tail1 = $&t_tail1

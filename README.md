@@ -29,14 +29,16 @@ You need these on your machine:
 
 Today `make` checks and prints the spec, characterises the devices at the corners of
 `signoff/channel.limits.toml` and the crossings of `spec/crossings.toml` into `tables/` with
-the plot `doc/gm_id.png`, sizes the csa into `sizing/channel.tcl` with the study's plots
-`doc/sizing_*.png`, writes `netlists/csa.spice` and `benches/csa_sizes.inc`, and builds the
-layout (`build/gds/`). The sizing is described in `doc/sizing.rst`. You can check a spec of your own
+the plot `doc/gm_id.png`, sizes the csa, gain8 and both integrators into `sizing/channel.tcl`
+with the study's plots `doc/sizing_*.png`, writes their netlists into `netlists/` and
+`benches/csa_sizes.inc`, and builds the csa's layout (`build/gds/`). The sizing is described in `doc/sizing.rst`. You can check a spec of your own
 with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help` lists the commands. The
 characterisation, its tables and its checks are described in `doc/characterisation.rst`.
 `tclsh bin/bookend example` prints the thesis's worked example beside the tool's figures, and
 `tclsh bin/bookend budget doc/runs/hand_point.tcl` prints the ENC budget at the hand-sized
-point; both are described in `doc/equations.rst`.
+point; both are described in `doc/equations.rst`. `tclsh doc/runs/chain_table.tcl
+sizing/channel.tcl candidates` prints the x8 path's candidates side by side, and `tclsh
+doc/runs/integrator_corners.tcl` simulates the sized integrators at every corner (outside CI).
 
 `make test` ends by running `signoff run signoff/channel.toml`. The design is signed off only
 when the last line of that run is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that
