@@ -227,16 +227,17 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set peak8 0.0
     set worst_current 0.0
     set iref_high [expr {[dict get $spec iref_tolerance_pct]/100.0}]
+    # gain8 draws its load and its bias units, each a mirror of ibias
+    set ibias_a [expr {$ibias_ua*1e-6*(1.0 + $iref_high)}]
+    set gain8_ratio [expr {int(round($gain8_current_ma*1e3/$ibias_ua))}]
+    set mirrored_i8 [expr {($gain8_ratio + $netlist::gain8_bias_units)*$ibias_a}]
     foreach corner [dict get $inputs corners] {
         set corner_name [dict get $corner name]
         set p [dict get $predictions $corner_name]
         set devices [chain_devices $inputs $corner $gain8_w_um]
         lassign [passive_scales $inputs $corner 0] r_scale c_scale
         set gm8 [dict get $devices gm8]
-        # gain8 draws its load and its bias units, each a mirror of ibias
-        set ibias_a [expr {$ibias_ua*1e-6*(1.0 + $iref_high)}]
-        set gain8_ratio [expr {int(round($gain8_current_ma*1e3/$ibias_ua))}]
-        set i8 [expr {($gain8_ratio + $netlist::gain8_bias_units)*$ibias_a}]
+        set i8 $mirrored_i8
         if {[dict get $candidate constant_gm]} {
             set gm8 [expr {[dict get $devices_tt gm8]/$r_scale}]
             # the real resistor drifts with temperature, and the current with it
