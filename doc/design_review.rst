@@ -89,8 +89,10 @@ The runs named here are:
      - With Δt/τ = 2 the τ spread moves the gain by -13.4 % to +10.1 %, beyond a 4-bit bank.
      - S
      - Δt/τ = 3 and a bank by the 1/Cf law with a largest step of 1.1 to 1.4 %.
-     - The step law only: ``eqn-bank-step`` takes the largest step at the least Cf total in
-       either order. The bank and calib_gain are not built.
+     - ``eqn-bank-step`` takes the largest step at the least Cf total in either order. The
+       sizer sizes the bank for the x1 gain spread at x = 2.5 (18.3 % with the real resistor):
+       Cu 0.384 pF, steps of 1.05 to 1.24 % (``trim-range-hand``, ``trim-bank-step-law``,
+       ``trim-bank-past``). The bank's netlist and calib_gain are not built.
    * - 6
      - operation
      - One code on Cf can't hold x1 and x8 within ±1 % when finite OTA gain separates them.
@@ -105,13 +107,18 @@ The runs named here are:
      - S
      - The calibrated charge is defined through Cinj; the datasheet states the MiM tolerance
        of the absolute scale.
-     - Nothing yet: cal_inj and the datasheet are not built.
+     - The sizer sizes Cinj (6 MiM units, 2.1 pF) and *Sizing* states the charge scale's MiM
+       tolerance. cal_inj's netlist and the datasheet are not built.
    * - 8
      - limits
      - A planted fault may not reach its limit in a good design.
      - S
      - Each faulted figure predicted first; a fault that misses stays a listed miss.
-     - Nothing yet: the four faults of the specification are listed in ``signoff/pending``.
+     - The sizer predicts each faulted figure at every corner (``faults`` in
+       ``sizing/channel.tcl``, ``trim-faults``). R1x1 doubled and a quarter of the input
+       current fail their rows by far in the prediction; bit 0 cleared only at sf_hot by
+       0.09 %, and the deficit with a quarter of the current stays under its row. The four
+       faults are listed in ``signoff/pending`` with these predictions.
    * - 9
      - limits
      - The reset of C2 leaves kT/C2, which C1 does not block and .noise does not show.
@@ -355,7 +362,9 @@ The runs named here are:
      - ``tables/passives.csv`` shows the simulated 0.35 x 35 µm unit at -20, 27 and 85 °C
        (constant within 0.01 %) beside the same unit scaled by the model file's tc1 and tc2
        (+12 % at -20 °C, -13 % at 85 °C); the test ``passives-table-drift`` holds both. The
-       cap_mim_m3_1 model has no temperature coefficient. The calibration run is not built.
+       cap_mim_m3_1 model has no temperature coefficient. The sizer sizes the bank for the
+       real span (``trim-range-hand``: 18.3 % against 13.4 % simulated). The calibration run
+       is not built.
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

@@ -1451,3 +1451,133 @@ integrator_corners: running 14 ngspice decks, 3 at a time
   the sizer adds to R1. The gate, hold and reset switches leave a pedestal of up to 14 mV (x1)
   and -24 mV (x8), which the pedestal DAC of part three must take with the offsets
   (``sizer:integrator_pedestal``).
+
+Trims, injection and pedestal
+-----------------------------
+
+``bookend size`` then sizes the trims from the csa and the x8 path as sized. They are written
+to ``sizing/channel.tcl`` (``trims`` and ``faults``); none of these cells is netlisted yet.
+
+The common bank on Cf must cover the spread of the x1 gain that calibration sees. The test
+pulse comes through Cinj, a MiM capacitor like Cf, C1 and C2, so the MiM corner cancels and
+the spread is that of the settling (1 - e^-x), the csa's rise time and the integrator's A0.
+The sizer takes it at every corner and crossing at -20, 27 and 85 °C with the resistor as the
+model file gives it (body tc1 of -2.47e-3/K at 2,000 Ω/□), and beside it with the resistor as
+ngspice simulates it, without tc1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim
+     - sizing
+   * - common bank on Cf
+     - x1 gain spread 18.3 % with the real resistor, from ss_hot at -20 °C to ff_cold at 85 °C
+       (13.4 % as simulated), and 0.3 % for mismatch: 4 bits of Cu = 0.384 pF, one step of
+       1.24 % at Cf alone and 1.05 % at all codes (Cu/Cf_total), range 18.6 %
+   * - C2x8 trim
+     - gaps of -1.34 to -0.13 % (1.7 % with the real resistor) and a 0.5 % margin each side
+       are within the least range of 4 %: 4 bits of 3.7 fF, steps of 0.27 %, around a fixed part
+       of 1.362 pF
+   * - calibration injection
+     - Cinj of 6 units (2.1 pF), 1.05 pC from a 0.5 V pulse, within the x8 range
+   * - pedestal DAC, each output
+     - 5 bits of 2.5 mV (77.5 mV) for the switches' pedestals (-0.2 to 14.4 mV at x1, -24.4 to
+       -13.8 mV at x8, from ``doc/runs/integrator_corners.tcl``) and 10 mV of offset each side
+
+A spread that 15 steps of 1.4 % can't cover stops the sizer with a message, and so do gaps
+that 15 steps of 0.5 % can't cover and pedestals beyond 31 LSB (``tests/trim.test``).
+
+Note these limits of the trims as sized:
+
+- The charge scale carries the MiM tolerance of Cinj, about ±11.5 % at the kit's corners,
+  because the test pulse can't see it.
+- Cinj adds 2.1 pF to Ct, which part two's ENC budget leaves out (about +1.5 % on the csa's
+  terms).
+- The offsets' spread is a stand-in until a Monte Carlo run gives it, and the DAC's noise
+  is the budget's 10 kΩ stand-in.
+- The C2x8 trim's unit of 3.7 fF is about 1.2 µm on a side, where MiM matching is poor.
+
+The channel draws 0.997 mA with ``iref`` 3 % high at its worst corner (``chain_current_ma`` in
+the predictions above, with the csa's 0.741 mA). No line follows the resistor, so res low at
+85 °C draws the same.
+
+The planted faults of the specification move these figures, predicted by ``tclsh
+doc/runs/sizing_table.tcl sizing/channel.tcl -cell faults``. The calibration takes the code of
+least error against the least gain at code 0. With R1x1 doubled the bank can't raise the gain,
+so the error stays. Clearing bit 0 moves only an odd code. A quarter of the input's current
+is taken from the tables, and ENC and the deficit are scaled by gm/gm(I/4), which is rough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - sf_cold
+   * - ``code``
+     - 6
+     - 0
+     - 11
+     - 5
+     - 8
+     - 5
+     - 7
+   * - ``trimmed_error_pct``
+     - 0.07854
+     - 0.001606
+     - -0.2712
+     - -0.09415
+     - -0.5315
+     - -0.09325
+     - 0.305
+   * - ``bit0_cleared_error_pct``
+     - 0.07854
+     - 0.001606
+     - 0.8309
+     - 1.088
+     - -0.5315
+     - 1.089
+     - 1.465
+   * - ``r1_doubled_error_pct``
+     - -10.38
+     - -20.98
+     - 0.06821
+     - -12.03
+     - -7.798
+     - -11.02
+     - -9.161
+   * - ``gm_quarter_ms``
+     - 2.781
+     - 2.61
+     - 2.988
+     - 2.63
+     - 2.97
+     - 2.534
+     - 3.043
+   * - ``enc_x8_quarter_e``
+     - 5719
+     - 5986
+     - 5551
+     - 6096
+     - 5439
+     - 6968
+     - 4781
+   * - ``deficit_quarter_pct``
+     - 0.6676
+     - 0.6376
+     - 0.7123
+     - 0.7842
+     - 0.5807
+     - 1.103
+     - 0.6758
+
+R1x1 doubled leaves -7.8 to -21 % at every corner but ff_cold, far past the trimmed gain's
+1 %. Bit 0 cleared is caught only where the code is odd. That is sf_hot among the five corners,
+with 1.09 % against 1 %, so the catch is narrow. A quarter of the input current raises ENC x8
+to 5,400 to 6,100 e- at the five corners. The deficit comes to 0.58 to 0.78 %, under the
+1.0 % row, so that fault may go uncaught. Both narrow cases are listed with their faults in
+``signoff/pending``.

@@ -848,3 +848,114 @@ chain {
         }
     }
 }
+trims {
+    bank {
+        bits                   4
+        need_pct               18.637
+        largest_step_pct       1.2424
+        least_step_pct         1.0473
+        range_pct              18.637
+        real_spread_pct        18.337
+        real_least             {ss_hot at -20 C}
+        real_greatest          {ff_cold at 85 C}
+        simulated_spread_pct   13.36
+        cu_pf                  0.38399
+    }
+    c2x8_trim {
+        bits                   4
+        range_pct              4
+        step_pct               0.26667
+        gap_low_pct            -1.3428
+        gap_high_pct           -0.12608
+        cu_pf                  0.0037333
+        fixed_pf               1.3617
+    }
+    injection {
+        units                  6
+        charge_pc              1.05
+        cinj_pf                2.1
+    }
+    pedestal_x1 {
+        bits                   5
+        lsb_mv                 2.5
+        range_mv               77.5
+        need_mv                34.6
+        low_mv                 -0.2
+        high_mv                14.4
+    }
+    pedestal_x8 {
+        bits                   5
+        lsb_mv                 2.5
+        range_mv               77.5
+        need_mv                30.6
+        low_mv                 -24.4
+        high_mv                -13.8
+    }
+}
+faults {
+    predictions {
+        tt {
+            code                   6
+            trimmed_error_pct      0.078536
+            bit0_cleared_error_pct 0.078536
+            r1_doubled_error_pct   -10.375
+            gm_quarter_ms          2.7808
+            enc_x8_quarter_e       5719.4
+            deficit_quarter_pct    0.66762
+        }
+        ss_hot {
+            code                   0
+            trimmed_error_pct      0.0016056
+            bit0_cleared_error_pct 0.0016056
+            r1_doubled_error_pct   -20.985
+            gm_quarter_ms          2.6096
+            enc_x8_quarter_e       5986.5
+            deficit_quarter_pct    0.63762
+        }
+        ff_cold {
+            code                   11
+            trimmed_error_pct      -0.27121
+            bit0_cleared_error_pct 0.83094
+            r1_doubled_error_pct   0.068208
+            gm_quarter_ms          2.9877
+            enc_x8_quarter_e       5551.3
+            deficit_quarter_pct    0.71228
+        }
+        sf_hot {
+            code                   5
+            trimmed_error_pct      -0.094154
+            bit0_cleared_error_pct 1.0884
+            r1_doubled_error_pct   -12.026
+            gm_quarter_ms          2.6303
+            enc_x8_quarter_e       6095.7
+            deficit_quarter_pct    0.78422
+        }
+        fs_cold {
+            code                   8
+            trimmed_error_pct      -0.53147
+            bit0_cleared_error_pct -0.53147
+            r1_doubled_error_pct   -7.7975
+            gm_quarter_ms          2.9698
+            enc_x8_quarter_e       5438.8
+            deficit_quarter_pct    0.58069
+        }
+        fs_hot {
+            code                   5
+            trimmed_error_pct      -0.093251
+            bit0_cleared_error_pct 1.0893
+            r1_doubled_error_pct   -11.017
+            gm_quarter_ms          2.5337
+            enc_x8_quarter_e       6968.3
+            deficit_quarter_pct    1.1035
+        }
+        sf_cold {
+            code                   7
+            trimmed_error_pct      0.30497
+            bit0_cleared_error_pct 1.4648
+            r1_doubled_error_pct   -9.1611
+            gm_quarter_ms          3.0431
+            enc_x8_quarter_e       4781.4
+            deficit_quarter_pct    0.67583
+        }
+    }
+}

@@ -41,7 +41,7 @@ namespace eval sizer {
     }
 }
 
-foreach part {inputs csa write plot chain} {
+foreach part {inputs csa write plot chain trim} {
     source [file join $sizer::here $part.tcl]
 }
 unset part

@@ -142,7 +142,7 @@ proc sizer::format_dict {values indent} {
 }
 
 # Write sizing/channel.tcl: the sizes and the predictions, as a dict literal
-proc sizer::write_sizing {path spec_path result chain_result} {
+proc sizer::write_sizing {path spec_path result chain_result trims faults} {
     set csa [dict create sizes [csa_sizes [dict get $result choice]] \
         predictions [dict get $result predictions]]
     set lines [list "# Sizes and predictions of the channel" \
@@ -157,7 +157,23 @@ proc sizer::write_sizing {path spec_path result chain_result} {
     }
     lappend lines "chain \{" {*}[format_dict [dict create x8_path [chain_table $chain_result] \
         predictions [chain_predictions $chain_result]] "    "] "\}"
+    lappend lines "trims \{" {*}[format_dict [trim_record $trims] "    "] "\}"
+    lappend lines "faults \{" {*}[format_dict [dict create predictions $faults] "    "] "\}"
     file mkdir [file dirname $path]
     charz::write_file $path [join $lines \n]\n
     puts "sizer: wrote $path"
+}
+
+# Trims with capacitances in pF, as the sizing file writes them
+proc sizer::trim_record {trims} {
+    dict for {name trim} $trims {
+        dict for {key value} $trim {
+            if {[string match *_f $key]} {
+                dict unset trim $key
+                dict set trim [string range $key 0 end-2]_pf [expr {$value*1e12}]
+            }
+        }
+        dict set trims $name $trim
+    }
+    return $trims
 }
