@@ -746,7 +746,7 @@ A point must keep the gap's spread within the 4 % C2x8 trim, the gain's spread w
 modelled deficit within 0.35 % and the channel within 1.0 mA. The deficit's branch term takes
 the branch's whole resistance (R1, the gate switch and the OTA's share), which leaves out the
 csa's own output resistance and so errs high. The channel's current is the csa's 0.741 mA,
-gain8's load and biases, two OTAs and 0.05 mA for the bias cell, every mirror with ``iref``
+gain8's load and biases, two OTAs and the bias cell (4.17 units of ``ibias``), every mirror with ``iref``
 3 % high. The constant-gm line of candidate (b) follows the real resistor instead, so its
 current is taken at each corner's temperature with the model file's tc1.
 
@@ -831,13 +831,13 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
      - 29.19
      - 19.46
    * - ``current_ma``
-     - 0.2564
-     - 0.3298
-     - 0.2564
+     - 0.2517
+     - 0.325
+     - 0.2517
    * - ``channel_current_ma``
-     - 0.9974
-     - 1.071
-     - 0.9974
+     - 0.9927
+     - 1.066
+     - 0.9927
    * - ENC ``input`` at the worst corner
      - 2882
      - 3806
@@ -887,7 +887,7 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
      - 0.04122
      - 8.114
 
-(b) fails: the channel draws 1.071 mA with iref 3 % high, above 1 mA.
+(b) fails: the channel draws 1.066 mA with iref 3 % high, above 1 mA.
 
 The sizer takes the point of least ENC at the worst corner or crossing among those that meet
 every share, which is candidate (c) at x = 2.5. Candidate (b) would have the least noise,
@@ -998,8 +998,7 @@ Predictions at every corner
 
 Printed by ``tclsh doc/runs/sizing_table.tcl sizing/channel.tcl -cell chain`` with the figures
 named in its first column. The gains are before trim, with the corner's Cf alone. The currents
-are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bias cell's
-0.05 mA.
+are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bias cell.
 
 .. list-table::
    :header-rows: 1
@@ -1165,13 +1164,13 @@ are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bia
      - 0.03368
      - 0.03368
    * - ``chain_current_ma``
-     - 0.2564
-     - 0.2564
-     - 0.2564
-     - 0.2564
-     - 0.2564
-     - 0.2564
-     - 0.2564
+     - 0.2517
+     - 0.2517
+     - 0.2517
+     - 0.2517
+     - 0.2517
+     - 0.2517
+     - 0.2517
 
 Simulation
 ~~~~~~~~~~
@@ -1456,7 +1455,10 @@ Trims, injection and pedestal
 -----------------------------
 
 ``bookend size`` then sizes the trims from the csa and the x8 path as sized. They are written
-to ``sizing/channel.tcl`` (``trims`` and ``faults``); none of these cells is netlisted yet.
+to ``sizing/channel.tcl`` (``gain_trim``, ``trims`` and ``faults``). Of these cells only the
+bank is netlisted (``netlists/gain_trim.spice``): bit i is 2^i MiM units of Cu from ``in`` to
+a plate that a transmission gate joins to ``out``. At tt its capacitance is within 2.6 % of
+code times Cu at codes 1, 2, 4, 8 and 15, with 13 fF when open (``tests/trim.test``).
 
 The common bank on Cf must cover the spread of the x1 gain that calibration sees. The test
 pulse comes through Cinj, a MiM capacitor like Cf, C1 and C2, so the MiM corner cancels and
@@ -1497,9 +1499,16 @@ Note these limits of the trims as sized:
   is the budget's 10 kΩ stand-in.
 - The C2x8 trim's unit of 3.7 fF is about 1.2 µm on a side, where MiM matching is poor.
 
-The channel draws 0.997 mA with ``iref`` 3 % high at its worst corner (``chain_current_ma`` in
-the predictions above, with the csa's 0.741 mA). No line follows the resistor, so res low at
-85 °C draws the same.
+The bias cell (``netlists/bias.spice``) takes ``iref`` into 11 nfet units and sources four lines
+of 12 pfet units, 10.909 µA each (12/11 against 1.09, 0.08 % high), to the csa, gain8 and both
+integrators. Each unit is a long device (3/12 µm) under a wide lvt cascode that shares its
+gate, and the pfet diode runs at 2 units. It draws 4.17 units of ``ibias``, 45.4 µA, and its
+lines are within 0.1 % at tt (``tests/bias.test``) and, in a run outside CI, within 0.16 % at
+every corner and crossing.
+
+The channel then draws 0.993 mA with ``iref`` 3 % high at its worst corner (the csa's 0.741 mA
+and ``chain_current_ma`` in the predictions above, which counts the bias cell). No line follows
+the resistor, so res low at 85 °C draws the same.
 
 The planted faults of the specification move these figures, predicted by ``tclsh
 doc/runs/sizing_table.tcl sizing/channel.tcl -cell faults``. The calibration takes the code of

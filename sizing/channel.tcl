@@ -404,8 +404,8 @@ chain {
             gain_spread_pct        16.025
             peak_ota_ua            45.532
             peak_gain8_ua          14.438
-            current_ma             0.25639
-            channel_current_ma     0.99737
+            current_ma             0.25167
+            channel_current_ma     0.99265
             r1x8_ohm               12680
             c1x8_pf                3.15
             c2x8_pf                1.05
@@ -437,8 +437,8 @@ chain {
             gain_spread_pct        10.755
             peak_ota_ua            92.062
             peak_gain8_ua          29.192
-            current_ma             0.32976
-            channel_current_ma     1.0707
+            current_ma             0.32504
+            channel_current_ma     1.066
             r1x8_ohm               0
             c1x8_pf                3.15
             c2x8_pf                1.05
@@ -457,7 +457,7 @@ chain {
                 gain8_reset            0.12516
                 csa_reset              0.041221
             }
-            fails                  {{the channel draws 1.071 mA with iref 3 % high, above 1 mA}}
+            fails                  {{the channel draws 1.066 mA with iref 3 % high, above 1 mA}}
         }
         c {
             label                  {x16 ahead, C1x8/C2x8 halved}
@@ -470,8 +470,8 @@ chain {
             gain_spread_pct        16.025
             peak_ota_ua            50.893
             peak_gain8_ua          19.46
-            current_ma             0.25639
-            channel_current_ma     0.99737
+            current_ma             0.25167
+            channel_current_ma     0.99265
             r1x8_ohm               22185
             c1x8_pf                2.1
             c2x8_pf                1.4
@@ -518,7 +518,7 @@ chain {
             peak_gain8_ua          15.84
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
-            chain_current_ma       0.25639
+            chain_current_ma       0.25167
             terms_x8 {
                 input                  2476.3
                 sink                   1290.2
@@ -568,7 +568,7 @@ chain {
             peak_gain8_ua          13.336
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
-            chain_current_ma       0.25639
+            chain_current_ma       0.25167
             terms_x8 {
                 input                  2602.7
                 sink                   1310.9
@@ -618,7 +618,7 @@ chain {
             peak_gain8_ua          19.46
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
-            chain_current_ma       0.25639
+            chain_current_ma       0.25167
             terms_x8 {
                 input                  2371.7
                 sink                   1275.7
@@ -668,7 +668,7 @@ chain {
             peak_gain8_ua          15.408
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
-            chain_current_ma       0.25639
+            chain_current_ma       0.25167
             terms_x8 {
                 input                  2680.6
                 sink                   1339.4
@@ -718,7 +718,7 @@ chain {
             peak_gain8_ua          16.4
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
-            chain_current_ma       0.25639
+            chain_current_ma       0.25167
             terms_x8 {
                 input                  2304.6
                 sink                   1253.2
@@ -768,7 +768,7 @@ chain {
             peak_gain8_ua          14.56
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
-            chain_current_ma       0.25639
+            chain_current_ma       0.25167
             terms_x8 {
                 input                  2899.8
                 sink                   1656.4
@@ -818,7 +818,7 @@ chain {
             peak_gain8_ua          17.086
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
-            chain_current_ma       0.25639
+            chain_current_ma       0.25167
             terms_x8 {
                 input                  2123.4
                 sink                   1008
@@ -846,6 +846,22 @@ chain {
                 csa_reset              2.81
             }
         }
+    }
+}
+gain_trim {
+    sizes {
+        bits                   4
+        unit_w_um              13.71
+        switch_w_um            4
+    }
+}
+bias {
+    sizes {
+        iref_ua                10
+        ibias_ua               10.9
+        reference_units        11
+        branch_units           2
+        line_units             12
     }
 }
 trims {

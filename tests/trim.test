@@ -7,6 +7,7 @@ set root [file dirname $tests_dir]
 source [file join $tests_dir helpers.tcl]
 lappend auto_path [file join $root lib]
 package require sizer
+package require netlist
 
 set spec [dict create vdd_v 1.8 cd_pf 100 window_ns 200 full_scale_pc 10 polarity holes \
     leakage_na 30 idd_max_ma 1.0 enc_max_e 4000 gain_x1 1 gain_x8 8 iref_ua 10 iref_tolerance_pct 3]
@@ -119,5 +120,47 @@ test trim-faults {R1x1 doubled leaves the trimmed gain outside 1 % at a corner, 
     }
     list [expr {$worst < -1.0}] [expr {$odd > 0}]
 } -result {1 1}
+
+# sized bank at tt against Cu per code
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit [file join $pdk_root sky130A libs.tech combined]
+set scratch [file join $root build tests trim]
+file delete -force $scratch
+file mkdir $scratch
+set sizing [read_file [file join $root sizing channel.tcl]]
+regsub -all -line {^\s*#.*$} $sizing {} sizing
+set lines [split [read_file [file join $tests_dir cases gain_trim_tt.sp]] \n]
+set deck [list "* gain_trim at tt" ".lib [file join $kit sky130.lib.spice] tt" \
+    ".include [file join $root netlists gain_trim.spice]" {*}[lrange $lines 1 end]]
+set channel [open [file join $scratch run.sp] w]
+puts $channel [join $deck \n]
+close $channel
+puts "trim tests: running ngspice on the gain trim bank"
+set bank_figures {}
+if {![catch {exec sh -c "cd '$scratch' && ngspice -b run.sp >run.log 2>&1"}]} {
+    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
+            [read_file [file join $scratch run.log]]] {
+        dict set bank_figures $key $value
+    }
+}
+
+test trim-bank-netlist {the committed bank netlist is the sizes' netlist} -body {
+    expr {[netlist::gain_trim [dict get $sizing gain_trim sizes] "tclsh bin/bookend netlist"]
+        eq [read_file [file join $root netlists gain_trim.spice]]}
+} -result 1
+
+test trim-bank-capacitance {the bank's capacitance at each code within 20 % of code times Cu} -body {
+    set cu [dict get $sizing trims bank cu_pf]
+    set results {}
+    foreach code {1 2 4 8 15} {
+        lappend results [predicted_or_listed [dict get $bank_figures c${code}_pf] [expr {$code*$cu}] \
+            sizer:gain_trim_code$code]
+    }
+    lsort -unique $results
+} -result ok
+
+test trim-bank-open {the open bank adds less than a tenth of Cu} -body {
+    expr {[dict get $bank_figures c0_pf] < 0.1*[dict get $sizing trims bank cu_pf]}
+} -result 1
 
 cleanupTests

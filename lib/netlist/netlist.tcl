@@ -148,7 +148,7 @@ proc netlist::bench_params {lines params} {
     return $result
 }
 
-foreach part {gain8 integrator} {
+foreach part {gain8 integrator bias gain_trim} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

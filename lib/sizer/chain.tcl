@@ -5,7 +5,6 @@ namespace eval sizer {
     variable chain {
         gain8_current_ma    0.12
         ota_current_ma      0.04
-        bias_current_ma     0.05
         load_f              2e-12
         output_swing_v      0.9
         x8_full_scale_pc    1.25
@@ -231,6 +230,8 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set ibias_a [expr {$ibias_ua*1e-6*(1.0 + $iref_high)}]
     set gain8_ratio [expr {int(round($gain8_current_ma*1e3/$ibias_ua))}]
     set mirrored_i8 [expr {($gain8_ratio + $netlist::gain8_bias_units)*$ibias_a}]
+    # the bias cell's lines and its own branch
+    set bias_a [expr {[netlist::bias_units [bias_sizes $spec $ibias_ua]]*$ibias_ua*1e-6}]
     foreach corner [dict get $inputs corners] {
         set corner_name [dict get $corner name]
         set p [dict get $predictions $corner_name]
@@ -245,7 +246,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             set i8 [expr {[gain8_current $inputs $corner $gain8_w_um $gm8_real]
                 + $netlist::gain8_bias_units*$ibias_a}]
         }
-        set current [expr {$i8 + (2.0*[ota_current $csa] + $bias_current_ma*1e-3)*(1.0 + $iref_high)}]
+        set current [expr {$i8 + (2.0*[ota_current $csa] + $bias_a)*(1.0 + $iref_high)}]
         dict set result corners $corner_name current_ma [expr {$current*1e3}]
         dict set result corners $corner_name gain8_current_ma [expr {$i8*1e3}]
         dict set result corners $corner_name ota_current_ma [expr {[ota_current $csa]*(1.0 + $iref_high)*1e3}]

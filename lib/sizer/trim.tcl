@@ -5,6 +5,7 @@ namespace eval sizer {
     variable trim {
         bank_bits             4
         bank_step_most_pct    1.4
+        bank_switch_w_um      4
         mismatch_pct          0.3
         c2x8_bits             4
         c2x8_range_least_pct  4
@@ -230,4 +231,37 @@ proc sizer::fault_figures {inputs spec csa chain_result trims} {
             deficit_quarter_pct [expr {[dict get $p deficit_pct]*$gm/$gm_quarter}]]
     }
     return $figures
+}
+
+# Sizes of the bank for the netlister: Cu as one square MiM unit
+proc sizer::gain_trim_sizes {trims} {
+    variable trim
+    set bank [dict get $trims bank]
+    set side [expr {sqrt([dict get $bank cu_f]*1e12/2e-3) - 0.15}]
+    dict create bits [dict get $bank bits] unit_w_um [format %.2f $side] \
+        switch_w_um [dict get $trim bank_switch_w_um]
+}
+
+# Sizes of the bias cell: the whole unit counts of least ratio error that
+# turn iref into ibias, then the fewest units
+proc sizer::bias_sizes {spec ibias_ua} {
+    set target [expr {$ibias_ua/[dict get $spec iref_ua]}]
+    set best ""
+    for {set reference 4} {$reference <= 40} {incr reference} {
+        set line [expr {int(round($reference*$target))}]
+        if {$line < 4 || $line > 60} {
+            continue
+        }
+        set error [expr {abs(double($line)/$reference/$target - 1.0)}]
+        if {$best eq "" || $error < [lindex $best 0] - 1e-12} {
+            set best [list $error $reference $line]
+        }
+    }
+    if {$best eq "" || [lindex $best 0] > 0.005} {
+        error [format "bias: no whole ratio of 4 to 40 units within 0.5 %% turns %g uA into %g uA" \
+            [dict get $spec iref_ua] $ibias_ua]
+    }
+    lassign $best -> reference line
+    dict create iref_ua [dict get $spec iref_ua] ibias_ua $ibias_ua reference_units $reference \
+        branch_units [expr {max(1, $reference/5)}] line_units $line
 }

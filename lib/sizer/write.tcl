@@ -142,7 +142,7 @@ proc sizer::format_dict {values indent} {
 }
 
 # Write sizing/channel.tcl: the sizes and the predictions, as a dict literal
-proc sizer::write_sizing {path spec_path result chain_result trims faults} {
+proc sizer::write_sizing {path spec spec_path result chain_result trims faults} {
     set csa [dict create sizes [csa_sizes [dict get $result choice]] \
         predictions [dict get $result predictions]]
     set lines [list "# Sizes and predictions of the channel" \
@@ -157,6 +157,9 @@ proc sizer::write_sizing {path spec_path result chain_result trims faults} {
     }
     lappend lines "chain \{" {*}[format_dict [dict create x8_path [chain_table $chain_result] \
         predictions [chain_predictions $chain_result]] "    "] "\}"
+    lappend lines "gain_trim \{" {*}[format_dict [dict create sizes [gain_trim_sizes $trims]] "    "] "\}"
+    lappend lines "bias \{" {*}[format_dict [dict create sizes [bias_sizes $spec \
+        [dict get $result choice ibias_ua]]] "    "] "\}"
     lappend lines "trims \{" {*}[format_dict [trim_record $trims] "    "] "\}"
     lappend lines "faults \{" {*}[format_dict [dict create predictions $faults] "    "] "\}"
     file mkdir [file dirname $path]
