@@ -1455,10 +1455,17 @@ Trims, injection and pedestal
 -----------------------------
 
 ``bookend size`` then sizes the trims from the csa and the x8 path as sized. They are written
-to ``sizing/channel.tcl`` (``gain_trim``, ``trims`` and ``faults``). Of these cells only the
-bank is netlisted (``netlists/gain_trim.spice``): bit i is 2^i MiM units of Cu from ``in`` to
-a plate that a transmission gate joins to ``out``. At tt its capacitance is within 2.6 % of
-code times Cu at codes 1, 2, 4, 8 and 15, with 13 fF when open (``tests/trim.test``).
+to ``sizing/channel.tcl`` (``gain_trim``, ``cal_inj``, ``trims`` and ``faults``). Two of these
+cells are netlisted, and ``tests/trim.test`` simulates both at tt:
+
+- The bank (``netlists/gain_trim.spice``): bit i is 2^i MiM units of Cu from ``in`` to a plate
+  that a transmission gate joins to ``out``. Its capacitance is within 2.6 % of code times Cu
+  at codes 1, 2, 4, 8 and 15, with 13 fF when open.
+- The injection (``netlists/cal_inj.spice``): Cinj from ``in`` to a plate that a transmission
+  gate joins to the pulse line while ``cal_en`` is high and an nfet holds at vss otherwise.
+  A 0.5 V pulse injects 1.051 pC against 1.05 pC, and nothing measurable when disabled.
+
+The C2x8 trim, the pedestal DACs and the channel top are not netlisted yet.
 
 The common bank on Cf must cover the spread of the x1 gain that calibration sees. The test
 pulse comes through Cinj, a MiM capacitor like Cf, C1 and C2, so the MiM corner cancels and

@@ -855,6 +855,13 @@ gain_trim {
         switch_w_um            4
     }
 }
+cal_inj {
+    sizes {
+        cinj_units             6
+        unit_w_um              13.08
+        switch_w_um            4
+    }
+}
 bias {
     sizes {
         iref_ua                10

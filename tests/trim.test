@@ -163,4 +163,38 @@ test trim-bank-open {the open bank adds less than a tenth of Cu} -body {
     expr {[dict get $bank_figures c0_pf] < 0.1*[dict get $sizing trims bank cu_pf]}
 } -result 1
 
+# sized injection at tt against Cinj times the pulse
+set lines [split [read_file [file join $tests_dir cases cal_inj_tt.sp]] \n]
+set deck [list "* cal_inj at tt" ".lib [file join $kit sky130.lib.spice] tt" \
+    ".include [file join $root netlists cal_inj.spice]" {*}[lrange $lines 1 end]]
+file mkdir [file join $scratch cal_inj]
+set channel [open [file join $scratch cal_inj run.sp] w]
+puts $channel [join $deck \n]
+close $channel
+puts "trim tests: running ngspice on the calibration injection"
+set inj_figures {}
+if {![catch {exec sh -c "cd '[file join $scratch cal_inj]' && ngspice -b run.sp >run.log 2>&1"}]} {
+    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
+            [read_file [file join $scratch cal_inj run.log]]] {
+        dict set inj_figures $key $value
+    }
+}
+
+test trim-injection-netlist {the committed injection netlist is the sizes' netlist} -body {
+    expr {[netlist::cal_inj [dict get $sizing cal_inj sizes] "tclsh bin/bookend netlist"]
+        eq [read_file [file join $root netlists cal_inj.spice]]}
+} -result 1
+
+test trim-injection-charge {a 0.5 V pulse injects Cinj times the pulse at tt, and nothing when disabled} -body {
+    list [predicted_or_listed [dict get $inj_figures charge_pc] [dict get $sizing trims injection charge_pc] \
+        sizer:cal_inj_charge] [expr {[dict get $inj_figures charge_off_pc] < 0.01*[dict get $inj_figures charge_pc]}]
+} -result {ok 1}
+
+test trim-injection-garbled {injection sizes out of range or unknown fail naming the key} -body {
+    set sizes [dict get $sizing cal_inj sizes]
+    list [failure {netlist::cal_inj [dict replace $sizes cinj_units 0] x}] \
+        [failure {netlist::cal_inj [dict replace $sizes size 1] x}] \
+        [failure {netlist::cal_inj [dict remove $sizes unit_w_um] x}]
+} -match glob -result {{*cinj_units is 0*} {*unknown key size*} {*missing unit_w_um}}
+
 cleanupTests

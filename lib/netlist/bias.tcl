@@ -30,33 +30,7 @@ namespace eval netlist {
 # Check the bias sizes against the ranges the template supports
 proc netlist::check_bias {sizes} {
     variable bias_ranges
-    if {[catch {dict size $sizes}]} {
-        error "bias sizes: not a dict: '$sizes'"
-    }
-    dict for {key range} $bias_ranges {
-        if {![dict exists $sizes $key]} {
-            error "bias sizes: missing $key"
-        }
-    }
-    dict for {key value} $sizes {
-        if {![dict exists $bias_ranges $key]} {
-            error "bias sizes: unknown key $key (the keys are [dict keys $bias_ranges])"
-        }
-    }
-    dict for {key range} $bias_ranges {
-        lassign $range kind least most
-        set value [dict get $sizes $key]
-        if {$kind eq "integer"} {
-            if {![string is integer -strict $value]} {
-                error "bias sizes: $key must be a whole number, not '$value'"
-            }
-        } elseif {![string is double -strict $value]} {
-            error "bias sizes: $key must be a number, not '$value'"
-        }
-        if {$value < $least || $value > $most} {
-            error "bias sizes: $key is $value, and the bias template supports $least to $most"
-        }
-    }
+    check_ranges bias $bias_ranges $sizes
     dict with sizes {}
 
     # The pfet diode branch must stay at a quarter of iref or less, so that

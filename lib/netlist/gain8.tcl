@@ -37,33 +37,7 @@ namespace eval netlist {
 # Check the gain8 sizes against the ranges the template supports
 proc netlist::check_gain8 {sizes} {
     variable gain8_ranges
-    if {[catch {dict size $sizes}]} {
-        error "gain8 sizes: not a dict: '$sizes'"
-    }
-    dict for {key range} $gain8_ranges {
-        if {![dict exists $sizes $key]} {
-            error "gain8 sizes: missing $key"
-        }
-    }
-    dict for {key value} $sizes {
-        if {![dict exists $gain8_ranges $key]} {
-            error "gain8 sizes: unknown key $key (the keys are [dict keys $gain8_ranges])"
-        }
-    }
-    dict for {key range} $gain8_ranges {
-        lassign $range kind least most
-        set value [dict get $sizes $key]
-        if {$kind eq "integer"} {
-            if {![string is integer -strict $value]} {
-                error "gain8 sizes: $key must be a whole number, not '$value'"
-            }
-        } elseif {![string is double -strict $value]} {
-            error "gain8 sizes: $key must be a number, not '$value'"
-        }
-        if {$value < $least || $value > $most} {
-            error "gain8 sizes: $key is $value, and the gain8 template supports $least to $most"
-        }
-    }
+    check_ranges gain8 $gain8_ranges $sizes
     if {[dict get $sizes cfb_units] > [dict get $sizes cin_units]} {
         error "gain8 sizes: cfb_units is [dict get $sizes cfb_units], more than cin_units\
             [dict get $sizes cin_units]"

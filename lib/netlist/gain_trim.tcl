@@ -14,27 +14,7 @@ namespace eval netlist {
 # Check the bank's sizes against what the template draws
 proc netlist::check_gain_trim {sizes} {
     variable gain_trim_ranges
-    if {[catch {dict size $sizes}]} {
-        error "gain_trim sizes: not a dict: '$sizes'"
-    }
-    dict for {key value} $sizes {
-        if {![dict exists $gain_trim_ranges $key]} {
-            error "gain_trim sizes: unknown key $key (the keys are [dict keys $gain_trim_ranges])"
-        }
-    }
-    dict for {key range} $gain_trim_ranges {
-        if {![dict exists $sizes $key]} {
-            error "gain_trim sizes: missing $key"
-        }
-        lassign $range kind least most
-        set value [dict get $sizes $key]
-        if {$kind eq "integer" ? ![string is integer -strict $value] : ![string is double -strict $value]} {
-            error "gain_trim sizes: $key must be a [expr {$kind eq "integer" ? "whole number" : "number"}], not '$value'"
-        }
-        if {$value < $least || $value > $most} {
-            error "gain_trim sizes: $key is $value, and the gain_trim template supports $least to $most"
-        }
-    }
+    check_ranges gain_trim $gain_trim_ranges $sizes
 }
 
 # The bank as one subcircuit: bit i is 2^i MiM units from in to its plate,

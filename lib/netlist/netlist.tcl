@@ -127,6 +127,39 @@ proc netlist::csa_bench {sizes command} {
         ".param ibias_ua=[dict get $sizes ibias_ua] cf_units=[dict get $sizes cf_units]"] \n]\n
 }
 
+# Check a cell's sizes against its template's ranges, a dict of key and
+# {kind least most}: a dict, no key missing or unknown, each of its kind and
+# within its range
+proc netlist::check_ranges {cell ranges sizes} {
+    if {[catch {dict size $sizes}]} {
+        error "$cell sizes: not a dict: '$sizes'"
+    }
+    dict for {key range} $ranges {
+        if {![dict exists $sizes $key]} {
+            error "$cell sizes: missing $key"
+        }
+    }
+    dict for {key value} $sizes {
+        if {![dict exists $ranges $key]} {
+            error "$cell sizes: unknown key $key (the keys are [dict keys $ranges])"
+        }
+    }
+    dict for {key range} $ranges {
+        lassign $range kind least most
+        set value [dict get $sizes $key]
+        if {$kind eq "integer"} {
+            if {![string is integer -strict $value]} {
+                error "$cell sizes: $key must be a whole number, not '$value'"
+            }
+        } elseif {![string is double -strict $value]} {
+            error "$cell sizes: $key must be a number, not '$value'"
+        }
+        if {$value < $least || $value > $most} {
+            error "$cell sizes: $key is $value, and the $cell template supports $least to $most"
+        }
+    }
+}
+
 # A bench's lines with .param values set, failing on a name it lacks
 proc netlist::bench_params {lines params} {
     set found {}
@@ -148,7 +181,7 @@ proc netlist::bench_params {lines params} {
     return $result
 }
 
-foreach part {gain8 integrator bias gain_trim} {
+foreach part {gain8 integrator bias gain_trim cal_inj} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

@@ -265,3 +265,12 @@ proc sizer::bias_sizes {spec ibias_ua} {
     dict create iref_ua [dict get $spec iref_ua] ibias_ua $ibias_ua reference_units $reference \
         branch_units [expr {max(1, $reference/5)}] line_units $line
 }
+
+# Sizes of the injection for the netlister, in the integrators' MiM unit
+proc sizer::cal_inj_sizes {trims} {
+    variable chain
+    variable trim
+    dict create cinj_units [dict get $trims injection units] \
+        unit_w_um [format %.2f [expr {sqrt([dict get $chain cap_unit_pf]*1e3/2.0) - 0.15}]] \
+        switch_w_um [dict get $trim bank_switch_w_um]
+}

@@ -158,6 +158,7 @@ proc sizer::write_sizing {path spec spec_path result chain_result trims faults} 
     lappend lines "chain \{" {*}[format_dict [dict create x8_path [chain_table $chain_result] \
         predictions [chain_predictions $chain_result]] "    "] "\}"
     lappend lines "gain_trim \{" {*}[format_dict [dict create sizes [gain_trim_sizes $trims]] "    "] "\}"
+    lappend lines "cal_inj \{" {*}[format_dict [dict create sizes [cal_inj_sizes $trims]] "    "] "\}"
     lappend lines "bias \{" {*}[format_dict [dict create sizes [bias_sizes $spec \
         [dict get $result choice ibias_ua]]] "    "] "\}"
     lappend lines "trims \{" {*}[format_dict [trim_record $trims] "    "] "\}"
