@@ -203,7 +203,8 @@ proc sizer::fault_figures {inputs spec csa chain_result trims} {
     set doubled [x1_gains $inputs $csa $best $window 0 2.0]
     set target [dict get $gains [dict get [spread $gains] least]]
     set csa_choice [dict get $csa choice]
-    set width [expr {[dict get $csa_choice input_fingers]*20.0}]
+    variable template
+    set width [expr {[dict get $csa_choice input_fingers]*[dict get $template input_w_um]}]
     set figures {}
     foreach corner [dict get $inputs corners] {
         set name [dict get $corner name]
