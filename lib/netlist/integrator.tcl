@@ -84,6 +84,11 @@ proc netlist::mim_pf {side_um} {
     expr {2e-3*($side_um + 0.15)**2}
 }
 
+# Side of the square cap_mim_m3_1 unit of a capacitance, the inverse of mim_pf
+proc netlist::mim_side_um {pf} {
+    expr {sqrt($pf/2e-3) - 0.15}
+}
+
 # Nominal resistance of a res_xhigh_po_0p35 unit, body and both heads
 proc netlist::xhigh_kohm {length_um} {
     expr {2.0*($length_um - 0.0592)/0.2712 + 0.224}

@@ -466,14 +466,14 @@ proc sizer::chain_sizes {chain_result csa_choice} {
     dict with chain {}
     set best [dict get $chain_result best]
     set ibias [dict get $csa_choice ibias_ua]
-    set unit_w [format %.2f [expr {sqrt($cap_unit_pf*1e3/2.0) - 0.15}]]
+    set unit_w [format %.2f [netlist::mim_side_um $cap_unit_pf]]
     set gain [dict get $best gain]
     set cfb_units 1
     set gain8 [dict create \
         input_fingers [expr {int(round([dict get $chain_result gain8_w_um]/10.0))}] \
         input_l_um $gain8_l_um current_ratio [expr {int(round($gain8_current_ma*1e3/$ibias))}] \
         cin_units [expr {$gain*$cfb_units}] cfb_units $cfb_units \
-        cap_w_um [format %.2f [expr {sqrt(double($cin8_pf)/$gain*1e3/2.0) - 0.15}]] ibias_ua $ibias]
+        cap_w_um [format %.2f [netlist::mim_side_um [expr {double($cin8_pf)/$gain}]]] ibias_ua $ibias]
     set result [dict create gain8 $gain8]
     foreach output {x1 x8} {
         set r1 [dict get $best r1${output}_ohm]

@@ -35,6 +35,7 @@ proc sizer::x1_gains {inputs csa best window real {r1_factor 1.0}} {
     set c1 [dict get $best c1x1_f]
     set c2 [dict get $best c2x1_f]
     set nominal [passive $inputs tt 27]
+    set column [expr {$real ? "r_unit_tc_kohm" : "r_unit_kohm"}]
     set gains {}
     foreach corner [dict get $inputs corners] {
         set name [dict get $corner name]
@@ -47,7 +48,6 @@ proc sizer::x1_gains {inputs csa best window real {r1_factor 1.0}} {
         set rise [expr {[dict get $csa predictions $name rise_ns]*1e-9}]
         foreach temp [dict get $trim temps_c] {
             set row [passive $inputs $name $temp]
-            set column [expr {$real ? "r_unit_tc_kohm" : "r_unit_kohm"}]
             set r_corner [expr {[dict get $row $column]/[dict get $nominal r_unit_kohm]}]
             set tau_temp [expr {$fixed + $r1_factor*$r1*$r_corner*$c1*$c_scale}]
             dict set gains "$name [charz::key $temp]" [dict get [eqn::gain [dict create cf_f 1 \
@@ -174,13 +174,18 @@ proc sizer::size_trims {inputs spec csa chain_result} {
         pedestal_x8 [size_pedestal [dict get $pedestals x8]]
 }
 
+# Gain error at a code, for a gain over the target before trim
+proc sizer::trimmed_error {ratio code cu_over_cf} {
+    expr {$ratio/(1.0 + $code*$cu_over_cf) - 1.0}
+}
+
 # Code of least error that the calibration picks for a gain over the target,
 # the bank adding Cf in steps of Cu
 proc sizer::calibrate {ratio cu_over_cf bits} {
     set best 0
     set best_error ""
     for {set code 0} {$code < (1 << $bits)} {incr code} {
-        set error [expr {$ratio/(1.0 + $code*$cu_over_cf) - 1.0}]
+        set error [trimmed_error $ratio $code $cu_over_cf]
         if {$best_error eq "" || abs($error) < abs($best_error)} {
             set best $code
             set best_error $error
@@ -211,7 +216,7 @@ proc sizer::fault_figures {inputs spec csa chain_result trims} {
         set key "$name [charz::key [dict get $corner temp]]"
         lassign [calibrate [expr {[dict get $gains $key]/$target}] $cu_over_cf $bits] code error
         set cleared [expr {$code & ~1}]
-        set cleared_error [expr {[dict get $gains $key]/$target/(1.0 + $cleared*$cu_over_cf) - 1.0}]
+        set cleared_error [trimmed_error [expr {[dict get $gains $key]/$target}] $cleared $cu_over_cf]
         lassign [calibrate [expr {[dict get $doubled $key]/$target}] $cu_over_cf $bits] -> doubled_error
 
         # gm of the input device at a quarter of its current
@@ -238,8 +243,8 @@ proc sizer::fault_figures {inputs spec csa chain_result trims} {
 proc sizer::gain_trim_sizes {trims} {
     variable trim
     set bank [dict get $trims bank]
-    set side [expr {sqrt([dict get $bank cu_f]*1e12/2e-3) - 0.15}]
-    dict create bits [dict get $bank bits] unit_w_um [format %.2f $side] \
+    dict create bits [dict get $bank bits] \
+        unit_w_um [format %.2f [netlist::mim_side_um [expr {[dict get $bank cu_f]*1e12}]]] \
         switch_w_um [dict get $trim bank_switch_w_um]
 }
 
@@ -272,6 +277,6 @@ proc sizer::cal_inj_sizes {trims} {
     variable chain
     variable trim
     dict create cinj_units [dict get $trims injection units] \
-        unit_w_um [format %.2f [expr {sqrt([dict get $chain cap_unit_pf]*1e3/2.0) - 0.15}]] \
+        unit_w_um [format %.2f [netlist::mim_side_um [dict get $chain cap_unit_pf]]] \
         switch_w_um [dict get $trim bank_switch_w_um]
 }
