@@ -49,26 +49,9 @@ test bias-netlist {the committed bias netlist is the sizes' netlist, one subcirc
 } -result {1 1 0}
 
 # the sized cell at tt against its units
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set scratch [file join $root build tests bias]
 file delete -force $scratch
-file mkdir $scratch
-set lines [split [read_file [file join $tests_dir cases bias_tt.sp]] \n]
-set deck [list "* bias at tt" ".lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice] tt" \
-    ".include [file join $root netlists bias.spice]" {*}[lrange $lines 1 end]]
-set channel [open [file join $scratch run.sp] w]
-puts $channel [join $deck \n]
-close $channel
-puts "bias tests: running ngspice on the bias cell"
-set figures {}
-if {![catch {exec sh -c "cd '$scratch' && ngspice -b run.sp >run.log 2>&1"}]} {
-    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
-            [read_file [file join $scratch run.log]]] {
-        if {[string is double -strict $value]} {
-            dict set figures $key $value
-        }
-    }
-}
+set figures [run_case bias $scratch [file join $root netlists bias.spice] bias_tt.sp]
 set line_ua [expr {10.0*[dict get $sizes line_units]/[dict get $sizes reference_units]}]
 
 test bias-lines {each line at tt within 20 % of iref times its ratio} -body {

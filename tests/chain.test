@@ -4,18 +4,12 @@ namespace import tcltest::*
 
 set tests_dir [file dirname [file normalize [info script]]]
 set root [file dirname $tests_dir]
-set cases [file join $tests_dir cases]
 source [file join $tests_dir helpers.tcl]
 set scratch [file join $root build tests chain]
 lappend auto_path [file join $root lib]
 package require sizer
 package require netlist
 
-set pdk_root /opt/pdk
-if {[info exists env(PDK_ROOT)]} {
-    set pdk_root $env(PDK_ROOT)
-}
-set kit [file join $pdk_root sky130A libs.tech combined]
 
 file delete -force $scratch
 file mkdir $scratch
@@ -198,23 +192,7 @@ proc run_bench {name netlist subckt bench {params {}}} {
     set channel [open [file join $folder cell.spice] w]
     puts -nonewline $channel $text
     close $channel
-    set lines [netlist::bench_params [split [read_file [file join $::cases $bench]] \n] $params]
-    set deck [list "* $name at tt" ".lib [file join $::kit sky130.lib.spice] tt" \
-        ".include [file join $folder cell.spice]" {*}[lrange $lines 1 end]]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join $deck \n]
-    close $channel
-    puts "chain tests: running ngspice on $name"
-    set figures {}
-    if {![catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"}]} {
-        foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
-                [read_file [file join $folder run.log]]] {
-            if {[string is double -strict $value]} {
-                dict set figures $key $value
-            }
-        }
-    }
-    return $figures
+    run_case $name $folder [file join $folder cell.spice] $bench $params
 }
 set chain_tt [dict get $sizing chain predictions tt]
 # load gain8 with the x8 branch as sized, and probe A0 at its full-scale swing

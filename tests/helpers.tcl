@@ -57,3 +57,30 @@ proc met_or_listed {met key what} {
     }
     return [expr {$met ? "$key is met but still listed" : "$what, and $key is not listed"}]
 }
+
+# Run a bench of tests/cases on a netlist at tt in a folder of its own: the
+# kit's models and the netlist come before the bench's lines, its title
+# dropped and its .param values set. Returns the printed `name = value`
+# figures that are numbers; a run that fails returns none.
+proc run_case {name folder netlist bench {params {}}} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    file mkdir $folder
+    set lines [netlist::bench_params [split [read_file [file join $::root tests cases $bench]] \n] $params]
+    set deck [list "* $name at tt" ".lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice] tt" \
+        ".include $netlist" {*}[lrange $lines 1 end]]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+    puts "[file rootname [file tail [info script]]] tests: running ngspice on $name"
+    set figures {}
+    if {![catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"}]} {
+        foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
+                [read_file [file join $folder run.log]]] {
+            if {[string is double -strict $value]} {
+                dict set figures $key $value
+            }
+        }
+    }
+    return $figures
+}
+

@@ -95,6 +95,10 @@ test trim-pedestal {the pedestal DAC holds the spread and the offsets, and a wid
         [failure {sizer::size_pedestal {1 x}}]
 } -match glob -result {35.0 77.5 {pedestal DAC: 90.0 mV to cover, beyond 5 bits of 2.5 mV} {*'x' is not a number}}
 
+test trim-mim-side {a MiM unit's side from its capacitance: 0.35 pF is 13.08 um, and back} -body {
+    list [format %.2f [netlist::mim_side_um 0.35]] [near [netlist::mim_pf [netlist::mim_side_um 2.1]] 2.1 1e-12]
+} -result {13.08 1}
+
 test trim-injection {Cinj gives the calibration charge from the pulse in whole units} -body {
     dict get [dict get $trims injection] units
 } -result 6
@@ -122,27 +126,13 @@ test trim-faults {R1x1 doubled leaves the trimmed gain outside 1 % at a corner, 
 } -result {1 1}
 
 # sized bank at tt against Cu per code
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set kit [file join $pdk_root sky130A libs.tech combined]
 set scratch [file join $root build tests trim]
 file delete -force $scratch
 file mkdir $scratch
 set sizing [read_file [file join $root sizing channel.tcl]]
 regsub -all -line {^\s*#.*$} $sizing {} sizing
-set lines [split [read_file [file join $tests_dir cases gain_trim_tt.sp]] \n]
-set deck [list "* gain_trim at tt" ".lib [file join $kit sky130.lib.spice] tt" \
-    ".include [file join $root netlists gain_trim.spice]" {*}[lrange $lines 1 end]]
-set channel [open [file join $scratch run.sp] w]
-puts $channel [join $deck \n]
-close $channel
-puts "trim tests: running ngspice on the gain trim bank"
-set bank_figures {}
-if {![catch {exec sh -c "cd '$scratch' && ngspice -b run.sp >run.log 2>&1"}]} {
-    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
-            [read_file [file join $scratch run.log]]] {
-        dict set bank_figures $key $value
-    }
-}
+set bank_figures [run_case gain_trim [file join $scratch gain_trim] \
+    [file join $root netlists gain_trim.spice] gain_trim_tt.sp]
 
 test trim-bank-netlist {the committed bank netlist is the sizes' netlist} -body {
     expr {[netlist::gain_trim [dict get $sizing gain_trim sizes] "tclsh bin/bookend netlist"]
@@ -164,21 +154,8 @@ test trim-bank-open {the open bank adds less than a tenth of Cu} -body {
 } -result 1
 
 # sized injection at tt against Cinj times the pulse
-set lines [split [read_file [file join $tests_dir cases cal_inj_tt.sp]] \n]
-set deck [list "* cal_inj at tt" ".lib [file join $kit sky130.lib.spice] tt" \
-    ".include [file join $root netlists cal_inj.spice]" {*}[lrange $lines 1 end]]
-file mkdir [file join $scratch cal_inj]
-set channel [open [file join $scratch cal_inj run.sp] w]
-puts $channel [join $deck \n]
-close $channel
-puts "trim tests: running ngspice on the calibration injection"
-set inj_figures {}
-if {![catch {exec sh -c "cd '[file join $scratch cal_inj]' && ngspice -b run.sp >run.log 2>&1"}]} {
-    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
-            [read_file [file join $scratch cal_inj run.log]]] {
-        dict set inj_figures $key $value
-    }
-}
+set inj_figures [run_case cal_inj [file join $scratch cal_inj] \
+    [file join $root netlists cal_inj.spice] cal_inj_tt.sp]
 
 test trim-injection-netlist {the committed injection netlist is the sizes' netlist} -body {
     expr {[netlist::cal_inj [dict get $sizing cal_inj sizes] "tclsh bin/bookend netlist"]
