@@ -28,7 +28,10 @@ The runs named here are:
   ``sizing/channel.tcl``, its tests ``tests/sizer.test`` and ``tests/chain.test`` and the
   schematic runs of the sized csa at the corners and crossings in *Sizing*;
 - ``tclsh doc/runs/integrator_corners.tcl``, the sized integrators' bench at every corner and
-  crossing, run outside CI.
+  crossing, and ``tclsh doc/runs/pedestal_spread.tcl``, their pedestals at every corner and in
+  a Monte Carlo at tt, both run outside CI;
+- ``tests/trim.test``, ``tests/bias.test`` and ``tests/channel.test``, the trims, the
+  injection, the pedestal DACs, the bias cell and the channel top, sized and simulated at tt.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +95,9 @@ The runs named here are:
      - ``eqn-bank-step`` takes the largest step at the least Cf total in either order. The
        sizer sizes the bank for the x1 gain spread at x = 2.5 (18.3 % with the real resistor):
        Cu 0.384 pF, steps of 1.05 to 1.24 % (``trim-range-hand``, ``trim-bank-step-law``,
-       ``trim-bank-past``). The bank's netlist and calib_gain are not built.
+       ``trim-bank-past``). The bank is netlisted, its capacitance per code simulated at tt
+       within 2.6 % of code times Cu (``trim-bank-capacitance``), and in the channel top.
+       calib_gain is not built.
    * - 6
      - operation
      - One code on Cf can't hold x1 and x8 within ±1 % when finite OTA gain separates them.
@@ -108,7 +113,9 @@ The runs named here are:
      - The calibrated charge is defined through Cinj; the datasheet states the MiM tolerance
        of the absolute scale.
      - The sizer sizes Cinj (6 MiM units, 2.1 pF) and *Sizing* states the charge scale's MiM
-       tolerance. cal_inj's netlist and the datasheet are not built.
+       tolerance. cal_inj injects 1.051 pC at tt (``trim-injection-charge``) and moves x1 by
+       its charge times the gain in the channel (``channel-event-pulse``). The datasheet and
+       the run with a current-source charge beside the test pulse are not built.
    * - 8
      - limits
      - A planted fault may not reach its limit in a good design.
@@ -118,21 +125,26 @@ The runs named here are:
        ``sizing/channel.tcl``, ``trim-faults``). R1x1 doubled and a quarter of the input
        current fail their rows by far in the prediction; bit 0 cleared only at sf_hot by
        0.09 %, and the deficit with a quarter of the current stays under its row. The four
-       faults are listed in ``signoff/pending`` with these predictions.
+       faults are listed in ``signoff/pending`` with these predictions; the bias cell, whose
+       csa line the first fault cuts, is now in the channel.
    * - 9
      - limits
      - The reset of C2 leaves kT/C2, which C1 does not block and .noise does not show.
      - M
      - Counted in lib/eqn and measured by a transient noise run.
      - ``eqn-term-kt-c2`` holds the term to a hand calculation, and the budget counts it. The
-       timing bench is not built.
+       channel's event bench at tt (``tests/channel.test``) runs the reset, window, gate and
+       hold; the timing bench with transient noise is not built.
    * - 10
      - limits
      - A bias that follows res_xhigh_po grows the current at the res-low corners.
      - M
      - Size the current at the worst corner, or a bias that does not follow the resistor.
-     - Partly: ``csa_idd`` at every corner. The csa's own mirrors are ratios of one resistor
-       type, so its current follows only the reference; the bias cell is not built.
+     - ``csa_idd`` at every corner. The bias cell mirrors ``iref`` alone (``tests/bias.test``),
+       so no current follows the resistor but the pedestal DACs' strings (0.6 µA at most); the
+       sizer sizes the channel at its worst corner, 0.9933 mA with ``iref`` 3 % high and the
+       strings (``trim-channel-current``), and the channel draws 0.9755 mA at tt
+       (``channel-op-current``). The op bench is not built.
    * - 11
      - limits
      - The worked example's miss reason was wrong: the thesis rounds gm and then en.
@@ -189,11 +201,14 @@ The runs named here are:
      - gain8's output resistance and closed-loop τ add to τx8 alone, and its gm spread moves the
        gap by twice its budget.
      - S
-     - gm of gain8 about 2.4 mS or more, A0 at least 70 dB, R1x8 at least 10 Ro8, the C2x8 trim.
+     - gm of gain8 about 2.4 mS or more, A0 at least 70 dB, R1x8 at least 10 Ro8, the C2x8 trim
+       (built on gain8's Cin, since 0.5 % of C2x8 is below the kit's least MiM unit).
      - Ro8 and the OTA's share in τx8 (``eqn-budget-tau``, ``chain-tau-x8``) and the gap tests
        of row 6. The sizer's x8-path table gives each candidate's gap spread with the simulated
        and the real resistor (*Sizing*); the chosen x16 path spreads 1.2 % (1.7 % with the real
-       resistor) against the 4 % C2x8 trim, which part three builds. The sized gain8's
+       resistor) against the 4 % x8 trim: 4 bits of 10.7 fF on Cin, steps of 0.27 %
+       (``trim-x8``, ``trim-x8-wide``, ``trim-x8-small``), each code simulated at tt within
+       8 % (``trim-x8-capacitance``). The sized gain8's
        closed-loop output resistance at tt is 8.31 kΩ against 8.24 kΩ predicted
        (``chain-gain8-ro``) and its A0 3,700 at full swing (``chain-gain8-a0``). gain8 is not
        laid out.
@@ -213,8 +228,9 @@ The runs named here are:
      - A bias that does not follow the resistor; the op bench run at that crossing.
      - The sizer takes candidate (b)'s constant-gm gain8 at each corner with the real
        resistor: it draws 0.20 mA at res low and 85 °C and puts the channel at 1.07 mA, so (b)
-       fails (``chain-current-constant-gm``, ``chain-current-past``). The bias cell is not
-       built.
+       fails (``chain-current-constant-gm``, ``chain-current-past``). The bias cell mirrors
+       ``iref`` alone, so res low at 85 °C draws what the worst corner does; the op crossing
+       run is not built.
    * - 19
      - change
      - gain8's reset leaves √(kT (Cin + Cfb)) unless it is released with rst_csa.
@@ -251,7 +267,8 @@ The runs named here are:
      - The rise time enters the trim range; the GBP goal printed and listed where missed.
      - The goal on ``csa_gbp_ratio``, missed at every corner and listed in
        ``signoff/pending``; ``eqn-bars`` and ``eqn-rise-loss`` (1.9 and 3.3 % for rise time
-       constants of 18 and 26 ns at x = 3).
+       constants of 18 and 26 ns at x = 3). The bank's range takes the csa's predicted rise at
+       every corner and temperature (``trim-gain-hand``).
    * - 23
      - noise
      - A noise bench that weights only the csa's output density leaves out the integrator's
@@ -298,8 +315,8 @@ The runs named here are:
      - ``csa_enc`` at every corner. The sizer gives the csa's part at x = 2, 2.5 and 3 at
        every corner with that corner's τ and calibrated Cf (``doc/sizing_corners.png``), and
        sizes the csa for a share of 3,464 e- that leaves 2,000 e- for the rest. Part two
-       trades the chain: the x16 path at x = 2.5 is predicted at 3,036 to 3,887 e- at the five
-       corners and 4,396 e- at the fs, 85 °C crossing, which is listed (*Sizing*).
+       trades the chain: the x16 path at x = 2.5 is predicted at 3,040 to 3,908 e- at the five
+       corners and 4,418 e- at the fs, 85 °C crossing, which is listed (*Sizing*).
    * - 27
      - change
      - The x8 branch can't reach its τ with C1x8 = 20 pF, because the closed-loop output
@@ -341,8 +358,10 @@ The runs named here are:
      - ``tables/passives.csv`` gives Rs of res_xhigh_po as 1,700, 2,000 and 2,300 Ω/□. The
        sizer sets the csa's reference from the current row with ``iref`` 3 % high
        (``sizer-bias``: 10.9 µA) and predicts 0.741 mA there (``sizer-current``); a spec of
-       0.96 mA fails and one of 0.97 mA sizes (``sizer-spec-just-*``). The bias cell and the op
-       bench of the channel are not built.
+       0.96 mA fails and one of 0.97 mA sizes (``sizer-spec-just-*``). ``channel`` takes
+       ``iref`` into the bias cell, whose lines are 12/11 of it (``tests/bias.test``); the
+       channel draws 0.9755 mA at tt with ``iref`` 3 % high (``channel-op-current``). The op
+       bench at every corner is not built.
    * - 31
      - change
      - Minor figures: the x = 2 bank step, √(kT·Cf), the R1 terms from x = 3 to 2.5, the
@@ -350,8 +369,9 @@ The runs named here are:
      - M
      - Figures corrected in the plan; the deficit defined as the course notes do.
      - ``csa_deficit`` reads the charge left on Cd; ``eqn-term-csa-reset`` gives √(kT·Cf) as
-       2,099 and 2,428 e- for 27.3 pF at 27 °C and 30.6 pF at 85 °C. The bank and the timed
-       transient are not built.
+       2,099 and 2,428 e- for 27.3 pF at 27 °C and 30.6 pF at 85 °C. The bank is sized for
+       x = 2.5, with steps of 1.05 to 1.24 % (``trim-bank-step-law``). The timed transient is
+       not built.
    * - 32
      - measured
      - The kit's ngspice model applies no temperature coefficient to the body of
@@ -364,7 +384,8 @@ The runs named here are:
        (+12 % at -20 °C, -13 % at 85 °C); the test ``passives-table-drift`` holds both. The
        cap_mim_m3_1 model has no temperature coefficient. The sizer sizes the bank for the
        real span (``trim-range-hand``: 18.3 % against 13.4 % simulated). The calibration run
-       is not built.
+       is not built. The model file's tc1 is -1.47e-3 - 5e-7 Rs per kelvin (row 33 of the
+       plan's design review).
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

@@ -180,8 +180,9 @@ A missing or unknown key fails.
      - the capacitance that sets the held output's noise bandwidth (CL for a single stage, the
        feedback factor times Cc for a Miller OTA) and the excess of the held output's noise
        over (2/3) kT/C
-   * - ``dac_x1_v2_hz``, ``dac_x8_v2_hz``
-     - the pedestal DACs' output density at each integrator's reference
+   * - ``dac_x1_ohm``, ``dac_x8_ohm``, ``dac_x1_f``, ``dac_x8_f``
+     - each pedestal DAC's resistance at its tap and the filter capacitance on the
+       integrator's reference
 
 The time constants include the source that drives each branch:
 τx1 = (R1x1 + Rgate + Ct/(gm Cf) + Rota,x1) C1x1 and
@@ -208,8 +209,12 @@ Each branch's terms then use its own τ.
    * - ``r1``
      - 4kT (R1 + Rgate) at the branch input, referred by Cf/G; with all of τ in R1 it is
        (Cf/(G q)) √(2kT/(C1 (1 - e^-x)))
-   * - ``ota``, ``dac``
+   * - ``ota``
      - a density at the branch input, referred by Cf/G
+   * - ``dac``
+     - the DAC's noise filtered by RC on the reference: the window passes C1/C2 of its
+       change, (2kT/C)(1 - e^(-Δt/RC)), and the held output sits on the reference, kT/C; both
+       referred like kT/C2
    * - ``kt_c2``
      - √(kT/C2) at the output, referred by Cf C2/(G C1 (1 - e^-x))
    * - ``hold``
@@ -229,11 +234,11 @@ Budget at the hand-sized point
 
 ``doc/runs/hand_point.tcl`` holds the point. The csa is the hand-sized netlist of
 *CSA sizing*, with gm and Cgg from the tables at each corner (``bookend gm``). gain8, the
-integrators, the OTAs and the DACs are not built, so their values are starting numbers:
+integrators, the OTAs and the DACs take the plan's starting numbers:
 gain8 at 2.4 mS with Cin = 4 pF, Cfb = 0.5 pF and 1 pF of its own gate; C1/C2 = 4/2 pF for x1
 and 12/6 pF for x8; no R1x8, so that τx8 stays near 80 ns (design review row 27); a 300 Ω
 gate switch, 0.8 mS OTAs whose loads add 1.5 times their input pair's noise, 2 pF loads, a DAC
-of 10 kΩ Thevenin resistance, and ``rst_csa`` released 400 ns ahead of the window. The MiM
+of 1 MΩ behind a 20 pF filter, and ``rst_csa`` released 400 ns ahead of the window. The MiM
 capacitors follow the corner's unit and R1x1 the simulated res_xhigh_po unit. The table is
 printed by ``tclsh bin/bookend budget doc/runs/hand_point.tcl``.
 
@@ -246,65 +251,65 @@ printed by ``tclsh bin/bookend budget doc/runs/hand_point.tcl``.
      - fs_hot (crossing)
    * - input
      - 2,365
-     - 2,655
-     - 2,738
+     - 2,648
+     - 2,731
    * - sink
      - 1,348
-     - 1,543
-     - 1,639
+     - 1,539
+     - 1,634
    * - load
      - 662
-     - 722
-     - 768
+     - 721
+     - 766
    * - leakage
      - 168
      - 168
      - 168
    * - gain8
      - 1,319
-     - 1,529
-     - 1,529
+     - 1,525
+     - 1,525
    * - r1
      - 125
      - 147
      - 147
    * - ota
      - 328
-     - 388
-     - 388
+     - 387
+     - 387
    * - dac
-     - 720
-     - 780
-     - 780
+     - 173
+     - 217
+     - 217
    * - kt_c2
      - 303
-     - 359
-     - 359
+     - 360
+     - 360
    * - hold
      - 678
-     - 850
-     - 850
+     - 852
+     - 852
    * - gain8_reset
      - 36
-     - 65
-     - 65
+     - 68
+     - 68
    * - csa_reset
      - 13
      - 24
      - 24
    * - **ENC x8**
-     - **3,288**
-     - **3,736**
-     - **3,844**
+     - **3,213**
+     - **3,652**
+     - **3,761**
    * - τx8, x
-     - 78.6 ns, 2.54
-     - 86.3 ns, 2.32
-     - 86.3 ns, 2.32
+     - (ns) ns, 2.54
+     - 78.6 ns, 2.30
+     - 86.9 ns, 2.30
 
-At this point the x8 row of 4,000 e- is met with about 4 % to spare at the crossing, before
+At this point the x8 row of 4,000 e- is met with about 6 % to spare at the crossing, before
 the trim bank adds to Ct and before calibration moves Cf with the corner. The csa's three
-terms take about 70 % of the sum of squares. The x1 output comes to 12,300 to 14,500 e-,
-mostly R1x1 with C1x1 = 4 pF (7,400 to 9,000 e-), the hold, the DAC and kT/C2x1, all
+terms take about 70 % of the sum of squares. The x1 output comes to 10,900 to 13,400 e-,
+mostly R1x1 with C1x1 = 4 pF (7,400 to 9,000 e-), the hold, kT/C2x1 and the OTA, all
 divided by 1 rather than 8. No binding row is set on x1, and the stretch row ``enc_x1``
 stays listed in ``signoff/pending``.
 

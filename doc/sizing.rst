@@ -1,11 +1,12 @@
 Sizing
 ======
 
-``tclsh bin/bookend size spec/channel.tcl`` sizes the ``csa`` from the spec and the
-characterisation's tables, and writes the sizes and the predictions at every corner and
-crossing to ``sizing/channel.tcl``. ``tclsh bin/bookend netlist`` turns the sizes into
-``netlists/csa.spice`` and the benches' parameters ``benches/csa_sizes.inc``, and
-``layout/csa.tcl`` draws the same sizes. ``make`` runs the three steps after the
+``tclsh bin/bookend size spec/channel.tcl`` sizes every cell of the channel from the spec, the
+characterisation's tables and the integrators' measured pedestals, and writes the sizes and the
+predictions at every corner and crossing to ``sizing/channel.tcl``. ``tclsh bin/bookend
+netlist`` turns the sizes into one netlist a cell in ``netlists/``, the ``channel`` top among
+them, and the benches' parameters ``benches/csa_sizes.inc``, and ``layout/csa.tcl`` draws the
+csa's sizes. ``make`` runs the three steps after the
 characterisation, and ``make test`` runs them again into ``build/``, where sign-off compares
 them with the committed files. The plots below are written by ``bookend size -plots doc``,
 which the flow runs.
@@ -686,7 +687,8 @@ Limits
 - The x1 branch and gain8 are stand-ins until part two sizes them, so the deficit, GBP and
   slew figures will move with the real loads.
 - τ follows the kit's simulated resistor, which has no temperature coefficient (design review
-  row 32). The real resistor's drift is left to the trim bank (part three).
+  row 32). The real resistor's drift is left to the trim bank (*Trims, injection and
+  pedestal*).
 
 The x8 path and the integrators
 -------------------------------
@@ -694,7 +696,8 @@ The x8 path and the integrators
 ``bookend size`` then sizes gain8 and both integrators from the csa as sized, and
 ``bookend netlist`` writes ``netlists/gain8.spice``, ``netlists/integrator_x1.spice`` and
 ``netlists/integrator_x8.spice``. The cells are transistor-level templates. Neither is laid out
-yet (so R1 has no dummies drawn), and neither is in the sign-off's cells.
+yet (so R1 has no dummies drawn), and neither is in the sign-off's cells. Both are in the
+``channel`` top (*Trims, injection and pedestal*).
 
 - gain8 is one cascoded nfet input into a cascoded pfet load, with Cin and Cfb of MiM and a
   transmission-gate reset across Cfb. Its load is ``current_ratio`` units of ``ibias`` and its
@@ -733,15 +736,15 @@ output. C1 and C2 stay within what the OTA was simulated stable with (C1 0.7 to 
 to 2 pF). At every corner and crossing it takes:
 
 - the whole ENC budget of lib/eqn, that is the csa as sized, gain8 with its noise gain, R1 with
-  the gate switch, the OTA at its input, a DAC of 10 kΩ at each reference (a stand-in until
-  part three), kT/C2, the held output's noise and both resets;
+  the gate switch, the OTA at its input, each pedestal DAC behind its filter, kT/C2, the held
+  output's noise and both resets, with Cinj in Ct;
 - τ of each branch with the csa's output resistance or Ro8 and the OTA's share of the branch;
 - the x8/x1 gap with the simulated and with the real resistor, and the x1 gain's spread over
   the corners at -20, 27 and 85 °C;
 - the peak currents at full scale, the deficit with the x1 branch as sized, and the channel's
   current with ``iref`` 3 % high.
 
-A point must keep the gap's spread within the 4 % C2x8 trim, the gain's spread within 21 %
+A point must keep the gap's spread within the 4 % x8 trim, the gain's spread within 21 %
 (15 steps of 1.4 %), the peak currents within what the OTA (0.1 mA) and gain8 deliver, the
 modelled deficit within 0.35 % and the channel within 1.0 mA. The deficit's branch term takes
 the branch's whole resistance (R1, the gate switch and the OTA's share), which leaves out the
@@ -803,25 +806,25 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
      - fs_hot
      - fs_hot
    * - ``worst_enc_x8_e``
-     - 4914
-     - 5994
-     - 4396
+     - 4865
+     - 5924
+     - 4418
    * - ``deficit_pct``
-     - 0.3051
-     - 0.2902
-     - 0.3051
+     - 0.3062
+     - 0.291
+     - 0.3062
    * - ``gap_spread_pct``
-     - 1.927
-     - 6.348
-     - 1.217
+     - 1.925
+     - 6.35
+     - 1.216
    * - ``real_gap_spread_pct``
-     - 2.89
-     - 3.926
-     - 1.709
+     - 2.889
+     - 3.927
+     - 1.708
    * - ``gain_spread_pct``
-     - 16.02
+     - 16.03
      - 10.76
-     - 16.02
+     - 16.03
    * - ``peak_ota_ua``
      - 45.53
      - 92.06
@@ -839,17 +842,17 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
      - 1.066
      - 0.9927
    * - ENC ``input`` at the worst corner
-     - 2882
-     - 3806
-     - 2900
+     - 2929
+     - 3869
+     - 2947
    * - ENC ``sink`` at the worst corner
-     - 1646
-     - 2174
-     - 1656
+     - 1673
+     - 2210
+     - 1683
    * - ENC ``load`` at the worst corner
-     - 786.7
-     - 1039
-     - 791.4
+     - 799.5
+     - 1056
+     - 804.3
    * - ENC ``leakage`` at the worst corner
      - 167.8
      - 172.6
@@ -867,9 +870,9 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
      - 2611
      - 1010
    * - ENC ``dac`` at the worst corner
-     - 952.3
-     - 1238
-     - 479
+     - 197
+     - 175.3
+     - 188
    * - ENC ``kt_c2`` at the worst corner
      - 704.7
      - 627.2
@@ -889,6 +892,8 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
 
 (b) fails: the channel draws 1.066 mA with iref 3 % high, above 1 mA.
 
+(b) fails: the channel draws 1.066 mA with iref 3 % high, above 1 mA.
+
 The sizer takes the point of least ENC at the worst corner or crossing among those that meet
 every share, which is candidate (c) at x = 2.5. Candidate (b) would have the least noise,
 because it has no R1x8 and takes C1x8 at 3.15 pF, but its constant-gm gain8 draws 0.20 mA at
@@ -904,7 +909,7 @@ a gain of 16 ahead, so the terms after gain8 are divided by 16, and its gap spre
 
 The x1 branch is set by the deficit. Its term Ct e^-x/(Cf gm R) wants the branch's resistance
 high, so C1x1 is the least the grid and the template allow (3 units, 1.05 pF, with R1x1 of
-50 kΩ). The x1 output's own ENC is then 21,400 to 27,000 e- at the five corners, mostly R1, the OTA and the hold,
+50 kΩ). The x1 output's own ENC is then 20,200 to 26,200 e- at the five corners, mostly R1, the OTA and the hold,
 which only the x1 stretch row asks about.
 
 The ENC budget
@@ -923,20 +928,20 @@ budget ss_hot fs_hot``):
      - x8 fs_hot
      - x1 fs_hot
    * - ``input``
-     - 2603
-     - 2606
-     - 2900
-     - 2935
+     - 2646
+     - 2649
+     - 2947
+     - 2983
    * - ``sink``
-     - 1311
-     - 1313
-     - 1656
-     - 1677
+     - 1333
+     - 1334
+     - 1683
+     - 1704
    * - ``load``
-     - 691.2
-     - 692.1
-     - 791.4
-     - 801
+     - 702.8
+     - 703.6
+     - 804.3
+     - 814
    * - ``leakage``
      - 168.8
      - 168.8
@@ -958,10 +963,10 @@ budget ss_hot fs_hot``):
      - 1010
      - 1.636e+04
    * - ``dac``
-     - 416.4
-     - 6671
-     - 479
-     - 7757
+     - 180.9
+     - 1802
+     - 188
+     - 1880
    * - ``kt_c2``
      - 588.7
      - 9408
@@ -971,7 +976,7 @@ budget ss_hot fs_hot``):
      - 1044
      - 8598
      - 1078
-     - 8817
+     - 8818
    * - ``gain8_reset``
      - 54.78
      - 
@@ -979,19 +984,23 @@ budget ss_hot fs_hot``):
      - 
    * - ``csa_reset``
      - 19.12
-     - 18.77
+     - 18.78
      - 8.114
-     - 6.713
+     - 6.718
    * - total
-     - 3887
-     - 2.698e+04
-     - 4396
-     - 2.872e+04
+     - 3908
+     - 2.621e+04
+     - 4418
+     - 2.772e+04
 
-At the five corners ENC x8 is predicted at 3,036 to 3,887 e-, within the 4,000 e- row. At the
-fs, 85 °C crossing it is 4,396 e-, since the csa alone takes 3,600 e- there; that is listed
-(``sizer:x8_fs_hot``). The csa and gain8 are 3,490 e- of the 3,887 e- at ss_hot, and the held
-output's noise is the largest of the rest.
+At the five corners ENC x8 is predicted at 3,040 to 3,908 e-, within the 4,000 e- row. At the
+fs, 85 °C crossing it is 4,418 e-, since the csa alone takes 3,600 e- there; that is listed
+(``sizer:x8_fs_hot``). The csa and gain8 are 3,540 e- of the 3,908 e- at ss_hot, and the held
+output's noise is the largest of the rest. Ct holds Cinj (2.1 pF) beside Cd, Cgs and Cf, and
+the DAC term is the string behind its filter (*Trims, injection and pedestal* below). This
+noise model leaves out 1/f and the bias lines, and a .noise run of the csa and gain8 puts the
+channel about 1.5 times above it (design review row 34), so these figures are not held to a
+simulation yet (``sizer:enc_x8_model``).
 
 Predictions at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1012,28 +1021,28 @@ are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bia
      - fs_hot
      - sf_cold
    * - ``enc_x8_e``
-     - 3635
-     - 3887
-     - 3422
-     - 3831
-     - 3489
-     - 4396
-     - 3036
+     - 3646
+     - 3908
+     - 3426
+     - 3849
+     - 3491
+     - 4418
+     - 3040
    * - ``enc_x1_e``
-     - 2.406e+04
-     - 2.698e+04
-     - 2.136e+04
-     - 2.438e+04
-     - 2.397e+04
-     - 2.872e+04
-     - 2.037e+04
+     - 2.309e+04
+     - 2.621e+04
+     - 2.016e+04
+     - 2.367e+04
+     - 2.262e+04
+     - 2.772e+04
+     - 1.943e+04
    * - ``tau_x1_ns``
-     - 80
+     - 80.01
      - 101.5
      - 61.9
      - 83.6
-     - 75.07
-     - 83.43
+     - 75.08
+     - 83.44
      - 76.17
    * - ``tau_x8_ns``
      - 80
@@ -1052,13 +1061,13 @@ are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bia
      - 2.321
      - 2.686
    * - ``gap_pct``
-     - -0.569
-     - -0.6777
-     - -0.6032
-     - -0.283
-     - -0.9379
-     - -1.343
-     - -0.1261
+     - -0.567
+     - -0.6748
+     - -0.602
+     - -0.2811
+     - -0.936
+     - -1.34
+     - -0.1246
    * - ``gain_x1_v_pc``
      - 0.08899
      - 0.07435
@@ -1448,74 +1457,274 @@ integrator_corners: running 14 ngspice decks, 3 at a time
   0.87 V of its swing. Both are listed (``sizer:integrator_fs_hot``).
 - The gate switch's on-resistance is 170 to 454 Ω at both references, against the 300 Ω that
   the sizer adds to R1. The gate, hold and reset switches leave a pedestal of up to 14 mV (x1)
-  and -24 mV (x8), which the pedestal DAC of part three must take with the offsets
-  (``sizer:integrator_pedestal``).
+  and -24 mV (x8), which the pedestal DACs take with the offsets (*The pedestal DACs*).
 
 Trims, injection and pedestal
 -----------------------------
 
-``bookend size`` then sizes the trims from the csa and the x8 path as sized. They are written
-to ``sizing/channel.tcl`` (``gain_trim``, ``cal_inj``, ``trims`` and ``faults``). Two of these
-cells are netlisted, and ``tests/trim.test`` simulates both at tt:
-
-- The bank (``netlists/gain_trim.spice``): bit i is 2^i MiM units of Cu from ``in`` to a plate
-  that a transmission gate joins to ``out``. Its capacitance is within 2.6 % of code times Cu
-  at codes 1, 2, 4, 8 and 15, with 13 fF when open.
-- The injection (``netlists/cal_inj.spice``): Cinj from ``in`` to a plate that a transmission
-  gate joins to the pulse line while ``cal_en`` is high and an nfet holds at vss otherwise.
-  A 0.5 V pulse injects 1.051 pC against 1.05 pC, and nothing measurable when disabled.
-
-The C2x8 trim, the pedestal DACs and the channel top are not netlisted yet.
-
-The common bank on Cf must cover the spread of the x1 gain that calibration sees. The test
-pulse comes through Cinj, a MiM capacitor like Cf, C1 and C2, so the MiM corner cancels and
-the spread is that of the settling (1 - e^-x), the csa's rise time and the integrator's A0.
-The sizer takes it at every corner and crossing at -20, 27 and 85 °C with the resistor as the
-model file gives it (body tc1 of -2.47e-3/K at 2,000 Ω/□), and beside it with the resistor as
-ngspice simulates it, without tc1.
+``bookend size`` then sizes the trims, the calibration injection, the pedestal DACs and the
+bias from the csa and the x8 path as sized, and ``bookend netlist`` writes each cell and the
+``channel`` top as one subcircuit a file. The sizes are in ``sizing/channel.tcl`` (``gain_trim``,
+``cal_inj``, ``ped_trim_x1``, ``ped_trim_x8``, ``bias``, the trim keys of ``gain8``, and the
+predictions under ``trims`` and ``faults``).
 
 .. list-table::
    :header-rows: 1
 
-   * - trim
-     - sizing
+   * - cell
+     - netlist
+     - what it holds
+     - simulated at tt by
    * - common bank on Cf
-     - x1 gain spread 18.3 % with the real resistor, from ss_hot at -20 °C to ff_cold at 85 °C
-       (13.4 % as simulated), and 0.3 % for mismatch: 4 bits of Cu = 0.384 pF, one step of
-       1.24 % at Cf alone and 1.05 % at all codes (Cu/Cf_total), range 18.6 %
-   * - C2x8 trim
-     - gaps of -1.34 to -0.13 % (1.7 % with the real resistor) and a 0.5 % margin each side
-       are within the least range of 4 %: 4 bits of 3.7 fF, steps of 0.27 %, around a fixed part
-       of 1.362 pF
+     - ``gain_trim.spice``
+     - bit i is 2^i MiM units of Cu from ``in`` to a plate that a transmission gate joins to
+       ``out``
+     - ``tests/trim.test``
+   * - x8 trim
+     - in ``gain8.spice``
+     - the same bank on gain8's Cin, its gates at gain8's virtual ground, ports
+       ``x8trim3`` to ``x8trim0``
+     - ``tests/trim.test``
    * - calibration injection
-     - Cinj of 6 units (2.1 pF), 1.05 pC from a 0.5 V pulse, within the x8 range
-   * - pedestal DAC, each output
-     - 5 bits of 2.5 mV (77.5 mV) for the switches' pedestals (-0.2 to 14.4 mV at x1, -24.4 to
-       -13.8 mV at x8, from ``doc/runs/integrator_corners.tcl``) and 10 mV of offset each side
+     - ``cal_inj.spice``
+     - Cinj from ``in`` to a plate that a transmission gate joins to the pulse line while
+       ``cal_en`` is high and an nfet holds at vss otherwise
+     - ``tests/trim.test``
+   * - pedestal DAC of each output
+     - ``ped_trim_x1.spice``, ``ped_trim_x8.spice``
+     - a res_xhigh_po string from vss to vdd, a tree of switches that picks one of 32 taps,
+       and a MOS capacitor on the reference
+     - ``tests/trim.test``
+   * - bias
+     - ``bias.spice``
+     - ``iref`` mirrored into the four lines of the csa, gain8 and both integrators
+     - ``tests/bias.test``
+   * - channel
+     - ``channel.spice``
+     - every cell above with the csa, gain8 and both integrators
+     - ``tests/channel.test``
 
-A spread that 15 steps of 1.4 % can't cover stops the sizer with a message, and so do gaps
-that 15 steps of 0.5 % can't cover and pedestals beyond 31 LSB (``tests/trim.test``).
+The common bank on Cf
+~~~~~~~~~~~~~~~~~~~~~
 
-Note these limits of the trims as sized:
+The bank must cover the spread of the x1 gain that calibration sees. The test pulse comes
+through Cinj, a MiM capacitor like Cf, C1 and C2, so the MiM corner cancels and the spread is
+that of the settling (1 - e^-x), the csa's rise time and the integrator's A0. The sizer takes
+it at every corner and crossing at -20, 27 and 85 °C with the resistor as the model file gives
+it (body tc1 of -2.47e-3/K at 2,000 Ω/□), and beside it with the resistor as ngspice simulates
+it, without tc1. The spread is 18.3 % with the real resistor, from ss_hot at -20 °C to ff_cold
+at 85 °C (13.4 % as simulated). With 0.3 % for mismatch the bank is 4 bits of Cu = 0.384 pF by
+the 1/Cf law: one step is 1.24 % at Cf alone and 1.05 % at all codes, and the range is 18.6 %.
+A spread that 15 steps of 1.4 % can't cover stops the sizer with a message
+(``trim-bank-past``). At tt the bank's capacitance is within 2.6 % of code times Cu at codes
+1, 2, 4, 8 and 15, with 13 fF when open.
 
-- The charge scale carries the MiM tolerance of Cinj, about ±11.5 % at the kit's corners,
-  because the test pulse can't see it.
-- Cinj adds 2.1 pF to Ct, which part two's ENC budget leaves out (about +1.5 % on the csa's
-  terms).
-- The offsets' spread is a stand-in until a Monte Carlo run gives it, and the DAC's noise
-  is the budget's 10 kΩ stand-in.
-- The C2x8 trim's unit of 3.7 fF is about 1.2 µm on a side, where MiM matching is poor.
+The x8 trim
+~~~~~~~~~~~
 
-The bias cell (``netlists/bias.spice``) takes ``iref`` into 11 nfet units and sources four lines
+The plan puts the x8 trim on C2x8. Its step of at most 0.5 % of C2x8 (1.4 pF) would be a MiM
+unit of 3.7 fF, about 1.2 µm on a side, and the kit's generator draws no MiM under 2 × 2 µm
+(about 9 fF). The trim therefore adds to gain8's Cin (4 pF) instead, which sets the x8 gain
+alone in the same way, and keeps the ports ``x8trim3`` to ``x8trim0``. The gaps of x8 against
+x1 run from -1.34 to -0.12 % (1.7 % with the real resistor); with a 0.5 % margin each side
+they are within the least range of 4 %, so the trim is 4 bits of 10.7 fF (2.16 µm units),
+steps of 0.27 % of Cin. Code 0 gives 0.987 of the nominal gain, for which Cfb is widened to
+0.253 pF, and code 15 gives 1.027. Gaps that 15 steps of 0.5 % can't cover, or a step below
+the least MiM unit, stop the sizer (``trim-x8-wide``, ``trim-x8-small``). At tt, with gain8's
+reset closed, the trim adds 9.9 fF at code 1 and 157 fF at code 15 against 10.7 and 160 fF
+(``trim-x8-capacitance``).
+
+The calibration injection
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cinj is 6 integrator units (2.1 pF), 1.05 pC from a 0.5 V pulse, within the x8 range. At tt a
+0.5 V pulse injects 1.051 pC, and nothing measurable when disabled. Cinj also sits on the
+input, so the sizer's Ct now holds it (about +1.5 % on the csa's terms). The charge scale
+carries the MiM tolerance of Cinj, about ±11.5 % at the kit's corners, because the test pulse
+can't see it.
+
+The pedestal DACs
+~~~~~~~~~~~~~~~~~
+
+Each integrator resets its output to its reference, so a DAC on the reference moves the
+output's pedestal one for one. The pedestal with no signal is the switches' charge and the
+OTA's offset, measured by ``tclsh doc/runs/pedestal_spread.tcl`` (outside CI, about
+13 minutes): each integrator at every corner and crossing, and 100 Monte Carlo samples at tt
+with fixed seeds. The kit scales mismatch by its ``mult`` parameter and not by ngspice's
+``m=``, so the Monte Carlo's copies of the netlists carry ``mult=`` beside every ``m=``. The
+run writes ``sizing/pedestal_spread.csv``, which ``bookend size`` reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pedestal (mV)
+     - corners, least
+     - corners, greatest
+     - tt, Monte Carlo mean
+     - sigma
+   * - x1
+     - 1.90 (fs_hot)
+     - 18.94 (ff_cold)
+     - 14.82
+     - 1.57
+   * - x8
+     - -25.67 (fs_hot)
+     - -14.32 (sf_cold)
+     - -20.02
+     - 1.95
+
+The spread at tt is almost all the OTA's offset (the offset and the pedestal move together,
+and their difference has a sigma of 0.1 to 0.16 mV), while the corners move the switches'
+charge. The DAC must hold the corners' range with 3 sigma each side, -2.8 to 23.7 mV at x1 and
+-31.5 to -8.5 mV at x8.
+
+The string runs from vss to vdd, so the reference is a fraction of the supply, and the target
+of each output (0.5 V for x1 and 1.3 V for x8 at 1.8 V) is taken to scale with the supply too.
+The LSB is the largest that stays at or under 2.5 mV at 1.89 V. The sizer then picks the long
+units (0.35 × 35 µm) below and above the 31 short units that put the window's middle nearest to
+the target less the pedestals' middle, and checks the window at 1.71, 1.8 and 1.89 V. Below
+half the supply the tree's switches are nfets and the filter a pfet to vdd, above it pfets and
+an nfet to vss, each with the most gate drive. Pedestals that 31 steps can't hold at the lowest
+supply stop the sizer (``trim-pedestal-past``), and so does a garbled or short pedestal table
+(``trim-pedestal-table``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC
+     - string
+     - LSB at 1.8 V
+     - reference, codes 0 to 31
+     - current
+     - resistance at code 16
+     - filter
+   * - x1
+     - 5 + 14 long units, 31 of 0.94 µm, 5.11 MΩ
+     - 2.368 mV
+     - 0.4544 to 0.5278 V
+     - 0.35 µA
+     - 1.01 MΩ
+     - pfet 32 × 10/8 µm, 13.6 pF
+   * - x8
+     - 29 + 10 long units, 31 of 1.91 µm, 10.5 MΩ
+     - 2.381 mV
+     - 1.2836 to 1.3574 V
+     - 0.17 µA
+     - 2.05 MΩ
+     - nfet 32 × 10/8 µm, 17.4 pF
+
+The filter keeps the string's noise far below the band (RC of 14 and 36 µs). The window passes
+C1/C2 of the reference's change over the window, (2kT/C)(1 - e^(-Δt/RC)), and the held output
+sits on the reference itself, kT/C; ``eqn::enc_reference`` refers both like kT/C2, which puts
+the DAC term at 175 to 200 e- at x8 and about 1,100 to 1,300 e- at x1.
+
+At tt (``tests/trim.test``) the taps come within a tenth of an LSB of the string's: the LSB is
+2.368 and 2.380 mV against 2.368 and 2.381 mV, and the string draws 0.353 and 0.172 µA. The
+noise at the reference at code 16 is 131 and 187 nV/√Hz at 1 Hz against √(4kTR) of 130 and
+184 nV/√Hz, and 15.3 and 14.4 µV in all against √(kT/C) of 17.5 and 15.4 µV: the filter is
+17.7 and 20.0 pF in simulation, 30 % and 15 % above the gate capacitance that the sizer takes
+from the tables, so the sizer's DAC term errs high.
+
+The kit's res_xhigh_po body is a behavioural resistor, which ngspice's .noise leaves noiseless
+unless ``set enable_noisy_r`` is given before the deck is read: a 0.35 × 35 µm unit then shows
+65.4 nV/√Hz, 4kTR of its 257.9 kΩ, and 2.2 nV/√Hz without it. The DAC's noise test sets it.
+The same holds for R1 of both integrators and the bias filters, so a .noise bench of the
+channel must set it too (``kit:res_xhigh_noise``). With it set, the transient of gain8's bench
+stopped at its first time step, so the tests set it only for .noise.
+
+The bias and the channel's current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias cell takes ``iref`` into 11 nfet units and sources four lines
 of 12 pfet units, 10.909 µA each (12/11 against 1.09, 0.08 % high), to the csa, gain8 and both
 integrators. Each unit is a long device (3/12 µm) under a wide lvt cascode that shares its
 gate, and the pfet diode runs at 2 units. It draws 4.17 units of ``ibias``, 45.4 µA, and its
 lines are within 0.1 % at tt (``tests/bias.test``) and, in a run outside CI, within 0.16 % at
 every corner and crossing.
 
-The channel then draws 0.993 mA with ``iref`` 3 % high at its worst corner (the csa's 0.741 mA
-and ``chain_current_ma`` in the predictions above, which counts the bias cell). No line follows
-the resistor, so res low at 85 °C draws the same.
+The channel then draws 0.9933 mA with ``iref`` 3 % high at its worst corner: the csa's
+0.741 mA, ``chain_current_ma`` in the predictions above, which counts the bias cell, and
+0.6 µA for both DACs' strings at 1.89 V with the resistor low. No line follows the resistor,
+so res low at 85 °C draws the same. A spec whose current with the DACs passes
+``idd_max_ma`` stops the sizer (``trim-channel-current``).
+
+The channel top
+~~~~~~~~~~~~~~~
+
+``netlists/channel.spice`` joins the cells with the ports of the architecture. The csa drives
+the x1 integrator and gain8, gain8 drives the x8 integrator, and ``rst_csa`` releases the csa
+and gain8 together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+   * - ``in``
+     - the detector's charge, holes into ``in``
+   * - ``vdd``, ``vss``
+     - supply
+   * - ``iref``
+     - 10 µA ± 3 % into the bias cell, from the chip's common bias
+   * - ``rst_csa``
+     - high closes the resets of the csa and gain8
+   * - ``rst_int``
+     - high closes the integrators' resets; low opens the window
+   * - ``gate``
+     - high closes the switch in series with each R1; low ends the window and holds
+   * - ``tp``, ``cal_en``
+     - test pulse line, and the switch that joins it to Cinj
+   * - ``gtrim3`` .. ``gtrim0``
+     - code of the common bank on Cf
+   * - ``x8trim3`` .. ``x8trim0``
+     - code of the x8 trim
+   * - ``ptrim_x1_4`` .. ``ptrim_x1_0``, ``ptrim_x8_4`` .. ``ptrim_x8_0``
+     - codes of the pedestal DACs
+   * - ``out_x1``, ``out_x8``
+     - outputs, each for a 2 pF load; x1 rises and x8 falls with the charge
+
+``tests/channel.test`` simulates the channel at tt with Cd = 100 pF and 2 pF on each output,
+gain code 0, x8 code 8 and both DAC codes 16:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - simulated
+     - predicted
+   * - current with ``iref`` 3 % high
+     - 0.9755 mA
+     - 0.9932 mA
+   * - csa reset level
+     - 1.330 V
+     - 1.328 V
+   * - x1 and x8 references at code 16
+     - 0.4924 and 1.3220 V
+     - 0.4923 and 1.3217 V
+   * - x1 gain, 1 pC, read 2.2 µs into the hold
+     - 90.1 mV/pC
+     - 89.0 mV/pC
+   * - x8 gain, the same
+     - -696 mV/pC
+     - -714 mV/pC
+   * - x1 step from the test pulse through Cinj
+     - 94.8 mV
+     - 93.4 mV
+   * - pedestals
+     - 15.4 and -20.3 mV
+     - 14.7 and -19.8 mV (each integrator alone)
+
+The event bench opens ``rst_csa`` at 0.5 µs, ``rst_int`` at 1.0 µs and the gate at 1.2 µs.
+These benches are the channel's first; the sign-off's op, noise, pulse and linearity benches
+are not built yet.
+
+Note these limits of the trims as sized:
+
+- The calibration routine that sets the codes is not built, so no bench has trimmed a gain or
+  a pedestal yet.
+- The x1 pedestal's corner spread comes from the switches' charge at fs_hot (1.9 mV against
+  11 to 19 mV elsewhere), which a calibration at tt can't see.
+- None of these cells is laid out.
 
 The planted faults of the specification move these figures, predicted by ``tclsh
 doc/runs/sizing_table.tcl sizing/channel.tcl -cell faults``. The calibration takes the code of
@@ -1543,29 +1752,29 @@ is taken from the tables, and ENC and the deficit are scaled by gm/gm(I/4), whic
      - 5
      - 7
    * - ``trimmed_error_pct``
-     - 0.07854
+     - 0.0786
      - 0.001606
-     - -0.2712
-     - -0.09415
-     - -0.5315
-     - -0.09325
-     - 0.305
+     - -0.2709
+     - -0.09389
+     - -0.5316
+     - -0.09372
+     - 0.3055
    * - ``bit0_cleared_error_pct``
-     - 0.07854
+     - 0.0786
      - 0.001606
-     - 0.8309
-     - 1.088
-     - -0.5315
+     - 0.8314
+     - 1.089
+     - -0.5316
      - 1.089
      - 1.465
    * - ``r1_doubled_error_pct``
      - -10.38
      - -20.98
-     - 0.06821
+     - 0.06951
      - -12.03
-     - -7.798
+     - -7.797
      - -11.02
-     - -9.161
+     - -9.16
    * - ``gm_quarter_ms``
      - 2.781
      - 2.61
@@ -1575,13 +1784,13 @@ is taken from the tables, and ENC and the deficit are scaled by gm/gm(I/4), whic
      - 2.534
      - 3.043
    * - ``enc_x8_quarter_e``
-     - 5719
-     - 5986
-     - 5551
-     - 6096
-     - 5439
-     - 6968
-     - 4781
+     - 5727
+     - 6000
+     - 5553
+     - 6107
+     - 5440
+     - 6982
+     - 4784
    * - ``deficit_quarter_pct``
      - 0.6676
      - 0.6376

@@ -365,6 +365,10 @@ gain8 {
         cfb_units              1
         cap_w_um               11.03
         ibias_ua               10.9
+        cfb_w_um               11.1
+        trim_bits              4
+        trim_w_um              2.16
+        trim_switch_w_um       1
     }
 }
 integrator_x1 {
@@ -397,11 +401,11 @@ chain {
             label                  {gain8, R1x8 and C1x8}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         4914.4
-            deficit_pct            0.30508
-            gap_spread_pct         1.9265
-            real_gap_spread_pct    2.8897
-            gain_spread_pct        16.025
+            worst_enc_x8_e         4864.7
+            deficit_pct            0.30617
+            gap_spread_pct         1.9255
+            real_gap_spread_pct    2.8889
+            gain_spread_pct        16.027
             peak_ota_ua            45.532
             peak_gain8_ua          14.438
             current_ma             0.25167
@@ -411,14 +415,14 @@ chain {
             c2x8_pf                1.05
             worst_corner           fs_hot
             terms_x8 {
-                input                  2882.5
-                sink                   1646.5
-                load                   786.67
+                input                  2929.4
+                sink                   1673.3
+                load                   799.46
                 leakage                167.84
                 gain8                  2145.6
                 r1                     1094
                 ota                    2008.9
-                dac                    952.27
+                dac                    196.96
                 kt_c2                  704.73
                 hold                   1115.5
                 gain8_reset            27.321
@@ -430,11 +434,11 @@ chain {
             label                  {gain8 into C1x8, constant-gm bias}
             result                 nearest
             x                      3
-            worst_enc_x8_e         5994.2
-            deficit_pct            0.29017
-            gap_spread_pct         6.3482
-            real_gap_spread_pct    3.9256
-            gain_spread_pct        10.755
+            worst_enc_x8_e         5924.3
+            deficit_pct            0.29101
+            gap_spread_pct         6.3501
+            real_gap_spread_pct    3.9272
+            gain_spread_pct        10.757
             peak_ota_ua            92.062
             peak_gain8_ua          29.192
             current_ma             0.32504
@@ -444,14 +448,14 @@ chain {
             c2x8_pf                1.05
             worst_corner           fs_hot
             terms_x8 {
-                input                  3806.4
-                sink                   2174.2
-                load                   1038.8
+                input                  3868.6
+                sink                   2209.7
+                load                   1055.8
                 leakage                172.63
                 gain8                  2412.5
                 r1                     234.04
                 ota                    2611.4
-                dac                    1237.9
+                dac                    175.29
                 kt_c2                  627.18
                 hold                   992.75
                 gain8_reset            0.12516
@@ -463,11 +467,11 @@ chain {
             label                  {x16 ahead, C1x8/C2x8 halved}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         4395.9
-            deficit_pct            0.30508
-            gap_spread_pct         1.2167
-            real_gap_spread_pct    1.709
-            gain_spread_pct        16.025
+            worst_enc_x8_e         4417.7
+            deficit_pct            0.30617
+            gap_spread_pct         1.2157
+            real_gap_spread_pct    1.7082
+            gain_spread_pct        16.027
             peak_ota_ua            50.893
             peak_gain8_ua          19.46
             current_ma             0.25167
@@ -477,14 +481,14 @@ chain {
             c2x8_pf                1.4
             worst_corner           fs_hot
             terms_x8 {
-                input                  2899.8
-                sink                   1656.4
-                load                   791.4
+                input                  2947
+                sink                   1683.3
+                load                   804.27
                 leakage                167.79
                 gain8                  2052.1
                 r1                     723.68
                 ota                    1010.5
-                dac                    479
+                dac                    188
                 kt_c2                  607.81
                 hold                   1077.8
                 gain8_reset            24.198
@@ -497,114 +501,114 @@ chain {
     }
     predictions {
         tt {
-            enc_x8_e               3634.6
-            enc_x1_e               24065
-            tau_x1_ns              80
+            enc_x8_e               3646
+            enc_x1_e               23090
+            tau_x1_ns              80.007
             tau_x8_ns              80
-            x_x1                   2.5
+            x_x1                   2.4998
             x_x8                   2.5
             ro8_ohm                8242
-            gap_pct                -0.56899
+            gap_pct                -0.567
             gm8_ms                 2.3783
             gm_ota_ms              0.11288
             gm_ota_out_ms          0.41332
             ota_x1_ohm             24256
             ota_x8_ohm             7367.7
             noise_gain8            19.602
-            gain_x1_v_pc           0.088988
+            gain_x1_v_pc           0.088986
             gain_x8_v_pc           0.70785
-            peak_x1_ua             26.589
+            peak_x1_ua             26.587
             peak_x8_ua             38.469
             peak_gain8_ua          15.84
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2476.3
-                sink                   1290.2
-                load                   677.09
+                input                  2513.5
+                sink                   1309.6
+                load                   687.27
                 leakage                167.71
                 gain8                  1625.3
                 r1                     651.33
                 ota                    768.48
-                dac                    434.67
+                dac                    146.84
                 kt_c2                  510.88
                 hold                   905.89
                 gain8_reset            13.249
                 csa_reset              4.4654
             }
             terms_x1 {
-                input                  2476.3
-                sink                   1290.2
-                load                   677.09
+                input                  2513.4
+                sink                   1309.6
+                load                   687.25
                 leakage                167.71
-                r1                     15769
-                ota                    12296
-                dac                    6954.7
-                kt_c2                  8174.1
-                hold                   7470.2
-                csa_reset              4.4654
+                r1                     15768
+                ota                    12295
+                dac                    1473.6
+                kt_c2                  8174.3
+                hold                   7470.3
+                csa_reset              4.4679
             }
         }
         ss_hot {
-            enc_x8_e               3887.2
-            enc_x1_e               26977
-            tau_x1_ns              101.52
+            enc_x8_e               3907.8
+            enc_x1_e               26206
+            tau_x1_ns              101.53
             tau_x8_ns              101.9
-            x_x1                   1.97
+            x_x1                   1.9698
             x_x8                   1.9627
             ro8_ohm                9243.2
-            gap_pct                -0.67769
+            gap_pct                -0.67481
             gm8_ms                 2.0871
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36121
             ota_x1_ohm             26545
             ota_x8_ohm             8192
             noise_gain8            19.291
-            gain_x1_v_pc           0.074351
+            gain_x1_v_pc           0.074349
             gain_x8_v_pc           0.59077
-            peak_x1_ua             20.389
+            peak_x1_ua             20.387
             peak_x8_ua             30.315
             peak_gain8_ua          13.336
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2602.7
-                sink                   1310.9
-                load                   691.24
+                input                  2646
+                sink                   1332.8
+                load                   702.75
                 leakage                168.8
                 gain8                  1787
                 r1                     730.3
                 ota                    878.5
-                dac                    416.43
+                dac                    180.92
                 kt_c2                  588.69
                 hold                   1043.9
                 gain8_reset            54.781
                 csa_reset              19.119
             }
             terms_x1 {
-                input                  2606
-                sink                   1312.6
-                load                   692.12
+                input                  2649.3
+                sink                   1334.4
+                load                   703.62
                 leakage                168.76
-                r1                     17712
-                ota                    14074
-                dac                    6671.4
-                kt_c2                  9407.8
-                hold                   8597.6
-                csa_reset              18.773
+                r1                     17711
+                ota                    14073
+                dac                    1801.9
+                kt_c2                  9408.1
+                hold                   8597.8
+                csa_reset              18.781
             }
         }
         ff_cold {
-            enc_x8_e               3422.2
-            enc_x1_e               21359
-            tau_x1_ns              61.898
+            enc_x8_e               3425.6
+            enc_x1_e               20157
+            tau_x1_ns              61.904
             tau_x8_ns              62.003
-            x_x1                   3.2311
+            x_x1                   3.2308
             x_x8                   3.2257
             ro8_ohm                7522.5
-            gap_pct                -0.60321
+            gap_pct                -0.60204
             gm8_ms                 2.6567
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47466
@@ -613,198 +617,198 @@ chain {
             noise_gain8            19.985
             gain_x1_v_pc           0.10528
             gain_x8_v_pc           0.83718
-            peak_x1_ua             36.359
+            peak_x1_ua             36.356
             peak_x8_ua             50.893
             peak_gain8_ua          19.46
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2371.7
-                sink                   1275.7
-                load                   662.52
+                input                  2403.8
+                sink                   1293
+                load                   671.49
                 leakage                168.88
                 gain8                  1485.3
                 r1                     569.58
                 ota                    668.61
-                dac                    448.4
+                dac                    118.66
                 kt_c2                  442.97
                 hold                   785.47
                 gain8_reset            1.9586
                 csa_reset              0.64412
             }
             terms_x1 {
-                input                  2373.4
-                sink                   1276.6
-                load                   663
+                input                  2405.5
+                sink                   1293.9
+                load                   671.96
                 leakage                168.9
-                r1                     13791
-                ota                    10706
-                dac                    7179.6
-                kt_c2                  7085.9
-                hold                   6475.7
-                csa_reset              0.63544
+                r1                     13790
+                ota                    10705
+                dac                    1201.4
+                kt_c2                  7086
+                hold                   6475.8
+                csa_reset              0.63589
             }
         }
         sf_hot {
-            enc_x8_e               3830.7
-            enc_x1_e               24376
-            tau_x1_ns              83.596
+            enc_x8_e               3848.6
+            enc_x1_e               23669
+            tau_x1_ns              83.603
             tau_x8_ns              82.561
-            x_x1                   2.3924
+            x_x1                   2.3923
             x_x8                   2.4224
             ro8_ohm                9501.8
-            gap_pct                -0.28298
+            gap_pct                -0.28105
             gm8_ms                 2.0951
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36122
             ota_x1_ohm             30332
             ota_x8_ohm             9138.9
             noise_gain8            19.907
-            gain_x1_v_pc           0.099594
+            gain_x1_v_pc           0.099592
             gain_x8_v_pc           0.7945
-            peak_x1_ua             28.383
+            peak_x1_ua             28.381
             peak_x8_ua             40.295
             peak_gain8_ua          15.408
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2680.6
-                sink                   1339.4
-                load                   707.44
+                input                  2717.2
+                sink                   1357.7
+                load                   717.11
                 leakage                167.72
                 gain8                  1672.2
                 r1                     663.51
                 ota                    798.16
-                dac                    378.35
+                dac                    142.46
                 kt_c2                  526.62
                 hold                   933.79
                 gain8_reset            16.46
                 csa_reset              5.5582
             }
             terms_x1 {
-                input                  2667.9
-                sink                   1333
-                load                   704.09
+                input                  2704.2
+                sink                   1351.2
+                load                   713.69
                 leakage                167.74
-                r1                     15996
+                r1                     15995
                 ota                    12710
-                dac                    6024.9
-                kt_c2                  8451
-                hold                   7723.2
-                csa_reset              5.991
+                dac                    1450.9
+                kt_c2                  8451.1
+                hold                   7723.3
+                csa_reset              5.9939
             }
         }
         fs_cold {
-            enc_x8_e               3489
-            enc_x1_e               23967
-            tau_x1_ns              75.073
+            enc_x8_e               3490.8
+            enc_x1_e               22617
+            tau_x1_ns              75.08
             tau_x8_ns              76.49
-            x_x1                   2.6641
+            x_x1                   2.6638
             x_x8                   2.6147
             ro8_ohm                7321
-            gap_pct                -0.93793
+            gap_pct                -0.93598
             gm8_ms                 2.6434
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47451
             ota_x1_ohm             19530
             ota_x8_ohm             5982.1
             noise_gain8            19.352
-            gain_x1_v_pc           0.080381
+            gain_x1_v_pc           0.08038
             gain_x8_v_pc           0.63702
-            peak_x1_ua             25.451
+            peak_x1_ua             25.449
             peak_x8_ua             37.28
             peak_gain8_ua          16.4
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2304.6
-                sink                   1253.2
-                load                   649.64
+                input                  2342.3
+                sink                   1273.7
+                load                   660.26
                 leakage                167.76
                 gain8                  1612.6
                 r1                     636.97
                 ota                    747.72
-                dac                    501.45
+                dac                    151.2
                 kt_c2                  497.24
                 hold                   881.7
                 gain8_reset            9.7741
                 csa_reset              3.2775
             }
             terms_x1 {
-                input                  2321.8
-                sink                   1262.6
-                load                   654.5
+                input                  2359.7
+                sink                   1283.2
+                load                   665.17
                 leakage                167.8
                 r1                     15526
                 ota                    12053
-                dac                    8083.3
-                kt_c2                  7925.7
-                hold                   7243.1
-                csa_reset              2.897
+                dac                    1504.4
+                kt_c2                  7925.9
+                hold                   7243.3
+                csa_reset              2.8989
             }
         }
         fs_hot {
-            enc_x8_e               4395.9
-            enc_x1_e               28723
-            tau_x1_ns              83.427
+            enc_x8_e               4417.7
+            enc_x1_e               27725
+            tau_x1_ns              83.436
             tau_x8_ns              86.151
-            x_x1                   2.3973
+            x_x1                   2.397
             x_x8                   2.3215
             ro8_ohm                9214.1
-            gap_pct                -1.3428
+            gap_pct                -1.3402
             gm8_ms                 2.0935
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36133
             ota_x1_ohm             26541
             ota_x8_ohm             8190.9
             noise_gain8            19.29
-            gain_x1_v_pc           0.078541
+            gain_x1_v_pc           0.078539
             gain_x8_v_pc           0.61989
-            peak_x1_ua             22.902
+            peak_x1_ua             22.9
             peak_x8_ua             33.098
             peak_gain8_ua          14.56
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2899.8
-                sink                   1656.4
-                load                   791.4
+                input                  2947
+                sink                   1683.3
+                load                   804.27
                 leakage                167.79
                 gain8                  2052.1
                 r1                     723.68
                 ota                    1010.5
-                dac                    479
+                dac                    188
                 kt_c2                  607.81
                 hold                   1077.8
                 gain8_reset            24.198
                 csa_reset              8.1142
             }
             terms_x1 {
-                input                  2935.2
-                sink                   1676.6
-                load                   801.04
+                input                  2982.8
+                sink                   1703.8
+                load                   814.04
                 leakage                167.73
-                r1                     17722
-                ota                    16365
-                dac                    7757.3
-                kt_c2                  9648.3
-                hold                   8817.3
-                csa_reset              6.7135
+                r1                     17721
+                ota                    16364
+                dac                    1879.7
+                kt_c2                  9648.5
+                hold                   8817.6
+                csa_reset              6.7179
             }
         }
         sf_cold {
-            enc_x8_e               3036.2
-            enc_x1_e               20368
-            tau_x1_ns              76.165
+            enc_x8_e               3039.7
+            enc_x1_e               19430
+            tau_x1_ns              76.171
             tau_x8_ns              74.451
-            x_x1                   2.6259
+            x_x1                   2.6257
             x_x8                   2.6863
             ro8_ohm                7567.8
-            gap_pct                -0.12608
+            gap_pct                -0.12458
             gm8_ms                 2.6409
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47429
@@ -813,37 +817,37 @@ chain {
             noise_gain8            19.986
             gain_x1_v_pc           0.10168
             gain_x8_v_pc           0.81242
-            peak_x1_ua             31.153
+            peak_x1_ua             31.151
             peak_x8_ua             44.685
             peak_gain8_ua          17.086
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2123.4
-                sink                   1008
-                load                   580.34
+                input                  2152.6
+                sink                   1021.9
+                load                   588.32
                 leakage                167.83
                 gain8                  1309.1
                 r1                     580.92
                 ota                    587.49
-                dac                    393.99
+                dac                    118.36
                 kt_c2                  432.96
                 hold                   767.72
                 gain8_reset            7.1546
                 csa_reset              2.4159
             }
             terms_x1 {
-                input                  2104.2
-                sink                   998.9
-                load                   575.09
+                input                  2133.1
+                sink                   1012.6
+                load                   582.97
                 leakage                167.77
-                r1                     13944
-                ota                    9314.7
-                dac                    6246.8
-                kt_c2                  6959.1
-                hold                   6359.8
-                csa_reset              2.81
+                r1                     13943
+                ota                    9314.4
+                dac                    1236
+                kt_c2                  6959.2
+                hold                   6359.9
+                csa_reset              2.8113
             }
         }
     }
@@ -862,6 +866,32 @@ cal_inj {
         switch_w_um            4
     }
 }
+ped_trim_x1 {
+    sizes {
+        bits                   5
+        unit_l_um              0.94
+        long_l_um              35
+        bottom_units           5
+        top_units              14
+        switch_w_um            0.42
+        filter_fingers         32
+        filter_w_um            10
+        filter_l_um            8
+    }
+}
+ped_trim_x8 {
+    sizes {
+        bits                   5
+        unit_l_um              1.91
+        long_l_um              35
+        bottom_units           29
+        top_units              10
+        switch_w_um            0.42
+        filter_fingers         32
+        filter_w_um            10
+        filter_l_um            8
+    }
+}
 bias {
     sizes {
         iref_ua                10
@@ -874,24 +904,26 @@ bias {
 trims {
     bank {
         bits                   4
-        need_pct               18.637
-        largest_step_pct       1.2424
-        least_step_pct         1.0473
-        range_pct              18.637
-        real_spread_pct        18.337
+        need_pct               18.639
+        largest_step_pct       1.2426
+        least_step_pct         1.0474
+        range_pct              18.639
+        real_spread_pct        18.339
         real_least             {ss_hot at -20 C}
         real_greatest          {ff_cold at 85 C}
-        simulated_spread_pct   13.36
-        cu_pf                  0.38399
+        simulated_spread_pct   13.362
+        cu_pf                  0.38404
     }
-    c2x8_trim {
+    x8_trim {
         bits                   4
         range_pct              4
         step_pct               0.26667
-        gap_low_pct            -1.3428
-        gap_high_pct           -0.12608
-        cu_pf                  0.0037333
-        fixed_pf               1.3617
+        gap_low_pct            -1.3402
+        gap_high_pct           -0.12458
+        gain_code_0            0.98732
+        gain_code_15           1.0268
+        cu_pf                  0.010667
+        cfb_pf                 0.25321
     }
     injection {
         units                  6
@@ -900,30 +932,145 @@ trims {
     }
     pedestal_x1 {
         bits                   5
-        lsb_mv                 2.5
-        range_mv               77.5
-        need_mv                34.6
-        low_mv                 -0.2
-        high_mv                14.4
+        unit_l_um              0.94
+        long_l_um              35
+        bottom_units           5
+        top_units              14
+        string_kohm            5108.4
+        lsb_mv                 2.3677
+        lsb_most_mv            2.4861
+        range_mv               73.399
+        need_mv                26.477
+        low_mv                 -2.818
+        high_mv                23.659
+        target_v               0.5
+        ref_code_0_v           0.45437
+        ref_code_31_v          0.52777
+        middle_fraction        0.27282
+        filter_device          pfet_01v8
+        predictions {
+            tt {
+                resistance_kohm        1013.4
+                filter_pf              13.569
+                current_ua             0.35236
+                ref_v                  0.49107
+            }
+            ss_hot {
+                resistance_kohm        1165.4
+                filter_pf              13.196
+                current_ua             0.2911
+                ref_v                  0.46651
+            }
+            ff_cold {
+                resistance_kohm        861.47
+                filter_pf              13.965
+                current_ua             0.43525
+                ref_v                  0.51562
+            }
+            sf_hot {
+                resistance_kohm        1165.4
+                filter_pf              12.985
+                current_ua             0.2911
+                ref_v                  0.46651
+            }
+            fs_cold {
+                resistance_kohm        861.47
+                filter_pf              14.104
+                current_ua             0.43525
+                ref_v                  0.51562
+            }
+            fs_hot {
+                resistance_kohm        861.39
+                filter_pf              13.519
+                current_ua             0.39383
+                ref_v                  0.46651
+            }
+            sf_cold {
+                resistance_kohm        1165.5
+                filter_pf              12.267
+                current_ua             0.29108
+                ref_v                  0.46651
+            }
+        }
     }
     pedestal_x8 {
         bits                   5
-        lsb_mv                 2.5
-        range_mv               77.5
-        need_mv                30.6
-        low_mv                 -24.4
-        high_mv                -13.8
+        unit_l_um              1.91
+        long_l_um              35
+        bottom_units           29
+        top_units              10
+        string_kohm            10488
+        lsb_mv                 2.3809
+        lsb_most_mv            2.5
+        range_mv               73.808
+        need_mv                23.026
+        low_mv                 -31.508
+        high_mv                -8.482
+        target_v               1.3
+        ref_code_0_v           1.2836
+        ref_code_31_v          1.3574
+        middle_fraction        0.7336
+        filter_device          nfet_01v8
+        predictions {
+            tt {
+                resistance_kohm        2049.7
+                filter_pf              17.373
+                current_ua             0.17162
+                ref_v                  1.3205
+            }
+            ss_hot {
+                resistance_kohm        2357
+                filter_pf              17.004
+                current_ua             0.14179
+                ref_v                  1.2545
+            }
+            ff_cold {
+                resistance_kohm        1742.3
+                filter_pf              17.756
+                current_ua             0.21199
+                ref_v                  1.3865
+            }
+            sf_hot {
+                resistance_kohm        2357
+                filter_pf              17.292
+                current_ua             0.14179
+                ref_v                  1.2545
+            }
+            fs_cold {
+                resistance_kohm        1742.3
+                filter_pf              17.49
+                current_ua             0.21199
+                ref_v                  1.3865
+            }
+            fs_hot {
+                resistance_kohm        1742.2
+                filter_pf              16.919
+                current_ua             0.19182
+                ref_v                  1.2545
+            }
+            sf_cold {
+                resistance_kohm        2357.1
+                filter_pf              16.942
+                current_ua             0.14178
+                ref_v                  1.2545
+            }
+        }
+    }
+    current {
+        chain_ma               0.99265
+        dac_ma                 0.00064724
+        channel_ma             0.9933
     }
 }
 faults {
     predictions {
         tt {
             code                   6
-            trimmed_error_pct      0.078536
-            bit0_cleared_error_pct 0.078536
+            trimmed_error_pct      0.078604
+            bit0_cleared_error_pct 0.078604
             r1_doubled_error_pct   -10.375
             gm_quarter_ms          2.7808
-            enc_x8_quarter_e       5719.4
+            enc_x8_quarter_e       5726.6
             deficit_quarter_pct    0.66762
         }
         ss_hot {
@@ -932,52 +1079,52 @@ faults {
             bit0_cleared_error_pct 0.0016056
             r1_doubled_error_pct   -20.985
             gm_quarter_ms          2.6096
-            enc_x8_quarter_e       5986.5
+            enc_x8_quarter_e       5999.9
             deficit_quarter_pct    0.63762
         }
         ff_cold {
             code                   11
-            trimmed_error_pct      -0.27121
-            bit0_cleared_error_pct 0.83094
-            r1_doubled_error_pct   0.068208
+            trimmed_error_pct      -0.27092
+            bit0_cleared_error_pct 0.83135
+            r1_doubled_error_pct   0.069507
             gm_quarter_ms          2.9877
-            enc_x8_quarter_e       5551.3
+            enc_x8_quarter_e       5553.3
             deficit_quarter_pct    0.71228
         }
         sf_hot {
             code                   5
-            trimmed_error_pct      -0.094154
-            bit0_cleared_error_pct 1.0884
-            r1_doubled_error_pct   -12.026
+            trimmed_error_pct      -0.093893
+            bit0_cleared_error_pct 1.0888
+            r1_doubled_error_pct   -12.025
             gm_quarter_ms          2.6303
-            enc_x8_quarter_e       6095.7
+            enc_x8_quarter_e       6107
             deficit_quarter_pct    0.78422
         }
         fs_cold {
             code                   8
-            trimmed_error_pct      -0.53147
-            bit0_cleared_error_pct -0.53147
-            r1_doubled_error_pct   -7.7975
+            trimmed_error_pct      -0.53163
+            bit0_cleared_error_pct -0.53163
+            r1_doubled_error_pct   -7.7969
             gm_quarter_ms          2.9698
-            enc_x8_quarter_e       5438.8
+            enc_x8_quarter_e       5439.9
             deficit_quarter_pct    0.58069
         }
         fs_hot {
             code                   5
-            trimmed_error_pct      -0.093251
-            bit0_cleared_error_pct 1.0893
+            trimmed_error_pct      -0.093716
+            bit0_cleared_error_pct 1.0889
             r1_doubled_error_pct   -11.017
             gm_quarter_ms          2.5337
-            enc_x8_quarter_e       6968.3
+            enc_x8_quarter_e       6982.1
             deficit_quarter_pct    1.1035
         }
         sf_cold {
             code                   7
-            trimmed_error_pct      0.30497
-            bit0_cleared_error_pct 1.4648
-            r1_doubled_error_pct   -9.1611
+            trimmed_error_pct      0.30547
+            bit0_cleared_error_pct 1.4654
+            r1_doubled_error_pct   -9.16
             gm_quarter_ms          3.0431
-            enc_x8_quarter_e       4781.4
+            enc_x8_quarter_e       4783.6
             deficit_quarter_pct    0.67583
         }
     }

@@ -329,6 +329,20 @@ test eqn-term-hold {OTA in the hold, (2/3) kT 2.5/2 pF, referred like kT/C2} -bo
     format %.1f [eqn::enc_hold 27 2e-12 1.5 6e-12 12e-12 27.3e-12 8 80e-9 200e-9]
 } -result 681.8
 
+test eqn-term-reference {a DAC of 1 Mohm behind 20 pF at the x8 reference, referred like kT/C2} -body {
+    # kT/C = 2.072e-10 V^2; RC 20 us: 2 x (2.1/1.4)^2 x (1 - e^-0.01) = 0.04478 more;
+    # 14.71 uV x 31 x 1.4/(16 x 2.1 x 0.9179) pF = 129.2 e-
+    format %.1f [eqn::enc_reference 27 1e6 20e-12 1.4e-12 2.1e-12 31e-12 16 80e-9 200e-9]
+} -result 129.2
+
+test eqn-term-reference-filter {a larger filter lowers the DAC term, and its resistance only through RC} -body {
+    set base [eqn::enc_reference 27 1e6 20e-12 1.4e-12 2.1e-12 31e-12 16 80e-9 200e-9]
+    set wide [eqn::enc_reference 27 1e6 80e-12 1.4e-12 2.1e-12 31e-12 16 80e-9 200e-9]
+    set short [eqn::enc_reference 27 0 20e-12 1.4e-12 2.1e-12 31e-12 16 80e-9 200e-9]
+    list [expr {$wide < $base/1.9}] [expr {$short > $base}] \
+        [failure {eqn::enc_reference 27 1e6 0 1.4e-12 2.1e-12 31e-12 16 80e-9 200e-9}]
+} -match glob -result {1 1 {*filter capacitance must be a number above 0*}}
+
 test eqn-term-csa-reset {sqrt(kT Cf) of the csa reset: 2,100 to 2,430 e- of design review row 31} -body {
     set cold [eqn::enc_reset_step [expr {sqrt([eqn::kt 27]/27.3e-12)}] [expr {1/27.3e-12}] 0 80e-9]
     set hot [eqn::enc_reset_step [expr {sqrt([eqn::kt 85]/30.6e-12)}] [expr {1/30.6e-12}] 0 80e-9]

@@ -60,9 +60,11 @@ proc met_or_listed {met key what} {
 
 # Run a bench of tests/cases on a netlist at tt in a folder of its own: the
 # kit's models and the netlist come before the bench's lines, its title
-# dropped and its .param values set. Returns the printed `name = value`
+# dropped and its .param values set, with the kit's resistors noisy if asked.
+# Returns the printed `name = value`
 # figures that are numbers; a run that fails returns none.
-proc run_case {name folder netlist bench {params {}}} {
+proc run_case {name folder netlist bench {params {}} {noisy_resistors 0}} {
+    package require charz
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     file mkdir $folder
     set lines [netlist::bench_params [split [read_file [file join $::root tests cases $bench]] \n] $params]
@@ -71,12 +73,23 @@ proc run_case {name folder netlist bench {params {}}} {
     set channel [open [file join $folder run.sp] w]
     puts $channel [join $deck \n]
     close $channel
+
+    # The kit's res_xhigh_po body is a behavioral resistor, which ngspice
+    # leaves noiseless unless told otherwise before it reads the deck. It is
+    # asked for only where a bench runs .noise, because a transient of gain8
+    # stopped at its first step with it set.
+    file delete [file join $folder .spiceinit]
+    if {$noisy_resistors} {
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set enable_noisy_r"
+        close $channel
+    }
     puts "[file rootname [file tail [info script]]] tests: running ngspice on $name"
     set figures {}
     if {![catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"}]} {
         foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} \
                 [read_file [file join $folder run.log]]] {
-            if {[string is double -strict $value]} {
+            if {[charz::is_number $value]} {
                 dict set figures $key $value
             }
         }

@@ -1,8 +1,9 @@
 # Hand-sized budget point
 # The csa is the hand-sized netlist of CSA sizing, with gm and Cgg from the
-# tables (bookend gm) at each corner. gain8, the integrators, the OTAs and
-# the DAC are not built: their values are the plan's starting numbers, with
-# R1x8 left out so that tau x8 stays near 80 ns (design review row 27).
+# tables (bookend gm) at each corner. gain8, the integrators and the OTAs
+# take the plan's starting numbers, with R1x8 left out so that tau x8 stays
+# near 80 ns (design review row 27), and each DAC is a string of about
+# 1 Mohm at its tap behind a 20 pF filter.
 # MiM capacitors scale by the corner's unit (1.818, 2.040, 1.608 pF) and R1
 # by the simulated res_xhigh_po unit (257.9, 296.6, 219.3 kohm).
 base {
@@ -14,7 +15,7 @@ base {
     r1x8_ohm 0  c1x8_f 12e-12  c2x8_f 6e-12  gate_ohm 300
     gm_ota_x1_siemens 0.8e-3  gm_ota_x8_siemens 0.8e-3  ota_excess 1.5
     ota_x1_ohm 2500  ota_x8_ohm 1666.7  hold_x1_f 2e-12  hold_x8_f 2e-12  hold_excess 1.5
-    dac_x1_v2_hz 1.66e-16  dac_x8_v2_hz 1.66e-16
+    dac_x1_ohm 1e6  dac_x8_ohm 1e6  dac_x1_f 20e-12  dac_x8_f 20e-12
 }
 tt {}
 ss_hot {

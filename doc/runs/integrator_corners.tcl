@@ -101,7 +101,7 @@ foreach folder $folders {
     }
     set values {}
     foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $log] {
-        if {[string is double -strict $value]} {
+        if {[charz::is_number $value]} {
             dict set values $key $value
         }
     }

@@ -10,11 +10,11 @@ namespace eval eqn {
         r1x1_ohm c1x1_f c2x1_f r1x8_ohm c1x8_f c2x8_f gate_ohm
         gm_ota_x1_siemens gm_ota_x8_siemens ota_excess
         ota_x1_ohm ota_x8_ohm hold_x1_f hold_x8_f hold_excess
-        dac_x1_v2_hz dac_x8_v2_hz reset_lead_s
+        dac_x1_ohm dac_x8_ohm dac_x1_f dac_x8_f reset_lead_s
     }
     variable nonnegative_keys {
         leakage_a cbank_f cp8_f gain8_excess r1x1_ohm r1x8_ohm gate_ohm ota_excess
-        ota_x1_ohm ota_x8_ohm hold_excess dac_x1_v2_hz dac_x8_v2_hz
+        ota_x1_ohm ota_x8_ohm hold_excess dac_x1_ohm dac_x8_ohm
     }
 }
 
@@ -119,6 +119,20 @@ proc eqn::enc_hold {temp_c hold_f excess c2_f c1_f cf_f gain tau_s window_s} {
     electrons [expr {$output_v*$cf_f*$c2_f/($gain*$c1_f*$settled)}]
 }
 
+# A pedestal DAC's resistance R filtered by C at the OTA's reference: the
+# window passes (C1/C2) of its change, 2kT/C (1 - e^-(window/RC)), and the
+# held output sits on the reference itself, kT/C; both are referred like
+# kT/C2
+proc eqn::enc_reference {temp_c r_ohm filter_f c2_f c1_f cf_f gain tau_s window_s} {
+    nonnegative enc_reference R $r_ohm
+    positive enc_reference "filter capacitance" $filter_f C2 $c2_f C1 $c1_f Cf $cf_f gain $gain
+    set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
+    set kt_c [expr {[kt $temp_c]/$filter_f}]
+    set change [expr {$r_ohm > 0 ? 1.0 - exp(-$window_s/($r_ohm*$filter_f)) : 1.0}]
+    set output_v [expr {sqrt($kt_c*(1.0 + 2.0*($c1_f/$c2_f)**2*$change))}]
+    electrons [expr {$output_v*$cf_f*$c2_f/($gain*$c1_f*$settled)}]
+}
+
 # A reset step at a branch input, released lead before the window opens: the
 # branch drains it with tau, and what is left enters the window
 proc eqn::enc_reset_step {step_v charge_gain_v_c lead_s tau_s} {
@@ -192,7 +206,8 @@ proc eqn::budget {point} {
         dict set terms r1 [enc_resistor $temp_c [expr {[set r1${output}_ohm] + $gate_ohm}] \
             $tau $window_s $cf_f $gain]
         dict set terms ota [enc_white [expr {$ota2*(1.0 + $ota_excess)}] $charge_gain $tau $window_s]
-        dict set terms dac [enc_white [set dac_${output}_v2_hz] $charge_gain $tau $window_s]
+        dict set terms dac [enc_reference $temp_c [set dac_${output}_ohm] [set dac_${output}_f] \
+            $c2 $c1 $cf_f $gain $tau $window_s]
         dict set terms kt_c2 [enc_kt_c2 $temp_c $c2 $c1 $cf_f $gain $tau $window_s]
         dict set terms hold [enc_hold $temp_c [set hold_${output}_f] $hold_excess $c2 $c1 $cf_f $gain $tau $window_s]
         if {$output eq "x8"} {

@@ -94,6 +94,11 @@ proc netlist::xhigh_kohm {length_um} {
     expr {2.0*($length_um - 0.0592)/0.2712 + 0.224}
 }
 
+# Length of a res_xhigh_po_0p35 unit of a resistance, the inverse of xhigh_kohm
+proc netlist::xhigh_l_um {kohm} {
+    expr {($kohm - 0.224)*0.2712/2.0 + 0.0592}
+}
+
 # Units of Cc and of Cc_hold for C1 and C2 in units
 proc netlist::ota_cc_units {c1_units c2_units} {
     variable ota_units

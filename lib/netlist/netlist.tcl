@@ -181,7 +181,7 @@ proc netlist::bench_params {lines params} {
     return $result
 }
 
-foreach part {gain8 integrator bias gain_trim cal_inj} {
+foreach part {gain8 integrator bias gain_trim cal_inj ped_trim channel} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

@@ -30,7 +30,6 @@ namespace eval sizer {
         ota_peak_ua         100
         gate_ohm            300
         gate_w_um           4
-        dac_density_v2_hz   1.66e-16
         reset_lead_s        500e-9
     }
     variable candidates {
@@ -232,6 +231,9 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set mirrored_i8 [expr {($gain8_ratio + $netlist::gain8_bias_units)*$ibias_a}]
     # the bias cell's lines and its own branch
     set bias_a [expr {[netlist::bias_units [bias_sizes $spec $ibias_ua]]*$ibias_ua*1e-6}]
+    # Cinj on the input, and the pedestal DACs behind their filters
+    set cinj [dict get [size_injection] cinj_f]
+    set dacs [pedestal_dacs $inputs $spec]
     foreach corner [dict get $inputs corners] {
         set corner_name [dict get $corner name]
         set p [dict get $predictions $corner_name]
@@ -257,7 +259,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
         set point [dict create temp_c [dict get $corner temp] window_s $window \
             leakage_a [expr {[dict get $spec leakage_na]*1e-9}] reset_lead_s $reset_lead_s \
             cd_f [expr {[dict get $spec cd_pf]*1e-12}] cgs_f [expr {[dict get $p cgs_pf]*1e-12}] \
-            cf_f [expr {[dict get $p cf_cal_x${x}_pf]*1e-12}] cbank_f 0 \
+            cf_f [expr {[dict get $p cf_cal_x${x}_pf]*1e-12}] cbank_f [expr {$cinj*$c_scale}] \
             gm_in_siemens [expr {[dict get $p gm_in_ms]*1e-3}] sink_rs_ohm [dict get $p sink_rs_ohm] \
             gm_sink_siemens [expr {[dict get $p gm_sink_ms]*1e-3}] \
             gm_load_siemens [expr {[dict get $p gm_load_ms]*1e-3}] \
@@ -269,7 +271,10 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             gm_ota_x8_siemens [dict get $ota gm_ota] ota_excess $ota_excess \
             ota_x1_ohm $ota_x1 ota_x8_ohm $ota_x8 hold_x1_f $hold_x1 hold_x8_f $hold_x8 \
             hold_excess $hold_excess \
-            dac_x1_v2_hz $dac_density_v2_hz dac_x8_v2_hz $dac_density_v2_hz]
+            dac_x1_ohm [expr {[dict get $dacs x1 predictions $corner_name resistance_kohm]*1e3}] \
+            dac_x8_ohm [expr {[dict get $dacs x8 predictions $corner_name resistance_kohm]*1e3}] \
+            dac_x1_f [expr {[dict get $dacs x1 predictions $corner_name filter_pf]*1e-12}] \
+            dac_x8_f [expr {[dict get $dacs x8 predictions $corner_name filter_pf]*1e-12}]]
         set budget [eqn::budget $point]
         dict set result corners $corner_name budget $budget
 
@@ -279,7 +284,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
         # errs on the high side.
         set cd [dict get $point cd_f]
         set cf_base [expr {[dict get $p cf_pf]*1e-12}]
-        set ct_base [expr {$cd + [dict get $point cgs_f] + $cf_base}]
+        set ct_base [expr {$cd + [dict get $point cgs_f] + $cf_base + [dict get $point cbank_f]}]
         set r_branch [expr {[dict get $budget tau_x1_s]/[dict get $point c1x1_f] - [dict get $budget rout_csa_ohm]}]
         set deficit [dict get [eqn::deficit $cd $ct_base $cf_base [dict get $p g0] \
             [dict get $point gm_in_siemens] $window \

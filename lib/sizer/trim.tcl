@@ -7,21 +7,30 @@ namespace eval sizer {
         bank_step_most_pct    1.4
         bank_switch_w_um      4
         mismatch_pct          0.3
-        c2x8_bits             4
-        c2x8_range_least_pct  4
-        c2x8_step_most_pct    0.5
-        c2x8_margin_pct       0.5
+        x8_bits               4
+        x8_range_least_pct    4
+        x8_step_most_pct      0.5
+        x8_margin_pct         0.5
+        x8_switch_w_um        1
+        mim_side_least_um     2
         cal_charge_pc         1.0
         cal_pulse_v           0.5
         ped_bits              5
         ped_lsb_most_mv       2.5
-        offset_3sigma_mv      10
-        pedestals_mv          {x1 {-0.2 14.4} x8 {-24.4 -13.8}}
+        ped_sigmas            3
+        ped_target_v          {x1 0.5 x8 1.3}
+        ped_long_l_um         35
+        ped_string_units      {12 40}
+        ped_switch_w_um       0.42
+        ped_filter_fingers    32
+        ped_filter_w_um       10
+        ped_filter_l_um       8
         temps_c               {-20 27 85}
     }
-    # The pedestals are the integrators' at the corners with no signal
-    # (doc/runs/integrator_corners.tcl), switch charge alone; the offsets'
-    # spread is a stand-in until a Monte Carlo run gives it.
+    # The x8 trim adds to gain8's Cin rather than to C2x8: a step of 0.5 %
+    # of C2x8 (1.4 pF) is below the least MiM that the kit's generator
+    # draws (2 x 2 um), and 0.5 % of Cin (4 pF) is not.
+    variable dacs_cache {}
 }
 
 # x1 gain before trim at every corner and temperature over the least of
@@ -91,28 +100,35 @@ proc sizer::size_bank {spread_pct cf_f} {
         range_pct [expr {100.0*$codes*$cu/$cf_f}]
 }
 
-# The trim on C2x8: centred on the gaps' middle (simulated resistor), its
-# range at least the least range and the wider of the two spreads with a
-# margin on each side
-proc sizer::size_c2x8_trim {gaps real_spread_pct c2x8_f} {
+# The x8 trim on gain8's Cin: its range at least the least range and the
+# wider of the two gap spreads with a margin each side, centred on the gaps'
+# middle (simulated resistor). The gain goes as Cin/Cfb, so a gap g wants
+# the gain 1 - g: code 0 gives the lowest gain and Cfb is widened for it.
+proc sizer::size_x8_trim {gaps real_spread_pct cin_f cfb_f} {
     variable trim
     dict with trim {}
     set ends [spread $gaps]
     set low [dict get $gaps [dict get $ends least]]
     set high [dict get $gaps [dict get $ends greatest]]
-    set codes [expr {(1 << $c2x8_bits) - 1}]
+    set codes [expr {(1 << $x8_bits) - 1}]
     set widest [expr {max(100.0*($high - $low), $real_spread_pct)}]
-    set range_pct [expr {max(double($c2x8_range_least_pct), $widest + 2.0*$c2x8_margin_pct)}]
+    set range_pct [expr {max(double($x8_range_least_pct), $widest + 2.0*$x8_margin_pct)}]
     set step_pct [expr {$range_pct/$codes}]
-    if {$step_pct > $c2x8_step_most_pct} {
-        error [format "C2x8 trim: a range of %.2f %% needs steps of %.3f %%, above %g %%, with %d bits" \
-            $range_pct $step_pct $c2x8_step_most_pct $c2x8_bits]
+    if {$step_pct > $x8_step_most_pct} {
+        error [format "x8 trim: a range of %.2f %% needs steps of %.3f %%, above %g %%, with %d bits" \
+            $range_pct $step_pct $x8_step_most_pct $x8_bits]
     }
-    # the gain goes as 1/C2x8, so a gap g wants C2x8 (1 + g)
+    set cu [expr {$cin_f*$step_pct/100.0}]
+    set least_f [expr {[netlist::mim_pf $mim_side_least_um]*1e-12}]
+    if {$cu < $least_f} {
+        error [format "x8 trim: a step of %.3f %% of Cin is %.2f fF, below the least MiM of %.2f fF" \
+            $step_pct [expr {$cu*1e15}] [expr {$least_f*1e15}]]
+    }
     set middle [expr {($low + $high)/2.0}]
-    set fixed [expr {$c2x8_f*(1.0 + $middle - $range_pct/200.0)}]
-    dict create bits $c2x8_bits cu_f [expr {$c2x8_f*$step_pct/100.0}] fixed_f $fixed \
-        range_pct $range_pct step_pct $step_pct gap_low_pct [expr {100.0*$low}] gap_high_pct [expr {100.0*$high}]
+    set lowest [expr {1.0 - $middle - $range_pct/200.0}]
+    dict create bits $x8_bits cu_f $cu cfb_f [expr {$cfb_f/$lowest}] \
+        range_pct $range_pct step_pct $step_pct gap_low_pct [expr {100.0*$low}] gap_high_pct [expr {100.0*$high}] \
+        gain_code_0 $lowest gain_code_$codes [expr {$lowest*(1.0 + $codes*$cu/$cin_f)}]
 }
 
 # Calibration injection: Cinj for the calibration charge from the pulse
@@ -126,34 +142,122 @@ proc sizer::size_injection {} {
         charge_pc [expr {$units*$unit*[dict get $trim cal_pulse_v]*1e12}]
 }
 
-# Pedestal DAC of one output: its range must hold the pedestals' spread and
-# the offsets; the LSB is the largest the spec allows
-proc sizer::size_pedestal {values_mv} {
+# Pedestal range of one integrator in mV: the corners' levels and the
+# Monte Carlo's sigmas on each side
+proc sizer::pedestal_range {inputs cell} {
     variable trim
-    dict with trim {}
-    if {[llength $values_mv] == 0} {
-        error "pedestal DAC: no pedestals"
-    }
-    foreach value $values_mv {
-        if {![string is double -strict $value]} {
-            error "pedestal DAC: pedestal '$value' is not a number"
-        }
-    }
-    set low [tcl::mathfunc::min {*}$values_mv]
-    set high [tcl::mathfunc::max {*}$values_mv]
-    set need [expr {$high - $low + 2.0*$offset_3sigma_mv}]
-    set codes [expr {(1 << $ped_bits) - 1}]
-    if {$need > $codes*$ped_lsb_most_mv} {
-        error [format "pedestal DAC: %.1f mV to cover, beyond %d bits of %g mV" $need $ped_bits $ped_lsb_most_mv]
-    }
-    dict create bits $ped_bits lsb_mv $ped_lsb_most_mv range_mv [expr {$codes*$ped_lsb_most_mv}] need_mv $need \
-        low_mv $low high_mv $high
+    set table [dict get $inputs pedestals $cell]
+    set levels [lmap corner [dict get $inputs corners] {
+        dict get $table [dict get $corner name] pedestal_mv
+    }]
+    set margin [expr {[dict get $trim ped_sigmas]*[dict get $table tt_mismatch sigma_mv]}]
+    list [expr {[tcl::mathfunc::min {*}$levels] - $margin}] [expr {[tcl::mathfunc::max {*}$levels] + $margin}]
 }
 
-# Every trim of the channel from the csa and the chosen x8 path
-proc sizer::size_trims {inputs spec csa chain_result} {
+# String of the pedestal DAC: bottom and top of long res_xhigh_po units
+# around 2^bits - 1 short ones, whose tap window holds the reference that
+# cancels the pedestal at every supply. The target scales with the supply,
+# as the string does; the LSB is the most allowed at the highest supply.
+proc sizer::pedestal_string {low_mv high_mv target_v vdd_v vdd_least_v vdd_most_v} {
     variable trim
-    set pedestals [dict get $trim pedestals_mv]
+    dict with trim {}
+    foreach {name value} [list low $low_mv high $high_mv target $target_v] {
+        if {![string is double -strict $value]} {
+            error "pedestal DAC: $name '$value' is not a number"
+        }
+    }
+    if {$high_mv < $low_mv} {
+        error "pedestal DAC: the pedestals' high end $high_mv mV is below their low end $low_mv mV"
+    }
+    set codes [expr {(1 << $ped_bits) - 1}]
+    set long_kohm [netlist::xhigh_kohm $ped_long_l_um]
+    set fraction [expr {$ped_lsb_most_mv*1e-3/$vdd_most_v}]
+    set middle [expr {$target_v/$vdd_v - ($low_mv + $high_mv)/2e3/$vdd_v}]
+
+    # short unit at or below the LSB, then the long units of least error
+    lassign $ped_string_units least most
+    set best ""
+    for {set total $least} {$total <= $most} {incr total} {
+        set short_kohm [expr {$fraction*$total*$long_kohm/(1.0 - $codes*$fraction)}]
+        set unit_l [expr {floor(100.0*[netlist::xhigh_l_um $short_kohm])/100.0}]
+        set short_kohm [netlist::xhigh_kohm $unit_l]
+        set string_kohm [expr {$total*$long_kohm + $codes*$short_kohm}]
+        for {set bottom 1} {$bottom < $total} {incr bottom} {
+            set center [expr {($bottom*$long_kohm + $codes*$short_kohm/2.0)/$string_kohm}]
+            set error [expr {abs($center - $middle)}]
+            if {$best eq "" || $error < [dict get $best error] - 1e-12} {
+                set best [dict create error $error bottom_units $bottom top_units [expr {$total - $bottom}] \
+                    unit_l_um $unit_l string_kohm $string_kohm short_kohm $short_kohm]
+            }
+        }
+    }
+    dict with best {}
+
+    # the window must hold the reference at both ends of the supply
+    set step [expr {$short_kohm/$string_kohm}]
+    set first [expr {$bottom_units*$long_kohm/$string_kohm}]
+    foreach vdd [list $vdd_least_v $vdd_v $vdd_most_v] {
+        set want_low [expr {($target_v/$vdd_v - $high_mv*1e-3/$vdd)*$vdd}]
+        set want_high [expr {($target_v/$vdd_v - $low_mv*1e-3/$vdd)*$vdd}]
+        set window_low [expr {$first*$vdd}]
+        set window_high [expr {($first + $codes*$step)*$vdd}]
+        if {$window_low > $want_low + 1e-9 || $window_high < $want_high - 1e-9} {
+            error [format "pedestal DAC: %.1f mV of pedestals (%.1f to %.1f mV) need a reference of %.4f to %.4f V at %g V, beyond %d bits of %.2f mV (%.4f to %.4f V)" \
+                [expr {$high_mv - $low_mv}] $low_mv $high_mv $want_low $want_high $vdd $ped_bits \
+                [expr {$step*$vdd*1e3}] $window_low $window_high]
+        }
+    }
+    dict create bits $ped_bits unit_l_um $unit_l_um long_l_um $ped_long_l_um \
+        bottom_units $bottom_units top_units $top_units string_kohm $string_kohm \
+        lsb_mv [expr {$step*$vdd_v*1e3}] lsb_most_mv [expr {$step*$vdd_most_v*1e3}] \
+        range_mv [expr {$codes*$step*$vdd_v*1e3}] need_mv [expr {$high_mv - $low_mv}] \
+        low_mv $low_mv high_mv $high_mv target_v $target_v \
+        ref_code_0_v [expr {$first*$vdd_v}] ref_code_${codes}_v [expr {($first + $codes*$step)*$vdd_v}] \
+        middle_fraction [expr {$first + $codes*$step/2.0}]
+}
+
+# Pedestal DAC of one output with its noise and current at every corner:
+# the string's resistance at the middle code and the filter's gate capacitance
+proc sizer::pedestal_dac {inputs spec output} {
+    variable trim
+    set vdds [lmap corner [dict get $inputs corners] {dict get $corner vdd}]
+    lassign [pedestal_range $inputs integrator_$output] low high
+    set dac [pedestal_string $low $high [dict get $trim ped_target_v $output] [dict get $spec vdd_v] \
+        [tcl::mathfunc::min {*}$vdds] [tcl::mathfunc::max {*}$vdds]]
+    set middle [dict get $dac middle_fraction]
+    set device [expr {$middle < 0.5 ? "pfet_01v8" : "nfet_01v8"}]
+    set area [expr {[dict get $trim ped_filter_fingers]*[dict get $trim ped_filter_w_um]}]
+    set predictions {}
+    foreach corner [dict get $inputs corners] {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        lassign [passive_scales $inputs $corner 0] r_scale
+        set string_ohm [expr {[dict get $dac string_kohm]*1e3*$r_scale}]
+        set drive [expr {$device eq "nfet_01v8" ? $middle*$vdd : (1.0 - $middle)*$vdd}]
+        set filter [expr {[charz::lookup [dict get $inputs mos $device] $name [dict get $trim ped_filter_l_um] 0.5 \
+            vgs_v $drive cgg_w_ff_um]*$area*1e-15}]
+        dict set predictions $name [dict create resistance_kohm [expr {$middle*(1.0 - $middle)*$string_ohm*1e-3}] \
+            filter_pf [expr {$filter*1e12}] current_ua [expr {$vdd/$string_ohm*1e6}] ref_v [expr {$middle*$vdd}]]
+    }
+    dict set dac filter_device $device
+    dict set dac predictions $predictions
+    return $dac
+}
+
+# Both pedestal DACs, sized once for the pedestal table and the supply
+proc sizer::pedestal_dacs {inputs spec} {
+    variable dacs_cache
+    set key [list [dict get $inputs pedestals] [dict get $spec vdd_v] [dict get $inputs corners]]
+    if {![dict exists $dacs_cache $key]} {
+        set dacs_cache [dict create $key [dict create x1 [pedestal_dac $inputs $spec x1] \
+            x8 [pedestal_dac $inputs $spec x8]]]
+    }
+    dict get $dacs_cache $key
+}
+
+# Every trim of the channel from the csa and the chosen x8 path, and the
+# channel's current with the DACs' strings
+proc sizer::size_trims {inputs spec csa chain_result} {
     set window [expr {[dict get $spec window_ns]*1e-9}]
     set best [dict get $chain_result best]
     set cf [expr {[dict get $csa predictions tt cf_pf]*1e-12}]
@@ -168,10 +272,24 @@ proc sizer::size_trims {inputs spec csa chain_result} {
     dict for {name figures} [dict get $best corners] {
         dict set gaps $name [dict get $figures gap]
     }
-    set c2x8 [size_c2x8_trim $gaps [dict get $best real_gap_spread_pct] [dict get $best c2x8_f]]
-    dict create bank $bank c2x8_trim $c2x8 injection [size_injection] \
-        pedestal_x1 [size_pedestal [dict get $pedestals x1]] \
-        pedestal_x8 [size_pedestal [dict get $pedestals x8]]
+    set x8 [size_x8_trim $gaps [dict get $best real_gap_spread_pct] [dict get $best cin8_f] [dict get $best cfb8_f]]
+    set dacs [pedestal_dacs $inputs $spec]
+
+    # the strings draw most at the highest supply and the lowest resistor
+    set dac_ma 0.0
+    foreach corner [dict get $inputs corners] {
+        set name [dict get $corner name]
+        set dac_ma [expr {max($dac_ma, ([dict get $dacs x1 predictions $name current_ua]
+            + [dict get $dacs x8 predictions $name current_ua])*1e-3)}]
+    }
+    set current_ma [expr {[dict get $best channel_current_ma] + $dac_ma}]
+    if {$current_ma > [dict get $spec idd_max_ma]} {
+        error [format "the channel draws %.4f mA with iref %g %% high and the pedestal DACs' %.4f mA, above %g mA" \
+            $current_ma [dict get $spec iref_tolerance_pct] $dac_ma [dict get $spec idd_max_ma]]
+    }
+    dict create bank $bank x8_trim $x8 injection [size_injection] \
+        pedestal_x1 [dict get $dacs x1] pedestal_x8 [dict get $dacs x8] \
+        current [dict create chain_ma [dict get $best channel_current_ma] dac_ma $dac_ma channel_ma $current_ma]
 }
 
 # Gain error at a code, for a gain over the target before trim
@@ -270,6 +388,27 @@ proc sizer::bias_sizes {spec ibias_ua} {
     lassign $best -> reference line
     dict create iref_ua [dict get $spec iref_ua] ibias_ua $ibias_ua reference_units $reference \
         branch_units [expr {max(1, $reference/5)}] line_units $line
+}
+
+# Sizes of gain8's x8 trim and its widened Cfb for the netlister
+proc sizer::gain8_trim_sizes {trims} {
+    variable trim
+    set x8 [dict get $trims x8_trim]
+    dict create cfb_w_um [format %.2f [netlist::mim_side_um [expr {[dict get $x8 cfb_f]*1e12}]]] \
+        trim_bits [dict get $x8 bits] \
+        trim_w_um [format %.2f [netlist::mim_side_um [expr {[dict get $x8 cu_f]*1e12}]]] \
+        trim_switch_w_um [dict get $trim x8_switch_w_um]
+}
+
+# Sizes of one output's pedestal DAC for the netlister
+proc sizer::ped_trim_sizes {trims output} {
+    variable trim
+    set dac [dict get $trims pedestal_$output]
+    dict create bits [dict get $dac bits] unit_l_um [dict get $dac unit_l_um] \
+        long_l_um [dict get $dac long_l_um] bottom_units [dict get $dac bottom_units] \
+        top_units [dict get $dac top_units] switch_w_um [dict get $trim ped_switch_w_um] \
+        filter_fingers [dict get $trim ped_filter_fingers] filter_w_um [dict get $trim ped_filter_w_um] \
+        filter_l_um [dict get $trim ped_filter_l_um]
 }
 
 # Sizes of the injection for the netlister, in the integrators' MiM unit

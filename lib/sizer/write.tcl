@@ -150,7 +150,8 @@ proc sizer::write_sizing {path spec spec_path result chain_result trims faults} 
         "# predictions at every corner and crossing, iref nominal unless named" \
         "csa \{" {*}[format_dict $csa "    "] "\}"]
     set sizes [chain_sizes $chain_result [dict get $result choice]]
-    lappend lines "gain8 \{" {*}[format_dict [dict create sizes [dict get $sizes gain8]] "    "] "\}"
+    set gain8 [dict merge [dict get $sizes gain8] [gain8_trim_sizes $trims]]
+    lappend lines "gain8 \{" {*}[format_dict [dict create sizes $gain8] "    "] "\}"
     foreach output {x1 x8} {
         lappend lines "integrator_$output \{" \
             {*}[format_dict [dict create sizes [dict get $sizes integrator_$output]] "    "] "\}"
@@ -159,6 +160,10 @@ proc sizer::write_sizing {path spec spec_path result chain_result trims faults} 
         predictions [chain_predictions $chain_result]] "    "] "\}"
     lappend lines "gain_trim \{" {*}[format_dict [dict create sizes [gain_trim_sizes $trims]] "    "] "\}"
     lappend lines "cal_inj \{" {*}[format_dict [dict create sizes [cal_inj_sizes $trims]] "    "] "\}"
+    foreach output {x1 x8} {
+        lappend lines "ped_trim_$output \{" \
+            {*}[format_dict [dict create sizes [ped_trim_sizes $trims $output]] "    "] "\}"
+    }
     lappend lines "bias \{" {*}[format_dict [dict create sizes [bias_sizes $spec \
         [dict get $result choice ibias_ua]]] "    "] "\}"
     lappend lines "trims \{" {*}[format_dict [trim_record $trims] "    "] "\}"

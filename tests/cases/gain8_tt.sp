@@ -1,4 +1,5 @@
 * gain8 at tt: operating point, open-loop gain, closed-loop step and output resistance
+* Every instance's x8 trim is at code 8, near the middle of its range.
 * The test prepends the kit's .lib and the .include of the gain8 netlist. Vectors named
 * *_m are the measures; each figure is printed once as `name = value`.
 .param vdd=1.8 ibias_ua=10.9 vin_rest=1.3 step_v=-0.04 swing_v=0.35
@@ -14,7 +15,7 @@ iref bias_supply ibias {ibias_ua*1u}
 
 * input from an ideal source standing for the csa output, stepped by step_v at t_step
 vin in 0 dc {vin_rest} pwl(0 {vin_rest} {t_step} {vin_rest} {t_step+0.1n} {vin_rest+step_v})
-xdut in out rst ibias vdd vss gain8
+xdut in out rst vdd vss vss vss ibias vdd vss gain8
 
 * load standing for the x8 integrator's input branch
 cload out load_mid {cload_pf*1p}
@@ -29,14 +30,14 @@ vground_x ground_x 0 0.9
 vdd_aux vdd_aux 0 {vdd}
 iref_a0 bias_supply ibias_a0 {ibias_ua*1u}
 vin_a0 in_a0 0 dc {vin_rest} ac 1
-xa0 in_a0 out_a0 vss ibias_a0 vdd_aux vss gain8
+xa0 in_a0 out_a0 vss vdd_aux vss vss vss ibias_a0 vdd_aux vss gain8
 la0 out_a0 xa0.vg 1e12
 cload_a0 out_a0 load_a0 {cload_pf*1p}
 rload_a0 load_a0 ground_x {rload_kohm*1k}
 
 iref_sw bias_supply ibias_sw {ibias_ua*1u}
 vin_sw in_sw 0 dc {vin_rest} ac 1
-xsw in_sw out_sw vss ibias_sw vdd_aux vss gain8
+xsw in_sw out_sw vss vdd_aux vss vss vss ibias_sw vdd_aux vss gain8
 lsw out_sw fb_sw 1e12
 vshift_sw fb_sw xsw.vg dc {swing_v}
 cload_sw out_sw load_sw {cload_pf*1p}
@@ -47,7 +48,7 @@ rload_sw load_sw ground_x {rload_kohm*1k}
 * the output with no load (the cell's own Ro8)
 iref_ro bias_supply ibias_ro {ibias_ua*1u}
 vin_ro in_ro 0 dc {vin_rest}
-xro in_ro out_ro vss ibias_ro vdd_aux vss gain8
+xro in_ro out_ro vss vdd_aux vss vss vss ibias_ro vdd_aux vss gain8
 lro out_ro xro.vg 1e12
 iout_ro 0 out_ro dc 0 ac 1
 

@@ -8,6 +8,6 @@ base {
     r1x8_ohm 0  c1x8_f 12e-12  c2x8_f 6e-12  gate_ohm 300
     gm_ota_x1_siemens 0.8e-3  gm_ota_x8_siemens 0.8e-3  ota_excess 1.5
     ota_x1_ohm 2500  ota_x8_ohm 1666.7  hold_x1_f 2e-12  hold_x8_f 2e-12  hold_excess 1.5
-    dac_x1_v2_hz 1e-16  dac_x8_v2_hz 1e-16
+    dac_x1_ohm 1e6  dac_x8_ohm 1e6  dac_x1_f 20e-12  dac_x8_f 20e-12
 }
 tt {}

@@ -4,10 +4,10 @@ bookend-sizer is a Tcl tool that characterises, sizes, lays out and calibrates a
 charge-readout channel on sky130A. The channel is a charge-sensitive preamplifier followed by
 a gated integrator shaper with x1 and x8 outputs. You give it a spec dict, and it characterises
 the kit's devices, sizes the channel, writes the SPICE netlists, draws the layout in Magic Tcl
-and calibrates the trims. Today the characterisation step, the equation layer, the sizer and
-the netlister exist for the `csa` cell: the device tables in `tables/`, the noise and shaping
-formulas in `lib/eqn/`, the csa's sizes and predictions in `sizing/channel.tcl`, its netlist,
-its layout script, which draws those sizes, and its benches. The other cells and the
+and calibrates the trims. Today every cell of the channel is sized and netlisted: the csa,
+gain8 with its x8 trim, both integrators, the common gain trim bank, the pedestal DACs, the
+calibration injection, the bias cell and the `channel` top. Only the csa is laid out and
+signed off with its own benches. The channel's sign-off benches, the other layouts and the
 calibrate step are not built yet.
 
 ## Tools
@@ -29,9 +29,11 @@ You need these on your machine:
 
 Today `make` checks and prints the spec, characterises the devices at the corners of
 `signoff/channel.limits.toml` and the crossings of `spec/crossings.toml` into `tables/` with
-the plot `doc/gm_id.png`, sizes the csa, gain8 and both integrators into `sizing/channel.tcl`
-with the study's plots `doc/sizing_*.png`, writes their netlists into `netlists/` and
-`benches/csa_sizes.inc`, and builds the csa's layout (`build/gds/`). The sizing is described in `doc/sizing.rst`. You can check a spec of your own
+the plot `doc/gm_id.png`, sizes every cell into `sizing/channel.tcl` with the study's plots
+`doc/sizing_*.png`, writes their netlists and the `channel` top into `netlists/` and
+`benches/csa_sizes.inc`, and builds the csa's layout (`build/gds/`). The pedestal DACs are
+sized from `sizing/pedestal_spread.csv`, which `tclsh doc/runs/pedestal_spread.tcl` writes
+outside CI (about 13 minutes). The sizing is described in `doc/sizing.rst`. You can check a spec of your own
 with `tclsh bin/bookend check SPEC`, and `tclsh bin/bookend help` lists the commands. The
 characterisation, its tables and its checks are described in `doc/characterisation.rst`.
 `tclsh bin/bookend example` prints the thesis's worked example beside the tool's figures, and
@@ -71,17 +73,17 @@ plain number in the unit that ends its key, except `polarity`.
 | `bin/` | `bookend`, with the commands `flow`, `check`, `characterise`, `size`, `netlist`, `gm-check`, `gm`, `example`, `budget`, `layout` and `help` |
 | `lib/charz/` | the device characterisation: ngspice decks, the wrdata reader, the tables and their lookup, the lone-device check and the plot |
 | `lib/eqn/` | the equation layer: noise sources, ENC of CRRC2 and of the gated integrator, ENC from an ngspice noise table, the channel's ENC budget, deficit, slewing, settling, gain, x8/x1 gap and trim step |
-| `lib/sizer/` | spec dict to the csa's sizes and predictions, by gm/ID lookup and the equation layer, with the study's plots |
-| `lib/netlist/` | sizes to SPICE for the csa, gain8 and the integrators, and the benches' size parameters |
-| `sizing/` | `channel.tcl`, the sizes and predictions that `bookend size` writes, committed |
+| `lib/sizer/` | spec dict to every cell's sizes and predictions, by gm/ID lookup and the equation layer, with the study's plots |
+| `lib/netlist/` | sizes to SPICE for every cell and the `channel` top, and the benches' size parameters |
+| `sizing/` | `channel.tcl`, the sizes and predictions that `bookend size` writes, and `pedestal_spread.csv`, the integrators' pedestals that `doc/runs/pedestal_spread.tcl` writes, both committed |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
 | `spec/` | `channel.tcl`, the default spec; `crossings.toml`, the crossings that the characterisation adds to the corners; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | device and passive tables written by `bookend characterise`, committed; sign-off compares them with the ones `make test` builds |
-| `netlists/` | `csa.spice`, `gain8.spice`, `integrator_x1.spice` and `integrator_x8.spice`, written by `bookend netlist` from `sizing/channel.tcl` |
+| `netlists/` | one `.spice` a cell (`csa`, `gain8`, `integrator_x1`, `integrator_x8`, `gain_trim`, `ped_trim_x1`, `ped_trim_x8`, `cal_inj`, `bias`) and the `channel` top, written by `bookend netlist` from `sizing/channel.tcl` |
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) and `csa_sizes.inc`, their size parameters, written by `bookend netlist` |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
 | `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
-| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the csa circuit and the measured results of its hand sizing), `sizing.rst` (the sizer, its study and the csa as sized, with the plots `sizing_*.png`), `equations.rst` (the equation layer, the worked example and the budget at the hand-sized point), `design_review.rst` (the review table) and `runs/` (the scripts and inputs that made their figures) |
+| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the csa circuit and the measured results of its hand sizing), `sizing.rst` (the sizer, its study and every cell as sized, with the plots `sizing_*.png`), `equations.rst` (the equation layer, the worked example and the budget at the hand-sized point), `design_review.rst` (the review table) and `runs/` (the scripts and inputs that made their figures) |
 
 Everything built goes to `build/`, which `make clean` removes.
