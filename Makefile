@@ -4,9 +4,6 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
 
-# input device of the csa (CSA sizing, Devices), for the lone-device gm check
-CSA_INPUT = -device pfet_01v8_lvt -w 20 -l 0.6 -m 100 -id 0.65 -vds 1.2
-
 # sizes the layout draws
 SIZING ?= sizing/channel.tcl
 
@@ -47,8 +44,10 @@ test: sizing
 	$(MAKE) check-gm
 	signoff run signoff/channel.toml
 
+# the input devices at the bias of the sizing that make test has just built
+check-gm: GM_SIZING ?= build/sizing/channel.tcl
 check-gm:
-	tclsh bin/bookend gm-check $(CSA_INPUT) -tables build/tables
+	tclsh bin/bookend gm-check -sizing '$(GM_SIZING)' -tables build/tables
 
 signoff:
 	signoff run signoff/channel.toml

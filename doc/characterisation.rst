@@ -44,7 +44,7 @@ Running it
    * - ``tclsh bin/bookend characterise [-limits FILE] [-crossings FILE] [-out DIR] [-work DIR] [-plot PNG]``
      - the same for other corners or folders (``-crossings ""`` leaves the crossings out)
    * - ``make check-gm``
-     - the lone-device check below, on ``build/tables``
+     - the lone-device check below, on ``build/tables`` at the bias of ``build/sizing``
 
 The runs go to ``build/charz/<corner>/<device>/`` (and ``<corner>/passives/``), one folder
 each, with ``deck.sp``, ``run.log`` and the ``wrdata`` files. They are make targets
@@ -235,47 +235,61 @@ together below the cold ones.
 Lone-device check
 -----------------
 
-``make check-gm`` biases one device as the csa's input device is biased in *CSA sizing*,
-section *Devices* (pfet_01v8_lvt, 100 x 20/0.6 µm, 0.65 mA, \|VDS\| = 1.2 V), at every
-corner and crossing. It finds the gate voltage by a dc sweep, reads gm from the operating
-point there, and compares it with the table's gm/ID at the same ID/W times ID. Every corner
-and crossing must agree within 5 %.
+``make check-gm`` reads the input devices of the sizing that ``make test`` has just built
+(``input_devices`` in ``build/sizing/channel.tcl``): the csa's input (pfet_01v8_lvt,
+160 x 20/0.8 µm at 0.6486 mA, \|VDS\| = 1.2 V) and gain8's (nfet_01v8, 15 x 10/0.5 µm at
+0.1199 mA, VDS = 0.5 V), each at the current and drain voltage at which the sizer read the
+tables. For each it finds the gate voltage by a dc sweep at every corner and crossing, reads gm
+from the operating point there, and compares it with the table's gm/ID at the same ID/W times
+ID. Every corner and crossing must agree within 5 %. ``tclsh bin/bookend gm-check -sizing
+FILE`` runs the same on another sizing file, and a file without input devices, or with a
+device that the tables do not hold, stops with a message (``tests/charz.test``).
 
-.. list-table:: ``make check-gm``
+The differences are 0.25 % or less:
+
+.. list-table:: ``make check-gm`` on the committed sizing and tables
    :header-rows: 1
 
    * - corner
-     - gm, operating point (mS)
-     - gm, table (mS)
-     - difference
+     - csa, operating point (mS)
+     - csa, table (mS)
+     - gain8, operating point (mS)
+     - gain8, table (mS)
    * - tt
-     - 9.023
-     - 9.029
-     - -0.07 %
+     - 9.327
+     - 9.328
+     - 2.382
+     - 2.377
    * - ss_hot
-     - 8.388
-     - 8.391
-     - -0.03 %
+     - 8.677
+     - 8.673
+     - 2.088
+     - 2.086
    * - ff_cold
-     - 9.829
-     - 9.837
-     - -0.08 %
+     - 10.188
+     - 10.190
+     - 2.657
+     - 2.655
    * - sf_hot
-     - 8.523
-     - 8.530
-     - -0.09 %
+     - 8.782
+     - 8.782
+     - 2.096
+     - 2.094
    * - fs_cold
-     - 9.628
-     - 9.628
-     - 0.00 %
+     - 10.020
+     - 10.007
+     - 2.646
+     - 2.642
    * - fs_hot (crossing)
-     - 7.911
-     - 7.917
-     - -0.08 %
+     - 8.246
+     - 8.248
+     - 2.095
+     - 2.092
    * - sf_cold (crossing)
-     - 10.298
-     - 10.299
-     - 0.00 %
+     - 10.600
+     - 10.600
+     - 2.646
+     - 2.639
 
 The sign-off plants ``tests/faults/table_current_unit.patch`` (ID/W written ten times too
 low) and requires this check to fail on it.

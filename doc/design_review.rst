@@ -3,8 +3,9 @@ Design review
 
 This table follows the review of the channel plan row by row: three more cases from a second
 review of the plan (rows 23 to 25), the first measured csa (row 26), a review of the changed
-plan worked with hand calculations (rows 27 to 31) and a simulation of the kit's resistor over
-temperature (row 32). Each row gives the failing case, its severity
+plan worked with hand calculations (rows 27 to 31), a simulation of the kit's resistor over
+temperature (row 32), the characterisation's reading of the model file (row 33) and a .noise
+run of the sized csa and gain8 (row 34). Each row gives the failing case, its severity
 (S serious, a binding row or CI fails; M minor), the fix or the reason for none, and the test
 or run that covers it now. A row whose part is not built says so, and the part is listed in
 ``signoff/pending``.
@@ -19,7 +20,7 @@ The runs named here are:
   both at 1.71 V), which are run outside CI;
 - ``make tables``, the characterisation of *Device characterisation*, which CI runs and
   sign-off compares with the committed ``tables/``, and ``make check-gm``, its lone-device
-  check at the csa's input bias;
+  check at the sized bias of the csa's and gain8's input devices;
 - ``tests/charz.test``, the characterisation's tests in the tcltest suite;
 - ``tests/eqn.test``, the equation layer's tests (*Equations*), and
   ``tclsh bin/bookend budget doc/runs/hand_point.tcl``, its ENC budget at the hand-sized
@@ -348,7 +349,7 @@ The runs named here are:
        -2.62e-3 at res high), not -1.47e-3/K; the test ``passives-file-res-high`` holds it to a
        hand reading. The difference is listed in ``signoff/pending`` for the trim range. The
        sizer takes ENC at every corner and crossing with the corner's τ and the Cf that
-       calibration picks there (*Sizing*).
+       calibration picks there (*Sizing*). The tc1 is row 33's.
    * - 30
      - change
      - The csa draws 0.71 mA from an ideal 11 µA source and the channel had no reference
@@ -384,8 +385,36 @@ The runs named here are:
        (+12 % at -20 °C, -13 % at 85 °C); the test ``passives-table-drift`` holds both. The
        cap_mim_m3_1 model has no temperature coefficient. The sizer sizes the bank for the
        real span (``trim-range-hand``: 18.3 % against 13.4 % simulated). The calibration run
-       is not built. The model file's tc1 is -1.47e-3 - 5e-7 Rs per kelvin (row 33 of the
-       plan's design review).
+       is not built. The model file's tc1 is -1.47e-3 - 5e-7 Rs per kelvin (row 33).
+   * - 33
+     - measured
+     - The body tc1 of res_xhigh_po is -1.47e-3 - 5e-7·Rs per kelvin in the model file,
+       -2.47e-3/K at 2,000 Ω/□, not the -1.47e-3/K of rows 29 and 32, so the real τ spans 0.66
+       to 1.46 of nominal and the x1 gain spread at x = 2.5 is 18.3 %, not 13.4 %.
+     - S
+     - The trim range takes the table's tc1; the bank is sized for 18.3 % with mismatch and
+       rise time; the calibration crossing scales R1 by the table's tc1.
+     - ``tables/passives.csv`` carries the model file's tc1 and tc2 and the unit scaled by them
+       (``r_unit_tc_kohm``), held to a hand reading by ``passives-file-res-high`` and
+       ``passives-table-drift``. The sizer sizes the bank from that column: 18.3 % against
+       13.4 % with the simulated resistor (``trim-range-hand``). The calibration crossing is not
+       built (``charz:res_tc1`` in ``signoff/pending``).
+   * - 34
+     - measured
+     - The sizer's noise model leaves out 1/f and the bias lines: a .noise run of the sized csa
+       and gain8 gives 4,892 and 5,419 e- at tt and ss_hot against 3,301 and 3,488 e-, gain8
+       alone 3,803 and 4,305 e- against 1,625 and 1,787 e-, so the ENC row fails before the
+       integrators' own terms; the x8 branch collects 63 % of a test charge at 108 ns, not
+       80 ns.
+     - S
+     - Every noise term held to a .noise run of its cell, 1/f included; the channel's noise
+       bench at every corner; the x8 path sized again with the plan's levers.
+     - Not covered yet: the channel noise bench and a test of each cell's predicted noise
+       against its .noise run come with the noise bench issue, and the x8 path's new sizing
+       after it. ``signoff/pending`` says that the sizer's x8 ENC is not held to a simulation
+       (``sizer:enc_x8_model``), and that the kit's res_xhigh_po body is noiseless in .noise
+       unless ``set enable_noisy_r`` is given (``kit:res_xhigh_noise``), which that bench
+       must set.
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

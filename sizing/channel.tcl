@@ -901,6 +901,24 @@ bias {
         line_units             12
     }
 }
+input_devices {
+    csa {
+        device                 pfet_01v8_lvt
+        w_um                   20
+        l_um                   0.8
+        m                      160
+        id_ma                  0.64855
+        vds_v                  1.2
+    }
+    gain8 {
+        device                 nfet_01v8
+        w_um                   10
+        l_um                   0.5
+        m                      15
+        id_ma                  0.1199
+        vds_v                  0.5
+    }
+}
 trims {
     bank {
         bits                   4

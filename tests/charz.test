@@ -381,6 +381,19 @@ test gm-check-missing-option {gm-check without a bias fails} -body {
     bookend gm-check -device pfet_01v8_lvt -w 20 -l 0.6 -m 100 -vds 1.2
 } -result {1 {bookend: gm-check: -id is needed}}
 
+test gm-check-sizing-no-devices {gm-check of a sizing file with no input devices fails} -body {
+    bookend gm-check -sizing [file join $cases gm_sizing_no_devices.tcl] -work [file join $scratch gm_none]
+} -match glob -result {1 {bookend: *gm_sizing_no_devices.tcl: no input devices (input_devices), so there is no bias to check}}
+
+test gm-check-sizing-unknown-device {gm-check of a sizing file whose device the tables lack fails} -body {
+    bookend gm-check -sizing [file join $cases gm_sizing_unknown_device.tcl] -work [file join $scratch gm_unknown]
+} -match glob -result {1 {bookend: gm-check: *gm_sizing_unknown_device.tcl: the input device of gain8, nfet_03v3_nvt, is not characterised (only nfet_01v8, pfet_01v8, pfet_01v8_lvt)}}
+
+test gm-check-sizing-garbled {gm-check of a sizing file with a garbled current, or of no file, fails} -body {
+    list [bookend gm-check -sizing [file join $cases gm_sizing_garbled.tcl] -work [file join $scratch gm_garbled]] \
+        [bookend gm-check -sizing [file join $cases no_such_sizing.tcl]]
+} -match glob -result {{1 {bookend: gm-check: csa id_ma must be a number, not '0.65mA'}} {1 {bookend: gm-check: *no_such_sizing.tcl: no such sizing file}}}
+
 # ---- passives against a hand reading of the kit's files ------------------------
 
 # Typed from parameters_res_high.spice, models_resistors.spice and

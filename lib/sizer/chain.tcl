@@ -51,13 +51,15 @@ proc sizer::passive_scales {inputs corner real} {
 # gm and gate capacitance of gain8's input and of one OTA input at a corner
 proc sizer::chain_devices {inputs corner gain8_w_um} {
     variable chain
+    variable input_vds
     dict with chain {}
     set name [dict get $corner name]
+    set vds [dict get $input_vds gain8]
     set i8 [expr {$gain8_current_ma*1e-3}]
     set id_w8 [expr {$i8*1e6/$gain8_w_um}]
-    set gm8 [expr {[device $inputs $gain8_device $name $gain8_l_um 0.5 $id_w8 gm_id_per_v]*$i8}]
+    set gm8 [expr {[device $inputs $gain8_device $name $gain8_l_um $vds $id_w8 gm_id_per_v]*$i8}]
     # the reset switch and the cascode's overlap add to the input's own Cgg
-    set cp8 [expr {[device $inputs $gain8_device $name $gain8_l_um 0.5 $id_w8 cgg_w_ff_um]*$gain8_w_um*1e-15
+    set cp8 [expr {[device $inputs $gain8_device $name $gain8_l_um $vds $id_w8 cgg_w_ff_um]*$gain8_w_um*1e-15
         + $gain8_extra_cp_f}]
     dict create gm8 $gm8 cp8 $cp8
 }
@@ -121,7 +123,8 @@ proc sizer::gain8_current {inputs corner gain8_w_um gm_siemens} {
     set device [dict get $chain gain8_device]
     foreach step [lrepeat 40 {}] {
         set current [expr {sqrt($low*$high)}]
-        set gm [expr {[device $inputs $device $name $l_um 0.5 [expr {$current*1e6/$gain8_w_um}] gm_id_per_v]*$current}]
+        set gm [expr {[device $inputs $device $name $l_um [dict get $sizer::input_vds gain8] \
+            [expr {$current*1e6/$gain8_w_um}] gm_id_per_v]*$current}]
         if {$gm < $gm_siemens} {
             set low $current
         } else {

@@ -65,6 +65,7 @@ proc sizer::least_settled {inputs x_nominal} {
 # output's direction of each device
 proc sizer::csa_levels {inputs choice corner scale} {
     variable template
+    variable input_vds
     dict with template {}
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
@@ -76,7 +77,7 @@ proc sizer::csa_levels {inputs choice corner scale} {
     set l_in [dict get $choice input_l_um]
     set w_in [expr {[dict get $choice input_fingers]*$input_w_um}]
 
-    set vgs_in [device $inputs $device $name $l_in 1.2 [expr {$i_in*1e6/$w_in}] vgs_v]
+    set vgs_in [device $inputs $device $name $l_in [dict get $input_vds csa] [expr {$i_in*1e6/$w_in}] vgs_v]
     set gm_id_sink [device $inputs nfet_01v8 $name $sink_l_um 0.5 \
         [expr {$i_sink*1e6/($sink_fingers*$sink_w_um)}] gm_id_per_v]
     set gm_id_cascode [device $inputs nfet_01v8 $name $cascode_l_um 0.5 \
@@ -123,6 +124,7 @@ proc sizer::cf_units {inputs choice spec} {
 # Every figure of the csa at one corner; scale sets iref against nominal
 proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled} {
     variable template
+    variable input_vds
     variable shares
     dict with template {}
     set name [dict get $corner name]
@@ -139,9 +141,9 @@ proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled}
 
     # devices at their bias
     set id_w_in [expr {$i_in_a*1e6/$w_in}]
-    set gm_in [expr {[device $inputs $device $name $l_in 1.2 $id_w_in gm_id_per_v]*$i_in_a}]
-    set cgs [expr {[device $inputs $device $name $l_in 1.2 $id_w_in cgg_w_ff_um]*$w_in*1e-15}]
-    set ro_in [expr {[device $inputs $device $name $l_in 1.2 $id_w_in gm_gds]/$gm_in}]
+    set gm_in [expr {[device $inputs $device $name $l_in [dict get $input_vds csa] $id_w_in gm_id_per_v]*$i_in_a}]
+    set cgs [expr {[device $inputs $device $name $l_in [dict get $input_vds csa] $id_w_in cgg_w_ff_um]*$w_in*1e-15}]
+    set ro_in [expr {[device $inputs $device $name $l_in [dict get $input_vds csa] $id_w_in gm_gds]/$gm_in}]
     set id_w_sink [expr {$i_sink_a*1e6/($sink_fingers*$sink_w_um)}]
     set gm_sink [expr {[device $inputs nfet_01v8 $name $sink_l_um 0.5 $id_w_sink gm_id_per_v]*$i_sink_a}]
     set ro_sink [expr {[device $inputs nfet_01v8 $name $sink_l_um 0.5 $id_w_sink gm_gds]/$gm_sink}]

@@ -16,6 +16,10 @@ namespace eval sizer {
         cf_w_um 30  cf_l_um 30  reference_branches 2
     }
 
+    # drain voltages at which the tables are read for the csa's input and
+    # gain8's input, the points that the lone-device gm check repeats
+    variable input_vds {csa 1.2 gain8 0.5}
+
     # choices the sizer searches, within what the layout draws
     variable search {
         devices        {pfet_01v8_lvt pfet_01v8}
