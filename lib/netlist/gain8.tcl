@@ -90,7 +90,7 @@ proc netlist::gain8 {sizes command} {
         "xmncb vcn vcn vss vss $n w=$ncascode_bias_w_um l=$ncascode_bias_l_um" \
         "" "* filter the load's gate, about 2.6 Mohm and 20 pF"
     lappend lines {*}[string_of rfp vbp vbpf 10 res_xhigh_po_0p35 35]
-    lappend lines "xcfp vdd vbpf vdd vdd $p w=10 l=10 m=24"
+    lappend lines [mos_capacitor cfp vbpf pfet 10 10 24]
     lappend lines ".ends gain8"
     return [join $lines \n]\n
 }

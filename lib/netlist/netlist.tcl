@@ -72,6 +72,13 @@ proc netlist::string_of {prefix first last count model length} {
     return $lines
 }
 
+# A MOS capacitor on a net: an nfet's gate over vss or a pfet's under vdd
+proc netlist::mos_capacitor {name net device w_um l_um fingers} {
+    variable kit
+    set rail [dict get {nfet vss pfet vdd} $device]
+    return "x$name $rail $net $rail $rail $kit${device}_01v8 w=$w_um l=$l_um m=$fingers"
+}
+
 # The csa as one subcircuit
 proc netlist::csa {sizes command} {
     variable kit
@@ -110,11 +117,7 @@ proc netlist::csa {sizes command} {
     lappend lines "" "* filter the three bias lines, about 2 Mohm and 20 pF each"
     foreach {net prefix filtered device} {ibias rfn vbnf nfet vbp rfp vbpf pfet vcn rfc vcnf nfet} {
         lappend lines {*}[string_of $prefix $net $filtered 10 res_xhigh_po_0p35 35]
-        if {$device eq "nfet"} {
-            lappend lines "xc[string range $prefix 1 end] vss $filtered vss vss ${kit}nfet_01v8 w=10 l=10 m=24"
-        } else {
-            lappend lines "xc[string range $prefix 1 end] vdd $filtered vdd vdd ${kit}pfet_01v8 w=10 l=10 m=24"
-        }
+        lappend lines [mos_capacitor c[string range $prefix 1 end] $filtered $device 10 10 24]
     }
     lappend lines ".ends csa"
     return [join $lines \n]\n

@@ -85,11 +85,7 @@ proc netlist::ped_trim {sizes command name} {
     }
 
     lappend lines "" "* filter on the reference"
-    if {$low} {
-        lappend lines "xcf vdd ref vdd vdd $p w=$filter_w_um l=$filter_l_um m=$filter_fingers"
-    } else {
-        lappend lines "xcf vss ref vss vss $n w=$filter_w_um l=$filter_l_um m=$filter_fingers"
-    }
+    lappend lines [mos_capacitor cf ref [expr {$low ? "pfet" : "nfet"}] $filter_w_um $filter_l_um $filter_fingers]
     lappend lines ".ends $name"
     return [join $lines \n]\n
 }

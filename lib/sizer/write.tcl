@@ -193,13 +193,14 @@ proc sizer::trim_record {trims} {
 proc sizer::input_devices {csa chain_result} {
     variable input_vds
     variable template
+    variable chain
     set choice [dict get $csa choice]
     set gain8 [dict get [chain_sizes $chain_result $choice] gain8]
     dict create \
         csa [dict create device [dict get $choice device] w_um [dict get $template input_w_um] \
             l_um [dict get $choice input_l_um] m [dict get $choice input_fingers] \
             id_ma [dict get $csa predictions tt i_in_ma] vds_v [dict get $input_vds csa]] \
-        gain8 [dict create device [dict get $sizer::chain gain8_device] w_um [dict get $netlist::gain8_fixed input_w_um] \
+        gain8 [dict create device [dict get $chain gain8_device] w_um [dict get $netlist::gain8_fixed input_w_um] \
             l_um [dict get $gain8 input_l_um] m [dict get $gain8 input_fingers] \
             id_ma [expr {[dict get $gain8 current_ratio]*[dict get $gain8 ibias_ua]*1e-3}] \
             vds_v [dict get $input_vds gain8]]
