@@ -56,8 +56,7 @@ proc pedestal::add_mult {text} {
 
 # A plain decimal number, finite
 proc pedestal::is_number {value} {
-    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-        && ![catch {expr {double($value)}} number] && abs($number) < 1e300}
+    expr {[charz::is_number $value] && ![catch {expr {double($value)}} number] && abs($number) < 1e300}
 }
 
 # Figures of one bench log
@@ -122,23 +121,16 @@ proc pedestal::read_file {path} {
     return $text
 }
 
-proc pedestal::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Write one run's folder: netlist with its wrapper, and the deck
 proc pedestal::write_run {folder title cards netlist bench params} {
     file mkdir $folder
     file delete [file join $folder rc] [file join $folder run.log]
-    write_file [file join $folder cell.spice] $netlist
+    charz::write_file [file join $folder cell.spice] $netlist
     if {[catch {netlist::bench_params [lrange $bench 1 end] $params} lines]} {
         fail "tests/cases/pedestal_tt.sp: $lines"
     }
     set deck [list $title {*}$cards ".include [file join $folder cell.spice]" {*}$lines]
-    write_file [file join $folder run.sp] [join $deck \n]\n
+    charz::write_file [file join $folder run.sp] [join $deck \n]\n
 }
 
 # Run every folder's deck, jobs at a time, keeping each exit status
@@ -151,7 +143,7 @@ proc pedestal::run_all {work folders jobs} {
         "%/rc: %/run.sp" \
         "\t@cd \$* && { OMP_NUM_THREADS=1 ngspice -b run.sp >run.log 2>&1; echo \$\$? >rc; \\" \
         "\t  echo \"pedestal_spread: ngspice finished \$(notdir \$*)\"; }"]
-    write_file [file join $work runs.mk] [join $lines \n]\n
+    charz::write_file [file join $work runs.mk] [join $lines \n]\n
     puts "pedestal_spread: running [llength $folders] ngspice decks, $jobs at a time"
     if {[catch {exec make --no-print-directory -s -C $work -f runs.mk -j $jobs >@ stdout 2>@ stderr} message]} {
         fail "ngspice runs: $message"
@@ -277,7 +269,7 @@ proc pedestal::main {root argv} {
     file mkdir $repeat
     file delete [file join $repeat rc] [file join $repeat run.log]
     file copy -force [file join $first cell.spice] $repeat
-    write_file [file join $repeat run.sp] [string map [list $first $repeat] \
+    charz::write_file [file join $repeat run.sp] [string map [list $first $repeat] \
         [read_file [file join $first run.sp]]]
     lappend folders $repeat
 
@@ -319,7 +311,7 @@ proc pedestal::main {root argv} {
             lappend rows [join $row ,]
         }
     }
-    write_file [file join $work samples.csv] [join [list cell,run,pedestal_mv,offset_mv {*}$samples] \n]\n
+    charz::write_file [file join $work samples.csv] [join [list cell,run,pedestal_mv,offset_mv {*}$samples] \n]\n
 
     # write the table whole, then move it into place
     set last [expr {${-seed} + ${-samples} - 1}]
@@ -329,7 +321,7 @@ proc pedestal::main {root argv} {
         "# tt_mismatch is the tt_mm section at tt, seeds ${-seed} to $last (.option seed), with the mean and the sample standard deviation; its copies of the netlists carry mult=N beside m=N on every kit device, because the kit scales mismatch by mult" \
         "# bench tests/cases/pedestal_tt.sp: x1 at in 1.3 V and ref 0.5 V, x8 at in 0.5 V and ref 1.3 V, ibias 10.9 uA, 2 pF load" \
         "cell,corner,samples,pedestal_mv,sigma_mv,offset_mv,offset_sigma_mv"]
-    write_file $out_path.part [join [concat $header $rows] \n]\n
+    charz::write_file $out_path.part [join [concat $header $rows] \n]\n
     file rename -force $out_path.part $out_path
     puts "pedestal_spread: wrote $out_path"
 }

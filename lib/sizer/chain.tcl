@@ -116,6 +116,7 @@ proc sizer::ota_current {csa} {
 # table; a constant-gm bias sets gm, and the current follows
 proc sizer::gain8_current {inputs corner gain8_w_um gm_siemens} {
     variable chain
+    variable input_vds
     set low 1e-6
     set high 1e-3
     set name [dict get $corner name]
@@ -123,7 +124,7 @@ proc sizer::gain8_current {inputs corner gain8_w_um gm_siemens} {
     set device [dict get $chain gain8_device]
     foreach step [lrepeat 40 {}] {
         set current [expr {sqrt($low*$high)}]
-        set gm [expr {[device $inputs $device $name $l_um [dict get $sizer::input_vds gain8] \
+        set gm [expr {[device $inputs $device $name $l_um [dict get $input_vds gain8] \
             [expr {$current*1e6/$gain8_w_um}] gm_id_per_v]*$current}]
         if {$gm < $gm_siemens} {
             set low $current

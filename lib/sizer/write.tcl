@@ -166,7 +166,7 @@ proc sizer::write_sizing {path spec spec_path result chain_result trims faults} 
     }
     lappend lines "bias \{" {*}[format_dict [dict create sizes [bias_sizes $spec \
         [dict get $result choice ibias_ua]]] "    "] "\}"
-    lappend lines "input_devices \{" {*}[format_dict [input_devices $result $chain_result] "    "] "\}"
+    lappend lines "input_devices \{" {*}[format_dict [input_devices $result $gain8] "    "] "\}"
     lappend lines "trims \{" {*}[format_dict [trim_record $trims] "    "] "\}"
     lappend lines "faults \{" {*}[format_dict [dict create predictions $faults] "    "] "\}"
     file mkdir [file dirname $path]
@@ -190,12 +190,11 @@ proc sizer::trim_record {trims} {
 
 # The csa's and gain8's input devices at their sized bias, for the
 # lone-device gm check: the mirrored current and the tables' drain voltage
-proc sizer::input_devices {csa chain_result} {
+proc sizer::input_devices {csa gain8} {
     variable input_vds
     variable template
     variable chain
     set choice [dict get $csa choice]
-    set gain8 [dict get [chain_sizes $chain_result $choice] gain8]
     dict create \
         csa [dict create device [dict get $choice device] w_um [dict get $template input_w_um] \
             l_um [dict get $choice input_l_um] m [dict get $choice input_fingers] \
