@@ -359,7 +359,7 @@ The runs named here are:
      - ``tables/passives.csv`` gives Rs of res_xhigh_po as 1,700, 2,000 and 2,300 Ω/□. The
        sizer sets the csa's reference from the current row with ``iref`` 3 % high
        (``sizer-bias``: 10.9 µA) and predicts 0.741 mA there (``sizer-current``); a spec of
-       0.96 mA fails and one of 0.97 mA sizes (``sizer-spec-just-*``). ``channel`` takes
+       0.975 mA fails and one of 0.98 mA sizes (``sizer-spec-just-*``). ``channel`` takes
        ``iref`` into the bias cell, whose lines are 12/11 of it (``tests/bias.test``); the
        channel draws 0.9755 mA at tt with ``iref`` 3 % high (``channel-op-current``). The op
        bench at every corner is not built.

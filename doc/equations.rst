@@ -73,6 +73,13 @@ Noise sources and shaping
      - a density table weighted by 4 sin²(πfΔt)/(1 + (2πfτ)²) and referred by
        G (C1/C2)(1 - e^-x)/Cf
      - thesis 2.7.2
+   * - ``device_noise``, ``device_flicker``, ``flicker_fit``
+     - a device's input-referred density from a characterisation noise table, scaled to its
+       width, fitted as K/f^α + a white floor
+     - *Device characterisation*
+   * - ``flicker_power``, ``enc_flicker``
+     - K Δt^(α-1) ∫ u^-α 4 sin²(πu)/(1 + (2πu/x)²) du, u = fΔt, referred like ``enc_white``
+     - *bookend-sizer architecture*, section 2
 
 The weighting function W is the share of a charge arriving at time t that the output holds at
 the end of the window, normalised to its peak. A charge that arrives before the window still
@@ -94,6 +101,24 @@ V²/Hz. Between rows the density is interpolated in log-log, and the step is sho
 the window's ripple (1/(16 Δt)). The table must span at least 99 % of the window's weight
 for a white density, so a table that stops below about 1 GHz at τ = 67 ns fails. The density
 is taken at the branch input, the csa output for x1 or gain8's output for x8 with G = 8.
+
+1/f noise
+~~~~~~~~~
+
+The noise tables give the input-referred density of one 10 µm device from 100 Hz to 100 MHz
+at each corner, length, VDS and bias. ``device_flicker`` reads the columns at a device's
+current density, scales them by 10 µm/W, and fits K/f^α + white to the columns up to 10 MHz,
+each weighted by its own size. K is the 1/f density at 1 Hz. α is searched from 0.5 to 1.5 in
+steps of 0.01, and the fit returns the kit's own exponents (0.84 for nfet_01v8, 0.88 for
+pfet_01v8_lvt, 0.99 for pfet_01v8). Above 10 MHz the tables' density of a long device at a
+low current falls, which neither part of the fit can follow, so those columns are left out.
+
+The gated integrator passes a density at f ≪ 1/Δt as 4 (πfΔt)², so a 1/f term hardly falls
+with τ and goes as 1/(W L). For a pure 1/f density the window passes 2 K F(x), with
+F(x) = γ + ln x - (e^-x Ei(x) + e^x Ei(-x))/2. ``flicker_power`` integrates the weight in
+u = fΔt by Gauss-Legendre pieces that halve towards u = 0, with sin² at its mean above
+u = 40, and keeps it on a grid of x in steps of 0.01, interpolated between. It agrees with
+2 K F(x) within 1e-8 on the grid and within 1e-5 between.
 
 Worked example
 --------------
@@ -183,6 +208,16 @@ A missing or unknown key fails.
    * - ``dac_x1_ohm``, ``dac_x8_ohm``, ``dac_x1_f``, ``dac_x8_f``
      - each pedestal DAC's resistance at its tap and the filter capacitance on the
        integrator's reference
+   * - ``flicker_input``, ``flicker_sink``, ``flicker_load``
+     - optional: 1/f of the csa's devices, pairs of K and α at the input's gate with each
+       device's share of the input's power, (gm_s/(1 + gm_s Rs)/gm)² for the sink and
+       (gm_load/gm)² for the load
+   * - ``flicker_gain8``, ``flicker_gain8_load``, ``flicker_gain8_cascode``,
+       ``flicker_gain8_bias``, ``gain8_cascode_v2_hz``, ``gain8_bias_v2_hz``
+     - optional: 1/f of gain8's input, load and cascodes and of its cascode gate lines, and
+       the white floor of the cascodes and the lines, at gain8's input gate
+   * - ``flicker_ota_x1``, ``flicker_ota_x8``
+     - optional: 1/f of each OTA's input pair at its input
 
 The time constants include the source that drives each branch:
 τx1 = (R1x1 + Rgate + Ct/(gm Cf) + Rota,x1) C1x1 and
@@ -224,6 +259,23 @@ Each branch's terms then use its own τ.
      - √(kT (Cin + Cfb))/Cfb at gain8's output, by e^(-lead/τx8)
    * - ``csa_reset``
      - √(kT Cf), by e^(-lead/τ)
+   * - ``input_flicker``, ``sink_flicker``, ``load_flicker``
+     - the 1/f pairs on Ct, through the window, like ``input``
+   * - ``gain8_flicker``, ``gain8_load_flicker``, ``gain8_cascode_flicker``,
+       ``gain8_bias_flicker``
+     - the 1/f pairs × ((Cin + Cfb + Cp)/Cin)² at the csa output, referred by Cf (x8 only)
+   * - ``gain8_cascode``, ``gain8_bias``
+     - the white floor of the cascodes and the lines, referred like ``gain8`` (x8 only)
+   * - ``ota_flicker``
+     - the OTA pair's 1/f pairs at the branch input, referred by Cf/G
+
+A term whose key the point leaves out is left out of the sums, so the hand-sized point below
+has none of them. A cascode's gate noise reaches the output through the conductance of the
+device below it, so the sizer gives gain8's nfet cascode and its gate line the share
+(gds/gm)² of the input, and the pfet cascode and its line (gds_load/gm8)². A line is the
+diode's own density and its feeding leg's, the latter times (gm_leg/gm_diode)². Lines
+filtered far below the band (the csa's three, gain8's load gate) have no term, and the OTAs'
+lines drive both sides of the pair alike and have none either.
 
 The ``hold`` term is not in the plan's table. The converter samples the output while the
 integrator holds, and the OTA then shows about kT/C of its own noise: C is CL for a single
@@ -386,6 +438,19 @@ Tests
   device at ss_hot);
 - the deficit's worst branch, the gap's worst corner and the bank's largest step, each with
   unequal inputs in both orders;
+- a made-up noise table of a pure 1/f density (``tests/cases/noise_flicker.csv``) fitted
+  back to α = 1 and its K, and its window power against 2 K F(x) at x = 1, 2.5 and 4 within
+  1e-4; K/f^0.84 with two floors fitted back; K halved by twice the width; the 1/f and line
+  terms of a budget point against ``enc_flicker`` and ``enc_white`` by hand;
 - missing, garbled, falling and one-row density tables, a table that spans too little of
-  the window, a window at or below zero, negative capacitances and incomplete points files,
-  each of which must fail.
+  the window, a noise table with three frequencies or a garbled density, a fit of three rows,
+  a window at or below zero, negative capacitances, flicker keys that are not pairs and
+  incomplete points files, each of which must fail.
+
+``tests/cell_noise.test`` runs each of the csa, gain8 and the x8 integrator alone at tt with
+its sized bias and the kit's resistors noisy (``tests/cases/*_noise_tt.sp``), weights its
+.noise by the same window, τx8 and Cf as the sizer's terms, and holds the cell's sum to them
+within 20 % or as a listed miss in ``signoff/pending``. gain8 and the integrator are referred
+to their inputs, the integrator through the voltage across C1, whose charge C2 keeps. The
+test prints each term beside the .noise of its devices, 1/f (``.1overf``) and channel
+(``.id``) apart.

@@ -46,13 +46,22 @@ csa {
             enc_sink_e             1290.2
             enc_load_e             677.09
             enc_leakage_e          167.71
-            enc_csa_e              2878.1
-            enc_bench_e            3043.9
+            enc_input_flicker_e    531.39
+            enc_sink_flicker_e     985.01
+            enc_load_flicker_e     38.405
+            enc_csa_e              3088.3
+            enc_bench_e            3253
             gm_sink_ms             8.7847
             gm_load_ms             0.69737
             sink_rs_ohm            437.77
             sink_share             0.27149
             load_share             0.074766
+            input_flicker_1hz_v2_hz 2.0826e-14
+            input_flicker_slope    0.88
+            sink_flicker_1hz_v2_hz 4.0353e-14
+            sink_flicker_slope     0.84
+            load_flicker_1hz_v2_hz 5.2321e-16
+            load_flicker_slope     0.99
             g0                     3082.2
             g0_ratio               9.5258
             gbp_rad_s              2.4936e+08
@@ -64,12 +73,12 @@ csa {
             rout_ohm               476.8
             deficit_pct            0.19904
             idd_iref_high_ma       0.74098
-            enc_csa_iref_low_e     2921.8
-            enc_csa_x2_e           2667.9
+            enc_csa_iref_low_e     3135.5
+            enc_csa_x2_e           2877.6
             cf_cal_x2_pf           33.923
-            enc_csa_x2.5_e         2878.1
+            enc_csa_x2.5_e         3088.3
             cf_cal_x2.5_pf         33.144
-            enc_csa_x3_e           3084.9
+            enc_csa_x3_e           3296.2
             cf_cal_x3_pf           32.55
         }
         ss_hot {
@@ -93,13 +102,22 @@ csa {
             enc_sink_e             1305.2
             enc_load_e             688.24
             enc_leakage_e          168.92
-            enc_csa_e              2986.9
-            enc_bench_e            3521.8
+            enc_input_flicker_e    531.12
+            enc_sink_flicker_e     902.55
+            enc_load_flicker_e     38.564
+            enc_csa_e              3165.4
+            enc_bench_e            3703.6
             gm_sink_ms             7.8885
             gm_load_ms             0.61175
             sink_rs_ohm            509.72
             sink_share             0.25369
             load_share             0.070536
+            input_flicker_1hz_v2_hz 2.2283e-14
+            input_flicker_slope    0.88
+            sink_flicker_1hz_v2_hz 3.642e-14
+            sink_flicker_slope     0.84
+            load_flicker_1hz_v2_hz 5.5932e-16
+            load_flicker_slope     0.99
             g0                     2910.6
             g0_ratio               10.094
             gbp_rad_s              2.1062e+08
@@ -111,12 +129,12 @@ csa {
             rout_ohm               470.62
             deficit_pct            0.19185
             idd_iref_high_ma       0.74098
-            enc_csa_iref_low_e     3030.6
-            enc_csa_x2_e           2785.6
+            enc_csa_iref_low_e     3211.8
+            enc_csa_x2_e           2964
             cf_cal_x2_pf           34.678
-            enc_csa_x2.5_e         2986.9
+            enc_csa_x2.5_e         3165.4
             cf_cal_x2.5_pf         34.678
-            enc_csa_x3_e           3186.2
+            enc_csa_x3_e           3365.6
             cf_cal_x3_pf           34.678
         }
         ff_cold {
@@ -140,13 +158,22 @@ csa {
             enc_sink_e             1292.7
             enc_load_e             671.36
             enc_leakage_e          169.15
-            enc_csa_e              2815.4
-            enc_bench_e            2621
+            enc_input_flicker_e    525.33
+            enc_sink_flicker_e     1084
+            enc_load_flicker_e     38.17
+            enc_csa_e              3062.5
+            enc_bench_e            2860.7
             gm_sink_ms             9.7371
             gm_load_ms             0.79508
             sink_rs_ohm            369.21
             sink_share             0.28933
             load_share             0.078034
+            input_flicker_1hz_v2_hz 1.8608e-14
+            input_flicker_slope    0.88
+            sink_flicker_1hz_v2_hz 4.4492e-14
+            sink_flicker_slope     0.84
+            load_flicker_1hz_v2_hz 4.7776e-16
+            load_flicker_slope     0.99
             g0                     3204.4
             g0_ratio               8.7591
             gbp_rad_s              3.0114e+08
@@ -158,12 +185,12 @@ csa {
             rout_ohm               479.87
             deficit_pct            0.20886
             idd_iref_high_ma       0.74098
-            enc_csa_iref_low_e     2859.2
-            enc_csa_x2_e           2592.3
+            enc_csa_iref_low_e     3110.9
+            enc_csa_x2_e           2838.6
             cf_cal_x2_pf           32.272
-            enc_csa_x2.5_e         2815.4
+            enc_csa_x2.5_e         3062.5
             cf_cal_x2.5_pf         30.786
-            enc_csa_x3_e           3032.5
+            enc_csa_x3_e           3280.5
             cf_cal_x3_pf           29.736
         }
         sf_hot {
@@ -187,13 +214,22 @@ csa {
             enc_sink_e             1346.9
             enc_load_e             711.42
             enc_leakage_e          167.71
-            enc_csa_e              3100.8
-            enc_bench_e            3309.4
+            enc_input_flicker_e    538.77
+            enc_sink_flicker_e     892.09
+            enc_load_flicker_e     37.979
+            enc_csa_e              3271.5
+            enc_bench_e            3479.6
             gm_sink_ms             7.9566
             gm_load_ms             0.61162
             sink_rs_ohm            513.68
             sink_share             0.24967
             load_share             0.069652
+            input_flicker_1hz_v2_hz 2.2759e-14
+            input_flicker_slope    0.88
+            sink_flicker_1hz_v2_hz 3.5193e-14
+            sink_flicker_slope     0.84
+            load_flicker_1hz_v2_hz 5.4356e-16
+            load_flicker_slope     0.99
             g0                     2956.8
             g0_ratio               8.0822
             gbp_rad_s              2.5953e+08
@@ -205,12 +241,12 @@ csa {
             rout_ohm               558.63
             deficit_pct            0.23491
             idd_iref_high_ma       0.74098
-            enc_csa_iref_low_e     3146.6
-            enc_csa_x2_e           2874
+            enc_csa_iref_low_e     3319.8
+            enc_csa_x2_e           3044.3
             cf_cal_x2_pf           29.843
-            enc_csa_x2.5_e         3100.8
+            enc_csa_x2.5_e         3271.5
             cf_cal_x2.5_pf         29.201
-            enc_csa_x3_e           3324
+            enc_csa_x3_e           3495.6
             cf_cal_x3_pf           28.71
         }
         fs_cold {
@@ -234,13 +270,22 @@ csa {
             enc_sink_e             1254.5
             enc_load_e             650.27
             enc_leakage_e          167.77
-            enc_csa_e              2710.4
-            enc_bench_e            2801.6
+            enc_input_flicker_e    511.99
+            enc_sink_flicker_e     1102.4
+            enc_load_flicker_e     38.59
+            enc_csa_e              2970.7
+            enc_bench_e            3059.2
             gm_sink_ms             9.674
             gm_load_ms             0.79514
             sink_rs_ohm            366.34
             sink_share             0.29572
             load_share             0.07946
+            input_flicker_1hz_v2_hz 1.7821e-14
+            input_flicker_slope    0.88
+            sink_flicker_1hz_v2_hz 4.6561e-14
+            sink_flicker_slope     0.84
+            load_flicker_1hz_v2_hz 4.8784e-16
+            load_flicker_slope     0.99
             g0                     3111.1
             g0_ratio               10.789
             gbp_rad_s              2.4301e+08
@@ -252,12 +297,12 @@ csa {
             rout_ohm               406.82
             deficit_pct            0.17234
             idd_iref_high_ma       0.74098
-            enc_csa_iref_low_e     2751.3
-            enc_csa_x2_e           2511.4
+            enc_csa_iref_low_e     3016.4
+            enc_csa_x2_e           2771
             cf_cal_x2_pf           38.614
-            enc_csa_x2.5_e         2710.4
+            enc_csa_x2.5_e         2970.7
             cf_cal_x2.5_pf         37.568
-            enc_csa_x3_e           2906.1
+            enc_csa_x3_e           3167.8
             cf_cal_x3_pf           36.782
         }
         fs_hot {
@@ -281,13 +326,22 @@ csa {
             enc_sink_e             1735.8
             enc_load_e             829.35
             enc_leakage_e          167.77
-            enc_csa_e              3600.5
-            enc_bench_e            3725.1
+            enc_input_flicker_e    560.22
+            enc_sink_flicker_e     1286
+            enc_load_flicker_e     43.845
+            enc_csa_e              3864.4
+            enc_bench_e            3985.9
             gm_sink_ms             7.9262
             gm_load_ms             0.61426
             sink_rs_ohm            385.47
             sink_share             0.32627
             load_share             0.074481
+            input_flicker_1hz_v2_hz 2.1107e-14
+            input_flicker_slope    0.88
+            sink_flicker_1hz_v2_hz 6.2673e-14
+            sink_flicker_slope     0.84
+            load_flicker_1hz_v2_hz 6.2297e-16
+            load_flicker_slope     0.99
             g0                     1197
             g0_ratio               4.1511
             gbp_rad_s              2.0028e+08
@@ -299,12 +353,12 @@ csa {
             rout_ohm               496.34
             deficit_pct            0.33902
             idd_iref_high_ma       0.74098
-            enc_csa_iref_low_e     3653.7
-            enc_csa_x2_e           3335.6
+            enc_csa_iref_low_e     3922
+            enc_csa_x2_e           3598.9
             cf_cal_x2_pf           38.615
-            enc_csa_x2.5_e         3600.5
+            enc_csa_x2.5_e         3864.4
             cf_cal_x2.5_pf         37.569
-            enc_csa_x3_e           3861
+            enc_csa_x3_e           4126.1
             cf_cal_x3_pf           36.782
         }
         sf_cold {
@@ -328,13 +382,22 @@ csa {
             enc_sink_e             973.4
             enc_load_e             560.41
             enc_leakage_e          167.71
-            enc_csa_e              2344
-            enc_bench_e            2498.8
+            enc_input_flicker_e    506.17
+            enc_sink_flicker_e     762.24
+            enc_load_flicker_e     33.917
+            enc_csa_e              2516.5
+            enc_bench_e            2671
             gm_sink_ms             9.6829
             gm_load_ms             0.79174
             sink_rs_ohm            488.14
             sink_share             0.22536
             load_share             0.074696
+            input_flicker_1hz_v2_hz 2.0328e-14
+            input_flicker_slope    0.88
+            sink_flicker_1hz_v2_hz 2.6001e-14
+            sink_flicker_slope     0.84
+            load_flicker_1hz_v2_hz 4.3869e-16
+            load_flicker_slope     0.99
             g0                     3536.6
             g0_ratio               9.6671
             gbp_rad_s              3.1328e+08
@@ -346,12 +409,12 @@ csa {
             rout_ohm               460.01
             deficit_pct            0.19403
             idd_iref_high_ma       0.74098
-            enc_csa_iref_low_e     2379.9
-            enc_csa_x2_e           2173
+            enc_csa_iref_low_e     2555.1
+            enc_csa_x2_e           2345
             cf_cal_x2_pf           29.842
-            enc_csa_x2.5_e         2344
+            enc_csa_x2.5_e         2516.5
             cf_cal_x2.5_pf         29.201
-            enc_csa_x3_e           2512.3
+            enc_csa_x3_e           2685.8
             cf_cal_x3_pf           28.71
         }
     }
@@ -401,7 +464,7 @@ chain {
             label                  {gain8, R1x8 and C1x8}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         4864.7
+            worst_enc_x8_e         6151.6
             deficit_pct            0.30617
             gap_spread_pct         1.9255
             real_gap_spread_pct    2.8889
@@ -427,6 +490,16 @@ chain {
                 hold                   1115.5
                 gain8_reset            27.321
                 csa_reset              8.9031
+                input_flicker          553.69
+                sink_flicker           1269.7
+                load_flicker           43.451
+                gain8_cascode          68.322
+                gain8_bias             1588
+                gain8_flicker          3036.5
+                gain8_load_flicker     207.73
+                gain8_cascode_flicker  43.013
+                gain8_bias_flicker     538.68
+                ota_flicker            417.24
             }
             fails                  {}
         }
@@ -434,7 +507,7 @@ chain {
             label                  {gain8 into C1x8, constant-gm bias}
             result                 nearest
             x                      3
-            worst_enc_x8_e         5924.3
+            worst_enc_x8_e         7396.6
             deficit_pct            0.29101
             gap_spread_pct         6.3501
             real_gap_spread_pct    3.9272
@@ -460,6 +533,16 @@ chain {
                 hold                   992.75
                 gain8_reset            0.12516
                 csa_reset              0.041221
+                input_flicker          640.87
+                sink_flicker           1476.7
+                load_flicker           49.649
+                gain8_cascode          88.813
+                gain8_bias             2064.3
+                gain8_flicker          3476.2
+                gain8_load_flicker     233.37
+                gain8_cascode_flicker  49.241
+                gain8_bias_flicker     615.94
+                ota_flicker            477.65
             }
             fails                  {{the channel draws 1.066 mA with iref 3 % high, above 1 mA}}
         }
@@ -467,7 +550,7 @@ chain {
             label                  {x16 ahead, C1x8/C2x8 halved}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         4417.7
+            worst_enc_x8_e         5700.7
             deficit_pct            0.30617
             gap_spread_pct         1.2157
             real_gap_spread_pct    1.7082
@@ -493,6 +576,16 @@ chain {
                 hold                   1077.8
                 gain8_reset            24.198
                 csa_reset              8.1142
+                input_flicker          555.42
+                sink_flicker           1273.8
+                load_flicker           43.573
+                gain8_cascode          65.345
+                gain8_bias             1518.9
+                gain8_flicker          2896.3
+                gain8_load_flicker     198.04
+                gain8_cascode_flicker  41.026
+                gain8_bias_flicker     513.77
+                ota_flicker            209.3
             }
             fails                  {}
         }
@@ -501,8 +594,8 @@ chain {
     }
     predictions {
         tt {
-            enc_x8_e               3646
-            enc_x1_e               23090
+            enc_x8_e               4759.9
+            enc_x1_e               23286
             tau_x1_ns              80.007
             tau_x8_ns              80
             x_x1                   2.4998
@@ -515,6 +608,8 @@ chain {
             ota_x1_ohm             24256
             ota_x8_ohm             7367.7
             noise_gain8            19.602
+            gain8_input_vds_v      0.23264
+            gain8_gm_gds           50.251
             gain_x1_v_pc           0.088986
             gain_x8_v_pc           0.70785
             peak_x1_ua             26.587
@@ -536,6 +631,16 @@ chain {
                 hold                   905.89
                 gain8_reset            13.249
                 csa_reset              4.4654
+                input_flicker          539.37
+                sink_flicker           999.82
+                load_flicker           38.982
+                gain8_cascode          51.285
+                gain8_bias             1159.5
+                gain8_flicker          2542.4
+                gain8_load_flicker     163.13
+                gain8_cascode_flicker  36.016
+                gain8_bias_flicker     449.46
+                ota_flicker            174.46
             }
             terms_x1 {
                 input                  2513.4
@@ -548,11 +653,15 @@ chain {
                 kt_c2                  8174.3
                 hold                   7470.3
                 csa_reset              4.4679
+                input_flicker          539.36
+                sink_flicker           999.8
+                load_flicker           38.981
+                ota_flicker            2791.2
             }
         }
         ss_hot {
-            enc_x8_e               3907.8
-            enc_x1_e               26206
+            enc_x8_e               4999.1
+            enc_x1_e               26398
             tau_x1_ns              101.53
             tau_x8_ns              101.9
             x_x1                   1.9698
@@ -565,6 +674,8 @@ chain {
             ota_x1_ohm             26545
             ota_x8_ohm             8192
             noise_gain8            19.291
+            gain8_input_vds_v      0.26664
+            gain8_gm_gds           51.217
             gain_x1_v_pc           0.074349
             gain_x8_v_pc           0.59077
             peak_x1_ua             20.387
@@ -586,6 +697,16 @@ chain {
                 hold                   1043.9
                 gain8_reset            54.781
                 csa_reset              19.119
+                input_flicker          541.12
+                sink_flicker           919.64
+                load_flicker           39.28
+                gain8_cascode          56.037
+                gain8_bias             1297.7
+                gain8_flicker          2573.4
+                gain8_load_flicker     177.26
+                gain8_cascode_flicker  35.996
+                gain8_bias_flicker     451.45
+                ota_flicker            186.65
             }
             terms_x1 {
                 input                  2649.3
@@ -598,11 +719,15 @@ chain {
                 kt_c2                  9408.1
                 hold                   8597.8
                 csa_reset              18.781
+                input_flicker          541.45
+                sink_flicker           920.23
+                load_flicker           39.301
+                ota_flicker            2988.3
             }
         }
         ff_cold {
-            enc_x8_e               3425.6
-            enc_x1_e               20157
+            enc_x8_e               4568.6
+            enc_x1_e               20373
             tau_x1_ns              61.904
             tau_x8_ns              62.003
             x_x1                   3.2308
@@ -615,6 +740,8 @@ chain {
             ota_x1_ohm             22409
             ota_x8_ohm             6701.9
             noise_gain8            19.985
+            gain8_input_vds_v      0.20405
+            gain8_gm_gds           49.445
             gain_x1_v_pc           0.10528
             gain_x8_v_pc           0.83718
             peak_x1_ua             36.356
@@ -636,6 +763,16 @@ chain {
                 hold                   785.47
                 gain8_reset            1.9586
                 csa_reset              0.64412
+                input_flicker          528.64
+                sink_flicker           1090.6
+                load_flicker           38.434
+                gain8_cascode          46.062
+                gain8_bias             1038.6
+                gain8_flicker          2518.4
+                gain8_load_flicker     151.48
+                gain8_cascode_flicker  35.895
+                gain8_bias_flicker     437.17
+                ota_flicker            168.49
             }
             terms_x1 {
                 input                  2405.5
@@ -648,11 +785,15 @@ chain {
                 kt_c2                  7086
                 hold                   6475.8
                 csa_reset              0.63589
+                input_flicker          528.84
+                sink_flicker           1091
+                load_flicker           38.447
+                ota_flicker            2696.8
             }
         }
         sf_hot {
-            enc_x8_e               3848.6
-            enc_x1_e               23669
+            enc_x8_e               4806.7
+            enc_x1_e               23837
             tau_x1_ns              83.603
             tau_x8_ns              82.561
             x_x1                   2.3923
@@ -665,6 +806,8 @@ chain {
             ota_x1_ohm             30332
             ota_x8_ohm             9138.9
             noise_gain8            19.907
+            gain8_input_vds_v      0.26675
+            gain8_gm_gds           50.799
             gain_x1_v_pc           0.099592
             gain_x8_v_pc           0.7945
             peak_x1_ua             28.381
@@ -686,6 +829,16 @@ chain {
                 hold                   933.79
                 gain8_reset            16.46
                 csa_reset              5.5582
+                input_flicker          544.52
+                sink_flicker           901.51
+                load_flicker           38.395
+                gain8_cascode          52.812
+                gain8_bias             1217.2
+                gain8_flicker          2340.2
+                gain8_load_flicker     158.95
+                gain8_cascode_flicker  32.9
+                gain8_bias_flicker     409.23
+                ota_flicker            164.08
             }
             terms_x1 {
                 input                  2704.2
@@ -698,11 +851,15 @@ chain {
                 kt_c2                  8451.1
                 hold                   7723.3
                 csa_reset              5.9939
+                input_flicker          543.15
+                sink_flicker           899.17
+                load_flicker           38.308
+                ota_flicker            2618.5
             }
         }
         fs_cold {
-            enc_x8_e               3490.8
-            enc_x1_e               22617
+            enc_x8_e               4820.7
+            enc_x1_e               22852
             tau_x1_ns              75.08
             tau_x8_ns              76.49
             x_x1                   2.6638
@@ -715,6 +872,8 @@ chain {
             ota_x1_ohm             19530
             ota_x8_ohm             5982.1
             noise_gain8            19.352
+            gain8_input_vds_v      0.20419
+            gain8_gm_gds           49.983
             gain_x1_v_pc           0.08038
             gain_x8_v_pc           0.63702
             peak_x1_ua             25.449
@@ -736,6 +895,16 @@ chain {
                 hold                   881.7
                 gain8_reset            9.7741
                 csa_reset              3.2775
+                input_flicker          520.1
+                sink_flicker           1119.9
+                load_flicker           39.203
+                gain8_cascode          49.982
+                gain8_bias             1119.9
+                gain8_flicker          2822.2
+                gain8_load_flicker     171.81
+                gain8_cascode_flicker  40.005
+                gain8_bias_flicker     489.53
+                ota_flicker            187.99
             }
             terms_x1 {
                 input                  2359.7
@@ -748,11 +917,15 @@ chain {
                 kt_c2                  7925.9
                 hold                   7243.3
                 csa_reset              2.8989
+                input_flicker          522.16
+                sink_flicker           1124.5
+                load_flicker           39.344
+                ota_flicker            3020.2
             }
         }
         fs_hot {
-            enc_x8_e               4417.7
-            enc_x1_e               27725
+            enc_x8_e               5700.7
+            enc_x1_e               27965
             tau_x1_ns              83.436
             tau_x8_ns              86.151
             x_x1                   2.397
@@ -765,6 +938,8 @@ chain {
             ota_x1_ohm             26541
             ota_x8_ohm             8190.9
             noise_gain8            19.29
+            gain8_input_vds_v      0.26537
+            gain8_gm_gds           50.37
             gain_x1_v_pc           0.078539
             gain_x8_v_pc           0.61989
             peak_x1_ua             22.9
@@ -786,6 +961,16 @@ chain {
                 hold                   1077.8
                 gain8_reset            24.198
                 csa_reset              8.1142
+                input_flicker          555.42
+                sink_flicker           1273.8
+                load_flicker           43.573
+                gain8_cascode          65.345
+                gain8_bias             1518.9
+                gain8_flicker          2896.3
+                gain8_load_flicker     198.04
+                gain8_cascode_flicker  41.026
+                gain8_bias_flicker     513.77
+                ota_flicker            209.3
             }
             terms_x1 {
                 input                  2982.8
@@ -798,11 +983,15 @@ chain {
                 kt_c2                  9648.5
                 hold                   8817.6
                 csa_reset              6.7179
+                input_flicker          558.94
+                sink_flicker           1282.2
+                load_flicker           43.822
+                ota_flicker            3370.8
             }
         }
         sf_cold {
-            enc_x8_e               3039.7
-            enc_x1_e               19430
+            enc_x8_e               4042.8
+            enc_x1_e               19593
             tau_x1_ns              76.171
             tau_x8_ns              74.451
             x_x1                   2.6257
@@ -815,6 +1004,8 @@ chain {
             ota_x1_ohm             22420
             ota_x8_ohm             6704.6
             noise_gain8            19.986
+            gain8_input_vds_v      0.20475
+            gain8_gm_gds           49.885
             gain_x1_v_pc           0.10168
             gain_x8_v_pc           0.81242
             peak_x1_ua             31.151
@@ -836,6 +1027,16 @@ chain {
                 hold                   767.72
                 gain8_reset            7.1546
                 csa_reset              2.4159
+                input_flicker          522.75
+                sink_flicker           787.73
+                load_flicker           34.967
+                gain8_cascode          40.911
+                gain8_bias             904.27
+                gain8_flicker          2279
+                gain8_load_flicker     138.32
+                gain8_cascode_flicker  32.37
+                gain8_bias_flicker     393.83
+                ota_flicker            147.02
             }
             terms_x1 {
                 input                  2133.1
@@ -848,6 +1049,10 @@ chain {
                 kt_c2                  6959.2
                 hold                   6359.9
                 csa_reset              2.8113
+                input_flicker          520.21
+                sink_flicker           783.76
+                load_flicker           34.813
+                ota_flicker            2340.5
             }
         }
     }
@@ -1088,7 +1293,7 @@ faults {
             bit0_cleared_error_pct 0.078604
             r1_doubled_error_pct   -10.375
             gm_quarter_ms          2.7808
-            enc_x8_quarter_e       5726.6
+            enc_x8_quarter_e       6716.4
             deficit_quarter_pct    0.66762
         }
         ss_hot {
@@ -1097,7 +1302,7 @@ faults {
             bit0_cleared_error_pct 0.0016056
             r1_doubled_error_pct   -20.985
             gm_quarter_ms          2.6096
-            enc_x8_quarter_e       5999.9
+            enc_x8_quarter_e       6947.8
             deficit_quarter_pct    0.63762
         }
         ff_cold {
@@ -1106,7 +1311,7 @@ faults {
             bit0_cleared_error_pct 0.83135
             r1_doubled_error_pct   0.069507
             gm_quarter_ms          2.9877
-            enc_x8_quarter_e       5553.3
+            enc_x8_quarter_e       6593.7
             deficit_quarter_pct    0.71228
         }
         sf_hot {
@@ -1115,7 +1320,7 @@ faults {
             bit0_cleared_error_pct 1.0888
             r1_doubled_error_pct   -12.025
             gm_quarter_ms          2.6303
-            enc_x8_quarter_e       6107
+            enc_x8_quarter_e       6937.7
             deficit_quarter_pct    0.78422
         }
         fs_cold {
@@ -1124,7 +1329,7 @@ faults {
             bit0_cleared_error_pct -0.53163
             r1_doubled_error_pct   -7.7969
             gm_quarter_ms          2.9698
-            enc_x8_quarter_e       5439.9
+            enc_x8_quarter_e       6644.6
             deficit_quarter_pct    0.58069
         }
         fs_hot {
@@ -1133,7 +1338,7 @@ faults {
             bit0_cleared_error_pct 1.0889
             r1_doubled_error_pct   -11.017
             gm_quarter_ms          2.5337
-            enc_x8_quarter_e       6982.1
+            enc_x8_quarter_e       8134.6
             deficit_quarter_pct    1.1035
         }
         sf_cold {
@@ -1142,7 +1347,7 @@ faults {
             bit0_cleared_error_pct 1.4654
             r1_doubled_error_pct   -9.16
             gm_quarter_ms          3.0431
-            enc_x8_quarter_e       4783.6
+            enc_x8_quarter_e       5663
             deficit_quarter_pct    0.67583
         }
     }

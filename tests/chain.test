@@ -9,6 +9,8 @@ set scratch [file join $root build tests chain]
 lappend auto_path [file join $root lib]
 package require sizer
 package require netlist
+package require eqn
+package require charz
 
 
 file delete -force $scratch
@@ -71,6 +73,40 @@ test chain-kt-c2 {kT/C2x8 at ss_hot: sqrt(kT/C2) Cf C2/(8 C1 (1 - e^-x))} -body 
     set hand [expr {sqrt($kt/$c2)*$cf*$c2/(8*$c1*(1 - exp(-200e-9/$tau)))/1.602176634e-19}]
     near [dict get $ss_hot terms_x8 kt_c2] $hand 1e-9
 } -result 1
+
+test chain-gain8-flicker {gain8's 1/f at tt: the table's K of 15 x 10/0.5 um at 0.12 mA times ((Cin + Cfb + Cp)/Cin)^2, referred by Cf} -body {
+    set table [charz::read_table [file join $root tables noise_nfet_01v8.csv]]
+    set fit [eqn::device_flicker $table tt 0.5 0.5 [expr {0.12e3/$gain8_w}] $gain8_w]
+    set cp [dict get [sizer::chain_devices $inputs [lindex [dict get $inputs corners] 0] $gain8_w] cp8]
+    set ng [expr {((4e-12 + 0.5e-12 + $cp)/4e-12)**2}]
+    set cf [expr {[dict get [dict get $csa predictions] tt cf_cal_x2.5_pf]*1e-12}]
+    set hand [eqn::enc_flicker [list [expr {[dict get $fit k_v2_hz]*$ng}] [dict get $fit slope]] \
+        [expr {1/$cf}] [dict get $tt tau_x8_s] 200e-9]
+    list [dict get $fit slope] [near [dict get $tt terms_x8 gain8_flicker] $hand 1e-9]
+} -result {0.84 1}
+
+test chain-gain8-lines {gain8's cascode line is referred by the input's gm/gds at the line's diode VGS less the cascode's VGS} -body {
+    set corner [lindex [dict get $inputs corners] 0]
+    set extra [sizer::gain8_noise $inputs $corner $gain8_w 10.9]
+    set diode [sizer::device $inputs nfet_01v8 tt 4.2 0.5 [expr {10.9*1.875/15/0.42}] vgs_v]
+    set cascode [sizer::device $inputs nfet_01v8 tt 1 0.5 [expr {120.0/160}] vgs_v]
+    set vds [expr {$diode - $cascode}]
+    # between the table's VDS of 0.2 and 0.5 V, gm/gds is interpolated
+    set low [sizer::device $inputs nfet_01v8 tt 0.5 0.2 [expr {120.0/$gain8_w}] gm_gds]
+    set high [sizer::device $inputs nfet_01v8 tt 0.5 0.5 [expr {120.0/$gain8_w}] gm_gds]
+    set gain [expr {$low + ($vds - 0.2)/0.3*($high - $low)}]
+    list [near [dict get $extra input_vds_v] $vds 1e-9] [near [dict get $extra input_gm_gds] $gain 1e-9] \
+        [expr {$vds > 0.2 && $vds < 0.5}] [expr {[dict get $extra gain8_bias_v2_hz] > 0}]
+} -result {1 1 1 1}
+
+test chain-ota-flicker {the OTA's 1/f stands in nfet_01v8 at the pair's 0.9 um and side current, both devices} -body {
+    set table [charz::read_table [file join $root tables noise_nfet_01v8.csv]]
+    # 8 tail units of 3 x 10.9 uA/32, half a side, over 24 fingers of 5 um
+    set side_ua [expr {8*3*10.9/32/2}]
+    set fit [eqn::device_flicker $table tt 0.9 0.5 [expr {$side_ua/120}] 120]
+    set pair [sizer::ota_flicker $inputs [lindex [dict get $inputs corners] 0] 10.9]
+    list [near [lindex $pair 0] [expr {2*[dict get $fit k_v2_hz]}] 1e-9] [expr {[lindex $pair 1] == [dict get $fit slope]}]
+} -result {1 1}
 
 # candidate with its worst ENC and failures
 proc chain_candidate {name enc fails} {

@@ -399,6 +399,135 @@ test eqn-budget-unknown-key {a budget point with an unknown key fails} -body {
     failure {eqn::budget {temp_c 27 cf_pf 27}}
 } -match glob -result "budget point: unknown key cf_pf"
 
+# 1/f through the window
+# Ei(x) by its series, gamma + ln|x| + sum x^k/(k k!), for the closed form
+proc exponential_integral {x} {
+    set sum 0.0
+    set term 1.0
+    for {set k 1} {$k < 200} {incr k} {
+        set term [expr {$term*$x/$k}]
+        set sum [expr {$sum + $term/$k}]
+    }
+    expr {0.5772156649015329 + log(abs($x)) + $sum}
+}
+
+# The power that 4 sin^2(pi f dt)/(1 + (2 pi f tau)^2) passes of K/f is
+# 2 K F(x), F(x) = gamma + ln x - (e^-x Ei(x) + e^x Ei(-x))/2, x = dt/tau
+proc flicker_closed {k x} {
+    expr {2.0*$k*(0.5772156649015329 + log($x)
+        - (exp(-$x)*[exponential_integral $x] + exp($x)*[exponential_integral [expr {-$x}]])/2.0)}
+}
+
+set flicker_table [charz::read_table [file join $cases noise_flicker.csv]]
+
+test eqn-flicker-fit-pure {a pure 1/f table fits to slope 1, its K and no floor} -body {
+    set fit [eqn::device_flicker $flicker_table tt 1 0.5 1.5 10]
+    list [dict get $fit slope] [near [dict get $fit k_v2_hz] 1.6e-10 1e-5] \
+        [expr {[dict get $fit white_v2_hz] < 1e-22}]
+} -result {1.0 1 1}
+
+test eqn-flicker-closed-form {a pure 1/f density through the window is 2 K F(x) at x = 1, 2.5 and 4} -body {
+    set fit [eqn::device_flicker $flicker_table tt 1 0.5 1.5 10]
+    set k [dict get $fit k_v2_hz]
+    set result {}
+    foreach x {1 2.5 4} {
+        set tau [expr {200e-9/$x}]
+        set power [eqn::flicker_power $k [dict get $fit slope] $tau 200e-9]
+        set closed [flicker_closed 1.6e-10 $x]
+        puts [format "    x = %g: %.6g V^2 against the closed form's %.6g" $x $power $closed]
+        lappend result [near $power $closed 1e-4]
+    }
+    set result
+} -result {1 1 1}
+
+test eqn-flicker-enc {enc_flicker refers the window's power like enc_white, by the charge gain and 1 - e^-x} -body {
+    set tau 80e-9
+    set x 2.5
+    set hand [expr {sqrt([flicker_closed 1.6e-10 $x])*27.3e-12/(1 - exp(-$x))/1.602176634e-19}]
+    near [eqn::enc_flicker {1.6e-10 1.0} [expr {1/27.3e-12}] $tau 200e-9] $hand 1e-4
+} -result 1
+
+test eqn-flicker-tau {four times the tau lowers a white term by about half, a 1/f term only by the closed form's ratio} -body {
+    set gain [expr {1/27.3e-12}]
+    set flicker [expr {[eqn::enc_flicker {1.6e-10 1.0} $gain 100e-9 200e-9]/[eqn::enc_flicker {1.6e-10 1.0} $gain 25e-9 200e-9]}]
+    set white [expr {[eqn::enc_white 1e-18 $gain 100e-9 200e-9]/[eqn::enc_white 1e-18 $gain 25e-9 200e-9]}]
+    set closed [expr {sqrt([flicker_closed 1.0 2]/[flicker_closed 1.0 8])*(1 - exp(-8))/(1 - exp(-2))}]
+    puts [format "    tau 25 to 100 ns: 1/f term x %.3f, white term x %.3f" $flicker $white]
+    list [near $flicker $closed 1e-4] [near $white [expr {sqrt(25*(1 - exp(-8))/(100*(1 - exp(-2))))}] 1e-9] \
+        [expr {$flicker > 1.3*$white}]
+} -result {1 1 1}
+
+test eqn-flicker-width {the table's density goes as 1/W: twice the width halves K and the floor} -body {
+    set narrow [eqn::device_flicker $flicker_table tt 1 0.5 1.5 10]
+    set wide [eqn::device_flicker $flicker_table tt 1 0.5 1.5 20]
+    near [dict get $wide k_v2_hz] [expr {[dict get $narrow k_v2_hz]/2.0}] 1e-9
+} -result 1
+
+test eqn-flicker-fit-floor {K/f^0.84 + a floor is fitted back, whichever the floor} -body {
+    set result {}
+    foreach white {1e-17 1e-15} {
+        set rows [lmap f {100 1e3 1e4 1e5 1e6 1e7} {list $f [expr {5e-12*$f**-0.84 + $white}]}]
+        set fit [eqn::flicker_fit $rows]
+        lappend result [format %.2f [dict get $fit slope]] [near [dict get $fit k_v2_hz] 5e-12 1e-6] \
+            [near [dict get $fit white_v2_hz] $white 1e-6]
+    }
+    set result
+} -result {0.84 1 1 0.84 1 1}
+
+test eqn-flicker-weight-grid {the kept weight, interpolated in x, is within 1e-5 of the integral at x} -body {
+    set result {}
+    foreach {slope x} {0.84 2.537 1.0 1.9381 0.88 3.3253} {
+        lappend result [near [eqn::flicker_weight $slope $x] [eqn::flicker_weight_at $slope $x] 1e-5]
+    }
+    set result
+} -result {1 1 1}
+
+test eqn-flicker-short-table {a noise table with three frequencies fails} -body {
+    failure {eqn::device_flicker [charz::read_table [file join $cases noise_flicker_short.csv]] tt 1 0.5 1.5 10}
+} -match glob -result "*noise_flicker_short.csv: 3 noise columns up to 1e+07 Hz, fewer than four"
+
+test eqn-flicker-garbled-table {a garbled density in a noise table fails} -body {
+    failure {charz::read_table [file join $cases noise_flicker_garbled.csv]}
+} -match glob -result "*noise_flicker_garbled.csv:4: '126.4q11' is not a number"
+
+test eqn-flicker-bad-rows {fewer than four rows, a frequency that falls and a density of zero fail} -body {
+    list [failure {eqn::flicker_fit {{100 1e-12} {1e3 1e-13} {1e4 1e-14}}}] \
+        [failure {eqn::flicker_fit {{100 1e-12} {1e3 1e-13} {500 1e-14} {1e4 1e-15}}}] \
+        [failure {eqn::flicker_fit {{100 1e-12} {1e3 0} {1e4 1e-14} {1e5 1e-15}}}]
+} -match glob -result {{*fewer than the four*} {*frequency 500 does not rise} {*density must be a number above 0*}}
+
+test eqn-flicker-outside-table {a bias outside the noise table fails} -body {
+    failure {eqn::device_flicker $flicker_table tt 1 0.5 5 10}
+} -match glob -result "id_w_ua_um 5 is outside the table*"
+
+test eqn-budget-flicker {1/f and line terms of a point, each referred as its stage's white noise} -body {
+    set point [dict merge [hand_point] {
+        flicker_input {2e-14 0.88} flicker_sink {4e-14 0.84} flicker_gain8 {5e-12 0.84}
+        gain8_bias_v2_hz 1e-18 flicker_gain8_bias {1e-14 0.83 2e-14 0.99} flicker_ota_x8 {2e-12 0.77}
+    }]
+    set result [eqn::budget $point]
+    set x8 [dict get $result terms_x8]
+    set x1 [dict get $result terms_x1]
+    set tau [dict get $result tau_x8_s]
+    set cf 27.27e-12
+    set ct [dict get $result ct_f]
+    set ng [expr {((4e-12 + 0.5e-12 + 1e-12)/4e-12)**2}]
+    list [near [dict get $x8 input_flicker] [eqn::enc_flicker [list [expr {2e-14*($ct/$cf)**2}] 0.88] \
+            [expr {1/$cf}] $tau 200e-9] 1e-12] \
+        [near [dict get $x8 gain8_flicker] [eqn::enc_flicker [list [expr {5e-12*$ng}] 0.84] \
+            [expr {1/$cf}] $tau 200e-9] 1e-12] \
+        [near [dict get $x8 gain8_bias] [eqn::enc_white [expr {1e-18*$ng}] [expr {1/$cf}] $tau 200e-9] 1e-12] \
+        [near [dict get $x8 ota_flicker] [eqn::enc_flicker {2e-12 0.77} [expr {8/$cf}] $tau 200e-9] 1e-12] \
+        [lsort [lsearch -all -inline -glob [dict keys $x8] *flicker]] [lsearch -all -inline [dict keys $x1] gain8*] \
+        [dict exists $x1 ota_flicker] [dict exists $x1 sink_flicker] \
+        [near [dict get $result enc_x8_e] [eqn::quadrature {*}[dict values $x8]] 1e-12]
+} -result {1 1 1 1 {gain8_bias_flicker gain8_flicker input_flicker ota_flicker sink_flicker} {} 0 1 1}
+
+test eqn-budget-flicker-garbled {a flicker key that is not pairs of K and slope fails} -body {
+    list [failure {eqn::budget [dict merge [hand_point] {flicker_input {2e-14}}]}] \
+        [failure {eqn::budget [dict merge [hand_point] {flicker_sink {-1e-14 0.84}}]}]
+} -match glob -result {{budget point: flicker_input must be pairs of K and slope*} {*K of flicker_sink must be a number not below 0*}}
+
 # deficit, slewing and settling
 test eqn-deficit-gain {Cd/(G0 Cf) at G0 2,460 and Cf 27.3 pF} -body {
     format %.4f [expr {100*[eqn::deficit_gain 100e-12 27.3e-12 2460]}]

@@ -112,6 +112,20 @@ test sizer-cf-cap-low {Cf holds 10 pC in the least room with the MiM unit at cap
     list $units [expr {$units == $hand}] [near $least_room $room 1e-4] [dict get $sizes cf_units]
 } -result {17 1 1 17}
 
+test sizer-flicker {the csa input's 1/f at tt: the table's K for 160 x 20/0.8 um at its current, referred by Ct as its white term} -body {
+    set tt [dict get $predictions tt]
+    set table [charz::read_table [file join $root tables noise_pfet_01v8_lvt.csv]]
+    set fit [eqn::device_flicker $table tt 0.8 1.2 [expr {[dict get $tt i_in_ma]*1e3/3200}] 3200]
+    set ct [expr {[dict get $tt ct_pf]*1e-12}]
+    set cf [expr {[dict get $tt cf_cal_pf]*1e-12}]
+    set hand [eqn::enc_flicker [list [expr {[dict get $fit k_v2_hz]*($ct/$cf)**2}] [dict get $fit slope]] \
+        [expr {1/$cf}] [expr {[dict get $tt tau_ns]*1e-9}] 200e-9]
+    list [near [dict get $tt input_flicker_1hz_v2_hz] [dict get $fit k_v2_hz] 1e-4] \
+        [near [dict get $tt enc_input_flicker_e] $hand 1e-3] \
+        [near [dict get $tt enc_csa_e] [eqn::quadrature {*}[lmap key {input sink load leakage input_flicker
+            sink_flicker load_flicker} {dict get $tt enc_${key}_e}]] 1e-4]
+} -result {1 1 1}
+
 test sizer-slew {slew at tt: (10 pC + 6.5 pF x 10 pC/Cf)/(64 - 4.5) ibias} -body {
     # Cf 17 x 1.818 pF = 30.906 pF; (10 + 6.5 x 0.32356) pC/(59.5 x 10.9 uA) = 18.662 ns
     set cf [expr {17*1.818e-12}]
@@ -124,15 +138,15 @@ test sizer-current {csa current at iref +3 %: 66 branches of 10.9 uA x 1.03} -bo
 } -result 0.7410
 
 # bad specs
-test sizer-spec-just-in {0.97 mA is the least current the csa sizes at} -body {
+test sizer-spec-just-in {0.98 mA (ibias 10.6 uA) is the least current the csa sizes at} -body {
     set out [file join $scratch in.tcl]
-    list [lindex [bookend size [file join $cases spec_idd_0p97.tcl] -out $out] 0] [file isfile $out]
+    list [lindex [bookend size [file join $cases spec_idd_0p98.tcl] -out $out] 0] [file isfile $out]
 } -result {0 1}
 
-test sizer-spec-just-past {0.96 mA is just past the current budget and fails without writing} -body {
+test sizer-spec-just-past {0.975 mA (ibias 10.5 uA) is just past the current budget and fails without writing} -body {
     set out [file join $scratch past.tcl]
-    list {*}[bookend size [file join $cases spec_idd_0p96.tcl] -out $out] [file isfile $out]
-} -match glob -result {1 {bookend: no csa size meets the spec (enc_max_e 4000, idd_max_ma 0.96)*} 0}
+    list {*}[bookend size [file join $cases spec_idd_0p975.tcl] -out $out] [file isfile $out]
+} -match glob -result {1 {bookend: no csa size meets the spec (enc_max_e 4000, idd_max_ma 0.975)*} 0}
 
 test sizer-spec-missing {a spec without a key fails naming it and writes nothing} -body {
     set out [file join $scratch missing.tcl]

@@ -16,6 +16,17 @@ namespace eval eqn {
         leakage_a cbank_f cp8_f gain8_excess r1x1_ohm r1x8_ohm gate_ohm ota_excess
         ota_x1_ohm ota_x8_ohm hold_excess dac_x1_ohm dac_x8_ohm
     }
+
+    # keys a point may leave out: 1/f of each device, pairs of K (V^2/Hz at
+    # 1 Hz) and slope at its stage's input gate with its share applied (the
+    # csa's input, gain8's input or one OTA's input), and the white noise of
+    # gain8's cascodes and of their bias lines at gain8's input gate
+    variable flicker_keys {
+        flicker_input flicker_sink flicker_load
+        flicker_gain8 flicker_gain8_load flicker_gain8_cascode flicker_gain8_bias
+        flicker_ota_x1 flicker_ota_x8
+    }
+    variable optional_white_keys {gain8_cascode_v2_hz gain8_bias_v2_hz}
 }
 
 # ENC of a white density at a branch input (V^2/Hz), through the gated
@@ -144,8 +155,21 @@ proc eqn::enc_reset_step {step_v charge_gain_v_c lead_s tau_s} {
 proc eqn::check_point {point} {
     variable point_keys
     variable nonnegative_keys
+    variable flicker_keys
+    variable optional_white_keys
     foreach key [dict keys $point] {
-        if {$key ni $point_keys} {
+        if {$key in $flicker_keys} {
+            set pairs [dict get $point $key]
+            if {[catch {llength $pairs} count] || $count == 0 || $count % 2} {
+                error "budget point: $key must be pairs of K and slope, not '$pairs'"
+            }
+            foreach {k slope} $pairs {
+                nonnegative "budget point" "K of $key" $k
+                positive "budget point" "slope of $key" $slope
+            }
+        } elseif {$key in $optional_white_keys} {
+            nonnegative "budget point" $key [dict get $point $key]
+        } elseif {$key ni $point_keys} {
             error "budget point: unknown key $key"
         }
     }
@@ -166,7 +190,12 @@ proc eqn::check_point {point} {
 # Every term of the ENC budget of both outputs at one point, in electrons,
 # with the time constants and capacitances that they use
 proc eqn::budget {point} {
+    variable flicker_keys
+    variable optional_white_keys
     check_point $point
+    foreach key [concat $flicker_keys $optional_white_keys] {
+        set $key ""
+    }
     dict with point {}
     set kt [kt $temp_c]
 
@@ -184,8 +213,8 @@ proc eqn::budget {point} {
     set sink [sink_share $gm_in_siemens $gm_sink_siemens $sink_rs_ohm]
     set load [load_share $gm_in_siemens $gm_load_siemens]
     set in2 [in2_shot $leakage_a]
-    set gain8_density [expr {[en2_thermal $gm8_siemens $temp_c]*(1.0 + $gain8_excess)
-        *(($cin8_f + $cfb8_f + $cp8_f)/$cin8_f)**2}]
+    set gain8_referred [expr {(($cin8_f + $cfb8_f + $cp8_f)/$cin8_f)**2}]
+    set gain8_density [expr {[en2_thermal $gm8_siemens $temp_c]*(1.0 + $gain8_excess)*$gain8_referred}]
     set csa_step_v [expr {sqrt($kt/$cf_f)}]
 
     foreach output {x1 x8} {
@@ -215,6 +244,31 @@ proc eqn::budget {point} {
             dict set terms gain8_reset [enc_reset_step $step_v $charge_gain $reset_lead_s $tau]
         }
         dict set terms csa_reset [enc_reset_step $csa_step_v [expr {1.0/$cf_f}] $reset_lead_s $tau]
+
+        # 1/f and the bias lines, where the point has them
+        foreach name {input sink load} {
+            if {[set flicker_$name] ne ""} {
+                dict set terms ${name}_flicker [enc_flicker [scale_flicker [set flicker_$name] $referred] \
+                    [expr {1.0/$cf_f}] $tau $window_s]
+            }
+        }
+        if {$output eq "x8"} {
+            foreach name {gain8_cascode gain8_bias} {
+                if {[set ${name}_v2_hz] ne ""} {
+                    dict set terms $name [enc_white [expr {[set ${name}_v2_hz]*$gain8_referred}] \
+                        [expr {1.0/$cf_f}] $tau $window_s]
+                }
+            }
+            foreach name {gain8 gain8_load gain8_cascode gain8_bias} {
+                if {[set flicker_$name] ne ""} {
+                    dict set terms ${name}_flicker [enc_flicker [scale_flicker [set flicker_$name] $gain8_referred] \
+                        [expr {1.0/$cf_f}] $tau $window_s]
+                }
+            }
+        }
+        if {[set flicker_ota_$output] ne ""} {
+            dict set terms ota_flicker [enc_flicker [set flicker_ota_$output] $charge_gain $tau $window_s]
+        }
         dict set result terms_$output $terms
         dict set result enc_${output}_e [quadrature {*}[dict values $terms]]
         dict set result x_$output [window_ratio $tau $window_s]

@@ -59,7 +59,7 @@ proc eqn::quadrature {args} {
     expr {sqrt($sum)}
 }
 
-foreach part {noise shaping density budget pulse gain example} {
+foreach part {noise shaping density flicker budget pulse gain example} {
     source [file join $eqn::here $part.tcl]
 }
 unset part

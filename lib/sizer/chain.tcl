@@ -26,6 +26,9 @@ namespace eval sizer {
         ota_excess          4.3
         hold_excess         10.8
         ota_output_l_um     0.5
+        ota_input_w_um      5
+        ota_input_l_um      0.9
+        ota_flicker_device  nfet_01v8
         ota_a0              3162
         ota_peak_ua         100
         gate_ohm            300
@@ -62,6 +65,117 @@ proc sizer::chain_devices {inputs corner gain8_w_um} {
     set cp8 [expr {[device $inputs $gain8_device $name $gain8_l_um $vds $id_w8 cgg_w_ff_um]*$gain8_w_um*1e-15
         + $gain8_extra_cp_f}]
     dict create gm8 $gm8 cp8 $cp8
+}
+
+# gm/gds of a device at a VDS between the table's drain voltages, by linear
+# interpolation; below the lowest the lowest is taken
+proc sizer::gain_at_vds {inputs device corner l_um vds_v id_w_ua_um} {
+    set points {0.2 0.5 1.2}
+    set vds_v [expr {min(max($vds_v, [lindex $points 0]), [lindex $points end])}]
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        if {$vds_v <= $high} {
+            break
+        }
+    }
+    set gain_low [device $inputs $device $corner $l_um $low $id_w_ua_um gm_gds]
+    set gain_high [device $inputs $device $corner $l_um $high $id_w_ua_um gm_gds]
+    expr {$gain_low + ($vds_v - $low)/($high - $low)*($gain_high - $gain_low)}
+}
+
+# Noise of gain8 beside its input's white noise at a corner, every part at
+# the input's gate: 1/f of the input, the load and both cascodes, the white
+# floor of the cascodes, and both cascode gate lines, each a bare diode fed
+# by one mirror leg. The load's own gate line is filtered far below the band
+# and has no term. A cascode's gate noise reaches the output through the
+# conductance of the device below it, so the nfet cascode and its line are
+# referred by (gds/gm) of the input at its VDS, the gate line's diode less
+# the cascode's VGS with no body effect, and the pfet cascode and its line by
+# the load's gds over gm8.
+proc sizer::gain8_noise {inputs corner gain8_w_um ibias_ua} {
+    variable chain
+    variable input_vds
+    variable gain8_noises
+    set key [list [dict get $corner name] $gain8_w_um $ibias_ua]
+    if {[info exists gain8_noises] && [dict exists $gain8_noises $key]} {
+        return [dict get $gain8_noises $key]
+    }
+    dict with chain {}
+    set fixed $netlist::gain8_fixed
+    set name [dict get $corner name]
+    set i8 [expr {$gain8_current_ma*1e-3}]
+    set load_w [expr {int(round($gain8_current_ma*1e3/$ibias_ua))*[dict get $fixed load_w_um]}]
+    set cascode_w [expr {[dict get $fixed cascode_fingers]*[dict get $fixed cascode_w_um]}]
+    set pcascode_w [expr {[dict get $fixed pcascode_fingers]*[dict get $fixed pcascode_w_um]}]
+    set leg_a [expr {$ibias_ua*1e-6*[dict get $fixed leg_w_um]/[dict get $fixed load_w_um]}]
+    set reference_w [expr {[dict get $fixed ref_fingers]*[dict get $fixed ref_w_um]}]
+    set ref_a [expr {$ibias_ua*1e-6*[dict get $fixed cascode_ref_w_um]/[dict get $fixed cascode_ref_l_um]
+        /($reference_w/[dict get $fixed ref_l_um])}]
+
+    # every device at its bias: gm, and the fit of its noise
+    set parts [dict create \
+        input [list $gain8_device $gain8_l_um [dict get $input_vds gain8] $i8 $gain8_w_um] \
+        load [list pfet_01v8 [dict get $fixed load_l_um] 0.5 $i8 $load_w] \
+        cascode [list nfet_01v8 [dict get $fixed cascode_l_um] 0.5 $i8 $cascode_w] \
+        pcascode [list pfet_01v8_lvt [dict get $fixed pcascode_l_um] 0.5 $i8 $pcascode_w] \
+        ndiode [list nfet_01v8 [dict get $fixed ncascode_bias_l_um] 0.5 $leg_a [dict get $fixed ncascode_bias_w_um]] \
+        nleg [list pfet_01v8 [dict get $fixed load_l_um] 0.5 $leg_a [dict get $fixed leg_w_um]] \
+        pdiode [list pfet_01v8_lvt [dict get $fixed pcascode_bias_l_um] 0.5 $ref_a [dict get $fixed pcascode_bias_w_um]] \
+        pleg [list nfet_01v8 [dict get $fixed cascode_ref_l_um] 0.5 $ref_a [dict get $fixed cascode_ref_w_um]]]
+    set gm {}
+    set fit {}
+    dict for {part bias} $parts {
+        lassign $bias device l_um vds current w_um
+        set id_w [expr {$current*1e6/$w_um}]
+        dict set gm $part [expr {[device $inputs $device $name $l_um $vds $id_w gm_id_per_v]*$current}]
+        dict set fit $part [flicker $inputs $device $name $l_um $vds $id_w $w_um]
+    }
+
+    # the input's VDS and the two cascodes' transfers
+    set vgs_diode [device $inputs nfet_01v8 $name [dict get $fixed ncascode_bias_l_um] 0.5 \
+        [expr {$leg_a*1e6/[dict get $fixed ncascode_bias_w_um]}] vgs_v]
+    set vgs_cascode [device $inputs nfet_01v8 $name [dict get $fixed cascode_l_um] 0.5 \
+        [expr {$i8*1e6/$cascode_w}] vgs_v]
+    set vds8 [expr {$vgs_diode - $vgs_cascode}]
+    set gain8_gain [gain_at_vds $inputs $gain8_device $name $gain8_l_um $vds8 [expr {$i8*1e6/$gain8_w_um}]]
+    set load_gain [device $inputs pfet_01v8 $name [dict get $fixed load_l_um] 0.5 [expr {$i8*1e6/$load_w}] gm_gds]
+    set gm8 [dict get $gm input]
+    set through_n [expr {1.0/$gain8_gain**2}]
+    set through_p [expr {([dict get $gm load]/$load_gain/$gm8)**2}]
+    set line_n [expr {([dict get $gm nleg]/[dict get $gm ndiode])**2}]
+    set line_p [expr {([dict get $gm pleg]/[dict get $gm pdiode])**2}]
+
+    set shares [dict create input 1.0 load [expr {([dict get $gm load]/$gm8)**2}] \
+        cascode $through_n pcascode $through_p ndiode $through_n nleg [expr {$line_n*$through_n}] \
+        pdiode $through_p pleg [expr {$line_p*$through_p}]]
+    set pairs {}
+    set white {}
+    dict for {part share} $shares {
+        dict set pairs $part [flicker_pair [dict get $fit $part] $share]
+        dict set white $part [expr {[dict get $fit $part white_v2_hz]*$share}]
+    }
+    set result [dict create \
+        flicker_gain8 [dict get $pairs input] flicker_gain8_load [dict get $pairs load] \
+        flicker_gain8_cascode [concat [dict get $pairs cascode] [dict get $pairs pcascode]] \
+        gain8_cascode_v2_hz [expr {[dict get $white cascode] + [dict get $white pcascode]}] \
+        flicker_gain8_bias [concat {*}[lmap part {ndiode nleg pdiode pleg} {dict get $pairs $part}]] \
+        gain8_bias_v2_hz [expr {[dict get $white ndiode] + [dict get $white nleg] + [dict get $white pdiode]
+            + [dict get $white pleg]}] \
+        input_vds_v $vds8 input_gm_gds $gain8_gain]
+    dict set gain8_noises $key $result
+    return $result
+}
+
+# 1/f of one OTA's input pair at its input, both devices. The tables hold no
+# native device, so nfet_01v8 at the pair's length and current stands in.
+proc sizer::ota_flicker {inputs corner ibias_ua} {
+    variable chain
+    set units $netlist::ota_units
+    set ratio [ota_ratio $ibias_ua]
+    set side_a [expr {[dict get $units tail]*$ratio*$ibias_ua*1e-6/32.0/2.0}]
+    set w_um [expr {[dict get $units pair]*$ratio*[dict get $chain ota_input_w_um]}]
+    set fit [flicker $inputs [dict get $chain ota_flicker_device] [dict get $corner name] \
+        [dict get $chain ota_input_l_um] 0.5 [expr {$side_a*1e6/$w_um}] $w_um]
+    flicker_pair $fit 2.0
 }
 
 # gm of one OTA input and of its output stage at a corner. The native input
@@ -279,8 +393,21 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             dac_x8_ohm [expr {[dict get $dacs x8 predictions $corner_name resistance_kohm]*1e3}] \
             dac_x1_f [expr {[dict get $dacs x1 predictions $corner_name filter_pf]*1e-12}] \
             dac_x8_f [expr {[dict get $dacs x8 predictions $corner_name filter_pf]*1e-12}]]
+        set gain8_extra [gain8_noise $inputs $corner $gain8_w_um $ibias_ua]
+        set ota_pairs [ota_flicker $inputs $corner $ibias_ua]
+        dict set point flicker_input [list [dict get $p input_flicker_1hz_v2_hz] [dict get $p input_flicker_slope]]
+        dict set point flicker_sink [list [dict get $p sink_flicker_1hz_v2_hz] [dict get $p sink_flicker_slope]]
+        dict set point flicker_load [list [dict get $p load_flicker_1hz_v2_hz] [dict get $p load_flicker_slope]]
+        foreach key {flicker_gain8 flicker_gain8_load flicker_gain8_cascode gain8_cascode_v2_hz
+                flicker_gain8_bias gain8_bias_v2_hz} {
+            dict set point $key [dict get $gain8_extra $key]
+        }
+        dict set point flicker_ota_x1 $ota_pairs
+        dict set point flicker_ota_x8 $ota_pairs
         set budget [eqn::budget $point]
         dict set result corners $corner_name budget $budget
+        dict set result corners $corner_name gain8_input_vds_v [dict get $gain8_extra input_vds_v]
+        dict set result corners $corner_name gain8_gm_gds [dict get $gain8_extra input_gm_gds]
 
         # deficit with the x1 branch as sized, against the csa's share for the
         # model. The branch draws its current through R1, the gate switch and
@@ -513,6 +640,7 @@ proc sizer::chain_predictions {chain_result} {
             gm_ota_out_ms [expr {[dict get $figures gm_out]*1e3}] \
             ota_x1_ohm [dict get $figures ota_x1_ohm] ota_x8_ohm [dict get $figures ota_x8_ohm] \
             noise_gain8 [dict get $budget noise_gain8] \
+            gain8_input_vds_v [dict get $figures gain8_input_vds_v] gain8_gm_gds [dict get $figures gain8_gm_gds] \
             gain_x1_v_pc [dict get $figures gain_x1_v_pc] gain_x8_v_pc [dict get $figures gain_x8_v_pc] \
             peak_x1_ua [dict get $figures peak_x1_ua] peak_x8_ua [dict get $figures peak_x8_ua] \
             peak_gain8_ua [dict get $figures peak_gain8_ua] \

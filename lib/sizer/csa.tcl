@@ -1,6 +1,36 @@
 # csa sizing
 
-namespace eval sizer {}
+namespace eval sizer {
+    variable noise_tables {}
+    variable flickers {}
+}
+
+# Noise table of a device, read from beside its mos table and kept
+proc sizer::noise_table {inputs device} {
+    variable noise_tables
+    set path [file join [file dirname [dict get $inputs mos $device path]] noise_$device.csv]
+    if {![dict exists $noise_tables $path]} {
+        dict set noise_tables $path [charz::read_table $path]
+    }
+    dict get $noise_tables $path
+}
+
+# 1/f part and white floor of a device of width W at a corner, kept for the
+# next call
+proc sizer::flicker {inputs device corner l_um vds_v id_w_ua_um w_um} {
+    variable flickers
+    set key [list [dict get $inputs mos $device path] $corner $l_um $vds_v [format %.6g $id_w_ua_um] $w_um]
+    if {![dict exists $flickers $key]} {
+        dict set flickers $key [eqn::device_flicker [noise_table $inputs $device] $corner $l_um $vds_v \
+            $id_w_ua_um $w_um]
+    }
+    dict get $flickers $key
+}
+
+# K and slope of a fit with a share of the power
+proc sizer::flicker_pair {fit share} {
+    list [expr {[dict get $fit k_v2_hz]*$share}] [dict get $fit slope]
+}
 
 # Output resistance of the load at a VSD, interpolated in gm/gds between the
 # table's drain voltages; below the lowest it is taken as zero, since the
@@ -182,11 +212,29 @@ proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled}
     set load_term [eqn::enc_white [expr {$en2*$load_share*$at_output}] [expr {1.0/$cf_cal}] $tau $window]
     set leakage [eqn::enc_parallel [eqn::in2_shot [expr {[dict get $spec leakage_na]*1e-9}]] $tau $window]
 
+    # 1/f of the input, sink and load, each referred to the input's gate as
+    # its white noise is
+    set fit_input [flicker $inputs $device $name $l_in [dict get $input_vds csa] $id_w_in $w_in]
+    set fit_sink [flicker $inputs nfet_01v8 $name $sink_l_um 0.5 $id_w_sink [expr {$sink_fingers*$sink_w_um}]]
+    set fit_load [flicker $inputs pfet_01v8 $name $load_l_um 0.5 $id_w_load [expr {$load_fingers*$load_w_um}]]
+    set pairs [dict create \
+        input [flicker_pair $fit_input 1.0] \
+        sink [flicker_pair $fit_sink [expr {($gm_sink/(1.0 + $gm_sink*$rs_ohm)/$gm_in)**2}]] \
+        load [flicker_pair $fit_load [expr {($gm_load/$gm_in)**2}]]]
+    set flicker_terms {}
+    dict for {part pair} $pairs {
+        dict set flicker_terms $part [eqn::enc_flicker [eqn::scale_flicker $pair $at_output] \
+            [expr {1.0/$cf_cal}] $tau $window]
+    }
+
     # the csa noise bench's own case: tau = window/3, the corner's Cf, no leakage
     set bench_tau [expr {$window/3.0}]
     set bench_ct [expr {$cd + $cgs + $cf}]
-    set bench [eqn::enc_white [expr {$en2*(1.0 + $sink_share + $load_share)*($bench_ct/$cf)**2}] \
+    set bench_white [eqn::enc_white [expr {$en2*(1.0 + $sink_share + $load_share)*($bench_ct/$cf)**2}] \
         [expr {1.0/$cf}] $bench_tau $window]
+    set bench_flicker [eqn::enc_flicker [eqn::scale_flicker [concat {*}[dict values $pairs]] [expr {($bench_ct/$cf)**2}]] \
+        [expr {1.0/$cf}] $bench_tau $window]
+    set bench [eqn::quadrature $bench_white $bench_flicker]
 
     # settling, slewing and deficit with the stand-in loads
     set gbp [expr {$gm_in/($cf + $load)}]
@@ -211,9 +259,15 @@ proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled}
         cf_pf [expr {$cf*1e12}] cf_cal_pf [expr {$cf_cal*1e12}] ct_pf [expr {$ct*1e12}] \
         tau_ns [expr {$tau*1e9}] x [expr {$window/$tau}] \
         enc_input_e $input enc_sink_e $sink enc_load_e $load_term enc_leakage_e $leakage \
-        enc_csa_e [eqn::quadrature $input $sink $load_term $leakage] enc_bench_e $bench \
+        enc_input_flicker_e [dict get $flicker_terms input] enc_sink_flicker_e [dict get $flicker_terms sink] \
+        enc_load_flicker_e [dict get $flicker_terms load] \
+        enc_csa_e [eqn::quadrature $input $sink $load_term $leakage {*}[dict values $flicker_terms]] \
+        enc_bench_e $bench \
         gm_sink_ms [expr {$gm_sink*1e3}] gm_load_ms [expr {$gm_load*1e3}] sink_rs_ohm $rs_ohm \
         sink_share $sink_share load_share $load_share \
+        input_flicker_1hz_v2_hz [lindex [dict get $pairs input] 0] input_flicker_slope [lindex [dict get $pairs input] 1] \
+        sink_flicker_1hz_v2_hz [lindex [dict get $pairs sink] 0] sink_flicker_slope [lindex [dict get $pairs sink] 1] \
+        load_flicker_1hz_v2_hz [lindex [dict get $pairs load] 0] load_flicker_slope [lindex [dict get $pairs load] 1] \
         g0 $g0 g0_ratio [expr {$g0/[eqn::g0_least $cd $cf]}] \
         gbp_rad_s $gbp gbp_ratio [expr {$gbp/[eqn::gbp_least $cd $cf $tau_nominal]}] \
         rise_ns [expr {$rise*1e9}] slew_ns [expr {$slew*1e9}] \
