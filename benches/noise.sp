@@ -1,7 +1,8 @@
 * channel noise at both outputs
 * Resets open, gate closed, iref 3 % low. Codes: gain trim 6 (the sizer's
-* calibration code at tt), x8 trim 8 and both pedestal DACs 16. The deck
-* writes the charge gain and the noise densities; benches/noise_enc.tcl
+* calibration code at tt), x8 trim 8 and both pedestal DACs 16. Each
+* output is read across its C2, whose charge is what the hold keeps. The
+* deck writes the charge gain and the noise densities; benches/noise_enc.tcl
 * weights them by the window and prints the figures.
 .param vdd=1.8 iref_ua=10 iref_low=0.97 cd_pf=100 load_pf=2
 
@@ -47,23 +48,23 @@ print idd_ma csa_v gain8_v dc_path_csa_mv dc_path_gain8_mv dc_path_x1_mv dc_path
 
 echo "noise: charge gain"
 ac dec 50 100 1g
-let re_x1 = real(v(out_x1))
-let im_x1 = imag(v(out_x1))
-let re_x8 = real(v(out_x8))
-let im_x8 = imag(v(out_x8))
+let re_x1 = real(v(out_x1) - v(xdut.xint_x1.inv))
+let im_x1 = imag(v(out_x1) - v(xdut.xint_x1.inv))
+let re_x8 = real(v(out_x8) - v(xdut.xint_x8.inv))
+let im_x8 = imag(v(out_x8) - v(xdut.xint_x8.inv))
 let re_csa = real(v(xdut.csa_out))
 let im_csa = imag(v(xdut.csa_out))
 let re_gain8 = real(v(xdut.gain8_out))
 let im_gain8 = imag(v(xdut.gain8_out))
 wrdata gain.txt re_x1 im_x1 re_x8 im_x8 re_csa im_csa re_gain8 im_gain8
 
-echo "noise: densities at out_x8"
-noise v(out_x8) iin dec 50 100 1g 1
+echo "noise: densities across C2 of x8"
+noise v(out_x8, xdut.xint_x8.inv) iin dec 50 100 1g 1
 setplot noise1
 wrdata noise_x8.txt all
 
-echo "noise: densities at out_x1"
-noise v(out_x1) iin dec 50 100 1g 1
+echo "noise: densities across C2 of x1"
+noise v(out_x1, xdut.xint_x1.inv) iin dec 50 100 1g 1
 setplot noise3
 wrdata noise_x1.txt all
 echo "noise: tables written"

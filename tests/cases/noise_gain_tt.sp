@@ -37,25 +37,27 @@ set wr_singlescale
 set wr_vecnames
 echo "noise_gain_tt: charge gain by .ac"
 ac dec 50 100 1g
-let re_x1 = real(v(out_x1))
-let im_x1 = imag(v(out_x1))
-let re_x8 = real(v(out_x8))
-let im_x8 = imag(v(out_x8))
+let re_x1 = real(v(out_x1) - v(xdut.xint_x1.inv))
+let im_x1 = imag(v(out_x1) - v(xdut.xint_x1.inv))
+let re_x8 = real(v(out_x8) - v(xdut.xint_x8.inv))
+let im_x8 = imag(v(out_x8) - v(xdut.xint_x8.inv))
 wrdata gain.txt re_x1 im_x1 re_x8 im_x8
 echo "noise_gain_tt: transient of 0.1 pC"
 tran 0.5n 1.013u 0 1n
-meas tran x8_start find v(out_x8) at=13n
-meas tran x8_window find v(out_x8) at=213n
-meas tran x8_late find v(out_x8) at=1.013u
-meas tran x1_start find v(out_x1) at=13n
-meas tran x1_window find v(out_x1) at=213n
-meas tran x1_late find v(out_x1) at=1.013u
+let c2_x8 = v(out_x8) - v(xdut.xint_x8.inv)
+let c2_x1 = v(out_x1) - v(xdut.xint_x1.inv)
+meas tran x8_start find c2_x8 at=13n
+meas tran x8_window find c2_x8 at=213n
+meas tran x8_late find c2_x8 at=1.013u
+meas tran x1_start find c2_x1 at=13n
+meas tran x1_window find c2_x1 at=213n
+meas tran x1_late find c2_x1 at=1.013u
 let gain_x8_v_pc = abs(x8_window - x8_start)/0.1
 let late_x8_v_pc = abs(x8_late - x8_start)/0.1
 let gain_x1_v_pc = abs(x1_window - x1_start)/0.1
 let late_x1_v_pc = abs(x1_late - x1_start)/0.1
 let x8_level = x8_start + 0.632*(x8_late - x8_start)
-meas tran t63_x8_s when v(out_x8)=x8_level cross=1
+meas tran t63_x8_s when c2_x8=x8_level cross=1
 let t63_x8_ns = (t63_x8_s - 13n)*1e9
 echo "noise_gain_tt: results"
 print gain_x8_v_pc late_x8_v_pc gain_x1_v_pc late_x1_v_pc t63_x8_ns
