@@ -218,12 +218,65 @@ A missing or unknown key fails.
        the white floor of the cascodes and the lines, at gain8's input gate
    * - ``flicker_ota_x1``, ``flicker_ota_x8``
      - optional: 1/f of each OTA's input pair at its input
+   * - ``delayed``
+     - optional: each branch's parts as simulated, a dict of ``csa_gbp_rad_s``,
+       ``gate_x1_ohm``, ``gate_x8_ohm``, ``ota_x1_ohm`` and ``ota_x8_ohm``
 
 The time constants include the source that drives each branch:
 τx1 = (R1x1 + Rgate + Ct/(gm Cf) + Rota,x1) C1x1 and
 τx8 = (R1x8 + Rgate + Ro8 + Rota,x8) C1x8, with Ro8 = (Cin + Cfb + Cp)/(Cfb gm8) and Rota the
 OTA's share.
 Each branch's terms then use its own τ.
+
+Delays in series with each branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A transient of the sized channel at tt (``tests/cases/x8_tau_step_tt.sp``) collects 63 % of a
+small charge at the x8 output only after 109 ns, against the 80 ns that τx8 gives. The branch
+sits behind three stages that each add a delay, and two of its parts were taken wrong. With
+``delayed`` in the point, the budget gives each branch its RC with the parts as simulated,
+τb = C1 (R1 + Rgate + Rsource + Rota), where Rota = 1.15 Cc/(C2 gm1) has no CL term and
+Rgate is 0.2 V over the current of both switch devices at VDS = 0.2 V from the tables, with the
+channel at the reference (0.5 V for x1, 1.3 V for x8). The branch then has these delays in
+series:
+
+.. list-table::
+   :header-rows: 1
+
+   * - delay
+     - branches
+     - model
+   * - the csa's closed-loop rise
+     - x1, x8
+     - 1.2 Ct/(Cf GBP) (``eqn::csa_rise``)
+   * - gain8's output pole
+     - x8
+     - Ro8 × 0.75 pF
+   * - the OTA's output lag
+     - x1, x8
+     - Rota (C2 + 0.26 pF)
+
+The factors 1.2 and 1.15 and the capacitances 0.75 pF and 0.26 pF are fitted to transient and
+.ac runs of the present sizes at the five corners (``tests/cases/x8_tau_step_tt.sp``,
+``tests/cases/x8_tau_parts_tt.sp``), not derived. You should expect them to move when gain8,
+the OTAs or the csa are sized again. ``eqn::collected`` gives the share of a step that the
+branch has collected at the window's end, the step response of one real pole per delay and
+τb: 1 − Σk τk^(n−1) e^(−Δt/τk)/Πj≠k (τk − τj). The branch's own term,
+1 − e^(−Δt/τb) Πi τb/(τb − τi), is nearly all of it at 200 ns. ``eqn::t63`` finds the time to
+1 − 1/e of the same response. Every term that is referred to a charge through 1 − e^−x takes
+the collected share instead, and so do the sizer's ``gain_x1_v_pc``, ``gain_x8_v_pc`` and
+``gap_pct``. The reset steps are not referred through the share, so they keep their form. The
+noise bandwidth of each term is still that of τb alone, because the window's weighting was not
+derived again for the delayed response.
+
+In the sizer's predictions ``tau_x1_ns`` and ``tau_x8_ns`` remain the RC of the parts that R1
+is sized with (a 300 Ω gate switch and the OTA share with its CL/(C2 gm2) term), so they stay at
+window/x at tt. ``tau_branch_x1_ns`` and ``tau_branch_x8_ns`` are τb with the parts as
+simulated, ``csa_rise_ns``, ``gain8_output_ns``, ``ota_x1_output_ns`` and ``ota_x8_output_ns``
+are the delays, and ``t63_x1_ns``, ``t63_x8_ns``, ``collected_x1`` and ``collected_x8`` the time
+to 63 % and the share at the window's end. The x8 trim is still centred on the gap of the sized
+RC alone (``gap_rc_pct``), and the peak currents, the deficit and the x1 gain spread also use
+that RC, because each of them picks a size or rejects a point.
 
 .. list-table::
    :header-rows: 1

@@ -464,7 +464,7 @@ chain {
             label                  {gain8, R1x8 and C1x8}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         6151.6
+            worst_enc_x8_e         6829.4
             deficit_pct            0.30617
             gap_spread_pct         1.9255
             real_gap_spread_pct    2.8889
@@ -478,28 +478,28 @@ chain {
             c2x8_pf                1.05
             worst_corner           fs_hot
             terms_x8 {
-                input                  2929.4
-                sink                   1673.3
-                load                   799.46
-                leakage                167.84
-                gain8                  2145.6
-                r1                     1094
-                ota                    2008.9
-                dac                    196.96
-                kt_c2                  704.73
-                hold                   1115.5
-                gain8_reset            27.321
-                csa_reset              8.9031
-                input_flicker          553.69
-                sink_flicker           1269.7
-                load_flicker           43.451
-                gain8_cascode          68.322
-                gain8_bias             1588
-                gain8_flicker          3036.5
-                gain8_load_flicker     207.73
-                gain8_cascode_flicker  43.013
-                gain8_bias_flicker     538.68
-                ota_flicker            417.24
+                input                  3297.8
+                sink                   1883.7
+                load                   900.02
+                leakage                176.61
+                gain8                  2415.5
+                r1                     1231.7
+                ota                    2261.6
+                dac                    199.24
+                kt_c2                  712.86
+                hold                   1128.4
+                gain8_reset            9.1837
+                csa_reset              2.9927
+                input_flicker          603.77
+                sink_flicker           1386.3
+                load_flicker           47.219
+                gain8_cascode          76.915
+                gain8_bias             1787.8
+                gain8_flicker          3315.4
+                gain8_load_flicker     225.67
+                gain8_cascode_flicker  46.963
+                gain8_bias_flicker     587.95
+                ota_flicker            455.55
             }
             fails                  {}
         }
@@ -507,7 +507,7 @@ chain {
             label                  {gain8 into C1x8, constant-gm bias}
             result                 nearest
             x                      3
-            worst_enc_x8_e         7396.6
+            worst_enc_x8_e         8683.8
             deficit_pct            0.29101
             gap_spread_pct         6.3501
             real_gap_spread_pct    3.9272
@@ -521,28 +521,28 @@ chain {
             c2x8_pf                1.05
             worst_corner           fs_hot
             terms_x8 {
-                input                  3868.6
-                sink                   2209.7
-                load                   1055.8
-                leakage                172.63
-                gain8                  2412.5
-                r1                     234.04
-                ota                    2611.4
-                dac                    175.29
-                kt_c2                  627.18
-                hold                   992.75
-                gain8_reset            0.12516
-                csa_reset              0.041221
-                input_flicker          640.87
-                sink_flicker           1476.7
-                load_flicker           49.649
-                gain8_cascode          88.813
-                gain8_bias             2064.3
-                gain8_flicker          3476.2
-                gain8_load_flicker     233.37
-                gain8_cascode_flicker  49.241
-                gain8_bias_flicker     615.94
-                ota_flicker            477.65
+                input                  4668.5
+                sink                   2666.6
+                load                   1274.1
+                leakage                179.39
+                gain8                  2911.4
+                r1                     282.43
+                ota                    3151.3
+                dac                    174.69
+                kt_c2                  625.04
+                hold                   989.37
+                gain8_reset            0.00084638
+                csa_reset              0.00027875
+                input_flicker          706.39
+                sink_flicker           1632.4
+                load_flicker           54.312
+                gain8_cascode          107.18
+                gain8_bias             2491.1
+                gain8_flicker          3842.8
+                gain8_load_flicker     255.12
+                gain8_cascode_flicker  54.433
+                gain8_bias_flicker     680.42
+                ota_flicker            528.02
             }
             fails                  {{the channel draws 1.066 mA with iref 3 % high, above 1 mA}}
         }
@@ -550,7 +550,7 @@ chain {
             label                  {x16 ahead, C1x8/C2x8 halved}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         5700.7
+            worst_enc_x8_e         6258
             deficit_pct            0.30617
             gap_spread_pct         1.2157
             real_gap_spread_pct    1.7082
@@ -564,28 +564,28 @@ chain {
             c2x8_pf                1.4
             worst_corner           fs_hot
             terms_x8 {
-                input                  2947
-                sink                   1683.3
-                load                   804.27
-                leakage                167.79
-                gain8                  2052.1
-                r1                     723.68
-                ota                    1010.5
-                dac                    188
-                kt_c2                  607.81
-                hold                   1077.8
-                gain8_reset            24.198
-                csa_reset              8.1142
-                input_flicker          555.42
-                sink_flicker           1273.8
-                load_flicker           43.573
-                gain8_cascode          65.345
-                gain8_bias             1518.9
-                gain8_flicker          2896.3
-                gain8_load_flicker     198.04
-                gain8_cascode_flicker  41.026
-                gain8_bias_flicker     513.77
-                ota_flicker            209.3
+                input                  3256.6
+                sink                   1860.2
+                load                   888.77
+                leakage                179.95
+                gain8                  2267.7
+                r1                     799.71
+                ota                    1116.7
+                dac                    198.06
+                kt_c2                  640.31
+                hold                   1135.4
+                gain8_reset            15.182
+                csa_reset              5.0909
+                input_flicker          605.27
+                sink_flicker           1388.9
+                load_flicker           47.411
+                gain8_cascode          72.211
+                gain8_bias             1678.4
+                gain8_flicker          3157.9
+                gain8_load_flicker     215.45
+                gain8_cascode_flicker  44.733
+                gain8_bias_flicker     560.11
+                ota_flicker            228.21
             }
             fails                  {}
         }
@@ -594,24 +594,39 @@ chain {
     }
     predictions {
         tt {
-            enc_x8_e               4759.9
-            enc_x1_e               23286
+            enc_x8_e               5121.1
+            enc_x1_e               25269
             tau_x1_ns              80.007
             tau_x8_ns              80
             x_x1                   2.4998
             x_x8                   2.5
             ro8_ohm                8242
-            gap_pct                -0.567
+            gap_pct                -3.9254
+            gap_rc_pct             -0.567
             gm8_ms                 2.3783
             gm_ota_ms              0.11288
             gm_ota_out_ms          0.41332
             ota_x1_ohm             24256
             ota_x8_ohm             7367.7
+            tau_branch_x1_ns       67.177
+            tau_branch_x8_ns       74.221
+            gate_x1_ohm            341.15
+            gate_x8_ohm            417.64
+            ota_x1_simulated_ohm   11995
+            ota_x8_simulated_ohm   4498.2
+            csa_rise_ns            20.587
+            gain8_output_ns        6.1815
+            ota_x1_output_ns       7.317
+            ota_x8_output_ns       7.4669
+            t63_x1_ns              98.467
+            t63_x8_ns              111.9
+            collected_x1           0.91762
+            collected_x8           0.88665
             noise_gain8            19.602
             gain8_input_vds_v      0.23264
             gain8_gm_gds           50.251
-            gain_x1_v_pc           0.088986
-            gain_x8_v_pc           0.70785
+            gain_x1_v_pc           0.08896
+            gain_x8_v_pc           0.68374
             peak_x1_ua             26.587
             peak_x8_ua             38.469
             peak_gain8_ua          15.84
@@ -619,65 +634,80 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2513.5
-                sink                   1309.6
-                load                   687.27
-                leakage                167.71
-                gain8                  1625.3
-                r1                     651.33
-                ota                    768.48
-                dac                    146.84
-                kt_c2                  510.88
-                hold                   905.89
-                gain8_reset            13.249
-                csa_reset              4.4654
-                input_flicker          539.37
-                sink_flicker           999.82
-                load_flicker           38.982
-                gain8_cascode          51.285
-                gain8_bias             1159.5
-                gain8_flicker          2542.4
-                gain8_load_flicker     163.13
-                gain8_cascode_flicker  36.016
-                gain8_bias_flicker     449.46
-                ota_flicker            174.46
+                input                  2722.8
+                sink                   1418.7
+                load                   744.51
+                leakage                176.5
+                gain8                  1760.7
+                r1                     705.57
+                ota                    832.48
+                dac                    152.02
+                kt_c2                  528.9
+                hold                   937.83
+                gain8_reset            8.1441
+                csa_reset              2.7448
+                input_flicker          576.26
+                sink_flicker           1068.8
+                load_flicker           41.587
+                gain8_cascode          55.556
+                gain8_bias             1256.1
+                gain8_flicker          2717.8
+                gain8_load_flicker     174.01
+                gain8_cascode_flicker  38.5
+                gain8_bias_flicker     480.4
+                ota_flicker            186.49
             }
             terms_x1 {
-                input                  2513.4
-                sink                   1309.6
-                load                   687.25
-                leakage                167.71
-                r1                     15768
-                ota                    12295
-                dac                    1473.6
-                kt_c2                  8174.3
-                hold                   7470.3
-                csa_reset              4.4679
-                input_flicker          539.36
-                sink_flicker           999.8
-                load_flicker           38.981
-                ota_flicker            2791.2
+                input                  2790
+                sink                   1453.7
+                load                   762.87
+                leakage                174.06
+                r1                     17503
+                ota                    13648
+                dac                    1474
+                kt_c2                  8176.7
+                hold                   7472.5
+                csa_reset              1.3543
+                input_flicker          579.39
+                sink_flicker           1075.4
+                load_flicker           41.732
+                ota_flicker            3002.2
             }
         }
         ss_hot {
-            enc_x8_e               4999.1
-            enc_x1_e               26398
+            enc_x8_e               5544.7
+            enc_x1_e               28994
             tau_x1_ns              101.53
             tau_x8_ns              101.9
             x_x1                   1.9698
             x_x8                   1.9627
             ro8_ohm                9243.2
-            gap_pct                -0.67481
+            gap_pct                -5.4934
+            gap_rc_pct             -0.67481
             gm8_ms                 2.0871
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36121
             ota_x1_ohm             26545
             ota_x8_ohm             8192
+            tau_branch_x1_ns       87.355
+            tau_branch_x8_ns       95.732
+            gate_x1_ohm            497.85
+            gate_x8_ohm            505.65
+            ota_x1_simulated_ohm   14313
+            ota_x8_simulated_ohm   5367.4
+            csa_rise_ns            23.643
+            gain8_output_ns        6.9324
+            ota_x1_output_ns       9.3424
+            ota_x8_output_ns       9.827
+            t63_x1_ns              124.04
+            t63_x8_ns              139.9
+            collected_x1           0.84458
+            collected_x8           0.80267
             noise_gain8            19.291
             gain8_input_vds_v      0.26664
             gain8_gm_gds           51.217
-            gain_x1_v_pc           0.074349
-            gain_x8_v_pc           0.59077
+            gain_x1_v_pc           0.072972
+            gain_x8_v_pc           0.55171
             peak_x1_ua             20.387
             peak_x8_ua             30.315
             peak_gain8_ua          13.336
@@ -685,65 +715,80 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2646
-                sink                   1332.8
-                load                   702.75
-                leakage                168.8
-                gain8                  1787
-                r1                     730.3
-                ota                    878.5
-                dac                    180.92
-                kt_c2                  588.69
-                hold                   1043.9
-                gain8_reset            54.781
-                csa_reset              19.119
-                input_flicker          541.12
-                sink_flicker           919.64
-                load_flicker           39.28
-                gain8_cascode          56.037
-                gain8_bias             1297.7
-                gain8_flicker          2573.4
-                gain8_load_flicker     177.26
-                gain8_cascode_flicker  35.996
-                gain8_bias_flicker     451.45
-                ota_flicker            186.65
+                input                  2951.6
+                sink                   1486.6
+                load                   783.9
+                leakage                183.7
+                gain8                  1993.3
+                r1                     814.63
+                ota                    979.94
+                dac                    193.73
+                kt_c2                  630.38
+                hold                   1117.8
+                gain8_reset            39.926
+                csa_reset              13.935
+                input_flicker          597.13
+                sink_flicker           1015.3
+                load_flicker           43.291
+                gain8_cascode          62.507
+                gain8_bias             1447.5
+                gain8_flicker          2841
+                gain8_load_flicker     195.33
+                gain8_cascode_flicker  39.739
+                gain8_bias_flicker     498.35
+                ota_flicker            206.06
             }
             terms_x1 {
-                input                  2649.3
-                sink                   1334.4
-                load                   703.62
-                leakage                168.76
-                r1                     17711
-                ota                    14073
-                dac                    1801.9
-                kt_c2                  9408.1
-                hold                   8597.8
-                csa_reset              18.781
-                input_flicker          541.45
-                sink_flicker           920.23
-                load_flicker           39.301
-                ota_flicker            2988.3
+                input                  2974
+                sink                   1497.9
+                load                   789.84
+                leakage                178.58
+                r1                     19882
+                ota                    15798
+                dac                    1835.8
+                kt_c2                  9585.6
+                hold                   8760
+                csa_reset              8.4449
+                input_flicker          592.04
+                sink_flicker           1007.3
+                load_flicker           42.844
+                ota_flicker            3271
             }
         }
         ff_cold {
-            enc_x8_e               4568.6
-            enc_x1_e               20373
+            enc_x8_e               4829.4
+            enc_x1_e               22127
             tau_x1_ns              61.904
             tau_x8_ns              62.003
             x_x1                   3.2308
             x_x8                   3.2257
             ro8_ohm                7522.5
-            gap_pct                -0.60204
+            gap_pct                -2.6273
+            gap_rc_pct             -0.60204
             gm8_ms                 2.6567
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47466
             ota_x1_ohm             22409
             ota_x8_ohm             6701.9
+            tau_branch_x1_ns       50.389
+            tau_branch_x8_ns       56.684
+            gate_x1_ohm            192.94
+            gate_x8_ohm            344.66
+            ota_x1_simulated_ohm   10117
+            ota_x8_simulated_ohm   3793.8
+            csa_rise_ns            17.986
+            gain8_output_ns        5.6418
+            ota_x1_output_ns       5.762
+            ota_x8_output_ns       5.6839
+            t63_x1_ns              77.253
+            t63_x8_ns              89.192
+            collected_x1           0.96684
+            collected_x8           0.94694
             noise_gain8            19.985
             gain8_input_vds_v      0.20405
             gain8_gm_gds           49.445
-            gain_x1_v_pc           0.10528
-            gain_x8_v_pc           0.83718
+            gain_x1_v_pc           0.10598
+            gain_x8_v_pc           0.82556
             peak_x1_ua             36.356
             peak_x8_ua             50.893
             peak_gain8_ua          19.46
@@ -751,65 +796,80 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2403.8
-                sink                   1293
-                load                   671.49
-                leakage                168.88
-                gain8                  1485.3
-                r1                     569.58
-                ota                    668.61
-                dac                    118.66
-                kt_c2                  442.97
-                hold                   785.47
-                gain8_reset            1.9586
-                csa_reset              0.64412
-                input_flicker          528.64
-                sink_flicker           1090.6
-                load_flicker           38.434
-                gain8_cascode          46.062
-                gain8_bias             1038.6
-                gain8_flicker          2518.4
-                gain8_load_flicker     151.48
-                gain8_cascode_flicker  35.895
-                gain8_bias_flicker     437.17
-                ota_flicker            168.49
+                input                  2563.2
+                sink                   1378.7
+                load                   716.01
+                leakage                173.99
+                gain8                  1583.8
+                r1                     607.33
+                ota                    712.93
+                dac                    120.33
+                kt_c2                  449.2
+                hold                   796.52
+                gain8_reset            0.91908
+                csa_reset              0.30225
+                input_flicker          553.56
+                sink_flicker           1142.7
+                load_flicker           40.176
+                gain8_cascode          49.115
+                gain8_bias             1107.5
+                gain8_flicker          2638.8
+                gain8_load_flicker     158.32
+                gain8_cascode_flicker  37.611
+                gain8_bias_flicker     458.02
+                ota_flicker            176.57
             }
             terms_x1 {
-                input                  2405.5
-                sink                   1293.9
-                load                   671.96
-                leakage                168.9
-                r1                     13790
-                ota                    10705
-                dac                    1201.4
-                kt_c2                  7086
-                hold                   6475.8
-                csa_reset              0.63589
-                input_flicker          528.84
-                sink_flicker           1091
-                load_flicker           38.447
-                ota_flicker            2696.8
+                input                  2676.9
+                sink                   1439.9
+                load                   747.78
+                leakage                173.66
+                r1                     15346
+                ota                    11913
+                dac                    1193.4
+                kt_c2                  7039.3
+                hold                   6433.1
+                csa_reset              0.10041
+                input_flicker          563.97
+                sink_flicker           1165.2
+                load_flicker           40.838
+                ota_flicker            2881.4
             }
         }
         sf_hot {
-            enc_x8_e               4806.7
-            enc_x1_e               23837
+            enc_x8_e               5227.4
+            enc_x1_e               26101
             tau_x1_ns              83.603
             tau_x8_ns              82.561
             x_x1                   2.3923
             x_x8                   2.4224
             ro8_ohm                9501.8
-            gap_pct                -0.28105
+            gap_pct                -4.2463
+            gap_rc_pct             -0.28105
             gm8_ms                 2.0951
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36122
             ota_x1_ohm             30332
             ota_x8_ohm             9138.9
+            tau_branch_x1_ns       68.835
+            tau_branch_x8_ns       75.961
+            gate_x1_ohm            416.73
+            gate_x8_ohm            517.6
+            ota_x1_simulated_ohm   14313
+            ota_x8_simulated_ohm   5367.4
+            csa_rise_ns            21.821
+            gain8_output_ns        7.1263
+            ota_x1_output_ns       8.152
+            ota_x8_output_ns       8.0414
+            t63_x1_ns              102.5
+            t63_x8_ns              116.74
+            collected_x1           0.9092
+            collected_x8           0.87565
             noise_gain8            19.907
             gain8_input_vds_v      0.26675
             gain8_gm_gds           50.799
-            gain_x1_v_pc           0.099592
-            gain_x8_v_pc           0.7945
+            gain_x1_v_pc           0.09966
+            gain_x8_v_pc           0.76343
             peak_x1_ua             28.381
             peak_x8_ua             40.295
             peak_gain8_ua          15.408
@@ -817,65 +877,80 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2717.2
-                sink                   1357.7
-                load                   717.11
-                leakage                167.72
-                gain8                  1672.2
-                r1                     663.51
-                ota                    798.16
-                dac                    142.46
-                kt_c2                  526.62
-                hold                   933.79
-                gain8_reset            16.46
-                csa_reset              5.5582
-                input_flicker          544.52
-                sink_flicker           901.51
-                load_flicker           38.395
-                gain8_cascode          52.812
-                gain8_bias             1217.2
-                gain8_flicker          2340.2
-                gain8_load_flicker     158.95
-                gain8_cascode_flicker  32.9
-                gain8_bias_flicker     409.23
-                ota_flicker            164.08
+                input                  2975.2
+                sink                   1486.6
+                load                   785.2
+                leakage                177.83
+                gain8                  1830.9
+                r1                     726.51
+                ota                    873.94
+                dac                    148.26
+                kt_c2                  548.05
+                hold                   971.8
+                gain8_reset            9.7249
+                csa_reset              3.2839
+                input_flicker          587.2
+                sink_flicker           972.74
+                load_flicker           41.337
+                gain8_cascode          57.827
+                gain8_bias             1332.8
+                gain8_flicker          2525.1
+                gain8_load_flicker     171.1
+                gain8_cascode_flicker  35.499
+                gain8_bias_flicker     441.5
+                ota_flicker            177.05
             }
             terms_x1 {
-                input                  2704.2
-                sink                   1351.2
-                load                   713.69
-                leakage                167.74
-                r1                     15995
-                ota                    12710
-                dac                    1450.9
-                kt_c2                  8451.1
-                hold                   7723.3
-                csa_reset              5.9939
-                input_flicker          543.15
-                sink_flicker           899.17
-                load_flicker           38.308
-                ota_flicker            2618.5
+                input                  3037.8
+                sink                   1517.9
+                load                   801.72
+                leakage                174.83
+                r1                     17968
+                ota                    14277
+                dac                    1449.9
+                kt_c2                  8445.4
+                hold                   7718
+                csa_reset              1.6613
+                input_flicker          588.52
+                sink_flicker           975.63
+                load_flicker           41.351
+                ota_flicker            2841.1
             }
         }
         fs_cold {
-            enc_x8_e               4820.7
-            enc_x1_e               22852
+            enc_x8_e               5134.5
+            enc_x1_e               24604
             tau_x1_ns              75.08
             tau_x8_ns              76.49
             x_x1                   2.6638
             x_x8                   2.6147
             ro8_ohm                7321
-            gap_pct                -0.93598
+            gap_pct                -3.7619
+            gap_rc_pct             -0.93598
             gm8_ms                 2.6434
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47451
             ota_x1_ohm             19530
             ota_x8_ohm             5982.1
+            tau_branch_x1_ns       63.958
+            tau_branch_x8_ns       71.429
+            gate_x1_ohm            272.54
+            gate_x8_ohm            340.45
+            ota_x1_simulated_ohm   10117
+            ota_x8_simulated_ohm   3793.8
+            csa_rise_ns            19.246
+            gain8_output_ns        5.4908
+            ota_x1_output_ns       6.6034
+            ota_x8_output_ns       6.946
+            t63_x1_ns              92.918
+            t63_x8_ns              106.25
+            collected_x1           0.93008
+            collected_x8           0.90014
             noise_gain8            19.352
             gain8_input_vds_v      0.20419
             gain8_gm_gds           49.983
-            gain_x1_v_pc           0.08038
-            gain_x8_v_pc           0.63702
+            gain_x1_v_pc           0.080359
+            gain_x8_v_pc           0.61869
             peak_x1_ua             25.449
             peak_x8_ua             37.28
             peak_gain8_ua          16.4
@@ -883,65 +958,80 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2342.3
-                sink                   1273.7
-                load                   660.26
-                leakage                167.76
-                gain8                  1612.6
-                r1                     636.97
-                ota                    747.72
-                dac                    151.2
-                kt_c2                  497.24
-                hold                   881.7
-                gain8_reset            9.7741
-                csa_reset              3.2775
-                input_flicker          520.1
-                sink_flicker           1119.9
-                load_flicker           39.203
-                gain8_cascode          49.982
-                gain8_bias             1119.9
-                gain8_flicker          2822.2
-                gain8_load_flicker     171.81
-                gain8_cascode_flicker  40.005
-                gain8_bias_flicker     489.53
-                ota_flicker            187.99
+                input                  2512.3
+                sink                   1366.2
+                load                   708.18
+                leakage                175.26
+                gain8                  1729.6
+                r1                     683.2
+                ota                    801.99
+                dac                    155.68
+                kt_c2                  511.97
+                hold                   907.82
+                gain8_reset            6.1508
+                csa_reset              2.0625
+                input_flicker          550.74
+                sink_flicker           1186.4
+                load_flicker           41.457
+                gain8_cascode          53.609
+                gain8_bias             1201.1
+                gain8_flicker          2989.9
+                gain8_load_flicker     181.67
+                gain8_cascode_flicker  42.383
+                gain8_bias_flicker     518.58
+                ota_flicker            199.17
             }
             terms_x1 {
-                input                  2359.7
-                sink                   1283.2
-                load                   665.17
-                leakage                167.8
-                r1                     15526
-                ota                    12053
-                dac                    1504.4
-                kt_c2                  7925.9
-                hold                   7243.3
-                csa_reset              2.8989
-                input_flicker          522.16
-                sink_flicker           1124.5
-                load_flicker           39.344
-                ota_flicker            3020.2
+                input                  2592.6
+                sink                   1409.9
+                load                   730.82
+                leakage                173.36
+                r1                     17058
+                ota                    13242
+                dac                    1504.8
+                kt_c2                  7927.9
+                hold                   7245.1
+                csa_reset              0.91051
+                input_flicker          556.38
+                sink_flicker           1199.5
+                load_flicker           41.792
+                ota_flicker            3221.9
             }
         }
         fs_hot {
-            enc_x8_e               5700.7
-            enc_x1_e               27965
+            enc_x8_e               6258
+            enc_x1_e               30779
             tau_x1_ns              83.436
             tau_x8_ns              86.151
             x_x1                   2.397
             x_x8                   2.3215
             ro8_ohm                9214.1
-            gap_pct                -1.3402
+            gap_pct                -5.7322
+            gap_rc_pct             -1.3402
             gm8_ms                 2.0935
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36133
             ota_x1_ohm             26541
             ota_x8_ohm             8190.9
+            tau_branch_x1_ns       69.163
+            tau_branch_x8_ns       79.746
+            gate_x1_ohm            412.69
+            gate_x8_ohm            405.16
+            ota_x1_simulated_ohm   14313
+            ota_x8_simulated_ohm   5367.4
+            csa_rise_ns            23.476
+            gain8_output_ns        6.9105
+            ota_x1_output_ns       9.3424
+            ota_x8_output_ns       9.827
+            t63_x1_ns              106.16
+            t63_x8_ns              124.16
+            collected_x1           0.90306
+            collected_x8           0.85609
             noise_gain8            19.29
             gain8_input_vds_v      0.26537
             gain8_gm_gds           50.37
-            gain_x1_v_pc           0.078539
-            gain_x8_v_pc           0.61989
+            gain_x1_v_pc           0.078025
+            gain_x8_v_pc           0.58842
             peak_x1_ua             22.9
             peak_x8_ua             33.098
             peak_gain8_ua          14.56
@@ -949,65 +1039,80 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2947
-                sink                   1683.3
-                load                   804.27
-                leakage                167.79
-                gain8                  2052.1
-                r1                     723.68
-                ota                    1010.5
-                dac                    188
-                kt_c2                  607.81
-                hold                   1077.8
-                gain8_reset            24.198
-                csa_reset              8.1142
-                input_flicker          555.42
-                sink_flicker           1273.8
-                load_flicker           43.573
-                gain8_cascode          65.345
-                gain8_bias             1518.9
-                gain8_flicker          2896.3
-                gain8_load_flicker     198.04
-                gain8_cascode_flicker  41.026
-                gain8_bias_flicker     513.77
-                ota_flicker            209.3
+                input                  3256.6
+                sink                   1860.2
+                load                   888.77
+                leakage                179.95
+                gain8                  2267.7
+                r1                     799.71
+                ota                    1116.7
+                dac                    198.06
+                kt_c2                  640.31
+                hold                   1135.4
+                gain8_reset            15.182
+                csa_reset              5.0909
+                input_flicker          605.27
+                sink_flicker           1388.9
+                load_flicker           47.411
+                gain8_cascode          72.211
+                gain8_bias             1678.4
+                gain8_flicker          3157.9
+                gain8_load_flicker     215.45
+                gain8_cascode_flicker  44.733
+                gain8_bias_flicker     560.11
+                ota_flicker            228.21
             }
             terms_x1 {
-                input                  2982.8
-                sink                   1703.8
-                load                   814.04
-                leakage                167.73
-                r1                     17721
-                ota                    16364
-                dac                    1879.7
-                kt_c2                  9648.5
-                hold                   8817.6
-                csa_reset              6.7179
-                input_flicker          558.94
-                sink_flicker           1282.2
-                load_flicker           43.822
-                ota_flicker            3370.8
+                input                  3361.5
+                sink                   1920.1
+                load                   917.39
+                leakage                175.84
+                r1                     19972
+                ota                    18442
+                dac                    1892.1
+                kt_c2                  9712.1
+                hold                   8875.6
+                csa_reset              1.9505
+                input_flicker          608.36
+                sink_flicker           1397.5
+                load_flicker           47.522
+                ota_flicker            3673.7
             }
         }
         sf_cold {
-            enc_x8_e               4042.8
-            enc_x1_e               19593
+            enc_x8_e               4284.9
+            enc_x1_e               21024
             tau_x1_ns              76.171
             tau_x8_ns              74.451
             x_x1                   2.6257
             x_x8                   2.6863
             ro8_ohm                7567.8
-            gap_pct                -0.12458
+            gap_pct                -2.7504
+            gap_rc_pct             -0.12458
             gm8_ms                 2.6409
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47429
             ota_x1_ohm             22420
             ota_x8_ohm             6704.6
+            tau_branch_x1_ns       64.791
+            tau_branch_x8_ns       69.384
+            gate_x1_ohm            349.49
+            gate_x8_ohm            482.54
+            ota_x1_simulated_ohm   10117
+            ota_x8_simulated_ohm   3793.8
+            csa_rise_ns            17.972
+            gain8_output_ns        5.6759
+            ota_x1_output_ns       5.762
+            ota_x8_output_ns       5.6839
+            t63_x1_ns              91.257
+            t63_x8_ns              101.54
+            collected_x1           0.93067
+            collected_x8           0.91037
             noise_gain8            19.986
             gain8_input_vds_v      0.20475
             gain8_gm_gds           49.885
-            gain_x1_v_pc           0.10168
-            gain_x8_v_pc           0.81242
+            gain_x1_v_pc           0.10201
+            gain_x8_v_pc           0.79367
             peak_x1_ua             31.151
             peak_x8_ua             44.685
             peak_gain8_ua          17.086
@@ -1015,44 +1120,44 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2152.6
-                sink                   1021.9
-                load                   588.32
-                leakage                167.83
-                gain8                  1309.1
-                r1                     580.92
-                ota                    587.49
-                dac                    118.36
-                kt_c2                  432.96
-                hold                   767.72
-                gain8_reset            7.1546
-                csa_reset              2.4159
-                input_flicker          522.75
-                sink_flicker           787.73
-                load_flicker           34.967
-                gain8_cascode          40.911
-                gain8_bias             904.27
-                gain8_flicker          2279
-                gain8_load_flicker     138.32
-                gain8_cascode_flicker  32.37
-                gain8_bias_flicker     393.83
-                ota_flicker            147.02
+                input                  2297.3
+                sink                   1090.6
+                load                   627.87
+                leakage                174.32
+                gain8                  1397.1
+                r1                     619.97
+                ota                    626.98
+                dac                    121.15
+                kt_c2                  443.19
+                hold                   785.86
+                gain8_reset            4.3811
+                csa_reset              1.4794
+                input_flicker          550.52
+                sink_flicker           829.98
+                load_flicker           36.774
+                gain8_cascode          43.661
+                gain8_bias             965.06
+                gain8_flicker          2401.2
+                gain8_load_flicker     145.45
+                gain8_cascode_flicker  34.107
+                gain8_bias_flicker     414.92
+                ota_flicker            154.9
             }
             terms_x1 {
-                input                  2133.1
-                sink                   1012.6
-                load                   582.97
-                leakage                167.77
-                r1                     13943
-                ota                    9314.4
-                dac                    1236
-                kt_c2                  6959.2
-                hold                   6359.9
-                csa_reset              2.8113
-                input_flicker          520.21
-                sink_flicker           783.76
-                load_flicker           34.813
-                ota_flicker            2340.5
+                input                  2338.2
+                sink                   1110
+                load                   639.03
+                leakage                172.83
+                r1                     15284
+                ota                    10210
+                dac                    1231.9
+                kt_c2                  6936.3
+                hold                   6338.9
+                csa_reset              0.88764
+                input_flicker          552.95
+                sink_flicker           834.05
+                load_flicker           36.887
+                ota_flicker            2490.6
             }
         }
     }
@@ -1293,7 +1398,7 @@ faults {
             bit0_cleared_error_pct 0.078604
             r1_doubled_error_pct   -10.375
             gm_quarter_ms          2.7808
-            enc_x8_quarter_e       6716.4
+            enc_x8_quarter_e       6977
             deficit_quarter_pct    0.66762
         }
         ss_hot {
@@ -1302,7 +1407,7 @@ faults {
             bit0_cleared_error_pct 0.0016056
             r1_doubled_error_pct   -20.985
             gm_quarter_ms          2.6096
-            enc_x8_quarter_e       6947.8
+            enc_x8_quarter_e       7350.1
             deficit_quarter_pct    0.63762
         }
         ff_cold {
@@ -1311,7 +1416,7 @@ faults {
             bit0_cleared_error_pct 0.83135
             r1_doubled_error_pct   0.069507
             gm_quarter_ms          2.9877
-            enc_x8_quarter_e       6593.7
+            enc_x8_quarter_e       6777.1
             deficit_quarter_pct    0.71228
         }
         sf_hot {
@@ -1320,7 +1425,7 @@ faults {
             bit0_cleared_error_pct 1.0888
             r1_doubled_error_pct   -12.025
             gm_quarter_ms          2.6303
-            enc_x8_quarter_e       6937.7
+            enc_x8_quarter_e       7235.5
             deficit_quarter_pct    0.78422
         }
         fs_cold {
@@ -1329,7 +1434,7 @@ faults {
             bit0_cleared_error_pct -0.53163
             r1_doubled_error_pct   -7.7969
             gm_quarter_ms          2.9698
-            enc_x8_quarter_e       6644.6
+            enc_x8_quarter_e       6875.7
             deficit_quarter_pct    0.58069
         }
         fs_hot {
@@ -1338,7 +1443,7 @@ faults {
             bit0_cleared_error_pct 1.0889
             r1_doubled_error_pct   -11.017
             gm_quarter_ms          2.5337
-            enc_x8_quarter_e       8134.6
+            enc_x8_quarter_e       8534.5
             deficit_quarter_pct    1.1035
         }
         sf_cold {
@@ -1347,7 +1452,7 @@ faults {
             bit0_cleared_error_pct 1.4654
             r1_doubled_error_pct   -9.16
             gm_quarter_ms          3.0431
-            enc_x8_quarter_e       5663
+            enc_x8_quarter_e       5838.3
             deficit_quarter_pct    0.67583
         }
     }

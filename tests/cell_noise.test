@@ -13,14 +13,16 @@ package require netlist
 file delete -force $scratch
 file mkdir $scratch
 
-# the sizer's x8 terms at tt, with the tau and calibrated Cf they take; the
-# window is the default spec's
+# the sizer's x8 terms at tt, with the branch's RC, the share it collects by
+# the window's end and the calibrated Cf they take; the window is the default
+# spec's
 set sizing [read_file [file join $root sizing channel.tcl]]
 regsub -all -line {^\s*#.*$} $sizing {} sizing
 set chain_tt [dict get $sizing chain predictions tt]
 set terms [dict get $chain_tt terms_x8]
 set window_s 200e-9
-set tau_s [expr {[dict get $chain_tt tau_x8_ns]*1e-9}]
+set tau_s [expr {[dict get $chain_tt tau_branch_x8_ns]*1e-9}]
+set share_scale [expr {(1.0 - exp(-$window_s/$tau_s))/[dict get $chain_tt collected_x8]}]
 set x_tt [format %g [expr {round(2*[dict get $chain_tt x_x8])/2.0}]]
 set csa_tt [dict get $sizing csa predictions tt]
 set cf_pf [dict get $csa_tt cf_cal_x${x_tt}_pf]
@@ -30,12 +32,12 @@ puts [format "cell_noise tests: tau x8 %.1f ns, Cf %.3f pF, gain8 x%d, window %.
     [expr {$tau_s*1e9}] $cf_pf $gain [expr {$window_s*1e9}]]
 
 # ENC of a density that a bench wrote at a branch input, weighted by the
-# window and the branch's tau and referred by Cf over the gain ahead, as the
-# sizer's terms are
+# window and the branch's RC and referred by Cf over the gain ahead and the
+# share collected, as the sizer's terms are
 proc branch_enc {folder group cf_pf gain} {
     set rows [eqn::read_density [file join $folder $group]]
-    dict get [eqn::enc_density $rows [expr {$::tau_s/1e-12}] 1e-12 1e-12 $::window_s \
-        [expr {$cf_pf*1e-12}] $gain] enc_e
+    expr {[dict get [eqn::enc_density $rows [expr {$::tau_s/1e-12}] 1e-12 1e-12 $::window_s \
+        [expr {$cf_pf*1e-12}] $gain] enc_e]*$::share_scale}
 }
 
 # Print each sizer term beside the bench's devices and return the bench's

@@ -53,26 +53,64 @@ test chain-ro8 {Ro8 is the noise gain (Cin + Cfb + Cp)/Cfb over gm8} -body {
     near [dict get $tt ro8_ohm] [expr {[dict get $tt noise_gain8]/$gm8}] 1e-9
 } -result 1
 
-test chain-r1-term {x8 R1 term at ss_hot: (Cf/8q) sqrt(2kT (R1 + Rgate)/(tau (1 - e^-x)))} -body {
+test chain-x8-branch {x8 branch at tt as simulated: (R1x8 + gate + Ro8 + 1.15 Cc/(C2x8 gm1)) C1x8, behind the csa's 1.2 Ct/(Cf GBP), Ro8 0.75 pF and the OTA's share times (C2x8 + 0.26 pF)} -body {
+    set gm1 [dict get $point corners tt gm_ota]
+    set c1 [dict get $point c1x8_f]
+    set c2 [dict get $point c2x8_f]
+    set cc [expr {[lindex [netlist::ota_capacitors [expr {round($c1/0.35e-12)}] [expr {round($c2/0.35e-12)}]] 0]*1e-12}]
+    set ota [expr {1.15*$cc/($c2*$gm1)}]
+    set gate [dict get $point corners tt delayed gate_x8_ohm]
+    set ro8 [dict get $tt ro8_ohm]
+    set p [dict get $csa predictions tt]
+    set rise [expr {1.2*[dict get $tt ct_f]/([dict get $p cf_cal_x2.5_pf]*1e-12*[dict get $p gbp_rad_s])}]
+    set tau [expr {([dict get $point r1x8_ohm] + $gate + $ro8 + $ota)*$c1}]
+    set delays [list $rise [expr {$ro8*0.75e-12}] [expr {$ota*($c2 + 0.26e-12)}]]
+    puts "    tau $tau s behind $delays s, gate switch $gate ohm"
+    list [near [dict get $tt tau_branch_x8_s] $tau 1e-9] \
+        {*}[lmap predicted [dict get $tt delays_x8_s] hand $delays {near $predicted $hand 1e-9}] \
+        [near [dict get $tt collected_x8] [eqn::collected $tau 200e-9 $delays] 1e-12] \
+        [expr {$gate > 300 && $gate < 500}]
+} -result {1 1 1 1 1 1}
+
+test chain-r1-term {x8 R1 term at ss_hot: (Cf/8q) sqrt(2kT (R1 + Rgate) (1 - e^-x)/tau)/collected, with the branch's own RC and gate} -body {
     lassign [sizer::passive_scales $inputs [lindex [dict get $inputs corners] 1] 0] r_scale
     set cf [expr {[dict get [dict get $csa predictions] ss_hot cf_cal_x2.5_pf]*1e-12}]
-    set tau [dict get $ss_hot tau_x8_s]
     set r [expr {[dict get $point r1x8_ohm]*$r_scale + 300}]
     set kt [expr {1.380649e-23*(85 + 273.15)}]
-    set hand [expr {$cf/8*sqrt(2*$kt*$r/($tau*(1 - exp(-200e-9/$tau))))/1.602176634e-19}]
+    set tau [dict get $ss_hot tau_branch_x8_s]
+    set collected [dict get $ss_hot collected_x8]
+    set hand [expr {$cf/8*sqrt(2*$kt*$r*(1 - exp(-200e-9/$tau))/$tau)/$collected/1.602176634e-19}]
     near [dict get $ss_hot terms_x8 r1] $hand 1e-9
 } -result 1
 
-test chain-kt-c2 {kT/C2x8 at ss_hot: sqrt(kT/C2) Cf C2/(8 C1 (1 - e^-x))} -body {
+test chain-kt-c2 {kT/C2x8 at ss_hot: sqrt(kT/C2) Cf C2/(8 C1 collected)} -body {
     lassign [sizer::passive_scales $inputs [lindex [dict get $inputs corners] 1] 0] r_scale c_scale
     set cf [expr {[dict get [dict get $csa predictions] ss_hot cf_cal_x2.5_pf]*1e-12}]
     set c1 [expr {[dict get $point c1x8_f]*$c_scale}]
     set c2 [expr {[dict get $point c2x8_f]*$c_scale}]
-    set tau [dict get $ss_hot tau_x8_s]
+    set collected [dict get $ss_hot collected_x8]
     set kt [expr {1.380649e-23*(85 + 273.15)}]
-    set hand [expr {sqrt($kt/$c2)*$cf*$c2/(8*$c1*(1 - exp(-200e-9/$tau)))/1.602176634e-19}]
-    near [dict get $ss_hot terms_x8 kt_c2] $hand 1e-9
-} -result 1
+    set hand [expr {sqrt($kt/$c2)*$cf*$c2/(8*$c1*$collected)/1.602176634e-19}]
+    list [near [dict get $ss_hot terms_x8 kt_c2] $hand 1e-9] [expr {$collected < 1 - exp(-[dict get $ss_hot x_x8])}]
+} -result {1 1}
+
+test chain-collected-hand {share behind one delay against the closed form of two poles, and behind two against three, both orders} -body {
+    set tb 80e-9
+    set t1 20e-9
+    set t2 7e-9
+    set t 200e-9
+    set two [expr {1 - ($tb*exp(-$t/$tb) - $t1*exp(-$t/$t1))/($tb - $t1)}]
+    set three [expr {1 - $tb**2*exp(-$t/$tb)/(($tb - $t1)*($tb - $t2)) - $t1**2*exp(-$t/$t1)/(($t1 - $tb)*($t1 - $t2))
+        - $t2**2*exp(-$t/$t2)/(($t2 - $tb)*($t2 - $t1))}]
+    # the branch's own term alone, 1 - e^(-t/tb) tb/(tb - t1), is within 1e-4 at 200 ns
+    set dominant [expr {1 - exp(-$t/$tb)*$tb/($tb - $t1)}]
+    puts [format "    one delay: %.6f, closed form %.6f, branch term alone %.6f" [eqn::collected $tb $t $t1] $two $dominant]
+    list [near [eqn::collected $tb $t $t1] $two 1e-12] [near [eqn::collected $tb $t [list $t1 $t2]] $three 1e-12] \
+        [near [eqn::collected $tb $t [list $t2 $t1]] $three 1e-12] [near $dominant $two 1e-4] \
+        [near [eqn::collected $tb $t {}] [expr {1 - exp(-2.5)}] 1e-12] \
+        [near [eqn::collected $tb $t [list $tb]] [expr {1 - exp(-2.5)*(1 + 2.5)}] 1e-4] \
+        [near [eqn::t63 $tb {}] $tb 1e-9] [expr {[eqn::t63 $tb [list $t1]] > $tb}]
+} -result {1 1 1 1 1 1 1 1}
 
 test chain-gain8-flicker {gain8's 1/f at tt: the table's K of 15 x 10/0.5 um at 0.12 mA times ((Cin + Cfb + Cp)/Cin)^2, referred by Cf} -body {
     set table [charz::read_table [file join $root tables noise_nfet_01v8.csv]]
@@ -80,8 +118,9 @@ test chain-gain8-flicker {gain8's 1/f at tt: the table's K of 15 x 10/0.5 um at 
     set cp [dict get [sizer::chain_devices $inputs [lindex [dict get $inputs corners] 0] $gain8_w] cp8]
     set ng [expr {((4e-12 + 0.5e-12 + $cp)/4e-12)**2}]
     set cf [expr {[dict get [dict get $csa predictions] tt cf_cal_x2.5_pf]*1e-12}]
-    set hand [eqn::enc_flicker [list [expr {[dict get $fit k_v2_hz]*$ng}] [dict get $fit slope]] \
-        [expr {1/$cf}] [dict get $tt tau_x8_s] 200e-9]
+    set tau [dict get $tt tau_branch_x8_s]
+    set hand [expr {[eqn::enc_flicker [list [expr {[dict get $fit k_v2_hz]*$ng}] [dict get $fit slope]] \
+        [expr {1/$cf}] $tau 200e-9]*(1 - exp(-200e-9/$tau))/[dict get $tt collected_x8]}]
     list [dict get $fit slope] [near [dict get $tt terms_x8 gain8_flicker] $hand 1e-9]
 } -result {0.84 1}
 
@@ -319,6 +358,42 @@ foreach output {x1 x8} {
     test chain-integrator-$output-gate "$output gate switch's on-resistance at tt within 20 % of the sizer's" -body {
         predicted_or_listed [dict get $figures ron_gate_ohm] [dict get $sizer::chain gate_ohm] \
             sizer:integrator_${output}_gate
+    } -result ok
+}
+
+# the channel's x8 and x1 steps at tt against the time to 63 % and the
+# share at the window's end
+set netlists [file join $scratch cells.spice]
+set channel [open $netlists w]
+foreach cell {csa gain_trim cal_inj gain8 integrator_x1 integrator_x8 ped_trim_x1 ped_trim_x8 bias channel} {
+    puts $channel [read_file [file join $root netlists $cell.spice]]
+}
+close $channel
+set step [run_case x8_tau_step [file join $scratch x8_tau_step] $netlists x8_tau_step_tt.sp]
+
+# A prediction within 5 % of the simulation and not listed, or outside and listed
+proc within_or_listed {simulated predicted key} {
+    set inside [near $predicted $simulated 0.05]
+    set listed [expr {$key in [pending_keys]}]
+    set off [format "%+.1f %%" [expr {100.0*($predicted/$simulated - 1.0)}]]
+    puts "    $key: predicted $predicted against simulated $simulated ($off)"
+    if {$inside != $listed} {
+        return ok
+    }
+    if {$inside} {
+        return "$key is met ($off) but still listed in signoff/pending"
+    }
+    return "the prediction is $off off and $key is not listed in signoff/pending"
+}
+
+foreach output {x8 x1} {
+    test chain-step-$output-t63 "$output output's time to 63 % at tt within 5 % of the transient" -body {
+        within_or_listed [dict get $step ${output}_t63_ns] [dict get $chain_tt t63_${output}_ns] sizer:${output}_t63
+    } -result ok
+
+    test chain-step-$output-collected "$output output's share at 200 ns at tt within 5 % of the transient" -body {
+        within_or_listed [dict get $step ${output}_share_200ns] [dict get $chain_tt collected_$output] \
+            sizer:${output}_collected
     } -result ok
 }
 

@@ -27,6 +27,22 @@ namespace eval eqn {
         flicker_ota_x1 flicker_ota_x8
     }
     variable optional_white_keys {gain8_cascode_v2_hz gain8_bias_v2_hz}
+
+    # a point may carry its branches' parts as simulated, under delayed: the
+    # csa's GBP, each gate switch and each OTA's share. With them each branch
+    # has the delays in series with its RC, and its terms are referred to the
+    # share it collects.
+    variable delayed_keys {csa_gbp_rad_s gate_x1_ohm gate_x8_ohm ota_x1_ohm ota_x8_ohm}
+
+    # Fitted to transient and .ac runs of the present sizes at the five
+    # corners (tests/cases/x8_tau_step_tt.sp, x8_tau_parts_tt.sp), not
+    # derived: the csa's closed-loop rise over Ct/(Cf GBP), the OTA's share
+    # over Cc/(C2 gm1), and the capacitance at gain8's and at each OTA's
+    # output. The tables hold no junction or drain capacitance.
+    variable csa_rise_factor 1.2
+    variable ota_share_factor 1.15
+    variable gain8_output_f 0.75e-12
+    variable ota_output_f 0.26e-12
 }
 
 # ENC of a white density at a branch input (V^2/Hz), through the gated
@@ -93,6 +109,76 @@ proc eqn::ota_miller {gm1_siemens gm2_siemens cc_f c2_f load_f} {
     expr {$cc_f/($c2_f*$gm1_siemens) + $load_f/($c2_f*$gm2_siemens)}
 }
 
+# The OTA's share of a branch as simulated: factor Cc/(C2 gm1). The load
+# adds nothing to the real part of the input impedance.
+proc eqn::ota_miller_share {gm1_siemens cc_f c2_f factor} {
+    positive ota_miller_share gm1 $gm1_siemens Cc $cc_f C2 $c2_f factor $factor
+    expr {$factor*$cc_f/($c2_f*$gm1_siemens)}
+}
+
+# Closed-loop rise of the csa, factor Ct/(Cf GBP)
+proc eqn::csa_rise {ct_f cf_f gbp_rad_s factor} {
+    positive csa_rise Ct $ct_f Cf $cf_f GBP $gbp_rad_s factor $factor
+    expr {$factor*$ct_f/($cf_f*$gbp_rad_s)}
+}
+
+# Step response at t of a branch tau behind delays, each a real pole:
+# 1 - sum over every pole k of tau_k^(n-1) e^(-t/tau_k)/prod (tau_k - tau_j).
+# At the window's end the branch's own term, 1 - e^(-t/tau) prod
+# tau/(tau - tau_i), is nearly all of it. Equal poles are moved apart by a
+# few parts in 10^5, where the sum is still exact to about 10^-9.
+proc eqn::collected {tau_s t_s delays} {
+    positive collected tau $tau_s
+    nonnegative collected t $t_s
+    set poles [list [expr {double($tau_s)}]]
+    foreach delay $delays {
+        nonnegative collected delay $delay
+        if {$delay == 0} {
+            continue
+        }
+        set pole [expr {double($delay)}]
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach other $poles {
+                if {abs($other - $pole) < 1e-5*$other} {
+                    set pole [expr {$other*(1.0 + 3e-5)}]
+                    set moved 1
+                }
+            }
+        }
+        lappend poles $pole
+    }
+    set order [expr {[llength $poles] - 1}]
+    set left 0.0
+    foreach pole $poles {
+        set term [expr {$pole**$order*exp(-$t_s/$pole)}]
+        foreach other $poles {
+            if {$other != $pole} {
+                set term [expr {$term/($pole - $other)}]
+            }
+        }
+        set left [expr {$left + $term}]
+    }
+    expr {1.0 - $left}
+}
+
+# Time a branch behind delays takes to 1 - 1/e of its step, by bisection
+proc eqn::t63 {tau_s delays} {
+    set target [expr {1.0 - exp(-1.0)}]
+    set low 0.0
+    set high [expr {4.0*($tau_s + [tcl::mathop::+ 0.0 {*}$delays])}]
+    foreach step [lrepeat 60 {}] {
+        set middle [expr {($low + $high)/2.0}]
+        if {[collected $tau_s $middle $delays] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high)/2.0}
+}
+
 # Time constant of an integrator branch: R1, the gate switch, the source's
 # output resistance and the OTA's share, all in series with C1
 proc eqn::tau_branch {r1_ohm c1_f gate_ohm source_ohm ota_ohm} {
@@ -157,6 +243,7 @@ proc eqn::check_point {point} {
     variable nonnegative_keys
     variable flicker_keys
     variable optional_white_keys
+    variable delayed_keys
     foreach key [dict keys $point] {
         if {$key in $flicker_keys} {
             set pairs [dict get $point $key]
@@ -169,6 +256,22 @@ proc eqn::check_point {point} {
             }
         } elseif {$key in $optional_white_keys} {
             nonnegative "budget point" $key [dict get $point $key]
+        } elseif {$key eq "delayed"} {
+            set parts [dict get $point delayed]
+            if {[catch {dict size $parts}]} {
+                error "budget point: delayed must be a dict of parts, not '$parts'"
+            }
+            foreach part $delayed_keys {
+                if {![dict exists $parts $part]} {
+                    error "budget point: delayed has no $part"
+                }
+                positive "budget point" "delayed $part" [dict get $parts $part]
+            }
+            foreach part [dict keys $parts] {
+                if {$part ni $delayed_keys} {
+                    error "budget point: unknown part $part under delayed"
+                }
+            }
         } elseif {$key ni $point_keys} {
             error "budget point: unknown key $key"
         }
@@ -187,8 +290,26 @@ proc eqn::check_point {point} {
     }
 }
 
+# Each branch's RC with its parts as simulated and the delays in series with
+# it: the csa's rise on both, gain8's output on x8, and each OTA's output
+proc eqn::branch_delays {parts ct_f cf_f rout_csa_ohm ro8_ohm r1x1_ohm c1x1_f c2x1_f r1x8_ohm c1x8_f c2x8_f} {
+    variable csa_rise_factor
+    variable gain8_output_f
+    variable ota_output_f
+    set rise [csa_rise $ct_f $cf_f [dict get $parts csa_gbp_rad_s] $csa_rise_factor]
+    set ota_x1 [dict get $parts ota_x1_ohm]
+    set ota_x8 [dict get $parts ota_x8_ohm]
+    dict create \
+        x1 [list [tau_branch $r1x1_ohm $c1x1_f [dict get $parts gate_x1_ohm] $rout_csa_ohm $ota_x1] \
+            [list $rise [expr {$ota_x1*($c2x1_f + $ota_output_f)}]]] \
+        x8 [list [tau_branch $r1x8_ohm $c1x8_f [dict get $parts gate_x8_ohm] $ro8_ohm $ota_x8] \
+            [list $rise [expr {$ro8_ohm*$gain8_output_f}] [expr {$ota_x8*($c2x8_f + $ota_output_f)}]]]
+}
+
 # Every term of the ENC budget of both outputs at one point, in electrons,
-# with the time constants and capacitances that they use
+# with the time constants and capacitances that they use. tau_x1_s and
+# tau_x8_s are the RC of the parts the point gives; with delayed parts the
+# terms take each branch's own RC and delays instead.
 proc eqn::budget {point} {
     variable flicker_keys
     variable optional_white_keys
@@ -196,6 +317,7 @@ proc eqn::budget {point} {
     foreach key [concat $flicker_keys $optional_white_keys] {
         set $key ""
     }
+    set delayed ""
     dict with point {}
     set kt [kt $temp_c]
 
@@ -206,6 +328,11 @@ proc eqn::budget {point} {
     set ro8_ohm [ro_closed_loop $gm8_siemens $noise_gain8]
     set tau_x1_s [tau_branch $r1x1_ohm $c1x1_f $gate_ohm $rout_csa_ohm $ota_x1_ohm]
     set tau_x8_s [tau_branch $r1x8_ohm $c1x8_f $gate_ohm $ro8_ohm $ota_x8_ohm]
+    set branches [dict create x1 [list $tau_x1_s {}] x8 [list $tau_x8_s {}]]
+    if {$delayed ne ""} {
+        set branches [branch_delays $delayed $ct_f $cf_f $rout_csa_ohm $ro8_ohm \
+            $r1x1_ohm $c1x1_f $c2x1_f $r1x8_ohm $c1x8_f $c2x8_f]
+    }
 
     # input stage densities at the csa output
     set en2_in [en2_thermal $gm_in_siemens $temp_c]
@@ -218,7 +345,9 @@ proc eqn::budget {point} {
     set csa_step_v [expr {sqrt($kt/$cf_f)}]
 
     foreach output {x1 x8} {
-        set tau [set tau_${output}_s]
+        lassign [dict get $branches $output] tau delays
+        set settled [expr {1.0 - exp(-[window_ratio $tau $window_s])}]
+        set collected [collected $tau $window_s $delays]
         set gain [expr {$output eq "x8" ? $gain8 : 1.0}]
         set charge_gain [expr {$gain/$cf_f}]
         set c1 [set c1${output}_f]
@@ -269,9 +398,21 @@ proc eqn::budget {point} {
         if {[set flicker_ota_$output] ne ""} {
             dict set terms ota_flicker [enc_flicker [set flicker_ota_$output] $charge_gain $tau $window_s]
         }
+
+        # refer every term but the reset steps to the share the branch
+        # collects behind its delays, which 1 - e^-x stands for above
+        dict for {name term} $terms {
+            if {[llength $delays] && $name ni {gain8_reset csa_reset}} {
+                dict set terms $name [expr {$term*$settled/$collected}]
+            }
+        }
         dict set result terms_$output $terms
         dict set result enc_${output}_e [quadrature {*}[dict values $terms]]
-        dict set result x_$output [window_ratio $tau $window_s]
+        dict set result x_$output [window_ratio [set tau_${output}_s] $window_s]
+        dict set result tau_branch_${output}_s $tau
+        dict set result delays_${output}_s $delays
+        dict set result t63_${output}_s [t63 $tau $delays]
+        dict set result collected_$output $collected
     }
     dict set result ct_f $ct_f
     dict set result tau_x1_s $tau_x1_s

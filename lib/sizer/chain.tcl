@@ -201,8 +201,9 @@ proc sizer::ota_devices {inputs corner ibias_ua} {
 }
 
 # The OTA's share of a branch and the capacitance of its held loop, with
-# C1 and C2 at the corner; the template sets its Miller and hold capacitors
-# from C1 and C2 in units
+# C1 and C2 at the corner, and the share as simulated; the template sets its
+# Miller and hold capacitors from C1 and C2 in units. R1 is sized with the
+# first share, so the sizes stay as they were drawn.
 proc sizer::ota_share {ota c1_f c2_f} {
     variable chain
     set unit [expr {[dict get $chain cap_unit_pf]*1e-12*[dict get $ota c_scale]}]
@@ -210,8 +211,37 @@ proc sizer::ota_share {ota c1_f c2_f} {
         cc_pf hold_pf
     set cc [expr {$cc_pf*1e-12*[dict get $ota c_scale]}]
     set share [eqn::ota_miller [dict get $ota gm_ota] [dict get $ota gm_out] $cc $c2_f [dict get $chain load_f]]
+    set simulated [eqn::ota_miller_share [dict get $ota gm_ota] $cc $c2_f $eqn::ota_share_factor]
     # the held loop has both capacitors and a feedback factor near one
-    list $share [expr {$cc + $hold_pf*1e-12*[dict get $ota c_scale]}]
+    list $share [expr {$cc + $hold_pf*1e-12*[dict get $ota c_scale]}] $simulated
+}
+
+# On-resistance of a gate switch at a corner from the tables, VDS 0.2 V over
+# the current of both devices with the channel at ref: the nfet at VGS
+# vdd - ref and the lvt pfet at VSG ref. The tables tie source and bulk, so
+# the weaker device of the two is taken without its body effect.
+proc sizer::gate_switch {inputs corner ref_v} {
+    variable chain
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set nfet_w [dict get $chain gate_w_um]
+    set pfet_w [expr {[dict get $netlist::ota_units gate_p_ratio]*$nfet_w}]
+    set current_ua 0.0
+    foreach {device w_um l_um vgs} [list nfet_01v8 $nfet_w 0.15 [expr {$vdd - $ref_v}] \
+            pfet_01v8_lvt $pfet_w 0.35 $ref_v] {
+        set id_w [charz::lookup [dict get $inputs mos $device] $name $l_um 0.2 vgs_v $vgs id_w_ua_um]
+        set current_ua [expr {$current_ua + $id_w*$w_um}]
+    }
+    expr {0.2/($current_ua*1e-6)}
+}
+
+# Gain of one output with its branch's RC and delays: eqn::gain's with the
+# share collected in place of 1 - e^-x
+proc sizer::delayed_gain {parameters delays} {
+    set tau [dict get $parameters tau_s]
+    set window [dict get $parameters window_s]
+    set settled [expr {1.0 - exp(-$window/$tau)}]
+    expr {[dict get [eqn::gain $parameters] gain_v_per_pc]*[eqn::collected $tau $window $delays]/$settled}
 }
 
 # Whole units of ibias in one OTA, never above its share
@@ -372,8 +402,13 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
         dict set result corners $corner_name ota_current_ma [expr {[ota_current $csa]*(1.0 + $iref_high)*1e3}]
         set worst_current [expr {max($worst_current, $current)}]
         set ota [ota_devices $inputs $corner $ibias_ua]
-        lassign [ota_share $ota [expr {$c1x1*$c_scale}] [expr {$c2x1*$c_scale}]] ota_x1 hold_x1
-        lassign [ota_share $ota [expr {$c1x8*$c_scale}] [expr {$c2x8*$c_scale}]] ota_x8 hold_x8
+        lassign [ota_share $ota [expr {$c1x1*$c_scale}] [expr {$c2x1*$c_scale}]] ota_x1 hold_x1 ota_x1_simulated
+        lassign [ota_share $ota [expr {$c1x8*$c_scale}] [expr {$c2x8*$c_scale}]] ota_x8 hold_x8 ota_x8_simulated
+        set references [dict get $sizer::trim ped_target_v]
+        set delayed [dict create csa_gbp_rad_s [dict get $p gbp_rad_s] \
+            gate_x1_ohm [gate_switch $inputs $corner [dict get $references x1]] \
+            gate_x8_ohm [gate_switch $inputs $corner [dict get $references x8]] \
+            ota_x1_ohm $ota_x1_simulated ota_x8_ohm $ota_x8_simulated]
         set point [dict create temp_c [dict get $corner temp] window_s $window \
             leakage_a [expr {[dict get $spec leakage_na]*1e-9}] reset_lead_s $reset_lead_s \
             cd_f [expr {[dict get $spec cd_pf]*1e-12}] cgs_f [expr {[dict get $p cgs_pf]*1e-12}] \
@@ -404,6 +439,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
         }
         dict set point flicker_ota_x1 $ota_pairs
         dict set point flicker_ota_x8 $ota_pairs
+        dict set point delayed $delayed
         set budget [eqn::budget $point]
         dict set result corners $corner_name budget $budget
         dict set result corners $corner_name gain8_input_vds_v [dict get $gain8_extra input_vds_v]
@@ -427,14 +463,25 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
         dict set result corners $corner_name gm_out [dict get $ota gm_out]
         dict set result corners $corner_name ota_x1_ohm $ota_x1
         dict set result corners $corner_name ota_x8_ohm $ota_x8
+        dict set result corners $corner_name delayed $delayed
         set worst_x8 [expr {max($worst_x8, [dict get $budget enc_x8_e])}]
 
-        # gap of x8 against x1
+        # gap of x8 against x1: with the RC of the sized parts alone, on which
+        # the x8 trim is centred and the spreads are judged, and with each
+        # branch's RC and delays as simulated, which is predicted
         set ng [dict get $budget noise_gain8]
-        foreach real {0 1} {
+        foreach real {0 1 delayed} {
             set tau_x1 [dict get $budget tau_x1_s]
             set tau_x8 [dict get $budget tau_x8_s]
-            if {$real} {
+            set delays_x1 {}
+            set delays_x8 {}
+            if {$real eq "delayed"} {
+                set tau_x1 [dict get $budget tau_branch_x1_s]
+                set tau_x8 [dict get $budget tau_branch_x8_s]
+                set delays_x1 [dict get $budget delays_x1_s]
+                set delays_x8 [dict get $budget delays_x8_s]
+            }
+            if {$real eq "1"} {
                 lassign [passive_scales $inputs $corner 1] real_scale
                 set extra [expr {($real_scale - $r_scale)*1.0}]
                 set tau_x1 [expr {$tau_x1 + $extra*$r1x1*$c1x1*$c_scale}]
@@ -449,18 +496,20 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             set x8 [dict create cf_f 1 gain $gain c1_f $c1x8 c2_f $c2x8 tau_s $tau_x8 \
                 window_s $window a0_integrator $ota_a0 a0_gain8 $gain8_a0 noise_gain8 $ng]
             # the x8 integrator's C1/C2 is 8/G of the x1's, so the gain ahead counts as 8
-            set gap [expr {(1.0 + [eqn::gap $x1 $x8])*$gain/8.0 - 1.0}]
-            if {$real} {
+            set gap [expr {[delayed_gain $x8 $delays_x8]/(8.0*[delayed_gain $x1 $delays_x1]) - 1.0}]
+            if {$real eq "1"} {
                 dict set real_gaps $corner_name $gap
+            } elseif {$real eq "0"} {
+                dict set gaps $corner_name $gap
+                dict set result corners $corner_name gap $gap
             } else {
                 # gains before trim, with the corner's Cf alone
                 set cf_untrimmed [expr {[dict get $p cf_pf]*1e-12}]
                 dict set result corners $corner_name gain_x1_v_pc \
-                    [dict get [eqn::gain [dict replace $x1 cf_f $cf_untrimmed]] gain_v_per_pc]
+                    [delayed_gain [dict replace $x1 cf_f $cf_untrimmed] $delays_x1]
                 dict set result corners $corner_name gain_x8_v_pc \
-                    [dict get [eqn::gain [dict replace $x8 cf_f $cf_untrimmed]] gain_v_per_pc]
-                dict set gaps $corner_name $gap
-                dict set result corners $corner_name gap $gap
+                    [delayed_gain [dict replace $x8 cf_f $cf_untrimmed] $delays_x8]
+                dict set result corners $corner_name gap_delayed $gap
             }
         }
 
@@ -635,10 +684,22 @@ proc sizer::chain_predictions {chain_result} {
             enc_x8_e [dict get $budget enc_x8_e] enc_x1_e [dict get $budget enc_x1_e] \
             tau_x1_ns [expr {[dict get $budget tau_x1_s]*1e9}] tau_x8_ns [expr {[dict get $budget tau_x8_s]*1e9}] \
             x_x1 [dict get $budget x_x1] x_x8 [dict get $budget x_x8] \
-            ro8_ohm [dict get $budget ro8_ohm] gap_pct [expr {100.0*[dict get $figures gap]}] \
+            ro8_ohm [dict get $budget ro8_ohm] gap_pct [expr {100.0*[dict get $figures gap_delayed]}] \
+            gap_rc_pct [expr {100.0*[dict get $figures gap]}] \
             gm8_ms [expr {[dict get $figures gm8]*1e3}] gm_ota_ms [expr {[dict get $figures gm_ota]*1e3}] \
             gm_ota_out_ms [expr {[dict get $figures gm_out]*1e3}] \
             ota_x1_ohm [dict get $figures ota_x1_ohm] ota_x8_ohm [dict get $figures ota_x8_ohm] \
+            tau_branch_x1_ns [expr {[dict get $budget tau_branch_x1_s]*1e9}] \
+            tau_branch_x8_ns [expr {[dict get $budget tau_branch_x8_s]*1e9}] \
+            gate_x1_ohm [dict get $figures delayed gate_x1_ohm] gate_x8_ohm [dict get $figures delayed gate_x8_ohm] \
+            ota_x1_simulated_ohm [dict get $figures delayed ota_x1_ohm] \
+            ota_x8_simulated_ohm [dict get $figures delayed ota_x8_ohm] \
+            csa_rise_ns [expr {[lindex [dict get $budget delays_x8_s] 0]*1e9}] \
+            gain8_output_ns [expr {[lindex [dict get $budget delays_x8_s] 1]*1e9}] \
+            ota_x1_output_ns [expr {[lindex [dict get $budget delays_x1_s] 1]*1e9}] \
+            ota_x8_output_ns [expr {[lindex [dict get $budget delays_x8_s] 2]*1e9}] \
+            t63_x1_ns [expr {[dict get $budget t63_x1_s]*1e9}] t63_x8_ns [expr {[dict get $budget t63_x8_s]*1e9}] \
+            collected_x1 [dict get $budget collected_x1] collected_x8 [dict get $budget collected_x8] \
             noise_gain8 [dict get $budget noise_gain8] \
             gain8_input_vds_v [dict get $figures gain8_input_vds_v] gain8_gm_gds [dict get $figures gain8_gm_gds] \
             gain_x1_v_pc [dict get $figures gain_x1_v_pc] gain_x8_v_pc [dict get $figures gain_x8_v_pc] \
