@@ -357,6 +357,20 @@ test eqn-term-gain8-reset {gain8 reset, unblocked and released 5 tau ahead} -bod
     list [expr {round($open)}] [format %.1f $blocked]
 } -result {5817 39.2}
 
+test eqn-budget-delayed {delayed parts shorten no term's share below 1 - e^-x unless a delay is added, and a garbled or short set fails} -body {
+    set parts {csa_gbp_rad_s 2.5e8 gate_x1_ohm 340 gate_x8_ohm 420 ota_x1_ohm 12000 ota_x8_ohm 4500}
+    set plain [eqn::budget [hand_point]]
+    set delayed [eqn::budget [dict replace [hand_point] delayed $parts]]
+    list [expr {[dict get $delayed collected_x8] < 1 - exp(-[dict get $delayed x_x8])}] \
+        [expr {[dict get $delayed t63_x8_s] > [dict get $delayed tau_branch_x8_s]}] \
+        [expr {[dict get $plain collected_x8] == 1 - exp(-200e-9/[dict get $plain tau_x8_s])}] \
+        [llength [dict get $delayed delays_x8_s]] [llength [dict get $delayed delays_x1_s]] \
+        [failure {eqn::budget [dict replace [hand_point] delayed [dict remove $parts gate_x8_ohm]]}] \
+        [failure {eqn::budget [dict replace [hand_point] delayed [dict replace $parts ota_x1_ohm -1]]}] \
+        [failure {eqn::budget [dict replace [hand_point] delayed {csa_gbp_rad_s}]}] \
+        [failure {eqn::collected 80e-9 200e-9 {20e-9 -1e-9}}]
+} -match glob -result {1 1 1 3 2 {budget point: delayed has no gate_x8_ohm} {*delayed ota_x1_ohm*} {budget point: delayed must be a dict*} {*delay*}}
+
 test eqn-budget-point {the budget sums its terms in quadrature, x8 holding gain8 and its reset} -body {
     set result [eqn::budget [hand_point]]
     set x8 [dict get $result terms_x8]
