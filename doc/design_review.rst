@@ -32,7 +32,10 @@ The runs named here are:
   crossing, and ``tclsh doc/runs/pedestal_spread.tcl``, their pedestals at every corner and in
   a Monte Carlo at tt, both run outside CI;
 - ``tests/trim.test``, ``tests/bias.test`` and ``tests/channel.test``, the trims, the
-  injection, the pedestal DACs, the bias cell and the channel top, sized and simulated at tt.
+  injection, the pedestal DACs, the bias cell and the channel top, sized and simulated at tt;
+- the channel's noise bench ``benches/noise.sp``, which sign-off runs at the five corners,
+  ``tclsh doc/runs/noise_corners.tcl`` at the crossings outside CI, and its tests
+  ``tests/measure.test``, ``tests/noise_bench.test`` and ``tests/cell_noise.test``.
 
 .. list-table::
    :header-rows: 1
@@ -316,8 +319,9 @@ The runs named here are:
      - ``csa_enc`` at every corner. The sizer gives the csa's part at x = 2, 2.5 and 3 at
        every corner with that corner's τ and calibrated Cf (``doc/sizing_corners.png``), and
        sizes the csa for a share of 3,464 e- that leaves 2,000 e- for the rest. Part two
-       trades the chain: the x16 path at x = 2.5 is predicted at 3,040 to 3,908 e- at the five
-       corners and 4,418 e- at the fs, 85 °C crossing, which is listed (*Sizing*).
+       trades the chain: the x16 path at x = 2.5 is predicted at 4,829 to 5,545 e- at the five
+       corners and 6,258 e- at the fs, 85 °C crossing with 1/f and the branch's delays, and
+       the noise bench gives 4,694 to 6,015 e- (row 34), which is listed (*Sizing*).
    * - 27
      - change
      - The x8 branch can't reach its τ with C1x8 = 20 pF, because the closed-loop output
@@ -409,12 +413,20 @@ The runs named here are:
      - S
      - Every noise term held to a .noise run of its cell, 1/f included; the channel's noise
        bench at every corner; the x8 path sized again with the plan's levers.
-     - Not covered yet: the channel noise bench and a test of each cell's predicted noise
-       against its .noise run come with the noise bench issue, and the x8 path's new sizing
-       after it. ``signoff/pending`` says that the sizer's x8 ENC is not held to a simulation
-       (``sizer:enc_x8_model``), and that the kit's res_xhigh_po body is noiseless in .noise
-       unless ``set enable_noisy_r`` is given (``kit:res_xhigh_noise``), which that bench
-       must set.
+     - The noise bench ``benches/noise.sp`` with ``benches/noise_enc.tcl`` runs in ``signoff
+       run`` at the five corners (``enc`` and the stretch rows on the schematic) and at the
+       crossings by ``tclsh doc/runs/noise_corners.tcl``: 4,694 to 6,015 e- at x8 (6,453 at
+       fs, 85 °C), cell by cell in *Sizing*, "The noise bench"; ``tests/measure.test`` holds its
+       weighting to closed forms on a white and a 1/f source, and ``tests/noise_bench.test``
+       its gain to a transient and the sizer's ENC to it (x8 within 20 % everywhere, x1 listed
+       as ``sizer:enc_x1_model``). The sizer carries 1/f from the noise tables and gain8's
+       cascode lines (``eqn-flicker-*``), and ``tests/cell_noise.test`` holds the csa, gain8
+       and the x8 integrator to their own .noise at tt (the integrator listed as
+       ``sizer:integrator_x8_cell_noise``). The branch's delays are in the sizer, held to the
+       step of ``tests/cases/x8_tau_step_tt.sp`` by ``chain-step-x8-t63`` and
+       ``chain-step-x8-collected``. The kit's resistors are noisy in every sign-off run
+       (``[spice] init``, ``kit:res_xhigh_noise``). The x8 path is not sized again yet
+       (``channel:spec:enc/schematic``).
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

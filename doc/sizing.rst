@@ -282,53 +282,53 @@ leakage), at nominal ``iref`` unless named. ``enc_bench_e`` is the case of the c
      - 167.8
      - 167.7
    * - ``enc_csa_e``
-     - 2878
-     - 2987
-     - 2815
-     - 3101
-     - 2710
-     - 3600
-     - 2344
+     - 3088
+     - 3165
+     - 3062
+     - 3272
+     - 2971
+     - 3864
+     - 2516
    * - ``enc_csa_iref_low_e``
-     - 2922
-     - 3031
-     - 2859
-     - 3147
-     - 2751
-     - 3654
-     - 2380
+     - 3136
+     - 3212
+     - 3111
+     - 3320
+     - 3016
+     - 3922
+     - 2555
    * - ``enc_csa_x2_e``
-     - 2668
-     - 2786
-     - 2592
-     - 2874
-     - 2511
-     - 3336
-     - 2173
-   * - ``enc_csa_x2.5_e``
      - 2878
-     - 2987
-     - 2815
-     - 3101
-     - 2710
-     - 3600
-     - 2344
-   * - ``enc_csa_x3_e``
-     - 3085
-     - 3186
-     - 3032
-     - 3324
-     - 2906
-     - 3861
-     - 2512
-   * - ``enc_bench_e``
+     - 2964
+     - 2839
      - 3044
-     - 3522
-     - 2621
-     - 3309
-     - 2802
-     - 3725
-     - 2499
+     - 2771
+     - 3599
+     - 2345
+   * - ``enc_csa_x2.5_e``
+     - 3088
+     - 3165
+     - 3062
+     - 3272
+     - 2971
+     - 3864
+     - 2516
+   * - ``enc_csa_x3_e``
+     - 3296
+     - 3366
+     - 3280
+     - 3496
+     - 3168
+     - 4126
+     - 2686
+   * - ``enc_bench_e``
+     - 3253
+     - 3704
+     - 2861
+     - 3480
+     - 3059
+     - 3986
+     - 2671
    * - ``g0``
      - 3082
      - 2911
@@ -415,9 +415,9 @@ leakage), at nominal ``iref`` unless named. ``enc_bench_e`` is the case of the c
    ENC of the csa at every corner and crossing, with that corner's τ and the Cf that
    calibration picks there, at x = 2, 2.5 and 3 (``bookend size -plots doc``).
 
-At x = 2.5 the csa takes 2,710 to 3,101 e- at the five corners (3,600 e- at the fs, 85 °C
-crossing), which leaves at least √(4,000² - 3,101²) = 2,530 e- at sf_hot for everything after
-it. At x = 2 the csa's part falls by about 7 %, and at x = 3 it rises by about 7 %.
+At x = 2.5 the csa takes 2,971 to 3,272 e- at the five corners with its 1/f (3,864 e- at the
+fs, 85 °C crossing), which leaves at least √(4,000² - 3,272²) = 2,301 e- at sf_hot for
+everything after it. At x = 2 the csa's part falls by about 7 %, and at x = 3 it rises by about 7 %.
 
 Predictions against simulation
 ------------------------------
@@ -806,9 +806,9 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
      - fs_hot
      - fs_hot
    * - ``worst_enc_x8_e``
-     - 4865
-     - 5924
-     - 4418
+     - 6829
+     - 8684
+     - 6258
    * - ``deficit_pct``
      - 0.3062
      - 0.291
@@ -842,53 +842,95 @@ doc/runs/chain_table.tcl sizing/channel.tcl candidates``.
      - 1.066
      - 0.9927
    * - ENC ``input`` at the worst corner
-     - 2929
-     - 3869
-     - 2947
+     - 3298
+     - 4668
+     - 3257
    * - ENC ``sink`` at the worst corner
-     - 1673
-     - 2210
-     - 1683
+     - 1884
+     - 2667
+     - 1860
    * - ENC ``load`` at the worst corner
-     - 799.5
-     - 1056
-     - 804.3
+     - 900
+     - 1274
+     - 888.8
    * - ENC ``leakage`` at the worst corner
-     - 167.8
-     - 172.6
-     - 167.8
+     - 176.6
+     - 179.4
+     - 179.9
    * - ENC ``gain8`` at the worst corner
-     - 2146
-     - 2412
-     - 2052
+     - 2416
+     - 2911
+     - 2268
    * - ENC ``r1`` at the worst corner
-     - 1094
-     - 234
-     - 723.7
+     - 1232
+     - 282.4
+     - 799.7
    * - ENC ``ota`` at the worst corner
-     - 2009
-     - 2611
-     - 1010
+     - 2262
+     - 3151
+     - 1117
    * - ENC ``dac`` at the worst corner
-     - 197
-     - 175.3
-     - 188
+     - 199.2
+     - 174.7
+     - 198.1
    * - ENC ``kt_c2`` at the worst corner
-     - 704.7
-     - 627.2
-     - 607.8
+     - 712.9
+     - 625
+     - 640.3
    * - ENC ``hold`` at the worst corner
-     - 1116
-     - 992.8
-     - 1078
+     - 1128
+     - 989.4
+     - 1135
    * - ENC ``gain8_reset`` at the worst corner
-     - 27.32
-     - 0.1252
-     - 24.2
+     - 9.184
+     - 0.0008464
+     - 15.18
    * - ENC ``csa_reset`` at the worst corner
-     - 8.903
-     - 0.04122
-     - 8.114
+     - 2.993
+     - 0.0002788
+     - 5.091
+   * - ENC ``input_flicker`` at the worst corner
+     - 603.8
+     - 706.4
+     - 605.3
+   * - ENC ``sink_flicker`` at the worst corner
+     - 1386
+     - 1632
+     - 1389
+   * - ENC ``load_flicker`` at the worst corner
+     - 47.22
+     - 54.31
+     - 47.41
+   * - ENC ``gain8_cascode`` at the worst corner
+     - 76.92
+     - 107.2
+     - 72.21
+   * - ENC ``gain8_bias`` at the worst corner
+     - 1788
+     - 2491
+     - 1678
+   * - ENC ``gain8_flicker`` at the worst corner
+     - 3315
+     - 3843
+     - 3158
+   * - ENC ``gain8_load_flicker`` at the worst corner
+     - 225.7
+     - 255.1
+     - 215.4
+   * - ENC ``gain8_cascode_flicker`` at the worst corner
+     - 46.96
+     - 54.43
+     - 44.73
+   * - ENC ``gain8_bias_flicker`` at the worst corner
+     - 588
+     - 680.4
+     - 560.1
+   * - ENC ``ota_flicker`` at the worst corner
+     - 455.6
+     - 528
+     - 228.2
+
+(b) fails: the channel draws 1.066 mA with iref 3 % high, above 1 mA.
 
 (b) fails: the channel draws 1.066 mA with iref 3 % high, above 1 mA.
 
@@ -909,8 +951,9 @@ a gain of 16 ahead, so the terms after gain8 are divided by 16, and its gap spre
 
 The x1 branch is set by the deficit. Its term Ct e^-x/(Cf gm R) wants the branch's resistance
 high, so C1x1 is the least the grid and the template allow (3 units, 1.05 pF, with R1x1 of
-50 kΩ). The x1 output's own ENC is then 20,200 to 26,200 e- at the five corners, mostly R1, the OTA and the hold,
-which only the x1 stretch row asks about.
+50 kΩ). The x1 output's own ENC is then predicted at 22,100 to 29,000 e- at the five corners, mostly
+R1, the OTA and the hold, which only the x1 stretch row asks about; the noise bench gives
+28,800 to 40,500 e- (``sizer:enc_x1_model``).
 
 The ENC budget
 ~~~~~~~~~~~~~~
@@ -928,79 +971,135 @@ budget ss_hot fs_hot``):
      - x8 fs_hot
      - x1 fs_hot
    * - ``input``
-     - 2646
-     - 2649
-     - 2947
-     - 2983
+     - 2952
+     - 2974
+     - 3257
+     - 3362
    * - ``sink``
-     - 1333
-     - 1334
-     - 1683
-     - 1704
+     - 1487
+     - 1498
+     - 1860
+     - 1920
    * - ``load``
-     - 702.8
-     - 703.6
-     - 804.3
-     - 814
+     - 783.9
+     - 789.8
+     - 888.8
+     - 917.4
    * - ``leakage``
-     - 168.8
-     - 168.8
-     - 167.8
-     - 167.7
+     - 183.7
+     - 178.6
+     - 179.9
+     - 175.8
    * - ``gain8``
-     - 1787
+     - 1993
      - 
-     - 2052
+     - 2268
      - 
    * - ``r1``
-     - 730.3
-     - 1.771e+04
-     - 723.7
-     - 1.772e+04
+     - 814.6
+     - 1.988e+04
+     - 799.7
+     - 1.997e+04
    * - ``ota``
-     - 878.5
-     - 1.407e+04
-     - 1010
-     - 1.636e+04
+     - 979.9
+     - 1.58e+04
+     - 1117
+     - 1.844e+04
    * - ``dac``
-     - 180.9
-     - 1802
-     - 188
-     - 1880
+     - 193.7
+     - 1836
+     - 198.1
+     - 1892
    * - ``kt_c2``
-     - 588.7
-     - 9408
-     - 607.8
-     - 9648
+     - 630.4
+     - 9586
+     - 640.3
+     - 9712
    * - ``hold``
-     - 1044
-     - 8598
-     - 1078
-     - 8818
+     - 1118
+     - 8760
+     - 1135
+     - 8876
    * - ``gain8_reset``
-     - 54.78
+     - 39.93
      - 
-     - 24.2
+     - 15.18
      - 
    * - ``csa_reset``
-     - 19.12
-     - 18.78
-     - 8.114
-     - 6.718
+     - 13.94
+     - 8.445
+     - 5.091
+     - 1.95
+   * - ``input_flicker``
+     - 597.1
+     - 592
+     - 605.3
+     - 608.4
+   * - ``sink_flicker``
+     - 1015
+     - 1007
+     - 1389
+     - 1398
+   * - ``load_flicker``
+     - 43.29
+     - 42.84
+     - 47.41
+     - 47.52
+   * - ``gain8_cascode``
+     - 62.51
+     - 
+     - 72.21
+     - 
+   * - ``gain8_bias``
+     - 1448
+     - 
+     - 1678
+     - 
+   * - ``gain8_flicker``
+     - 2841
+     - 
+     - 3158
+     - 
+   * - ``gain8_load_flicker``
+     - 195.3
+     - 
+     - 215.4
+     - 
+   * - ``gain8_cascode_flicker``
+     - 39.74
+     - 
+     - 44.73
+     - 
+   * - ``gain8_bias_flicker``
+     - 498.4
+     - 
+     - 560.1
+     - 
+   * - ``ota_flicker``
+     - 206.1
+     - 3271
+     - 228.2
+     - 3674
    * - total
-     - 3908
-     - 2.621e+04
-     - 4418
-     - 2.772e+04
+     - 5545
+     - 2.899e+04
+     - 6258
+     - 3.078e+04
 
-At the five corners ENC x8 is predicted at 3,040 to 3,908 e-, within the 4,000 e- row. At the
-fs, 85 °C crossing it is 4,418 e-, since the csa alone takes 3,600 e- there; that is listed
-(``sizer:x8_fs_hot``). The csa and gain8 are 3,540 e- of the 3,908 e- at ss_hot, and the held
-output's noise is the largest of the rest. Ct holds Cinj (2.1 pF) beside Cd, Cgs and Cf, and
-the DAC term is the string behind its filter (*Trims, injection and pedestal* below). This
-noise model leaves out 1/f and the bias lines, and a .noise run of the csa and gain8 puts the
-channel about 1.5 times above it (design review row 34), so these figures are not held to a
-simulation yet (``sizer:enc_x8_model``).
+At the five corners ENC x8 is predicted at 4,829 to 5,545 e- (5,121 e- at tt), above the
+4,000 e- row, and at 6,258 e- at the fs, 85 °C crossing (``sizer:x8_fs_hot``). The model
+carries 1/f of every device it sizes: the csa's input, sink and load, gain8's input, load and
+both cascodes, and each OTA's input pair, for which nfet_01v8 stands in because the tables hold
+no native device. gain8's two cascode gate lines are bare diodes, so their own noise enters
+through the gds of the device below each cascode; the csa's lines and gain8's load gate are
+filtered far below the band and have no term. Every term is referred to the share that the
+branch collects by the window's end, with its delays (*Where the x8 branch's time goes*
+below). Ct holds Cinj (2.1 pF) beside Cd, Cgs and Cf, and the DAC term is the string behind
+its filter (*Trims, injection and pedestal* below). ``tests/cell_noise.test`` holds each cell
+to its own .noise at tt: the csa 5.5 % above it, gain8 8.5 % below, and the x8 integrator
+22 % below, which is listed (``sizer:integrator_x8_cell_noise``). The channel's noise bench
+(*The noise bench* below) puts the x8 ENC 3 % below to 9 % above these predictions at every
+corner and crossing.
 
 Predictions at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1021,21 +1120,21 @@ are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bia
      - fs_hot
      - sf_cold
    * - ``enc_x8_e``
-     - 3646
-     - 3908
-     - 3426
-     - 3849
-     - 3491
-     - 4418
-     - 3040
+     - 5121
+     - 5545
+     - 4829
+     - 5227
+     - 5134
+     - 6258
+     - 4285
    * - ``enc_x1_e``
-     - 2.309e+04
-     - 2.621e+04
-     - 2.016e+04
-     - 2.367e+04
-     - 2.262e+04
-     - 2.772e+04
-     - 1.943e+04
+     - 2.527e+04
+     - 2.899e+04
+     - 2.213e+04
+     - 2.61e+04
+     - 2.46e+04
+     - 3.078e+04
+     - 2.102e+04
    * - ``tau_x1_ns``
      - 80.01
      - 101.5
@@ -1061,29 +1160,29 @@ are with ``iref`` 3 % high; ``chain_current_ma`` is gain8, both OTAs and the bia
      - 2.321
      - 2.686
    * - ``gap_pct``
-     - -0.567
-     - -0.6748
-     - -0.602
-     - -0.2811
-     - -0.936
-     - -1.34
-     - -0.1246
+     - -3.925
+     - -5.493
+     - -2.627
+     - -4.246
+     - -3.762
+     - -5.732
+     - -2.75
    * - ``gain_x1_v_pc``
-     - 0.08899
-     - 0.07435
-     - 0.1053
-     - 0.09959
-     - 0.08038
-     - 0.07854
-     - 0.1017
+     - 0.08896
+     - 0.07297
+     - 0.106
+     - 0.09966
+     - 0.08036
+     - 0.07802
+     - 0.102
    * - ``gain_x8_v_pc``
-     - 0.7078
-     - 0.5908
-     - 0.8372
-     - 0.7945
-     - 0.637
-     - 0.6199
-     - 0.8124
+     - 0.6837
+     - 0.5517
+     - 0.8256
+     - 0.7634
+     - 0.6187
+     - 0.5884
+     - 0.7937
    * - ``gm8_ms``
      - 2.378
      - 2.087
@@ -1628,9 +1727,10 @@ from the tables, so the sizer's DAC term errs high.
 The kit's res_xhigh_po body is a behavioural resistor, which ngspice's .noise leaves noiseless
 unless ``set enable_noisy_r`` is given before the deck is read: a 0.35 × 35 µm unit then shows
 65.4 nV/√Hz, 4kTR of its 257.9 kΩ, and 2.2 nV/√Hz without it. The DAC's noise test sets it.
-The same holds for R1 of both integrators and the bias filters, so a .noise bench of the
-channel must set it too (``kit:res_xhigh_noise``). With it set, the transient of gain8's bench
-stopped at its first time step, so the tests set it only for .noise.
+The same holds for R1 of both integrators and the bias filters, so sign-off sets it for every
+run (``[spice] init`` in ``signoff/channel.toml``) and the noise bench counts them
+(``kit:res_xhigh_noise``). With it set, the transient of gain8's bench in the tests stopped at
+its first time step, so the tests set it only for .noise.
 
 The bias and the channel's current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1784,13 +1884,13 @@ is taken from the tables, and ENC and the deficit are scaled by gm/gm(I/4), whic
      - 2.534
      - 3.043
    * - ``enc_x8_quarter_e``
-     - 5727
-     - 6000
-     - 5553
-     - 6107
-     - 5440
-     - 6982
-     - 4784
+     - 6977
+     - 7350
+     - 6777
+     - 7236
+     - 6876
+     - 8534
+     - 5838
    * - ``deficit_quarter_pct``
      - 0.6676
      - 0.6376
@@ -1803,6 +1903,483 @@ is taken from the tables, and ENC and the deficit are scaled by gm/gm(I/4), whic
 R1x1 doubled leaves -7.8 to -21 % at every corner but ff_cold, far past the trimmed gain's
 1 %. Bit 0 cleared is caught only where the code is odd. That is sf_hot among the five corners,
 with 1.09 % against 1 %, so the catch is narrow. A quarter of the input current raises ENC x8
-to 5,400 to 6,100 e- at the five corners. The deficit comes to 0.58 to 0.78 %, under the
+to 6,777 to 7,350 e- at the five corners. The deficit comes to 0.58 to 0.78 %, under the
 1.0 % row, so that fault may go uncaught. Both narrow cases are listed with their faults in
 ``signoff/pending``.
+
+The noise bench
+---------------
+
+``benches/noise.sp`` measures the channel's ENC on the schematic, and ``signoff run`` runs it
+at the five corners of the specification (the rows ``enc``, ``enc_stretch``, ``enc_x1`` and
+``two_gain_range``). Run it yourself at one corner with::
+
+    signoff sim signoff/channel.toml noise --schematic --corner tt
+
+and at the crossings, or at any named corner, with ``tclsh doc/runs/noise_corners.tcl -corners
+"fs_hot sf_cold"`` (about a minute a corner, one ngspice job at a time), which writes
+``doc/runs/noise_corners.csv``. The tables below come from ``tclsh doc/runs/noise_corners.tcl
+-corners "tt ss_hot ff_cold sf_hot fs_cold fs_hot sf_cold"`` and ``tclsh
+doc/runs/noise_table.tcl x8`` (and ``x1``); at tt the script and ``signoff sim`` agree to the
+electron.
+
+How it measures
+~~~~~~~~~~~~~~~
+
+The deck holds the channel as it is during the window: both resets open, the gate closed,
+``iref`` 3 % low (least gm), Cd = 100 pF on ``in``, 2 pF on each output, common gain code 6,
+x8 code 8 and both pedestal codes 16. Noiseless resistors of 1 GΩ (csa, gain8) and 100 MΩ
+(integrators) across each reset give the operating point; their poles lie under 2 kHz. The
+deck writes the .ac transimpedance and ngspice's per-device .noise densities from 100 Hz to
+1 GHz, 50 points a decade, and ``benches/noise_enc.tcl`` (``lib/measure``) turns them into
+figures:
+
+- each output is read across its C2 (``v(out) - v(inv)``): that charge is what the hold
+  keeps, while the OTA's own noise on ``inv`` during the window is not held;
+- the output's noise is weighted by the window alone, 4 sin²(π f Δt) with Δt = 200 ns, and
+  integrated with the density linear between points; the part above 1 GHz follows the last
+  decade's slope and must be under 1 %;
+- the charge gain at the window's end is h(Δt) = -4 ∫ Im H(f) sin(2π f Δt) df from the same
+  .ac, so the signal carries the branch's real delays; the same integral at 10 to 1,000 ns
+  gives the time to 63 % and the share collected by the window's end;
+- each device's weighted power is summed by cell (the instance under ``xdut``), and the cells
+  must add up to the total within 1 %; the three largest devices are printed with their 1/f
+  and channel (or thermal) parts;
+- the terms that .noise can't show, kT/C2, gain8's and the csa's reset steps and the held
+  output's noise, come from the sizer's budget (lib/eqn) at the corner, referred by the
+  bench's gain, and are printed apart; ``enc_x8_e`` and ``enc_x1_e`` add them in quadrature;
+- ``range`` is the x1 full scale, 10 pC, over ``enc_x8_e``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``enc_x8_e``, ``enc_x1_e``
+     - ENC at each output, .noise and the reset and hold terms
+   * - ``enc_x8_noise_e``
+     - the .noise part alone
+   * - ``enc_x8_CELL_e``
+     - one cell's share: ``csa``, ``gain8``, ``int_x1``, ``int_x8``, ``bias``, ``ped_x1``,
+       ``ped_x8``, ``gain_trim``, ``cal_inj``
+   * - ``enc_x8_top1_e`` .. ``top3``, ``_flicker_e``, ``_channel_e``
+     - the three largest devices, named in the log, and their parts
+   * - ``enc_x8_kt_c2_e``, ``_gain8_reset_e``, ``_csa_reset_e``, ``_hold_e``
+     - the sizer's terms referred by the bench's gain
+   * - ``gain_x8_v_pc``, ``collected_x8_pct``, ``t63_x8_ns``
+     - charge gain at the window's end, its share of the full gain, time to 63 %
+   * - ``dc_path_*_mv``
+     - offset across each dc path (3.6 mV at most)
+   * - ``range``
+     - 10 pC over ``enc_x8_e``
+
+``tests/measure.test`` holds the weighting to closed forms through an ideal chain: a white
+source gives en·Cf/(q √(2τ(1 - e^-x))) and a 1/f source √(2K F(x)), with F(x) = γ + ln x -
+(e^-x Ei(x) + e^x Ei(-x))/2, each within 0.02 %; it also fails garbled, short, gapped and
+headless tables, a sweep that stops before the noise falls, and devices that don't add up.
+``tests/noise_bench.test`` holds the gain from the .ac's sine integral to a transient of the
+same circuit with 0.1 pC: within 0.2 % at both outputs, and the time to 63 % within 0.7 %.
+
+Results
+~~~~~~~
+
+The x8 output, each cell on the bench beside the sizer's terms for it (the sizer has none for
+the bias cell, the gain trim and the injection); "reset and hold" are the sizer's terms as the
+bench refers them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - e- at x8
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - sf_cold
+   * - csa, bench
+     - 3137
+     - 3433
+     - 2941
+     - 3360
+     - 2984
+     - 3903
+     - 2568
+   * - csa, sizer
+     - 3389
+     - 3600
+     - 3260
+     - 3606
+     - 3228
+     - 4146
+     - 2808
+   * - gain8, bench
+     - 3682
+     - 4314
+     - 3256
+     - 3687
+     - 3757
+     - 4499
+     - 3096
+   * - gain8, sizer
+     - 3511
+     - 3799
+     - 3307
+     - 3425
+     - 3699
+     - 4278
+     - 2974
+   * - int_x8, bench
+     - 1600
+     - 1976
+     - 1340
+     - 1761
+     - 1480
+     - 2039
+     - 1301
+   * - int_x8, sizer
+     - 1107
+     - 1291
+     - 953
+     - 1150
+     - 1072
+     - 1392
+     - 895
+   * - ped_x8, bench
+     - 18
+     - 22
+     - 16
+     - 17
+     - 20
+     - 25
+     - 14
+   * - ped_x8, sizer
+     - 152
+     - 194
+     - 120
+     - 148
+     - 156
+     - 198
+     - 121
+   * - int_x1, bench
+     - 145
+     - 167
+     - 129
+     - 155
+     - 138
+     - 204
+     - 107
+   * - int_x1, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - bias, bench
+     - 118
+     - 121
+     - 116
+     - 111
+     - 128
+     - 143
+     - 90
+   * - bias, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - gain_trim, bench
+     - 91
+     - 117
+     - 70
+     - 103
+     - 80
+     - 89
+     - 335
+   * - gain_trim, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - cal_inj, bench
+     - 51
+     - 70
+     - 36
+     - 53
+     - 49
+     - 70
+     - 39
+   * - cal_inj, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - .noise, bench
+     - 5100
+     - 5863
+     - 4592
+     - 5296
+     - 5026
+     - 6302
+     - 4244
+   * - reset and hold (sizer)
+     - 1138
+     - 1346
+     - 972
+     - 1180
+     - 1104
+     - 1386
+     - 954
+   * - total, bench
+     - 5225
+     - 6015
+     - 4694
+     - 5426
+     - 5146
+     - 6453
+     - 4350
+   * - total, sizer
+     - 5121
+     - 5545
+     - 4829
+     - 5227
+     - 5134
+     - 6258
+     - 4285
+   * - sizer over bench
+     - -2%
+     - -8%
+     - +3%
+     - -4%
+     - -0%
+     - -3%
+     - -2%
+
+The x1 output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - e- at x1
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - sf_cold
+   * - csa, bench
+     - 3291
+     - 3558
+     - 3137
+     - 3547
+     - 3128
+     - 4117
+     - 2693
+   * - csa, sizer
+     - 3465
+     - 3621
+     - 3392
+     - 3675
+     - 3320
+     - 4264
+     - 2853
+   * - int_x1, bench
+     - 31343
+     - 37912
+     - 26691
+     - 33613
+     - 29624
+     - 39534
+     - 25909
+   * - int_x1, sizer
+     - 22397
+     - 25604
+     - 19640
+     - 23125
+     - 21834
+     - 27431
+     - 18549
+   * - ped_x1, bench
+     - 464
+     - 547
+     - 404
+     - 446
+     - 492
+     - 631
+     - 392
+   * - ped_x1, sizer
+     - 1474
+     - 1836
+     - 1193
+     - 1450
+     - 1505
+     - 1892
+     - 1232
+   * - gain8, bench
+     - 121
+     - 143
+     - 107
+     - 121
+     - 122
+     - 177
+     - 95
+   * - gain8, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - bias, bench
+     - 1034
+     - 1287
+     - 870
+     - 1196
+     - 897
+     - 1171
+     - 914
+   * - bias, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - gain_trim, bench
+     - 96
+     - 122
+     - 76
+     - 110
+     - 84
+     - 95
+     - 350
+   * - gain_trim, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - cal_inj, bench
+     - 54
+     - 73
+     - 39
+     - 56
+     - 52
+     - 75
+     - 41
+   * - cal_inj, sizer
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - .noise, bench
+     - 31598
+     - 38168
+     - 26953
+     - 33886
+     - 29866
+     - 39836
+     - 26137
+   * - reset and hold (sizer)
+     - 11798
+     - 13689
+     - 10225
+     - 12113
+     - 11508
+     - 14080
+     - 10006
+   * - total, bench
+     - 33728
+     - 40549
+     - 28827
+     - 35986
+     - 32006
+     - 42251
+     - 27987
+   * - total, sizer
+     - 25269
+     - 28994
+     - 22127
+     - 26101
+     - 24604
+     - 30779
+     - 21024
+   * - sizer over bench
+     - -25%
+     - -28%
+     - -23%
+     - -27%
+     - -23%
+     - -27%
+     - -25%
+
+What lowers it
+~~~~~~~~~~~~~~
+
+At every corner the three largest devices at x8 are gain8's input ``xgain8.xmin`` (2,786 to
+4,033 e-, 1/f and channel noise about equal: 2,496 and 2,180 e- at tt), the csa's input
+``xcsa.xmin`` (2,039 to 3,020 e-, nearly all channel noise) and, third, gain8's load
+``xgain8.xmpl`` or the csa's sink ``xcsa.xmns`` (950 to 1,580 e-). What lowers each, with its
+cost, is the plan's levers table (architecture, section 2); the next issue sizes the x8 path
+again with them:
+
+- gain8's input of larger gate area (its 1/f goes as 1/(W L)), at the price of its Cgs in
+  gain8's noise gain; more of the current into gain8 for its channel noise, within the 1.0 mA
+  row, which has about 7 µA left;
+- a quieter gain8 load and its cascode lines filtered far below the band;
+- Cf × k with G and C1x1/C2x1 falling by k, which lowers the csa's and gain8's terms together
+  but needs the room of an output-plate reset;
+- the x8 integrator (1,300 to 2,040 e- over the corners and crossings), whose input pair's channel noise is the largest
+  of its part: more gm in the pair, or a larger C1x8 and C2x8.
+
+The x1 output misses the 4,000 e- stretch row by far (28,000 to 42,300 e-) because its
+integrator's OTA and R1 meet a C1x1 of 1.05 pF, which the deficit row keeps small. The
+two-gain range, 10 pC over the x8 ENC, is 9,700 to 14,300 against 32,000.
+
+Where the x8 branch's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The branch collects 63 % of a test charge after 105 ns at tt and 131 ns at ss_hot on the
+bench (``t63_x8_ns``), not after its RC of 80 and 102 ns. A step study of the branch
+(``tests/cases/x8_tau_step_tt.sp`` and ``x8_tau_parts_tt.sp`` at the five corners) found the
+rest in series with the RC: the csa's own rise into Cd (21.7 ns at tt), gain8's output pole
+(5.9 ns) and the OTA's output lag behind the charge it collects (7.5 ns), while the OTA's
+share of the RC is 1.15 Cc/(C2 gm1) with no load term (4.5 kΩ, not the 7.4 kΩ the sizer took).
+The sizer now adds these delays (``eqn::branch_delays``, *Equations*) and refers every term
+to the share collected by the window's end (``collected_x8``: 0.887 at tt against
+1 - e^-2.5 = 0.918); ``tests/chain.test`` holds its t63 and share at tt to the step's within
+2.4 % and 0.3 %. The four constants are fitted to runs of the present sizes and are listed
+(``sizer:delay_fit``), and the x8 trim, centred on the RC's gap alone, does not cover the gap
+that the delays open (``sizer:x8_trim_gap``).
+
+What the bench leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The common gain code is 6 at every corner, because a deck can't tell ss_hot from sf_hot;
+  calibration picks 0 to 11 (``bench:noise_fixed_code``).
+- The dc paths are tied to inner nets by their schematic names, which a flat extracted
+  netlist does not keep (``bench:noise_dc_paths``).
+- The inv node's own capacitance passes a share Cp/C2 of the OTA's noise on inv into the hold,
+  which reading across C2 leaves out (``bench:noise_inv_charge``).
+- The reset and hold terms are the sizer's, not simulated; the hold's excess factor comes from
+  runs outside the repository (``sizer:ota_noise``).

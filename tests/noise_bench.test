@@ -67,4 +67,41 @@ test noise-bench-post-fails {the bench's figure script fails without its corner,
     list $no_corner [string match *SIGNOFF_CORNER* $message_corner] $no_tables [string match {*no such gain table*} $message_tables]
 } -result {1 1 1 1}
 
+# the bench at every corner and crossing, run outside CI by doc/runs/noise_corners.tcl
+proc bench_corners {} {
+    set lines [lsearch -all -inline -not -regexp [split [read_file [file join $::root doc runs noise_corners.csv]] \n] {^\s*(#.*)?$}]
+    set header [split [lindex $lines 0] ,]
+    set corners {}
+    foreach line [lrange $lines 1 end] {
+        set row {}
+        foreach name $header value [split $line ,] {
+            dict set row $name $value
+        }
+        dict set corners [dict get $row corner] $row
+    }
+    return $corners
+}
+
+test noise-bench-sizer {the sizer's ENC at each output within 20 % of the bench at every corner and crossing, or listed} -body {
+    set sizing [read_file [file join $root sizing channel.tcl]]
+    regsub -all -line {^\s*#.*$} $sizing {} sizing
+    set corners [bench_corners]
+    set results {}
+    foreach output {x8 x1} {
+        set inside 1
+        set worst 0.0
+        dict for {name row} $corners {
+            set bench [dict get $row enc_${output}_e]
+            set predicted [dict get $sizing chain predictions $name enc_${output}_e]
+            set off [expr {double($predicted)/$bench - 1.0}]
+            puts [format "    %s %s: sizer %.0f against bench %.0f e- (%+.1f %%)" $output $name $predicted $bench [expr {100*$off}]]
+            if {abs($off) > 0.20} {
+                set inside 0
+            }
+        }
+        lappend results [met_or_listed $inside sizer:enc_${output}_model "the sizer's $output ENC is more than 20 % off the bench"]
+    }
+    list [llength [dict keys $corners]] {*}$results
+} -result {7 ok ok}
+
 cleanupTests
