@@ -1920,8 +1920,8 @@ and at the crossings, or at any named corner, with ``tclsh doc/runs/noise_corner
 "fs_hot sf_cold"`` (about a minute a corner, one ngspice job at a time), which writes
 ``doc/runs/noise_corners.csv``. The tables below come from ``tclsh doc/runs/noise_corners.tcl
 -corners "tt ss_hot ff_cold sf_hot fs_cold fs_hot sf_cold"`` and ``tclsh
-doc/runs/noise_table.tcl x8`` (and ``x1``); at tt the script and ``signoff sim`` agree to the
-electron.
+doc/runs/noise_table.tcl x8`` (and ``x1``); the script and ``signoff run`` agree within 0.1 %,
+though sign-off loads the kit's models by another route.
 
 How it measures
 ~~~~~~~~~~~~~~~
