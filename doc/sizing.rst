@@ -2372,6 +2372,41 @@ to the share collected by the window's end (``collected_x8``: 0.887 at tt agains
 (``sizer:delay_fit``), and the x8 trim, centred on the RC's gap alone, does not cover the gap
 that the delays open (``sizer:x8_trim_gap``).
 
+Transient noise against the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh doc/runs/trnoise_enc.tcl`` (outside CI, 64 minutes) places a trnoise source, white plus
+K/f^α, at the gate of each of three large devices at tt, sized from the bench's own .noise of
+that device (``xcsa.xmin``, ``xgain8.xmin``, ``xint_x8.xmnsr``), checks each source's
+spectrum alone against ngspice's scaling (within 10 % from 1 to 100 MHz), and runs 50
+channels through reset, window, gate and a 2 µs hold. The rms of the held x8 output over the
+gain is 4,037 ± 408 e- (``doc/runs/trnoise_enc.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - the three devices at x8, tt
+     - e-
+     - transient over it
+   * - transient, 50 windows
+     - 4,037 ± 408
+     -
+   * - bench as it reads now, across C2 (``tclsh doc/runs/noise_devices.tcl tt xdut.xcsa.xmin
+       xdut.xgain8.xmin xdut.xint_x8.xmnsr``)
+     - 4,176
+     - 0.97 ± 0.10
+   * - bench as the run read it, out_x8 alone (commit 3c4078c)
+     - 4,736
+     - 0.85 ± 0.09
+
+The transient agrees with the bench within the 20 % that the plan asks in both readings, and
+it favours the reading across C2: the x8 integrator's ``xmnsr`` gives 651 e- across C2 against
+1,574 e- at out_x8. The run is not repeatable, though: ngspice-45's trnoise drew other values on
+every run with the same seed (``set rndseed``, ``.option seed`` and ``setseed`` were tried), so
+its 50 windows are a score, and the script as committed stops at its check that the sources sit
+at the bench's three largest devices, since the third is now gain8's load ``xgain8.xmpl``
+(``trnoise:enc_x8`` in ``signoff/pending``).
+
 What the bench leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
