@@ -13,12 +13,8 @@ namespace eval measure {
 proc measure::read_sweep {path what} {
     variable least_rows
     variable widest_step
-    if {![file isfile $path]} {
-        error "$path: no such $what"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    package require charz
+    set lines [charz::read_lines $path $what]
 
     set names {}
     set rows {}
