@@ -25,7 +25,7 @@ iin 0 in dc 0 ac 1
 cl_x1 out_x1 0 {load_pf*1p}
 cl_x8 out_x8 0 {load_pf*1p}
 
-* dc paths across each reset, noiseless, far below the band (poles under 2 kHz)
+* dc paths across each reset, noiseless, far below the band (poles under 5 kHz)
 rdc_csa xdut.csa_out in 1e9 noisy=0
 rdc_gain8 xdut.gain8_out xdut.xgain8.vg 1e9 noisy=0
 rdc_x1 out_x1 xdut.xint_x1.inv 1e8 noisy=0

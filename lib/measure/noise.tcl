@@ -3,7 +3,7 @@
 namespace eval measure {
     # most that a sweep's ends may hold of a figure
     variable end_share 0.01
-    # ratio of the window to a Simpson step where a kernel ripples
+    # Simpson steps in one period of a kernel's ripple
     variable ripple_steps 16
     # full-scale charge of the x1 output
     variable full_scale_c 10e-12
@@ -54,6 +54,7 @@ proc measure::sine_kernel {time_s frequency_hz} {
     expr {sin(2.0*acos(-1)*$frequency_hz*$time_s)}
 }
 
+# Sum of the products of two lists
 proc measure::dot {weights values} {
     set sum 0.0
     foreach w $weights v $values {
