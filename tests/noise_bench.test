@@ -67,25 +67,11 @@ test noise-bench-post-fails {the bench's figure script fails without its corner,
     list $no_corner [string match *SIGNOFF_CORNER* $message_corner] $no_tables [string match {*no such gain table*} $message_tables]
 } -result {1 1 1 1}
 
-# the bench at every corner and crossing, run outside CI by doc/runs/noise_corners.tcl
-proc bench_corners {} {
-    set lines [lsearch -all -inline -not -regexp [split [read_file [file join $::root doc runs noise_corners.csv]] \n] {^\s*(#.*)?$}]
-    set header [split [lindex $lines 0] ,]
-    set corners {}
-    foreach line [lrange $lines 1 end] {
-        set row {}
-        foreach name $header value [split $line ,] {
-            dict set row $name $value
-        }
-        dict set corners [dict get $row corner] $row
-    }
-    return $corners
-}
-
 test noise-bench-sizer {the sizer's ENC at each output within 20 % of the bench at every corner and crossing, or listed} -body {
     set sizing [read_file [file join $root sizing channel.tcl]]
     regsub -all -line {^\s*#.*$} $sizing {} sizing
-    set corners [bench_corners]
+    # the bench at every corner and crossing, run outside CI by doc/runs/noise_corners.tcl
+    set corners [measure::read_corner_figures [file join $root doc runs noise_corners.csv]]
     set results {}
     foreach output {x8 x1} {
         set inside 1

@@ -6,7 +6,8 @@
 # usage: tclsh doc/runs/noise_table.tcl x8|x1 [-figures FILE] [-sizing FILE]
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]
-package require charz
+package require measure
+package require netlist
 
 proc fail {message} {
     puts stderr "noise_table: $message"
@@ -26,22 +27,13 @@ foreach {key value} [lrange $argv 1 end] {
     dict set options $key $value
 }
 
-# the bench's figures, a row a corner
-set lines [lsearch -all -inline -not -regexp [charz::read_lines [dict get $options -figures] "figure table"] {^\s*(#.*)?$}]
-set header [split [lindex $lines 0] ,]
-set corners {}
-foreach line [lrange $lines 1 end] {
-    set values [split $line ,]
-    if {[llength $values] != [llength $header]} {
-        fail "[dict get $options -figures]: garbled line '$line'"
-    }
-    set row [dict create]
-    foreach name $header value $values {
-        dict set row $name $value
-    }
-    dict set corners [dict get $row corner] $row
+# the bench's figures, a row a corner, and the sizer's predictions
+if {[catch {
+    set corners [measure::read_corner_figures [dict get $options -figures]]
+    set sizing [netlist::read_sizing [dict get $options -sizing]]
+} message]} {
+    fail $message
 }
-set sizing [join [lsearch -all -inline -not -regexp [charz::read_lines [dict get $options -sizing] "sizing file"] {^\s*#}] \n]
 
 # the sizer's terms that stand for each cell of the bench
 set cells {

@@ -168,13 +168,8 @@ proc measure::device_powers {columns frequencies weights what} {
 
 # Sizer's prediction at a corner from a sizing file
 proc measure::prediction {sizing corner} {
-    if {![file isfile $sizing]} {
-        error "$sizing: no such sizing file"
-    }
-    set channel [open $sizing r]
-    set text [read $channel]
-    close $channel
-    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    package require netlist
+    set body [netlist::read_sizing $sizing]
     if {[catch {dict get $body chain predictions $corner} prediction]} {
         error "$sizing: no chain prediction at corner '$corner'"
     }

@@ -80,3 +80,15 @@ proc measure::column {columns name what} {
     }
     dict get $columns $name
 }
+
+# Figures of the noise bench a corner, from the table that
+# doc/runs/noise_corners.tcl writes: a dict of corner to a dict of figures
+proc measure::read_corner_figures {path} {
+    package require sizer
+    set texts {corner top1_x8_device top2_x8_device top3_x8_device top1_x1_device top2_x1_device top3_x1_device}
+    set corners [dict create]
+    foreach row [sizer::read_csv $path "noise figure table" $texts {corner enc_x8_e enc_x1_e}] {
+        dict set corners [dict get $row corner] $row
+    }
+    return $corners
+}

@@ -19,19 +19,24 @@ namespace eval netlist {
     }
 }
 
-# Read the sizes of a cell from a sizing file, a dict literal with comment lines
-proc netlist::read_sizes {path cell} {
+# Text of a sizing file, a dict literal, with its comment lines blanked
+proc netlist::read_sizing {path} {
     if {![file isfile $path]} {
         error "$path: no such sizing file"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
-    set text [join [lmap line $lines {expr {[regexp {^\s*#} $line] ? "" : $line}}] \n]
-    if {[catch {dict size $text}] || ![dict exists $text $cell sizes]} {
+    join [lmap line $lines {expr {[regexp {^\s*#} $line] ? "" : $line}}] \n
+}
+
+# Read the sizes of a cell from a sizing file
+proc netlist::read_sizes {path cell} {
+    set sizing [read_sizing $path]
+    if {[catch {dict size $sizing}] || ![dict exists $sizing $cell sizes]} {
         error "$path: no sizes of $cell"
     }
-    dict get $text $cell sizes
+    dict get $sizing $cell sizes
 }
 
 # Check the csa sizes against what the template draws
