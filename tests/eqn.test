@@ -634,6 +634,15 @@ test eqn-gap-tau {x8 against x1 from tau alone: (1 - e^-2.4)/(1 - e^-2.5) - 1} -
     format %.4f [expr {100*[eqn::gap $x1 $x8]}]
 } -result -0.9405
 
+test eqn-gain-delays {a delay in series with the branch's RC takes the gain to the share collected, 1 - (tau e^-t/tau - td e^-t/td)/(tau - td)} -body {
+    set plain {cf_f 10e-12 c1_f 4e-12 c2_f 2e-12 tau_s 80e-9 window_s 200e-9}
+    set delayed [dict replace $plain delays_s {20e-9}]
+    set share [expr {1.0 - (80e-9*exp(-2.5) - 20e-9*exp(-10.0))/60e-9}]
+    set ratio [expr {[dict get [eqn::gain $delayed] gain_v_per_pc]/[dict get [eqn::gain $plain] gain_v_per_pc]}]
+    list [format %.6f $ratio] [format %.6f [expr {$share/(1.0 - exp(-2.5))}]] \
+        [expr {[dict get [eqn::gain [dict replace $plain delays_s {}]] gain_v_per_pc] == [dict get [eqn::gain $plain] gain_v_per_pc]}]
+} -match regexp -result {^(\S+) \1 1$}
+
 test eqn-gap-spread {the worst corner of the gap is named in either order} -body {
     set forward [eqn::gap_spread {tt -0.002 ss_hot -0.009 ff_cold 0.004}]
     set backward [eqn::gap_spread {ff_cold 0.004 ss_hot -0.009 tt -0.002}]

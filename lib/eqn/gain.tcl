@@ -3,7 +3,7 @@
 namespace eval eqn {
     variable gain_defaults {
         gain 1 cp_f 0 a0_integrator Inf a0_gain8 Inf noise_gain8 1
-        cd_f 0 g0_csa Inf rise_s 0
+        cd_f 0 g0_csa Inf rise_s 0 delays_s {}
     }
     variable gain_needed {cf_f c1_f c2_f tau_s window_s}
 }
@@ -11,7 +11,8 @@ namespace eval eqn {
 # Gain of one output in V/pC, (1/Cf) G (C1/C2)(1 - e^-x) (thesis eq. 2.8
 # and 2.9), with each loss as a factor: finite gain of gain8 (noise gain over
 # A0) and of the integrator (1 + (C1 + Cp)/C2 over A0), the csa's own deficit
-# Cd/(G0 Cf) and its rise time
+# Cd/(G0 Cf) and its rise time. With delays in series with the branch's RC,
+# the share collected by the window's end stands for 1 - e^-x.
 proc eqn::gain {parameters} {
     variable gain_defaults
     variable gain_needed
@@ -36,7 +37,11 @@ proc eqn::gain {parameters} {
     }
     nonnegative gain Cp $cp_f Cd $cd_f
 
-    set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
+    if {[llength $delays_s] > 0} {
+        set settled [collected $tau_s $window_s $delays_s]
+    } else {
+        set settled [expr {1.0 - exp(-[window_ratio $tau_s $window_s])}]
+    }
     set ideal [expr {$gain*$c1_f/$c2_f*$settled/$cf_f}]
     set gain8_factor [expr {1.0/(1.0 + $noise_gain8/double($a0_gain8))}]
     set integrator_factor [expr {1.0/(1.0 + (1.0 + ($c1_f + $cp_f)/$c2_f)/double($a0_integrator))}]

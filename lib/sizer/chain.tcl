@@ -235,15 +235,6 @@ proc sizer::gate_switch {inputs corner ref_v} {
     expr {0.2/($current_ua*1e-6)}
 }
 
-# Gain of one output with its branch's RC and delays: eqn::gain's with the
-# share collected in place of 1 - e^-x
-proc sizer::delayed_gain {parameters delays} {
-    set tau [dict get $parameters tau_s]
-    set window [dict get $parameters window_s]
-    set settled [expr {1.0 - exp(-$window/$tau)}]
-    expr {[dict get [eqn::gain $parameters] gain_v_per_pc]*[eqn::collected $tau $window $delays]/$settled}
-}
-
 # Whole units of ibias in one OTA, never above its share
 proc sizer::ota_ratio {ibias_ua} {
     variable chain
@@ -492,11 +483,12 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
                 set tau_x8 [expr {$tau_x8 + $r8_extra*$c1x8*$c_scale}]
             }
             set x1 [dict create cf_f 1 c1_f $c1x1 c2_f $c2x1 tau_s $tau_x1 window_s $window \
-                a0_integrator $ota_a0]
+                a0_integrator $ota_a0 delays_s $delays_x1]
             set x8 [dict create cf_f 1 gain $gain c1_f $c1x8 c2_f $c2x8 tau_s $tau_x8 \
-                window_s $window a0_integrator $ota_a0 a0_gain8 $gain8_a0 noise_gain8 $ng]
+                window_s $window a0_integrator $ota_a0 a0_gain8 $gain8_a0 noise_gain8 $ng \
+                delays_s $delays_x8]
             # the x8 integrator's C1/C2 is 8/G of the x1's, so the gain ahead counts as 8
-            set gap [expr {[delayed_gain $x8 $delays_x8]/(8.0*[delayed_gain $x1 $delays_x1]) - 1.0}]
+            set gap [expr {(1.0 + [eqn::gap $x1 $x8])*$gain/8.0 - 1.0}]
             if {$real eq "1"} {
                 dict set real_gaps $corner_name $gap
             } elseif {$real eq "0"} {
@@ -506,9 +498,9 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
                 # gains before trim, with the corner's Cf alone
                 set cf_untrimmed [expr {[dict get $p cf_pf]*1e-12}]
                 dict set result corners $corner_name gain_x1_v_pc \
-                    [delayed_gain [dict replace $x1 cf_f $cf_untrimmed] $delays_x1]
+                    [dict get [eqn::gain [dict replace $x1 cf_f $cf_untrimmed]] gain_v_per_pc]
                 dict set result corners $corner_name gain_x8_v_pc \
-                    [delayed_gain [dict replace $x8 cf_f $cf_untrimmed] $delays_x8]
+                    [dict get [eqn::gain [dict replace $x8 cf_f $cf_untrimmed]] gain_v_per_pc]
                 dict set result corners $corner_name gap_delayed $gap
             }
         }
