@@ -237,7 +237,7 @@ Lone-device check
 
 ``make check-gm`` reads the input devices of the sizing that ``make test`` has just built
 (``input_devices`` in ``build/sizing/channel.tcl``): the csa's input (pfet_01v8_lvt,
-160 x 20/0.8 µm at 0.6486 mA, \|VDS\| = 1.2 V) and gain8's (nfet_01v8, 15 x 10/0.5 µm at
+160 x 20/0.8 µm at 0.6486 mA, \|VDS\| = 1.2 V) and gain8's (nfet_01v8, 60 x 10/0.5 µm at
 0.1199 mA, VDS = 0.5 V), each at the current and drain voltage at which the sizer read the
 tables. For each it finds the gate voltage by a dc sweep at every corner and crossing, reads gm
 from the operating point there, and compares it with the table's gm/ID at the same ID/W times

@@ -4,8 +4,9 @@ Design review
 This table follows the review of the channel plan row by row: three more cases from a second
 review of the plan (rows 23 to 25), the first measured csa (row 26), a review of the changed
 plan worked with hand calculations (rows 27 to 31), a simulation of the kit's resistor over
-temperature (row 32), the characterisation's reading of the model file (row 33) and a .noise
-run of the sized csa and gain8 (row 34). Each row gives the failing case, its severity
+temperature (row 32), the characterisation's reading of the model file (row 33), a .noise
+run of the sized csa and gain8 (row 34) and a review of the plan's levers on the x8 ENC (rows
+35 to 39). Each row gives the failing case, its severity
 (S serious, a binding row or CI fails; M minor), the fix or the reason for none, and the test
 or run that covers it now. A row whose part is not built says so, and the part is listed in
 ``signoff/pending``.
@@ -35,7 +36,10 @@ The runs named here are:
   injection, the pedestal DACs, the bias cell and the channel top, sized and simulated at tt;
 - the channel's noise bench ``benches/noise.sp``, which sign-off runs at the five corners,
   ``tclsh doc/runs/noise_corners.tcl`` at the crossings outside CI, and its tests
-  ``tests/measure.test``, ``tests/noise_bench.test`` and ``tests/cell_noise.test``.
+  ``tests/measure.test``, ``tests/noise_bench.test`` and ``tests/cell_noise.test``;
+- ``tclsh bin/bookend size spec/channel.tcl -lever NAME``, one lever's sizing, the noise bench
+  on its netlists by ``tclsh doc/runs/noise_corners.tcl -netlists DIR -sizing FILE``, and the
+  levers' tests ``tests/levers.test``.
 
 .. list-table::
    :header-rows: 1
@@ -425,8 +429,60 @@ The runs named here are:
        ``sizer:integrator_x8_cell_noise``). The branch's delays are in the sizer, held to the
        step of ``tests/cases/x8_tau_step_tt.sp`` by ``chain-step-x8-t63`` and
        ``chain-step-x8-collected``. The kit's resistors are noisy in every sign-off run
-       (``[spice] init``, ``kit:res_xhigh_noise``). The x8 path is not sized again yet
+       (``[spice] init``, ``kit:res_xhigh_noise``). The x8 path is sized again (rows 35 to
+       39): 4,290 to 5,522 e- at the five corners, still above the row
        (``channel:spec:enc/schematic``).
+   * - 35
+     - review of the change
+     - Cf's output-plate reset steps the csa output by -0.09 to +0.39 V at release, which
+       gain8 at x16 can't follow; the plate tied to the output drags the input with it, so
+       three switches are needed.
+     - S
+     - gain8 gets its own release edge after the csa settles, ``rst_int`` at least 5 τx8
+       later; three switches.
+     - Sized as a lever and not built: ``tclsh bin/bookend size spec/channel.tcl -lever
+       plate_reset`` and the noise bench on its netlists (``doc/runs/noise_plate_reset.csv``,
+       3,564 to 4,725 e-) in *Sizing*, "Levers side by side"; it fails the deficit share, so
+       the switches, the release edge and the timing bench are not drawn
+       (``lever:plate_reset``). ``levers-plate-room`` and ``levers-plate-fraction`` hold the
+       room and the reference.
+   * - 36
+     - review of the change
+     - A pfet-input gain8 has 0.51 to 0.60 V of room against the 0.53 to 0.69 V that x8 full
+       scale needs, and lowers gain8's term only 9 % at the same area.
+     - S
+     - Struck; gain8 keeps an nfet input with larger area, a filtered cascode line and Cin
+       within the csa's load.
+     - The sizer checks gain8's swing against its room at every corner and crossing
+       (``levers-gain8-swing``) and chooses the nfet input and Cin (``levers-gain8-order``,
+       ``levers-gain8-feasible``, ``levers-csa-load``); the bench runs of the choices are in
+       *Sizing*, "The x8 path sized again".
+   * - 37
+     - review of the change
+     - With Cf × k, G and C1x1/C2x1 fall by k, so the terms after gain8 do not move; k near
+       0.5 needs 0.73 V of room and puts G0 near the top of the output range.
+     - S
+     - The sizer trades k, G and C1/C2 together with G0 at the reference.
+     - The ``plate_reset`` lever takes G0 with the load at vdd less the reference and lets the
+       room set Cf (9 units, G = 8): the model's deficit is 0.49 to 0.90 % against its 0.35 %
+       share (``levers-plate-room``; ``sizing/channel.tcl``, ``chain levers``). A Cf that the
+       room can't hold at cap low is refused (``levers-room-short``, ``levers-room-held``).
+   * - 38
+     - review of the change
+     - An x8 branch without gain8 refers every term after the csa at x1, about 13,600 e- at
+       ss_hot.
+     - S
+     - Struck.
+     - None needed; *Sizing*, "Levers side by side", says so.
+   * - 39
+     - review of the change
+     - An output-plate reset pushes each event's 10 pC through the reference unless Cf's
+       plates are shorted first; a divider within the current row is too slow.
+     - M
+     - Plates shorted first; the reference and the extra switch count in the current row.
+     - The ``plate_reset`` lever takes 18 µA more in the current row (``rest_current_ma``
+       0.268); the reference is not built, and the op and timing benches that would show it
+       are not written (``lever:plate_reset``).
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

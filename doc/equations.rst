@@ -324,11 +324,11 @@ that RC, because each of them picks a size or rejects a point.
 
 A term whose key the point leaves out is left out of the sums, so the hand-sized point below
 has none of them. A cascode's gate noise reaches the output through the conductance of the
-device below it, so the sizer gives gain8's nfet cascode and its gate line the share
-(gds/gm)² of the input, and the pfet cascode and its line (gds_load/gm8)². A line is the
-diode's own density and its feeding leg's, the latter times (gm_leg/gm_diode)². Lines
-filtered far below the band (the csa's three, gain8's load gate) have no term, and the OTAs'
-lines drive both sides of the pair alike and have none either.
+device below it, so the sizer gives gain8's nfet cascode the share (gds/gm)² of the input,
+and the pfet cascode and its line (gds_load/gm8)². A line is the diode's own density and its
+feeding leg's, the latter times (gm_leg/gm_diode)². Lines filtered far below the band (the
+csa's three, gain8's load gate and its nfet cascode's gate) have no term, and the OTAs' lines
+drive both sides of the pair alike and have none either.
 
 The ``hold`` term is not in the plan's table. The converter samples the output while the
 integrator holds, and the OTA then shows about kT/C of its own noise: C is CL for a single

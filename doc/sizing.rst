@@ -718,8 +718,8 @@ The sizes, from ``tclsh bin/bookend size spec/channel.tcl``:
    * - cell
      - sizes
    * - gain8
-     - 15 fingers of 10/0.5 µm at 0.12 mA (11 units of 10.9 µA); Cin 16 and Cfb 1 MiM unit of
-       11.03 µm (0.25 pF), so G = 16
+     - 60 fingers of 10/0.5 µm at 0.12 mA (11 units of 10.9 µA); Cin 16 and Cfb 1 MiM unit of
+       12.35 µm (0.31 pF), so G = 16; its load's and its nfet cascode's gate lines filtered
    * - integrator_x1
      - C1 3 and C2 1 unit of 13.08 µm (1.05 and 0.35 pF); R1 6 units of 1.16 µm (50 kΩ); gate
        switch nfet 4 µm, pfet 16 µm; OTA 3 units of 10.9 µA; reference 0.5 V
@@ -1086,18 +1086,20 @@ budget ss_hot fs_hot``):
      - 6258
      - 3.078e+04
 
-At the five corners ENC x8 is predicted at 4,829 to 5,545 e- (5,121 e- at tt), above the
-4,000 e- row, and at 6,258 e- at the fs, 85 °C crossing (``sizer:x8_fs_hot``). The model
+At the five corners ENC x8 is predicted at 4,210 to 4,867 e- (4,474 e- at tt), above the
+4,000 e- row, and at 5,500 e- at the fs, 85 °C crossing (``sizer:x8_fs_hot``). The model
 carries 1/f of every device it sizes: the csa's input, sink and load, gain8's input, load and
 both cascodes, and each OTA's input pair, for which nfet_01v8 stands in because the tables hold
-no native device. gain8's two cascode gate lines are bare diodes, so their own noise enters
-through the gds of the device below each cascode; the csa's lines and gain8's load gate are
-filtered far below the band and have no term. Every term is referred to the share that the
+no native device. gain8's pfet cascode gate line is a bare diode, so its own noise enters
+through the gds of the load below the cascode; the csa's lines and gain8's load gate and nfet
+cascode gate are filtered far below the band and have no term. Every term is referred to the share that the
 branch collects by the window's end, with its delays (*Where the x8 branch's time goes*
 below). Ct holds Cinj (2.1 pF) beside Cd, Cgs and Cf, and the DAC term is the string behind
 its filter (*Trims, injection and pedestal* below). ``tests/cell_noise.test`` holds each cell
-to its own .noise at tt: the csa 5.5 % above it, gain8 8.5 % below, and the x8 integrator
-22 % below, which is listed (``sizer:integrator_x8_cell_noise``). The channel's noise bench
+to its own .noise at tt: the csa 5.5 % above it, gain8 21.3 % below (its 1/f agrees, its
+white part is 30 % low; ``sizer:gain8_cell_noise``) and the x8 integrator 22 % below
+(``sizer:integrator_x8_cell_noise``), both listed; gain8's input gm, gm/gds and VDS at tt are
+held within 20 % as well. The channel's noise bench
 (*The noise bench* below) puts the x8 ENC 3 % below to 9 % above these predictions at every
 corner and crossing.
 
@@ -1285,9 +1287,9 @@ Simulation
 
 ``tests/chain.test`` simulates the sized gain8 and both integrators at tt, each loaded as in
 the channel (gain8 with the x8 branch, each integrator with 2 pF) and driven at full scale
-with a 10 ns ramp, which stands for the csa's rise time. gain8's input gm is 2.29 mS against
-2.38 mS predicted, Ro8 8.31 kΩ against 8.24 kΩ, its current 0.129 mA against 0.134 mA and its
-A0 8,900 at rest and 3,700 at full swing. The integrators' τ is 72.4 ns (x1) and 62.1 ns (x8)
+with a 10 ns ramp, which stands for the csa's rise time. gain8 as sized again has an input gm
+of 2.57 mS against 2.68 mS predicted, Ro8 8.84 kΩ against 8.22 kΩ, its current 0.129 mA
+against 0.134 mA and its A0 8,100 at rest and 8,000 up its swing. The integrators' τ is 72.4 ns (x1) and 62.1 ns (x8)
 against 79.5 and 62.7 ns predicted without the source's resistance, their A0 is 2.6e5 or more
 over the 0.9 V swing, and each draws 30 to 32 µA against 32.7 µA.
 
@@ -1623,15 +1625,15 @@ The x8 trim
 
 The plan puts the x8 trim on C2x8. Its step of at most 0.5 % of C2x8 (1.4 pF) would be a MiM
 unit of 3.7 fF, about 1.2 µm on a side, and the kit's generator draws no MiM under 2 × 2 µm
-(about 9 fF). The trim therefore adds to gain8's Cin (4 pF) instead, which sets the x8 gain
+(about 9 fF). The trim therefore adds to gain8's Cin (5 pF) instead, which sets the x8 gain
 alone in the same way, and keeps the ports ``x8trim3`` to ``x8trim0``. The gaps of x8 against
-x1 run from -1.34 to -0.12 % (1.7 % with the real resistor); with a 0.5 % margin each side
-they are within the least range of 4 %, so the trim is 4 bits of 10.7 fF (2.16 µm units),
-steps of 0.27 % of Cin. Code 0 gives 0.987 of the nominal gain, for which Cfb is widened to
-0.253 pF, and code 15 gives 1.027. Gaps that 15 steps of 0.5 % can't cover, or a step below
-the least MiM unit, stop the sizer (``trim-x8-wide``, ``trim-x8-small``). At tt, with gain8's
-reset closed, the trim adds 9.9 fF at code 1 and 157 fF at code 15 against 10.7 and 160 fF
-(``trim-x8-capacitance``).
+x1 run from -1.44 to -0.21 % (1.7 % with the real resistor); with a 0.5 % margin each side
+they are within the least range of 4 %, so the trim is 4 bits of 13.3 fF (2.43 µm units),
+steps of 0.27 % of Cin. Code 0 gives 0.988 of the nominal gain, for which Cfb is widened to
+0.316 pF, and code 15 gives 1.028. Gaps that 15 steps of 0.5 % can't cover, or a step below
+the least MiM unit, stop the sizer (``trim-x8-wide``, ``trim-x8-small``). ``tests/trim.test``
+holds the trim's capacitance per code at tt, with gain8's reset closed, to the units it
+draws (``trim-x8-capacitance``).
 
 The calibration injection
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1999,51 +2001,51 @@ bench refers them:
      - fs_hot
      - sf_cold
    * - csa, bench
-     - 3137
-     - 3433
-     - 2941
-     - 3360
-     - 2984
-     - 3903
-     - 2568
+     - 3147
+     - 3447
+     - 2949
+     - 3377
+     - 2992
+     - 3915
+     - 2578
    * - csa, sizer
      - 3389
+     - 3599
+     - 3259
      - 3600
-     - 3260
-     - 3606
-     - 3228
-     - 4146
+     - 3233
+     - 4144
      - 2808
    * - gain8, bench
-     - 3682
-     - 4314
-     - 3256
-     - 3687
-     - 3757
-     - 4499
-     - 3096
+     - 3006
+     - 3572
+     - 2630
+     - 3151
+     - 2928
+     - 3744
+     - 2486
    * - gain8, sizer
-     - 3511
-     - 3799
-     - 3307
-     - 3425
-     - 3699
-     - 4278
-     - 2974
+     - 2474
+     - 2717
+     - 2312
+     - 2519
+     - 2511
+     - 3066
+     - 2065
    * - int_x8, bench
      - 1600
-     - 1976
-     - 1340
-     - 1761
-     - 1480
-     - 2039
+     - 1984
+     - 1339
+     - 1768
+     - 1482
+     - 2044
      - 1301
    * - int_x8, sizer
      - 1107
      - 1291
      - 953
-     - 1150
-     - 1072
+     - 1148
+     - 1074
      - 1392
      - 895
    * - ped_x8, bench
@@ -2058,18 +2060,18 @@ bench refers them:
      - 152
      - 194
      - 120
-     - 148
-     - 156
+     - 149
+     - 155
      - 198
      - 121
    * - int_x1, bench
-     - 145
-     - 167
-     - 129
-     - 155
+     - 146
+     - 168
+     - 130
+     - 156
      - 138
-     - 204
-     - 107
+     - 205
+     - 108
    * - int_x1, sizer
      - 
      - 
@@ -2079,13 +2081,13 @@ bench refers them:
      - 
      - 
    * - bias, bench
-     - 118
-     - 121
-     - 116
-     - 111
-     - 128
-     - 143
-     - 90
+     - 120
+     - 123
+     - 119
+     - 114
+     - 130
+     - 146
+     - 91
    * - bias, sizer
      - 
      - 
@@ -2098,10 +2100,10 @@ bench refers them:
      - 91
      - 117
      - 70
-     - 103
+     - 104
      - 80
      - 89
-     - 335
+     - 336
    * - gain_trim, sizer
      - 
      - 
@@ -2116,7 +2118,7 @@ bench refers them:
      - 36
      - 53
      - 49
-     - 70
+     - 71
      - 39
    * - cal_inj, sizer
      - 
@@ -2127,45 +2129,45 @@ bench refers them:
      - 
      - 
    * - .noise, bench
-     - 5100
-     - 5863
-     - 4592
-     - 5296
-     - 5026
-     - 6302
-     - 4244
+     - 4642
+     - 5353
+     - 4177
+     - 4952
+     - 4447
+     - 5797
+     - 3828
    * - reset and hold (sizer)
-     - 1138
-     - 1346
-     - 972
-     - 1180
-     - 1104
-     - 1386
-     - 954
+     - 1144
+     - 1357
+     - 977
+     - 1194
+     - 1108
+     - 1398
+     - 958
    * - total, bench
-     - 5225
-     - 6015
-     - 4694
-     - 5426
-     - 5146
-     - 6453
-     - 4350
+     - 4781
+     - 5522
+     - 4290
+     - 5094
+     - 4583
+     - 5963
+     - 3946
    * - total, sizer
-     - 5121
-     - 5545
-     - 4829
-     - 5227
-     - 5134
-     - 6258
-     - 4285
+     - 4474
+     - 4867
+     - 4210
+     - 4680
+     - 4361
+     - 5500
+     - 3712
    * - sizer over bench
+     - -6%
+     - -12%
      - -2%
      - -8%
-     - +3%
-     - -4%
-     - -0%
-     - -3%
-     - -2%
+     - -5%
+     - -8%
+     - -6%
 
 The x1 output:
 
@@ -2181,13 +2183,13 @@ The x1 output:
      - fs_hot
      - sf_cold
    * - csa, bench
-     - 3291
-     - 3558
-     - 3137
-     - 3547
-     - 3128
-     - 4117
-     - 2693
+     - 3282
+     - 3550
+     - 3126
+     - 3537
+     - 3120
+     - 4105
+     - 2686
    * - csa, sizer
      - 3465
      - 3621
@@ -2197,13 +2199,13 @@ The x1 output:
      - 4264
      - 2853
    * - int_x1, bench
-     - 31343
-     - 37912
-     - 26691
-     - 33613
-     - 29624
-     - 39534
-     - 25909
+     - 31375
+     - 37974
+     - 26704
+     - 33651
+     - 29651
+     - 39592
+     - 25926
    * - int_x1, sizer
      - 22397
      - 25604
@@ -2214,11 +2216,11 @@ The x1 output:
      - 18549
    * - ped_x1, bench
      - 464
-     - 547
+     - 548
      - 404
      - 446
-     - 492
-     - 631
+     - 493
+     - 632
      - 392
    * - ped_x1, sizer
      - 1474
@@ -2229,13 +2231,13 @@ The x1 output:
      - 1892
      - 1232
    * - gain8, bench
-     - 121
-     - 143
-     - 107
-     - 121
-     - 122
-     - 177
-     - 95
+     - 115
+     - 139
+     - 100
+     - 117
+     - 114
+     - 172
+     - 89
    * - gain8, sizer
      - 
      - 
@@ -2245,13 +2247,13 @@ The x1 output:
      - 
      - 
    * - bias, bench
-     - 1034
-     - 1287
+     - 1035
+     - 1289
      - 870
-     - 1196
-     - 897
-     - 1171
-     - 914
+     - 1197
+     - 898
+     - 1173
+     - 915
    * - bias, sizer
      - 
      - 
@@ -2262,12 +2264,12 @@ The x1 output:
      - 
    * - gain_trim, bench
      - 96
-     - 122
-     - 76
+     - 121
+     - 75
      - 110
      - 84
      - 95
-     - 350
+     - 349
    * - gain_trim, sizer
      - 
      - 
@@ -2277,12 +2279,12 @@ The x1 output:
      - 
      - 
    * - cal_inj, bench
-     - 54
-     - 73
-     - 39
-     - 56
-     - 52
-     - 75
+     - 53
+     - 72
+     - 38
+     - 55
+     - 51
+     - 74
      - 41
    * - cal_inj, sizer
      - 
@@ -2293,29 +2295,29 @@ The x1 output:
      - 
      - 
    * - .noise, bench
-     - 31598
-     - 38168
-     - 26953
-     - 33886
-     - 29866
-     - 39836
-     - 26137
+     - 31628
+     - 38229
+     - 26965
+     - 33922
+     - 29891
+     - 39892
+     - 26153
    * - reset and hold (sizer)
-     - 11798
-     - 13689
-     - 10225
-     - 12113
-     - 11508
-     - 14080
-     - 10006
+     - 11810
+     - 13712
+     - 10230
+     - 12127
+     - 11518
+     - 14101
+     - 10013
    * - total, bench
-     - 33728
-     - 40549
-     - 28827
-     - 35986
-     - 32006
-     - 42251
-     - 27987
+     - 33761
+     - 40614
+     - 28840
+     - 36024
+     - 32034
+     - 42311
+     - 28004
    * - total, sizer
      - 25269
      - 28994
@@ -2326,35 +2328,174 @@ The x1 output:
      - 21024
    * - sizer over bench
      - -25%
-     - -28%
+     - -29%
      - -23%
-     - -27%
+     - -28%
      - -23%
      - -27%
      - -25%
 
-What lowers it
-~~~~~~~~~~~~~~
+The x8 path sized again
+~~~~~~~~~~~~~~~~~~~~~~~
 
-At every corner the three largest devices at x8 are gain8's input ``xgain8.xmin`` (2,786 to
-4,033 e-, 1/f and channel noise about equal: 2,496 and 2,180 e- at tt), the csa's input
-``xcsa.xmin`` (2,039 to 3,020 e-, nearly all channel noise) and, third, gain8's load
-``xgain8.xmpl`` or the csa's sink ``xcsa.xmns`` (950 to 1,580 e-). What lowers each, with its
-cost, is the plan's levers table (architecture, section 2); the next issue sizes the x8 path
-again with them:
+The first sizing put gain8's input at 15 x 10/0.5 µm with Cin 4 pF, chosen for its white
+noise alone, and left its nfet cascode's gate line unfiltered. On the bench gain8 was then
+the largest cell at x8 (3,682 e- at tt: its input 3,314 e-, 1/f 2,496 and channel 2,180; its
+load 1,184 e-; the cascode line's diode and leg 1,052 e-). The sizer now chooses gain8's
+input and Cin for the least x8 ENC at the worst corner or crossing, and gain8 draws an RC
+filter on the cascode's gate as it did on the load's:
 
-- gain8's input of larger gate area (its 1/f goes as 1/(W L)), at the price of its Cgs in
-  gain8's noise gain; more of the current into gain8 for its channel noise, within the 1.0 mA
-  row, which has about 7 µA left;
-- a quieter gain8 load and its cascode lines filtered far below the band;
-- Cf × k with G and C1x1/C2x1 falling by k, which lowers the csa's and gain8's terms together
-  but needs the room of an output-plate reset;
-- the x8 integrator (1,300 to 2,040 e- over the corners and crossings), whose input pair's channel noise is the largest
-  of its part: more gm in the pair, or a larger C1x8 and C2x8.
+- gain8's input length (0.5 or 1 µm), fingers of 10 µm (15 to 120) and Cin (4 to 5 pF) are
+  searched at the best point of the chain, the chain is swept again with the choice, and the
+  two steps repeat until the choice holds (``sizer::gain8_choice``, three sweeps);
+- Cin with its trim and C1x1 must stay within the 6.5 pF load that the csa is sized for,
+  since more load costs the csa's slew INL share (``gain8's Cin and C1x1 load the csa``);
+- gain8's swing at x8 full scale, G·1.25 pC/Cf, must stay within its room, from its input's
+  VGS up to vdd less 2/(gm/ID) of its load and its pfet cascode and 50 mV: 0.53 to 0.69 V
+  against 0.66 to 0.89 V over the corners and crossings;
+- R1 of each branch must stay within the integrator template's 80 kΩ.
+
+The sizer takes 60 fingers of 10/0.5 µm and Cin 5 pF (16 units of 12.35 µm). On the bench at
+tt (``doc/runs/noise_corners.tcl -netlists`` on hand-edited copies of ``netlists/gain8.spice``,
+outside CI) the choices around it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain8, filtered cascode line
+     - ENC x8 at tt (e-)
+     - gain8 (e-)
+   * - 15 x 10/0.5 µm, Cin 4 pF (the line unfiltered: 5,225)
+     - 5,150
+     - 3,554
+   * - 30 x 10/1 µm, Cin 5 pF
+     - 5,004
+     - 3,364
+   * - 60 x 10/1 µm, Cin 5 pF
+     - 5,135
+     - 3,574
+   * - 60 x 10/0.5 µm, Cin 5 pF, the sizer's choice
+     - 4,788
+     - 3,010
+   * - 90 x 10/0.5 µm, Cin 5 pF
+     - 4,839
+     - 3,102
+   * - 30 x 10/1 µm, Cin 7.8 pF, beyond the csa's load
+     - 4,819
+     - 3,065
+   * - the same with the load at L = 4 µm
+     - 4,773
+     - 2,994
+
+The bench and the sizer rank them alike: more gate area lowers the input's 1/f, and its Cgs
+raises the noise gain (Cin + Cfb + Cgs)/Cin, so that 1 µm of length costs more in channel
+noise than it saves in 1/f. A longer load (L = 4 µm) saves 1 % and takes headroom from
+gain8's swing, so it is not taken.
+
+Levers side by side
+^^^^^^^^^^^^^^^^^^^
+
+``bookend size`` also sizes the csa and the x8 path again for each lever of the plan that the
+sizer can hold (``sizer::lever_study``, written under ``chain levers`` in
+``sizing/channel.tcl``), and ``bookend size -lever NAME`` writes one lever's sizing, which
+``bookend netlist -sizing`` turns into netlists for the bench. The table is ``tclsh
+doc/runs/levers_table.tcl sizing/channel.tcl``; the bench rows are ``doc/runs/noise_corners.csv``
+(as sized), ``doc/runs/noise_current_split.csv`` and ``doc/runs/noise_plate_reset.csv``
+(``tclsh doc/runs/noise_corners.tcl -netlists DIR -sizing FILE`` on each lever's netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - as sized
+     - ``current_split``
+     - ``gain8_cin``
+     - ``plate_reset``
+   * - what changes
+     - gain8's input and Cin, its cascode line filtered
+     - ibias 10.0 µA: the csa's input 54 µA lower, gain8 at 0.17 mA
+     - the csa sized for a 9 pF load, gain8's Cin up to 7 pF
+     - Cf's output plate reset to 0.876 vdd, 18 µA for the reference
+   * - Cf units, G
+     - 17, 16
+     - 17, 16
+     - 23, 16
+     - 9, 8
+   * - predicted ENC x8, five corners (e-)
+     - 4,210 to 4,867
+     - 4,156 to 4,770
+     - 4,683 to 5,497
+     - 3,251 to 3,639
+   * - predicted, fs 85 °C 1.71 V (e-)
+     - 5,500
+     - 5,420
+     - 6,163
+     - 4,092
+   * - bench ENC x8 at tt, ss_hot (e-)
+     - 4,781, 5,522
+     - 4,774, 5,686
+     - 
+     - 3,564, 4,135
+   * - bench at sf_hot, fs 85 °C (e-)
+     - 5,094, 5,963
+     - 
+     - 
+     - 3,880, 4,725
+   * - csa deficit, worst (model)
+     - 0.34 %
+     - 0.35 %
+     - 0.26 %
+     - 0.90 % (sf_hot)
+   * - fails
+     - none
+     - the csa's slew INL share at ss_hot (0.217 %)
+     - none, but every corner is worse
+     - the deficit share at every corner, the slew INL share at ss_hot
+   * - cost
+     - 10 pF of nfet MOS capacitor and 10 resistor units for the line's filter
+     - the csa's input term rises as its gm falls
+     - the csa's sink drop and Cf grow to keep its slew share
+     - three switches, a release edge for gain8 after the csa settles, ``rst_int`` 5 τx8
+       later, the reference in the current row, and G0 at the top of the output range
+
+Two levers of the plan are struck. A pfet-input gain8 rests at vdd less its VSG and has 0.51
+to 0.60 V of room against the 0.53 to 0.69 V that x8 full scale needs, and at the same area
+it lowers gain8's term by 9 % only (design review row 36). An x8 branch on the csa's output
+without gain8 refers every term after the csa at x1 instead of divided by 16, about 13,600 e-
+at ss_hot (design review row 38).
+
+Three attempts
+^^^^^^^^^^^^^^
+
+No point meets the 3,800 e- that the issue asks of the schematic at every corner, nor the
+4,000 e- row. The attempts, each run on the noise bench:
+
+1. gain8 sized again (the point as built): the input 60 x 10/0.5 µm, Cin 5 pF, the cascode
+   line filtered. The bench gives 4,290 (ff_cold) to 5,522 e- (ss_hot), 4,781 at tt and
+   5,963 at the fs, 85 °C crossing, 8 to 9 % under the first sizing. It stops because gain8's
+   input is at the optimum of area against Cgs, Cin at the csa's load share, and what is
+   left is the csa itself (3,147 e- at tt) and the x8 integrator (1,600 e-).
+2. The current split: the csa's input 54 µA lower and gain8 at 0.17 mA. The bench gives 4,774
+   at tt and 5,686 e- at ss_hot, no better, because the csa's term rises as much as gain8's
+   falls (csa 3,266 against 3,147 e- at tt, gain8 2,845 against 3,006), and the csa misses its
+   slew INL share at ss_hot.
+3. Cf × 0.53 with Cf's output plate reset: the lever's netlists (9 Cf units, G = 8, the csa's
+   template without the three switches, whose noise is left out) give 3,564 at tt, 4,135 at
+   ss_hot, 3,880 at sf_hot and 4,725 e- at the fs, 85 °C crossing. It stops twice: ss_hot and
+   sf_hot stay above 3,800 e-, where the x8 integrator (2,003 e- at ss_hot) is now as large as
+   gain8, and the csa's G0 at the reference, with the load at 0.21 V of VSD, puts the model's
+   deficit at 0.49 to 0.90 % against its 0.35 % share; the measured deficit runs 1.4 to 2 times
+   the model (``sizer:csa_deficit_model``), so the 1 % row would fail at sf_hot. Its switches,
+   gain8's release edge and the reference are not drawn.
+
+The best figure of a point that keeps every other share is attempt 1's, 5,522 e- at ss_hot,
+and ``channel:spec:enc/schematic`` lists it. The next lever is the x8 integrator's OTA pair
+(its channel noise is the largest device of that cell) with C1x8 and C2x8 beyond the
+template's 4 and 2 pF.
 
 The x1 output misses the 4,000 e- stretch row by far (28,000 to 42,300 e-) because its
 integrator's OTA and R1 meet a C1x1 of 1.05 pF, which the deficit row keeps small. The
-two-gain range, 10 pC over the x8 ENC, is 9,700 to 14,300 against 32,000.
+two-gain range, 10 pC over the x8 ENC, is 10,500 to 15,800 against 32,000.
 
 Where the x8 branch's time goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

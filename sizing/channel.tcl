@@ -421,16 +421,16 @@ csa {
 }
 gain8 {
     sizes {
-        input_fingers          15
+        input_fingers          60
         input_l_um             0.5
         current_ratio          11
         cin_units              16
         cfb_units              1
-        cap_w_um               11.03
+        cap_w_um               12.35
         ibias_ua               10.9
-        cfb_w_um               11.1
+        cfb_w_um               12.42
         trim_bits              4
-        trim_w_um              2.16
+        trim_w_um              2.43
         trim_switch_w_um       1
     }
 }
@@ -464,42 +464,42 @@ chain {
             label                  {gain8, R1x8 and C1x8}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         6829.4
+            worst_enc_x8_e         6053.9
             deficit_pct            0.30617
-            gap_spread_pct         1.9255
-            real_gap_spread_pct    2.8889
+            gap_spread_pct         1.931
+            real_gap_spread_pct    2.8855
             gain_spread_pct        16.027
-            peak_ota_ua            45.532
-            peak_gain8_ua          14.438
+            peak_ota_ua            45.51
+            peak_gain8_ua          14.431
             current_ma             0.25167
             channel_current_ma     0.99265
-            r1x8_ohm               12680
+            r1x8_ohm               12714
             c1x8_pf                3.15
             c2x8_pf                1.05
             worst_corner           fs_hot
             terms_x8 {
-                input                  3297.8
-                sink                   1883.7
-                load                   900.02
+                input                  3296.7
+                sink                   1883.1
+                load                   899.71
                 leakage                176.61
-                gain8                  2415.5
-                r1                     1231.7
-                ota                    2261.6
-                dac                    199.24
-                kt_c2                  712.86
-                hold                   1128.4
-                gain8_reset            9.1837
-                csa_reset              2.9927
-                input_flicker          603.77
-                sink_flicker           1386.3
-                load_flicker           47.219
-                gain8_cascode          76.915
-                gain8_bias             1787.8
-                gain8_flicker          3315.4
-                gain8_load_flicker     225.67
-                gain8_cascode_flicker  46.963
-                gain8_bias_flicker     587.95
-                ota_flicker            455.55
+                gain8                  2532.7
+                r1                     1232.8
+                ota                    2260.8
+                dac                    199.29
+                kt_c2                  713.04
+                hold                   1128.7
+                gain8_reset            8.2699
+                csa_reset              3.013
+                input_flicker          603.68
+                sink_flicker           1386.1
+                load_flicker           47.213
+                gain8_cascode          76.306
+                gain8_bias             268.58
+                gain8_flicker          1972.7
+                gain8_load_flicker     225.27
+                gain8_cascode_flicker  46.597
+                gain8_bias_flicker     97.087
+                ota_flicker            455.48
             }
             fails                  {}
         }
@@ -507,103 +507,204 @@ chain {
             label                  {gain8 into C1x8, constant-gm bias}
             result                 nearest
             x                      3
-            worst_enc_x8_e         8683.8
+            worst_enc_x8_e         7775.5
             deficit_pct            0.29101
-            gap_spread_pct         6.3501
-            real_gap_spread_pct    3.9272
+            gap_spread_pct         6.4182
+            real_gap_spread_pct    3.9866
             gain_spread_pct        10.757
-            peak_ota_ua            92.062
-            peak_gain8_ua          29.192
-            current_ma             0.32504
-            channel_current_ma     1.066
+            peak_ota_ua            91.836
+            peak_gain8_ua          29.121
+            current_ma             0.31925
+            channel_current_ma     1.0602
             r1x8_ohm               0
             c1x8_pf                3.15
             c2x8_pf                1.05
             worst_corner           fs_hot
             terms_x8 {
-                input                  4668.5
-                sink                   2666.6
-                load                   1274.1
-                leakage                179.39
-                gain8                  2911.4
-                r1                     282.43
-                ota                    3151.3
-                dac                    174.69
-                kt_c2                  625.04
-                hold                   989.37
-                gain8_reset            0.00084638
-                csa_reset              0.00027875
-                input_flicker          706.39
-                sink_flicker           1632.4
-                load_flicker           54.312
-                gain8_cascode          107.18
-                gain8_bias             2491.1
-                gain8_flicker          3842.8
-                gain8_load_flicker     255.12
-                gain8_cascode_flicker  54.433
-                gain8_bias_flicker     680.42
-                ota_flicker            528.02
+                input                  4687.1
+                sink                   2677.3
+                load                   1279.2
+                leakage                179.47
+                gain8                  3037.1
+                r1                     283.55
+                ota                    3163.9
+                dac                    174.64
+                kt_c2                  624.87
+                hold                   989.09
+                gain8_reset            0.00066083
+                csa_reset              0.00024333
+                input_flicker          707.64
+                sink_flicker           1635.4
+                load_flicker           54.399
+                gain8_cascode          106.79
+                gain8_bias             375.86
+                gain8_flicker          2291
+                gain8_load_flicker     255.1
+                gain8_cascode_flicker  54.118
+                gain8_bias_flicker     112.75
+                ota_flicker            528.99
             }
-            fails                  {{the channel draws 1.066 mA with iref 3 % high, above 1 mA}}
+            fails                  {{the channel draws 1.060 mA with iref 3 % high, above 1 mA}}
         }
         c {
             label                  {x16 ahead, C1x8/C2x8 halved}
             result                 {meets every share}
             x                      2.5
-            worst_enc_x8_e         6258
+            worst_enc_x8_e         5500.2
             deficit_pct            0.30617
-            gap_spread_pct         1.2157
-            real_gap_spread_pct    1.7082
+            gap_spread_pct         1.2219
+            real_gap_spread_pct    1.7095
             gain_spread_pct        16.027
-            peak_ota_ua            50.893
-            peak_gain8_ua          19.46
+            peak_ota_ua            50.851
+            peak_gain8_ua          19.444
             current_ma             0.25167
             channel_current_ma     0.99265
-            r1x8_ohm               22185
+            r1x8_ohm               22206
             c1x8_pf                2.1
             c2x8_pf                1.4
             worst_corner           fs_hot
             terms_x8 {
-                input                  3256.6
-                sink                   1860.2
-                load                   888.77
-                leakage                179.95
-                gain8                  2267.7
-                r1                     799.71
-                ota                    1116.7
-                dac                    198.06
-                kt_c2                  640.31
-                hold                   1135.4
-                gain8_reset            15.182
-                csa_reset              5.0909
-                input_flicker          605.27
-                sink_flicker           1388.9
-                load_flicker           47.411
-                gain8_cascode          72.211
-                gain8_bias             1678.4
-                gain8_flicker          3157.9
-                gain8_load_flicker     215.45
-                gain8_cascode_flicker  44.733
-                gain8_bias_flicker     560.11
-                ota_flicker            228.21
+                input                  3255.5
+                sink                   1859.5
+                load                   888.45
+                leakage                179.98
+                gain8                  2389.2
+                r1                     799.79
+                ota                    1116.2
+                dac                    198.15
+                kt_c2                  640.62
+                hold                   1135.9
+                gain8_reset            13.697
+                csa_reset              5.135
+                input_flicker          605.2
+                sink_flicker           1388.8
+                load_flicker           47.407
+                gain8_cascode          71.981
+                gain8_bias             253.36
+                gain8_flicker          1888.1
+                gain8_load_flicker     216.11
+                gain8_cascode_flicker  44.599
+                gain8_bias_flicker     92.925
+                ota_flicker            228.18
             }
             fails                  {}
         }
         chosen                 c
         chosen_fails           {}
     }
+    levers {
+        sized {
+            candidate              c
+            x                      2.5
+            cf_units               17
+            gain8 {
+                w_um                   600
+                l_um                   0.5
+                cin_pf                 5
+            }
+            worst_enc_x8_e         5500.2
+            channel_current_ma     0.99265
+            fails                  {}
+            enc_x8_e {
+                tt                     4473.7
+                ss_hot                 4867.1
+                ff_cold                4210.1
+                sf_hot                 4679.5
+                fs_cold                4360.8
+                fs_hot                 5500.2
+                sf_cold                3711.9
+            }
+            csa_deficit_pct        0.33902
+        }
+        current_split {
+            settings               {{shares rest_current_ma 0.3105} {chain gain8_current_ma 0.17}}
+            cf_units               17
+            csa_fails              {{ss_hot: slewing costs 0.217 %FS of INL, above 0.2}}
+            candidate              c
+            x                      2.5
+            gain8 {
+                w_um                   900
+                l_um                   0.5
+                cin_pf                 5
+            }
+            worst_enc_x8_e         5419.5
+            channel_current_ma     0.99395
+            fails                  {}
+            enc_x8_e {
+                tt                     4401
+                ss_hot                 4770.4
+                ff_cold                4155.6
+                sf_hot                 4625.1
+                fs_cold                4264.6
+                fs_hot                 5419.5
+                sf_cold                3642.6
+            }
+            csa_deficit_pct        0.3463
+        }
+        gain8_cin {
+            settings               {{shares load_f 9e-12} {chain gain8_cin_choices {5 6 7}}}
+            cf_units               23
+            csa_fails              {}
+            candidate              c
+            x                      2.5
+            gain8 {
+                w_um                   900
+                l_um                   0.5
+                cin_pf                 7
+            }
+            worst_enc_x8_e         6163
+            channel_current_ma     0.99265
+            fails                  {}
+            enc_x8_e {
+                tt                     5031
+                ss_hot                 5497.1
+                ff_cold                4682.8
+                sf_hot                 5245.5
+                fs_cold                4903.3
+                fs_hot                 6163
+                sf_cold                4187.8
+            }
+            csa_deficit_pct        0.25513
+        }
+        plate_reset {
+            settings               {{template plate_reference auto} {shares rest_current_ma 0.268}}
+            cf_units               9
+            csa_fails              {{tt: deficit 0.630 % is above 0.35 %} {ss_hot: deficit 0.711 % is above 0.35 %} {ss_hot: slewing costs 0.235 %FS of INL, above 0.2} {ff_cold: deficit 0.615 % is above 0.35 %} {sf_hot: deficit 0.898 % is above 0.35 %} {fs_cold: deficit 0.487 % is above 0.35 %} {fs_hot: deficit 0.750 % is above 0.35 %} {sf_cold: deficit 0.669 % is above 0.35 %}}
+            candidate              a
+            x                      2.5
+            gain8 {
+                w_um                   600
+                l_um                   0.5
+                cin_pf                 4.5
+            }
+            worst_enc_x8_e         4091.6
+            channel_current_ma     0.96539
+            fails                  {{the deficit with the x1 branch is 0.838 %, above the model's 0.35 %}}
+            plate_reference        0.876
+            enc_x8_e {
+                tt                     3389
+                ss_hot                 3639
+                ff_cold                3251.2
+                sf_hot                 3585
+                fs_cold                3275.7
+                fs_hot                 4091.6
+                sf_cold                2868.7
+            }
+            csa_deficit_pct        0.89829
+        }
+    }
     predictions {
         tt {
-            enc_x8_e               5121.1
+            enc_x8_e               4473.7
             enc_x1_e               25269
             tau_x1_ns              80.007
             tau_x8_ns              80
             x_x1                   2.4998
             x_x8                   2.5
-            ro8_ohm                8242
-            gap_pct                -3.9254
-            gap_rc_pct             -0.567
-            gm8_ms                 2.3783
+            ro8_ohm                8221.2
+            gap_pct                -3.9948
+            gap_rc_pct             -0.64173
+            gm8_ms                 2.6754
             gm_ota_ms              0.11288
             gm_ota_out_ms          0.41332
             ota_x1_ohm             24256
@@ -615,18 +716,18 @@ chain {
             ota_x1_simulated_ohm   11995
             ota_x8_simulated_ohm   4498.2
             csa_rise_ns            20.587
-            gain8_output_ns        6.1815
+            gain8_output_ns        6.1659
             ota_x1_output_ns       7.317
             ota_x8_output_ns       7.4669
             t63_x1_ns              98.467
-            t63_x8_ns              111.9
+            t63_x8_ns              111.89
             collected_x1           0.91762
-            collected_x8           0.88665
-            noise_gain8            19.602
+            collected_x8           0.88667
+            noise_gain8            21.995
             gain8_input_vds_v      0.23264
-            gain8_gm_gds           50.251
+            gain8_gm_gds           56.622
             gain_x1_v_pc           0.08896
-            gain_x8_v_pc           0.68374
+            gain_x8_v_pc           0.68325
             peak_x1_ua             26.587
             peak_x8_ua             38.469
             peak_gain8_ua          15.84
@@ -634,28 +735,28 @@ chain {
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2722.8
+                input                  2722.7
                 sink                   1418.7
-                load                   744.51
+                load                   744.49
                 leakage                176.5
-                gain8                  1760.7
-                r1                     705.57
-                ota                    832.48
+                gain8                  1862.6
+                r1                     705.88
+                ota                    832.45
                 dac                    152.02
-                kt_c2                  528.9
-                hold                   937.83
-                gain8_reset            8.1441
+                kt_c2                  528.88
+                hold                   937.81
+                gain8_reset            7.2843
                 csa_reset              2.7448
-                input_flicker          576.26
-                sink_flicker           1068.8
-                load_flicker           41.587
-                gain8_cascode          55.556
-                gain8_bias             1256.1
-                gain8_flicker          2717.8
-                gain8_load_flicker     174.01
-                gain8_cascode_flicker  38.5
-                gain8_bias_flicker     480.4
-                ota_flicker            186.49
+                input_flicker          576.24
+                sink_flicker           1068.7
+                load_flicker           41.586
+                gain8_cascode          55.324
+                gain8_bias             142.78
+                gain8_flicker          1609.5
+                gain8_load_flicker     173.56
+                gain8_cascode_flicker  38.338
+                gain8_bias_flicker     60.513
+                ota_flicker            186.48
             }
             terms_x1 {
                 input                  2790
@@ -675,68 +776,68 @@ chain {
             }
         }
         ss_hot {
-            enc_x8_e               5544.7
+            enc_x8_e               4867.1
             enc_x1_e               28994
             tau_x1_ns              101.53
-            tau_x8_ns              101.9
+            tau_x8_ns              101.98
             x_x1                   1.9698
-            x_x8                   1.9627
-            ro8_ohm                9243.2
-            gap_pct                -5.4934
-            gap_rc_pct             -0.67481
-            gm8_ms                 2.0871
+            x_x8                   1.9611
+            ro8_ohm                9253.9
+            gap_pct                -5.5883
+            gap_rc_pct             -0.76509
+            gm8_ms                 2.3086
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36121
             ota_x1_ohm             26545
             ota_x8_ohm             8192
             tau_branch_x1_ns       87.355
-            tau_branch_x8_ns       95.732
+            tau_branch_x8_ns       95.814
             gate_x1_ohm            497.85
             gate_x8_ohm            505.65
             ota_x1_simulated_ohm   14313
             ota_x8_simulated_ohm   5367.4
             csa_rise_ns            23.643
-            gain8_output_ns        6.9324
+            gain8_output_ns        6.9404
             ota_x1_output_ns       9.3424
             ota_x8_output_ns       9.827
             t63_x1_ns              124.04
-            t63_x8_ns              139.9
+            t63_x8_ns              139.98
             collected_x1           0.84458
-            collected_x8           0.80267
-            noise_gain8            19.291
+            collected_x8           0.80239
+            noise_gain8            21.364
             gain8_input_vds_v      0.26664
-            gain8_gm_gds           51.217
+            gain8_gm_gds           56.903
             gain_x1_v_pc           0.072972
-            gain_x8_v_pc           0.55171
+            gain_x8_v_pc           0.55115
             peak_x1_ua             20.387
-            peak_x8_ua             30.315
-            peak_gain8_ua          13.336
+            peak_x8_ua             30.29
+            peak_gain8_ua          13.325
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2951.6
-                sink                   1486.6
-                load                   783.9
-                leakage                183.7
-                gain8                  1993.3
-                r1                     814.63
-                ota                    979.94
-                dac                    193.73
-                kt_c2                  630.38
-                hold                   1117.8
-                gain8_reset            39.926
-                csa_reset              13.935
-                input_flicker          597.13
-                sink_flicker           1015.3
-                load_flicker           43.291
-                gain8_cascode          62.507
-                gain8_bias             1447.5
-                gain8_flicker          2841
-                gain8_load_flicker     195.33
-                gain8_cascode_flicker  39.739
-                gain8_bias_flicker     498.35
-                ota_flicker            206.06
+                input                  2951
+                sink                   1486.3
+                load                   783.74
+                leakage                183.73
+                gain8                  2098.4
+                r1                     814.84
+                ota                    979.74
+                dac                    193.8
+                kt_c2                  630.6
+                hold                   1118.2
+                gain8_reset            35.871
+                csa_reset              13.997
+                input_flicker          597.1
+                sink_flicker           1015.2
+                load_flicker           43.29
+                gain8_cascode          62.295
+                gain8_bias             209.05
+                gain8_flicker          1698.2
+                gain8_load_flicker     195.55
+                gain8_cascode_flicker  39.609
+                gain8_bias_flicker     79.541
+                ota_flicker            206.05
             }
             terms_x1 {
                 input                  2974
@@ -756,68 +857,68 @@ chain {
             }
         }
         ff_cold {
-            enc_x8_e               4829.4
+            enc_x8_e               4210.1
             enc_x1_e               22127
             tau_x1_ns              61.904
-            tau_x8_ns              62.003
+            tau_x8_ns              62.054
             x_x1                   3.2308
-            x_x8                   3.2257
-            ro8_ohm                7522.5
-            gap_pct                -2.6273
-            gap_rc_pct             -0.60204
-            gm8_ms                 2.6567
+            x_x8                   3.223
+            ro8_ohm                7532.5
+            gap_pct                -2.7278
+            gap_rc_pct             -0.70046
+            gm8_ms                 3.0248
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47466
             ota_x1_ohm             22409
             ota_x8_ohm             6701.9
             tau_branch_x1_ns       50.389
-            tau_branch_x8_ns       56.684
+            tau_branch_x8_ns       56.736
             gate_x1_ohm            192.94
             gate_x8_ohm            344.66
             ota_x1_simulated_ohm   10117
             ota_x8_simulated_ohm   3793.8
             csa_rise_ns            17.986
-            gain8_output_ns        5.6418
+            gain8_output_ns        5.6494
             ota_x1_output_ns       5.762
             ota_x8_output_ns       5.6839
             t63_x1_ns              77.253
-            t63_x8_ns              89.192
+            t63_x8_ns              89.25
             collected_x1           0.96684
-            collected_x8           0.94694
-            noise_gain8            19.985
+            collected_x8           0.9468
+            noise_gain8            22.784
             gain8_input_vds_v      0.20405
-            gain8_gm_gds           49.445
+            gain8_gm_gds           55.91
             gain_x1_v_pc           0.10598
-            gain_x8_v_pc           0.82556
+            gain_x8_v_pc           0.82471
             peak_x1_ua             36.356
-            peak_x8_ua             50.893
-            peak_gain8_ua          19.46
+            peak_x8_ua             50.851
+            peak_gain8_ua          19.444
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2563.2
-                sink                   1378.7
-                load                   716.01
+                input                  2562.3
+                sink                   1378.2
+                load                   715.76
                 leakage                173.99
-                gain8                  1583.8
-                r1                     607.33
-                ota                    712.93
-                dac                    120.33
-                kt_c2                  449.2
-                hold                   796.52
-                gain8_reset            0.91908
-                csa_reset              0.30225
-                input_flicker          553.56
-                sink_flicker           1142.7
-                load_flicker           40.176
-                gain8_cascode          49.115
-                gain8_bias             1107.5
-                gain8_flicker          2638.8
-                gain8_load_flicker     158.32
-                gain8_cascode_flicker  37.611
-                gain8_bias_flicker     458.02
-                ota_flicker            176.57
+                gain8                  1691.6
+                r1                     607.4
+                ota                    712.68
+                dac                    120.35
+                kt_c2                  449.27
+                hold                   796.64
+                gain8_reset            0.82867
+                csa_reset              0.30469
+                input_flicker          553.47
+                sink_flicker           1142.5
+                load_flicker           40.17
+                gain8_cascode          49.502
+                gain8_bias             108.68
+                gain8_flicker          1562.1
+                gain8_load_flicker     158.51
+                gain8_cascode_flicker  37.915
+                gain8_bias_flicker     49.884
+                ota_flicker            176.54
             }
             terms_x1 {
                 input                  2676.9
@@ -837,68 +938,68 @@ chain {
             }
         }
         sf_hot {
-            enc_x8_e               5227.4
+            enc_x8_e               4679.5
             enc_x1_e               26101
             tau_x1_ns              83.603
-            tau_x8_ns              82.561
+            tau_x8_ns              83.066
             x_x1                   2.3923
-            x_x8                   2.4224
-            ro8_ohm                9501.8
-            gap_pct                -4.2463
-            gap_rc_pct             -0.28105
-            gm8_ms                 2.0951
+            x_x8                   2.4077
+            ro8_ohm                9749.7
+            gap_pct                -4.544
+            gap_rc_pct             -0.50738
+            gm8_ms                 2.3118
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36122
             ota_x1_ohm             30332
             ota_x8_ohm             9138.9
             tau_branch_x1_ns       68.835
-            tau_branch_x8_ns       75.961
+            tau_branch_x8_ns       76.466
             gate_x1_ohm            416.73
             gate_x8_ohm            517.6
             ota_x1_simulated_ohm   14313
             ota_x8_simulated_ohm   5367.4
             csa_rise_ns            21.821
-            gain8_output_ns        7.1263
+            gain8_output_ns        7.3123
             ota_x1_output_ns       8.152
             ota_x8_output_ns       8.0414
             t63_x1_ns              102.5
-            t63_x8_ns              116.74
+            t63_x8_ns              117.44
             collected_x1           0.9092
-            collected_x8           0.87565
-            noise_gain8            19.907
+            collected_x8           0.87365
+            noise_gain8            22.539
             gain8_input_vds_v      0.26675
-            gain8_gm_gds           50.799
+            gain8_gm_gds           56.274
             gain_x1_v_pc           0.09966
-            gain_x8_v_pc           0.76343
+            gain_x8_v_pc           0.76105
             peak_x1_ua             28.381
-            peak_x8_ua             40.295
-            peak_gain8_ua          15.408
+            peak_x8_ua             40.05
+            peak_gain8_ua          15.314
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2975.2
-                sink                   1486.6
-                load                   785.2
-                leakage                177.83
-                gain8                  1830.9
-                r1                     726.51
-                ota                    873.94
-                dac                    148.26
-                kt_c2                  548.05
-                hold                   971.8
-                gain8_reset            9.7249
-                csa_reset              3.2839
-                input_flicker          587.2
-                sink_flicker           972.74
-                load_flicker           41.337
-                gain8_cascode          57.827
-                gain8_bias             1332.8
-                gain8_flicker          2525.1
-                gain8_load_flicker     171.1
-                gain8_cascode_flicker  35.499
-                gain8_bias_flicker     441.5
-                ota_flicker            177.05
+                input                  2970.1
+                sink                   1484.1
+                load                   783.86
+                leakage                177.98
+                gain8                  1970.1
+                r1                     725.61
+                ota                    872.46
+                dac                    148.6
+                kt_c2                  549.31
+                hold                   974.03
+                gain8_reset            9.0847
+                csa_reset              3.4298
+                input_flicker          586.92
+                sink_flicker           972.23
+                load_flicker           41.322
+                gain8_cascode          59.004
+                gain8_bias             196.73
+                gain8_flicker          1543.9
+                gain8_load_flicker     175.51
+                gain8_cascode_flicker  36.264
+                gain8_bias_flicker     72.089
+                ota_flicker            176.95
             }
             terms_x1 {
                 input                  3037.8
@@ -918,68 +1019,68 @@ chain {
             }
         }
         fs_cold {
-            enc_x8_e               5134.5
+            enc_x8_e               4360.8
             enc_x1_e               24604
             tau_x1_ns              75.08
-            tau_x8_ns              76.49
+            tau_x8_ns              76.111
             x_x1                   2.6638
-            x_x8                   2.6147
-            ro8_ohm                7321
-            gap_pct                -3.7619
-            gap_rc_pct             -0.93598
-            gm8_ms                 2.6434
+            x_x8                   2.6277
+            ro8_ohm                7142.5
+            gap_pct                -3.6804
+            gap_rc_pct             -0.90351
+            gm8_ms                 3.0182
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47451
             ota_x1_ohm             19530
             ota_x8_ohm             5982.1
             tau_branch_x1_ns       63.958
-            tau_branch_x8_ns       71.429
+            tau_branch_x8_ns       71.05
             gate_x1_ohm            272.54
             gate_x8_ohm            340.45
             ota_x1_simulated_ohm   10117
             ota_x8_simulated_ohm   3793.8
             csa_rise_ns            19.246
-            gain8_output_ns        5.4908
+            gain8_output_ns        5.3569
             ota_x1_output_ns       6.6034
             ota_x8_output_ns       6.946
             t63_x1_ns              92.918
-            t63_x8_ns              106.25
+            t63_x8_ns              105.74
             collected_x1           0.93008
-            collected_x8           0.90014
-            noise_gain8            19.352
+            collected_x8           0.90153
+            noise_gain8            21.558
             gain8_input_vds_v      0.20419
-            gain8_gm_gds           49.983
+            gain8_gm_gds           56.546
             gain_x1_v_pc           0.080359
-            gain_x8_v_pc           0.61869
+            gain_x8_v_pc           0.61921
             peak_x1_ua             25.449
-            peak_x8_ua             37.28
-            peak_gain8_ua          16.4
+            peak_x8_ua             37.465
+            peak_gain8_ua          16.481
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2512.3
-                sink                   1366.2
-                load                   708.18
-                leakage                175.26
-                gain8                  1729.6
-                r1                     683.2
-                ota                    801.99
-                dac                    155.68
-                kt_c2                  511.97
-                hold                   907.82
-                gain8_reset            6.1508
-                csa_reset              2.0625
-                input_flicker          550.74
-                sink_flicker           1186.4
-                load_flicker           41.457
-                gain8_cascode          53.609
-                gain8_bias             1201.1
-                gain8_flicker          2989.9
-                gain8_load_flicker     181.67
-                gain8_cascode_flicker  42.383
-                gain8_bias_flicker     518.58
-                ota_flicker            199.17
+                input                  2516.3
+                sink                   1368.4
+                load                   709.31
+                leakage                175.18
+                gain8                  1806
+                r1                     684.61
+                ota                    803.27
+                dac                    155.44
+                kt_c2                  511.19
+                hold                   906.43
+                gain8_reset            5.2999
+                csa_reset              1.9869
+                input_flicker          551.07
+                sink_flicker           1187.2
+                load_flicker           41.478
+                gain8_cascode          52.87
+                gain8_bias             118.95
+                gain8_flicker          1728.7
+                gain8_load_flicker     177.33
+                gain8_cascode_flicker  41.76
+                gain8_bias_flicker     56.958
+                ota_flicker            199.29
             }
             terms_x1 {
                 input                  2592.6
@@ -999,68 +1100,68 @@ chain {
             }
         }
         fs_hot {
-            enc_x8_e               6258
+            enc_x8_e               5500.2
             enc_x1_e               30779
             tau_x1_ns              83.436
-            tau_x8_ns              86.151
+            tau_x8_ns              86.261
             x_x1                   2.397
-            x_x8                   2.3215
-            ro8_ohm                9214.1
-            gap_pct                -5.7322
-            gap_rc_pct             -1.3402
-            gm8_ms                 2.0935
+            x_x8                   2.3185
+            ro8_ohm                9243
+            gap_pct                -5.8389
+            gap_rc_pct             -1.4362
+            gm8_ms                 2.311
             gm_ota_ms              0.0946
             gm_ota_out_ms          0.36133
             ota_x1_ohm             26541
             ota_x8_ohm             8190.9
             tau_branch_x1_ns       69.163
-            tau_branch_x8_ns       79.746
+            tau_branch_x8_ns       79.856
             gate_x1_ohm            412.69
             gate_x8_ohm            405.16
             ota_x1_simulated_ohm   14313
             ota_x8_simulated_ohm   5367.4
             csa_rise_ns            23.476
-            gain8_output_ns        6.9105
+            gain8_output_ns        6.9322
             ota_x1_output_ns       9.3424
             ota_x8_output_ns       9.827
             t63_x1_ns              106.16
-            t63_x8_ns              124.16
+            t63_x8_ns              124.29
             collected_x1           0.90306
-            collected_x8           0.85609
-            noise_gain8            19.29
+            collected_x8           0.85567
+            noise_gain8            21.36
             gain8_input_vds_v      0.26537
-            gain8_gm_gds           50.37
+            gain8_gm_gds           55.935
             gain_x1_v_pc           0.078025
-            gain_x8_v_pc           0.58842
+            gain_x8_v_pc           0.58775
             peak_x1_ua             22.9
-            peak_x8_ua             33.098
-            peak_gain8_ua          14.56
+            peak_x8_ua             33.056
+            peak_gain8_ua          14.542
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  3256.6
-                sink                   1860.2
-                load                   888.77
-                leakage                179.95
-                gain8                  2267.7
-                r1                     799.71
-                ota                    1116.7
-                dac                    198.06
-                kt_c2                  640.31
-                hold                   1135.4
-                gain8_reset            15.182
-                csa_reset              5.0909
-                input_flicker          605.27
-                sink_flicker           1388.9
-                load_flicker           47.411
-                gain8_cascode          72.211
-                gain8_bias             1678.4
-                gain8_flicker          3157.9
-                gain8_load_flicker     215.45
-                gain8_cascode_flicker  44.733
-                gain8_bias_flicker     560.11
-                ota_flicker            228.21
+                input                  3255.5
+                sink                   1859.5
+                load                   888.45
+                leakage                179.98
+                gain8                  2389.2
+                r1                     799.79
+                ota                    1116.2
+                dac                    198.15
+                kt_c2                  640.62
+                hold                   1135.9
+                gain8_reset            13.697
+                csa_reset              5.135
+                input_flicker          605.2
+                sink_flicker           1388.8
+                load_flicker           47.407
+                gain8_cascode          71.981
+                gain8_bias             253.36
+                gain8_flicker          1888.1
+                gain8_load_flicker     216.11
+                gain8_cascode_flicker  44.599
+                gain8_bias_flicker     92.925
+                ota_flicker            228.18
             }
             terms_x1 {
                 input                  3361.5
@@ -1080,67 +1181,67 @@ chain {
             }
         }
         sf_cold {
-            enc_x8_e               4284.9
+            enc_x8_e               3711.9
             enc_x1_e               21024
             tau_x1_ns              76.171
-            tau_x8_ns              74.451
+            tau_x8_ns              74.458
             x_x1                   2.6257
-            x_x8                   2.6863
-            ro8_ohm                7567.8
-            gap_pct                -2.7504
-            gap_rc_pct             -0.12458
-            gm8_ms                 2.6409
+            x_x8                   2.6861
+            ro8_ohm                7547.5
+            gap_pct                -2.8359
+            gap_rc_pct             -0.2143
+            gm8_ms                 3.0196
             gm_ota_ms              0.13384
             gm_ota_out_ms          0.47429
             ota_x1_ohm             22420
             ota_x8_ohm             6704.6
             tau_branch_x1_ns       64.791
-            tau_branch_x8_ns       69.384
+            tau_branch_x8_ns       69.391
             gate_x1_ohm            349.49
             gate_x8_ohm            482.54
             ota_x1_simulated_ohm   10117
             ota_x8_simulated_ohm   3793.8
             csa_rise_ns            17.972
-            gain8_output_ns        5.6759
+            gain8_output_ns        5.6606
             ota_x1_output_ns       5.762
             ota_x8_output_ns       5.6839
             t63_x1_ns              91.257
-            t63_x8_ns              101.54
+            t63_x8_ns              101.53
             collected_x1           0.93067
             collected_x8           0.91037
-            noise_gain8            19.986
+            noise_gain8            22.79
             gain8_input_vds_v      0.20475
-            gain8_gm_gds           49.885
+            gain8_gm_gds           56.68
             gain_x1_v_pc           0.10201
-            gain_x8_v_pc           0.79367
+            gain_x8_v_pc           0.79297
             peak_x1_ua             31.151
-            peak_x8_ua             44.685
-            peak_gain8_ua          17.086
+            peak_x8_ua             44.681
+            peak_gain8_ua          17.085
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
             terms_x8 {
-                input                  2297.3
-                sink                   1090.6
-                load                   627.87
+                input                  2297.2
+                sink                   1090.5
+                load                   627.83
                 leakage                174.32
-                gain8                  1397.1
-                r1                     619.97
-                ota                    626.98
+                gain8                  1489.8
+                r1                     620.22
+                ota                    626.94
                 dac                    121.15
                 kt_c2                  443.19
                 hold                   785.86
-                gain8_reset            4.3811
-                csa_reset              1.4794
-                input_flicker          550.52
-                sink_flicker           829.98
-                load_flicker           36.774
-                gain8_cascode          43.661
-                gain8_bias             965.06
-                gain8_flicker          2401.2
-                gain8_load_flicker     145.45
-                gain8_cascode_flicker  34.107
-                gain8_bias_flicker     414.92
+                gain8_reset            3.9213
+                csa_reset              1.4804
+                input_flicker          550.5
+                sink_flicker           829.95
+                load_flicker           36.773
+                gain8_cascode          43.815
+                gain8_bias             93.112
+                gain8_flicker          1417.6
+                gain8_load_flicker     145.06
+                gain8_cascode_flicker  34.228
+                gain8_bias_flicker     44.672
                 ota_flicker            154.9
             }
             terms_x1 {
@@ -1224,7 +1325,7 @@ input_devices {
         device                 nfet_01v8
         w_um                   10
         l_um                   0.5
-        m                      15
+        m                      60
         id_ma                  0.1199
         vds_v                  0.5
     }
@@ -1246,12 +1347,12 @@ trims {
         bits                   4
         range_pct              4
         step_pct               0.26667
-        gap_low_pct            -1.3402
-        gap_high_pct           -0.12458
-        gain_code_0            0.98732
-        gain_code_15           1.0268
-        cu_pf                  0.010667
-        cfb_pf                 0.25321
+        gap_low_pct            -1.4362
+        gap_high_pct           -0.2143
+        gain_code_0            0.98825
+        gain_code_15           1.0278
+        cu_pf                  0.013333
+        cfb_pf                 0.31621
     }
     injection {
         units                  6
@@ -1398,7 +1499,7 @@ faults {
             bit0_cleared_error_pct 0.078604
             r1_doubled_error_pct   -10.375
             gm_quarter_ms          2.7808
-            enc_x8_quarter_e       6977
+            enc_x8_quarter_e       6516.7
             deficit_quarter_pct    0.66762
         }
         ss_hot {
@@ -1407,7 +1508,7 @@ faults {
             bit0_cleared_error_pct 0.0016056
             r1_doubled_error_pct   -20.985
             gm_quarter_ms          2.6096
-            enc_x8_quarter_e       7350.1
+            enc_x8_quarter_e       6853.4
             deficit_quarter_pct    0.63762
         }
         ff_cold {
@@ -1416,7 +1517,7 @@ faults {
             bit0_cleared_error_pct 0.83135
             r1_doubled_error_pct   0.069507
             gm_quarter_ms          2.9877
-            enc_x8_quarter_e       6777.1
+            enc_x8_quarter_e       6350.6
             deficit_quarter_pct    0.71228
         }
         sf_hot {
@@ -1425,7 +1526,7 @@ faults {
             bit0_cleared_error_pct 1.0888
             r1_doubled_error_pct   -12.025
             gm_quarter_ms          2.6303
-            enc_x8_quarter_e       7235.5
+            enc_x8_quarter_e       6850.2
             deficit_quarter_pct    0.78422
         }
         fs_cold {
@@ -1434,7 +1535,7 @@ faults {
             bit0_cleared_error_pct -0.53163
             r1_doubled_error_pct   -7.7969
             gm_quarter_ms          2.9698
-            enc_x8_quarter_e       6875.7
+            enc_x8_quarter_e       6318.9
             deficit_quarter_pct    0.58069
         }
         fs_hot {
@@ -1443,7 +1544,7 @@ faults {
             bit0_cleared_error_pct 1.0889
             r1_doubled_error_pct   -11.017
             gm_quarter_ms          2.5337
-            enc_x8_quarter_e       8534.5
+            enc_x8_quarter_e       7995.4
             deficit_quarter_pct    1.1035
         }
         sf_cold {
@@ -1452,7 +1553,7 @@ faults {
             bit0_cleared_error_pct 1.4654
             r1_doubled_error_pct   -9.16
             gm_quarter_ms          3.0431
-            enc_x8_quarter_e       5838.3
+            enc_x8_quarter_e       5431.7
             deficit_quarter_pct    0.67583
         }
     }

@@ -99,7 +99,7 @@ test cell-noise-csa {the csa's .noise at tt, weighted as the sizer weights it, w
     predicted_or_listed $simulated $predicted sizer:csa_cell_noise
 } -result ok
 
-test cell-noise-gain8 {gain8's .noise at tt, referred to its input and weighted as the sizer weights it, within 20 % of its terms} -body {
+test cell-noise-gain8 {gain8's op (input gm, gm/gds and VDS) and .noise at tt, referred to its input and weighted as the sizer weights it, each within 20 % of the sizer} -body {
     set x8_sizes [dict get $sizing integrator_x8 sizes]
     set params [dict create \
         cload_pf [format %.4g [expr {[dict get $x8_sizes c1_units]*[netlist::mim_pf [dict get $x8_sizes cap_w_um]]}]] \
@@ -122,8 +122,11 @@ test cell-noise-gain8 {gain8's .noise at tt, referred to its input and weighted 
     set simulated [compare_cell gain8 $folder $rows $cf_pf 1]
     set predicted [eqn::quadrature {*}[lmap term {gain8 gain8_flicker gain8_load_flicker gain8_cascode
         gain8_cascode_flicker gain8_bias gain8_bias_flicker} {dict get $terms $term}]]
-    predicted_or_listed $simulated $predicted sizer:gain8_cell_noise
-} -result ok
+    list [predicted_or_listed [dict get $figures gm_in_ms] [dict get $chain_tt gm8_ms] sizer:gain8_op_gm] \
+        [predicted_or_listed [dict get $figures gm_gds_in] [dict get $chain_tt gain8_gm_gds] sizer:gain8_op_gain] \
+        [predicted_or_listed [dict get $figures fold_v] [dict get $chain_tt gain8_input_vds_v] sizer:gain8_op_vds] \
+        [predicted_or_listed $simulated $predicted sizer:gain8_cell_noise]
+} -result {ok ok ok ok}
 
 test cell-noise-integrator-x8 {the x8 integrator's .noise at tt, referred to its input and weighted as the sizer weights it, within 20 % of its R1 and OTA terms} -body {
     lassign [run_cell integrator_x8 integrator_noise_tt.sp {}] folder figures

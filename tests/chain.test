@@ -22,12 +22,14 @@ set inputs [sizer::read_inputs [file join $root tables] [file join $root signoff
     [file join $root spec crossings.toml]]
 puts "chain tests: sizing the csa for the chain"
 set csa [sizer::size_csa $inputs $spec]
-set gain8_w [sizer::gain8_width $inputs]
+# gain8 as it was before its input was chosen: 15 x 10/0.5 um, Cin 4 pF
+set gain8 [dict get $sizer::chain gain8_default]
+set gain8_w [dict get $gain8 w_um]
 set sizing [read_file [file join $root sizing channel.tcl]]
 regsub -all -line {^\s*#.*$} $sizing {} sizing
 
 # one point of candidate a at x = 2.5, C2x8 and C2x1 of 2 units each
-set point [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8_w]
+set point [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8]
 set tt [dict get $point corners tt budget]
 set ss_hot [dict get $point corners ss_hot budget]
 
@@ -115,7 +117,7 @@ test chain-collected-hand {share behind one delay against the closed form of two
 test chain-gain8-flicker {gain8's 1/f at tt: the table's K of 15 x 10/0.5 um at 0.12 mA times ((Cin + Cfb + Cp)/Cin)^2, referred by Cf} -body {
     set table [charz::read_table [file join $root tables noise_nfet_01v8.csv]]
     set fit [eqn::device_flicker $table tt 0.5 0.5 [expr {0.12e3/$gain8_w}] $gain8_w]
-    set cp [dict get [sizer::chain_devices $inputs [lindex [dict get $inputs corners] 0] $gain8_w] cp8]
+    set cp [dict get [sizer::chain_devices $inputs [lindex [dict get $inputs corners] 0] $gain8] cp8]
     set ng [expr {((4e-12 + 0.5e-12 + $cp)/4e-12)**2}]
     set cf [expr {[dict get [dict get $csa predictions] tt cf_cal_x2.5_pf]*1e-12}]
     set tau [dict get $tt tau_branch_x8_s]
@@ -126,7 +128,7 @@ test chain-gain8-flicker {gain8's 1/f at tt: the table's K of 15 x 10/0.5 um at 
 
 test chain-gain8-lines {gain8's cascode line is referred by the input's gm/gds at the line's diode VGS less the cascode's VGS} -body {
     set corner [lindex [dict get $inputs corners] 0]
-    set extra [sizer::gain8_noise $inputs $corner $gain8_w 10.9]
+    set extra [sizer::gain8_noise $inputs $corner $gain8 10.9]
     set diode [sizer::device $inputs nfet_01v8 tt 4.2 0.5 [expr {10.9*1.875/15/0.42}] vgs_v]
     set cascode [sizer::device $inputs nfet_01v8 tt 1 0.5 [expr {120.0/160}] vgs_v]
     set vds [expr {$diode - $cascode}]
@@ -172,9 +174,9 @@ test chain-peak-past {a peak current just past what the OTA delivers is flagged}
     set peak [dict get $point peak_ota_ua]
     set saved [dict get $sizer::chain ota_peak_ua]
     dict set sizer::chain ota_peak_ua [expr {$peak*0.99}]
-    set past [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8_w]
+    set past [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8]
     dict set sizer::chain ota_peak_ua [expr {$peak*1.01}]
-    set within [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8_w]
+    set within [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8]
     dict set sizer::chain ota_peak_ua $saved
     list [llength [lsearch -all -glob [dict get $past fails] "the OTAs must deliver*"]] \
         [llength [lsearch -all -glob [dict get $within fails] "the OTAs must deliver*"]]
@@ -183,12 +185,12 @@ test chain-peak-past {a peak current just past what the OTA delivers is flagged}
 test chain-gain8-current {a constant-gm line's current: the table's gm at 0.12 mA gives 0.12 mA back, and more gm more current} -body {
     set corner [lindex [dict get $inputs corners] 0]
     set gm [dict get $point corners tt gm8]
-    list [near [sizer::gain8_current $inputs $corner $gain8_w $gm] 0.12e-3 0.01] \
-        [expr {[sizer::gain8_current $inputs $corner $gain8_w [expr {1.2*$gm}]] > 0.13e-3}]
+    list [near [sizer::gain8_current $inputs $corner $gain8 $gm] 0.12e-3 0.01] \
+        [expr {[sizer::gain8_current $inputs $corner $gain8 [expr {1.2*$gm}]] > 0.13e-3}]
 } -result {1 1}
 
 test chain-gain8-current-none {a gm that no current up to 1 mA gives fails} -body {
-    failure {sizer::gain8_current $inputs [lindex [dict get $inputs corners] 0] $gain8_w 1.0}
+    failure {sizer::gain8_current $inputs [lindex [dict get $inputs corners] 0] $gain8 1.0}
 } -match glob -result "gain8: no current up to 1 mA gives gm*"
 
 test chain-ota-ratio {the OTA takes whole units of ibias within its 0.04 mA} -body {
@@ -198,15 +200,15 @@ test chain-ota-ratio {the OTA takes whole units of ibias within its 0.04 mA} -bo
 test chain-current-past {a channel current just past the row is flagged} -body {
     set total [dict get $point channel_current_ma]
     set past [sizer::chain_point $inputs [dict replace $spec idd_max_ma [expr {$total*0.99}]] \
-        $csa a 2.5 2 2 $gain8_w]
+        $csa a 2.5 2 2 $gain8]
     set within [sizer::chain_point $inputs [dict replace $spec idd_max_ma [expr {$total*1.01}]] \
-        $csa a 2.5 2 2 $gain8_w]
+        $csa a 2.5 2 2 $gain8]
     list [llength [lsearch -all -glob [dict get $past fails] "the channel draws*"]] \
         [llength [lsearch -all -glob [dict get $within fails] "the channel draws*"]]
 } -result {1 0}
 
 test chain-current-constant-gm {the constant-gm candidate draws more than the mirrored one at res low and 85 C} -body {
-    set b [sizer::chain_point $inputs $spec $csa b 2.5 2 2 $gain8_w]
+    set b [sizer::chain_point $inputs $spec $csa b 2.5 2 2 $gain8]
     # the mirrored gain8: 11 load units of 10.9 uA and 1.25 units of biases, iref 3 % high
     set mirrored [expr {12.25*10.9e-3*1.03}]
     list [expr {[dict get $b corners fs_hot gain8_current_ma] > $mirrored}] \
@@ -222,13 +224,13 @@ test chain-table-side-by-side {every candidate is in the table with its figures,
 test chain-tau-short {a gain8 too weak for tau x8 is refused} -body {
     set saved [dict get $sizer::chain gain8_current_ma]
     dict set sizer::chain gain8_current_ma 0.005
-    set weak [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8_w]
+    set weak [sizer::chain_point $inputs $spec $csa a 2.5 2 2 $gain8]
     dict set sizer::chain gain8_current_ma $saved
     lsearch -inline -glob [dict get $weak fails] "gain8 and the OTA alone make tau x8*"
 } -match glob -result "gain8 and the OTA alone make tau x8 * ns, above 80 ns"
 
 test chain-template-range {a C1x8 beyond what the integrator template is drawn for is refused} -body {
-    set large [sizer::chain_point $inputs $spec $csa a 2.5 16 1 $gain8_w]
+    set large [sizer::chain_point $inputs $spec $csa a 2.5 16 1 $gain8]
     lindex [dict get $large fails] 0
 } -result "c1x8 of 16.8 pF is outside the integrator template's 0.7 to 4 pF"
 

@@ -16,6 +16,8 @@ namespace eval netlist {
         pcascode_bias_w_um 0.42  pcascode_bias_l_um 3.36
         ncascode_bias_w_um 0.42  ncascode_bias_l_um 4.2
         leg_w_um 1.875
+        filter_units 10  filter_l_um 35  filter_cap_w_um 10  filter_cap_l_um 10
+        load_filter_cap_fingers 24  ncascode_filter_cap_fingers 12
         ref_w_um 0.5  ref_l_um 2  ref_fingers 4
         cascode_ref_w_um 0.5  cascode_ref_l_um 4
     }
@@ -25,7 +27,7 @@ namespace eval netlist {
     # the sizes keys and the ranges the template supports: kind, least, most
     variable gain8_ranges {
         input_fingers  {integer 15 120}
-        input_l_um     {double 0.25 1}
+        input_l_um     {double 0.25 2}
         current_ratio  {integer 5 22}
         cin_units      {integer 4 32}
         cfb_units      {integer 1 4}
@@ -86,11 +88,15 @@ proc netlist::gain8 {sizes command} {
         "xmnmc vcp ibias vss vss $n w=$cascode_ref_w_um l=$cascode_ref_l_um" \
         "xmpcb vcp vcp vdd vdd ${p}_lvt w=$pcascode_bias_w_um l=$pcascode_bias_l_um" \
         "" "* nfet cascode gate: an eighth of a load unit into a narrow nfet diode" \
-        "xmpm vcn vbpf vdd vdd $p w=$leg_w_um l=$load_l_um" \
-        "xmncb vcn vcn vss vss $n w=$ncascode_bias_w_um l=$ncascode_bias_l_um" \
+        "xmpm vcnd vbpf vdd vdd $p w=$leg_w_um l=$load_l_um" \
+        "xmncb vcnd vcnd vss vss $n w=$ncascode_bias_w_um l=$ncascode_bias_l_um" \
         "" "* filter the load's gate, about 2.6 Mohm and 20 pF"
-    lappend lines {*}[string_of rfp vbp vbpf 10 res_xhigh_po_0p35 35]
-    lappend lines [mos_capacitor cfp vbpf pfet 10 10 24]
+    lappend lines {*}[string_of rfp vbp vbpf $filter_units res_xhigh_po_0p35 $filter_l_um]
+    lappend lines [mos_capacitor cfp vbpf pfet $filter_cap_w_um $filter_cap_l_um $load_filter_cap_fingers]
+    # the diode's noise reaches the output through the input's gds
+    lappend lines "" "* filter the nfet cascode's gate, about 2.6 Mohm and 10 pF"
+    lappend lines {*}[string_of rfn vcnd vcn $filter_units res_xhigh_po_0p35 $filter_l_um]
+    lappend lines [mos_capacitor cfn vcn nfet $filter_cap_w_um $filter_cap_l_um $ncascode_filter_cap_fingers]
     lappend lines ".ends gain8"
     return [join $lines \n]\n
 }

@@ -9,6 +9,7 @@ namespace eval netlist {
 
     # C1 and C2 that the OTA was simulated stable with, nominal pF
     variable integrator_capacitor_pf {c1 {0.7 4} c2 {0.35 2}}
+    variable integrator_r1_most_kohm 80
 
     # OTA currents in ibias/32 units for each ota_ratio: the tail, each
     # cascode branch and the output pair's rest current; the folding sources
@@ -68,9 +69,10 @@ proc netlist::check_integrator {sizes} {
         }
     }
     set r1_kohm [expr {$r1_units*[xhigh_kohm $r1_l_um]}]
-    if {$r1_units < 0 || $r1_kohm > 80} {
-        error [format "integrator sizes: r1_units is %s, %.3g kohm of %g um units, outside 0 to 80 kohm" \
-            $r1_units $r1_kohm $r1_l_um]
+    variable integrator_r1_most_kohm
+    if {$r1_units < 0 || $r1_kohm > $integrator_r1_most_kohm} {
+        error [format "integrator sizes: r1_units is %s, %.3g kohm of %g um units, outside 0 to %g kohm" \
+            $r1_units $r1_kohm $r1_l_um $integrator_r1_most_kohm]
     }
     set ota_ua [expr {$ota_ratio*$ibias_ua}]
     if {$ota_ratio < 1 || $ota_ua < 20 || $ota_ua > 80} {

@@ -16,10 +16,12 @@ namespace eval sizer {
         c2x1_choices        {1 2 3 4 6 8 12 16}
         r1_ohm_per_um       7370
         r1_unit_most_ohm    10000
-        cin8_pf             4
         gain8_extra_cp_f    0.3e-12
         gain8_device        nfet_01v8
-        gain8_l_um          0.5
+        gain8_l_choices     {0.5 1}
+        gain8_finger_choices {15 20 30 40 60 90 120}
+        gain8_cin_choices   {4 4.5 5}
+        gain8_default       {w_um 150 l_um 0.5 cin_pf 4}
         gain8_excess        0.3
         gain8_a0            3162
         ota_slope           1.4
@@ -52,10 +54,12 @@ proc sizer::passive_scales {inputs corner real} {
 }
 
 # gm and gate capacitance of gain8's input and of one OTA input at a corner
-proc sizer::chain_devices {inputs corner gain8_w_um} {
+proc sizer::chain_devices {inputs corner gain8} {
     variable chain
     variable input_vds
     dict with chain {}
+    set gain8_w_um [dict get $gain8 w_um]
+    set gain8_l_um [dict get $gain8 l_um]
     set name [dict get $corner name]
     set vds [dict get $input_vds gain8]
     set i8 [expr {$gain8_current_ma*1e-3}]
@@ -84,22 +88,24 @@ proc sizer::gain_at_vds {inputs device corner l_um vds_v id_w_ua_um} {
 
 # Noise of gain8 beside its input's white noise at a corner, every part at
 # the input's gate: 1/f of the input, the load and both cascodes, the white
-# floor of the cascodes, and both cascode gate lines, each a bare diode fed
-# by one mirror leg. The load's own gate line is filtered far below the band
-# and has no term. A cascode's gate noise reaches the output through the
-# conductance of the device below it, so the nfet cascode and its line are
-# referred by (gds/gm) of the input at its VDS, the gate line's diode less
-# the cascode's VGS with no body effect, and the pfet cascode and its line by
-# the load's gds over gm8.
-proc sizer::gain8_noise {inputs corner gain8_w_um ibias_ua} {
+# floor of the cascodes, and the pfet cascode's gate line, a bare diode fed
+# by one mirror leg. The load's gate line and the nfet cascode's are
+# filtered far below the band and have no term. A cascode's gate noise
+# reaches the output through the conductance of the device below it, so the
+# nfet cascode is referred by (gds/gm) of the input at its VDS, the gate
+# line's diode less the cascode's VGS with no body effect, and the pfet
+# cascode and its line by the load's gds over gm8.
+proc sizer::gain8_noise {inputs corner gain8 ibias_ua} {
     variable chain
     variable input_vds
     variable gain8_noises
-    set key [list [dict get $corner name] $gain8_w_um $ibias_ua]
+    set key [list [dict get $corner name] $gain8 $ibias_ua]
     if {[info exists gain8_noises] && [dict exists $gain8_noises $key]} {
         return [dict get $gain8_noises $key]
     }
     dict with chain {}
+    set gain8_w_um [dict get $gain8 w_um]
+    set gain8_l_um [dict get $gain8 l_um]
     set fixed $netlist::gain8_fixed
     set name [dict get $corner name]
     set i8 [expr {$gain8_current_ma*1e-3}]
@@ -117,8 +123,6 @@ proc sizer::gain8_noise {inputs corner gain8_w_um ibias_ua} {
         load [list pfet_01v8 [dict get $fixed load_l_um] 0.5 $i8 $load_w] \
         cascode [list nfet_01v8 [dict get $fixed cascode_l_um] 0.5 $i8 $cascode_w] \
         pcascode [list pfet_01v8_lvt [dict get $fixed pcascode_l_um] 0.5 $i8 $pcascode_w] \
-        ndiode [list nfet_01v8 [dict get $fixed ncascode_bias_l_um] 0.5 $leg_a [dict get $fixed ncascode_bias_w_um]] \
-        nleg [list pfet_01v8 [dict get $fixed load_l_um] 0.5 $leg_a [dict get $fixed leg_w_um]] \
         pdiode [list pfet_01v8_lvt [dict get $fixed pcascode_bias_l_um] 0.5 $ref_a [dict get $fixed pcascode_bias_w_um]] \
         pleg [list nfet_01v8 [dict get $fixed cascode_ref_l_um] 0.5 $ref_a [dict get $fixed cascode_ref_w_um]]]
     set gm {}
@@ -141,11 +145,10 @@ proc sizer::gain8_noise {inputs corner gain8_w_um ibias_ua} {
     set gm8 [dict get $gm input]
     set through_n [expr {1.0/$gain8_gain**2}]
     set through_p [expr {([dict get $gm load]/$load_gain/$gm8)**2}]
-    set line_n [expr {([dict get $gm nleg]/[dict get $gm ndiode])**2}]
     set line_p [expr {([dict get $gm pleg]/[dict get $gm pdiode])**2}]
 
     set shares [dict create input 1.0 load [expr {([dict get $gm load]/$gm8)**2}] \
-        cascode $through_n pcascode $through_p ndiode $through_n nleg [expr {$line_n*$through_n}] \
+        cascode $through_n pcascode $through_p \
         pdiode $through_p pleg [expr {$line_p*$through_p}]]
     set pairs {}
     set white {}
@@ -157,12 +160,30 @@ proc sizer::gain8_noise {inputs corner gain8_w_um ibias_ua} {
         flicker_gain8 [dict get $pairs input] flicker_gain8_load [dict get $pairs load] \
         flicker_gain8_cascode [concat [dict get $pairs cascode] [dict get $pairs pcascode]] \
         gain8_cascode_v2_hz [expr {[dict get $white cascode] + [dict get $white pcascode]}] \
-        flicker_gain8_bias [concat {*}[lmap part {ndiode nleg pdiode pleg} {dict get $pairs $part}]] \
-        gain8_bias_v2_hz [expr {[dict get $white ndiode] + [dict get $white nleg] + [dict get $white pdiode]
-            + [dict get $white pleg]}] \
+        flicker_gain8_bias [concat {*}[lmap part {pdiode pleg} {dict get $pairs $part}]] \
+        gain8_bias_v2_hz [expr {[dict get $white pdiode] + [dict get $white pleg]}] \
         input_vds_v $vds8 input_gm_gds $gain8_gain]
     dict set gain8_noises $key $result
     return $result
+}
+
+# Room of gain8's output at a corner: it rests at its input's VGS and rises
+# to vdd less the load's and the pfet cascode's 2/(gm/ID) and 50 mV
+proc sizer::gain8_room {inputs corner gain8 ibias_ua} {
+    variable chain
+    variable input_vds
+    set fixed $netlist::gain8_fixed
+    set name [dict get $corner name]
+    set i8 [expr {[dict get $chain gain8_current_ma]*1e-3}]
+    set rest [device $inputs [dict get $chain gain8_device] $name [dict get $gain8 l_um] [dict get $input_vds gain8] \
+        [expr {$i8*1e6/[dict get $gain8 w_um]}] vgs_v]
+    set load_w [expr {int(round([dict get $chain gain8_current_ma]*1e3/$ibias_ua))*[dict get $fixed load_w_um]}]
+    set pcascode_w [expr {[dict get $fixed pcascode_fingers]*[dict get $fixed pcascode_w_um]}]
+    set gm_id_load [device $inputs pfet_01v8 $name [dict get $fixed load_l_um] 0.5 [expr {$i8*1e6/$load_w}] gm_id_per_v]
+    set gm_id_cascode [device $inputs pfet_01v8_lvt $name [dict get $fixed pcascode_l_um] 0.5 \
+        [expr {$i8*1e6/$pcascode_w}] gm_id_per_v]
+    set top [expr {[dict get $corner vdd] - 2.0/$gm_id_load - 2.0/$gm_id_cascode - 0.05}]
+    dict create rest_v $rest top_v $top room_v [expr {$top - $rest}]
 }
 
 # 1/f of one OTA's input pair at its input, both devices. The tables hold no
@@ -249,13 +270,14 @@ proc sizer::ota_current {csa} {
 
 # Current that gives gain8's input a gm at a corner, by bisection in the
 # table; a constant-gm bias sets gm, and the current follows
-proc sizer::gain8_current {inputs corner gain8_w_um gm_siemens} {
+proc sizer::gain8_current {inputs corner gain8 gm_siemens} {
     variable chain
     variable input_vds
     set low 1e-6
     set high 1e-3
     set name [dict get $corner name]
-    set l_um [dict get $chain gain8_l_um]
+    set gain8_w_um [dict get $gain8 w_um]
+    set l_um [dict get $gain8 l_um]
     set device [dict get $chain gain8_device]
     foreach step [lrepeat 40 {}] {
         set current [expr {sqrt($low*$high)}]
@@ -273,31 +295,53 @@ proc sizer::gain8_current {inputs corner gain8_w_um gm_siemens} {
     expr {sqrt($low*$high)}
 }
 
-# Width of gain8's input: the one of least gain8 noise, (Cin + Cfb + Cp)/Cin
-# over sqrt(gm), at the worst hot corner or crossing, since more fingers add
-# gm and Cp together
-proc sizer::gain8_width {inputs} {
+# gain8's input and Cin that give the least x8 ENC at the worst corner or
+# crossing, every one evaluated at a point of the chain; more gate area
+# lowers the input's 1/f and adds Cgs to the noise gain, and more Cin loads
+# the csa
+proc sizer::gain8_choice {inputs spec csa point} {
     variable chain
-    set cin [expr {[dict get $chain cin8_pf]*1e-12}]
-    set best ""
-    foreach fingers {15 20 25 30 40 50 60 70 80 100 120} {
-        set worst 0.0
-        foreach corner [dict get $inputs corners] {
-            set devices [chain_devices $inputs $corner [expr {$fingers*10.0}]]
-            set noise [expr {($cin*9.0/8.0 + [dict get $devices cp8])/($cin*sqrt([dict get $devices gm8]))}]
-            set worst [expr {max($worst, $noise)}]
-        }
-        if {$best eq "" || $worst < $best_noise} {
-            set best $fingers
-            set best_noise $worst
+    set options {}
+    foreach l_um [dict get $chain gain8_l_choices] {
+        foreach fingers [dict get $chain gain8_finger_choices] {
+            foreach cin_pf [dict get $chain gain8_cin_choices] {
+                set gain8 [dict create w_um [expr {$fingers*10.0}] l_um $l_um cin_pf $cin_pf]
+                lappend options [list $gain8 [chain_point $inputs $spec $csa [dict get $point candidate] \
+                    [dict get $point x] [dict get $point c2x8_units] [dict get $point c2x1_units] $gain8]]
+            }
         }
     }
-    expr {$best*10.0}
+    best_gain8 $options
+}
+
+# The option of least x8 ENC among those whose point meets every share, or
+# the nearest when none does; each option is a pair of gain8 and its point
+proc sizer::best_gain8 {options} {
+    set best ""
+    foreach option $options {
+        lassign $option gain8 point
+        if {[llength [dict get $point fails]] > 0 || ![dict exists $point worst_enc_x8_e]} {
+            continue
+        }
+        if {$best eq "" || [dict get $point worst_enc_x8_e] < $best_enc} {
+            set best $gain8
+            set best_enc [dict get $point worst_enc_x8_e]
+        }
+    }
+    if {$best eq ""} {
+        set points [lmap option $options {lindex $option 1}]
+        set nearest [nearest $points worst_enc_x8_e]
+        if {$nearest eq ""} {
+            error "no gain8 input and Cin reach a tau of window/x"
+        }
+        set best [dict get $nearest gain8]
+    }
+    return $best
 }
 
 # One point of the chain: a candidate, x, C1x8 and C1x1 at tt, with every
 # corner's budget, time constants, gap and peak currents
-proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um} {
+proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8} {
     variable chain
     variable candidates
     dict with chain {}
@@ -308,8 +352,8 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set predictions [dict get $csa predictions]
     set tt_corner [lindex [dict get $inputs corners] 0]
     set tt [dict get $predictions tt]
-    set devices_tt [chain_devices $inputs $tt_corner $gain8_w_um]
-    set cin8 [expr {$cin8_pf*1e-12}]
+    set devices_tt [chain_devices $inputs $tt_corner $gain8]
+    set cin8 [expr {[dict get $gain8 cin_pf]*1e-12}]
     set cfb8 [expr {$cin8/$gain}]
 
     # resistances at tt that put each branch's tau at window/x
@@ -321,7 +365,8 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set ratio [expr {max(1, round($output_swing_v/($csa_swing*(1.0 - exp(-$x)))))}]
     set c1x8_units [expr {$c2x8_units*$ratio*8.0/$gain}]
     if {$c1x8_units != round($c1x8_units)} {
-        return [dict create candidate $name x $x fails [list "C1x8 of $c1x8_units units is not whole"]]
+        return [dict create candidate $name x $x c2x8_units $c2x8_units c2x1_units $c2x1_units \
+            fails [list "C1x8 of $c1x8_units units is not whole"]]
     }
     set unit [expr {$cap_unit_pf*1e-12}]
     set c1x1 [expr {$c2x1_units*$ratio*$unit}]
@@ -332,7 +377,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     foreach {name_c value} [list c1x1 $c1x1 c2x1 $c2x1 c1x8 $c1x8 c2x8 $c2x8] {
         lassign [dict get $netlist::integrator_capacitor_pf [string range $name_c 0 1]] least most
         if {$value*1e12 < $least - 1e-9 || $value*1e12 > $most + 1e-9} {
-            return [dict create candidate $name x $x fails [list [format \
+            return [dict create candidate $name x $x c2x8_units $c2x8_units c2x1_units $c2x1_units fails [list [format \
                 "%s of %.3g pF is outside the integrator template's %g to %g pF" $name_c [expr {$value*1e12}] $least $most]]]
         }
     }
@@ -344,8 +389,17 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     set ro8 [expr {$ng8/[dict get $devices_tt gm8]}]
     set r1x1 [expr {$tau/$c1x1 - $gate_ohm - $rout_csa - $rota1}]
     set r1x8 [expr {[dict get $candidate resistor] ? $tau/$c1x8 - $gate_ohm - $ro8 - $rota8 : 0.0}]
-    set result [dict create candidate $name x $x ratio $ratio c1x1_f $c1x1 c2x1_f $c2x1 c1x8_f $c1x8 c2x8_f $c2x8 \
+    set result [dict create candidate $name x $x c2x8_units $c2x8_units c2x1_units $c2x1_units gain8 $gain8 \
+        ratio $ratio c1x1_f $c1x1 c2x1_f $c2x1 c1x8_f $c1x8 c2x8_f $c2x8 \
         r1x1_ohm $r1x1 r1x8_ohm $r1x8 cin8_f $cin8 cfb8_f $cfb8 gain $gain fails {}]
+    # gain8's Cin with its trim and the x1 branch load the csa, sized for load_f
+    variable shares
+    set csa_load [expr {$cin8*(1.0 + $trim_range_pct/100.0) + $c1x1}]
+    dict set result csa_load_f $csa_load
+    if {$csa_load > [dict get $shares load_f]*(1.0 + 1e-9)} {
+        dict lappend result fails [format "gain8's Cin and C1x1 load the csa with %.2f pF, above the %.2f pF it is sized for" \
+            [expr {$csa_load*1e12}] [expr {[dict get $shares load_f]*1e12}]]
+    }
     if {$r1x8 < 0} {
         dict lappend result fails [format "gain8 and the OTA alone make tau x8 %.0f ns, above %.0f ns" \
             [expr {($gate_ohm + $ro8 + $rota8)*$c1x8*1e9}] [expr {$tau*1e9}]]
@@ -353,6 +407,13 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     }
     if {$r1x1 < 0} {
         return $result
+    }
+    foreach output {x1 x8} {
+        set r1 [set r1${output}]
+        if {$r1 > $netlist::integrator_r1_most_kohm*1e3} {
+            dict lappend result fails [format "R1%s of %.1f kohm is above the integrator template's %g kohm" \
+                $output [expr {$r1*1e-3}] $netlist::integrator_r1_most_kohm]
+        }
     }
 
     # every corner: budget, gap with the simulated and with the real resistor, peaks
@@ -376,7 +437,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
     foreach corner [dict get $inputs corners] {
         set corner_name [dict get $corner name]
         set p [dict get $predictions $corner_name]
-        set devices [chain_devices $inputs $corner $gain8_w_um]
+        set devices [chain_devices $inputs $corner $gain8]
         lassign [passive_scales $inputs $corner 0] r_scale c_scale
         set gm8 [dict get $devices gm8]
         set i8 $mirrored_i8
@@ -384,7 +445,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             set gm8 [expr {[dict get $devices_tt gm8]/$r_scale}]
             # the real resistor drifts with temperature, and the current with it
             set gm8_real [expr {[dict get $devices_tt gm8]/[lindex [passive_scales $inputs $corner 1] 0]}]
-            set i8 [expr {[gain8_current $inputs $corner $gain8_w_um $gm8_real]
+            set i8 [expr {[gain8_current $inputs $corner $gain8 $gm8_real]
                 + $netlist::gain8_bias_units*$ibias_a}]
         }
         set current [expr {$i8 + (2.0*[ota_current $csa] + $bias_a)*(1.0 + $iref_high)}]
@@ -419,7 +480,7 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             dac_x8_ohm [expr {[dict get $dacs x8 predictions $corner_name resistance_kohm]*1e3}] \
             dac_x1_f [expr {[dict get $dacs x1 predictions $corner_name filter_pf]*1e-12}] \
             dac_x8_f [expr {[dict get $dacs x8 predictions $corner_name filter_pf]*1e-12}]]
-        set gain8_extra [gain8_noise $inputs $corner $gain8_w_um $ibias_ua]
+        set gain8_extra [gain8_noise $inputs $corner $gain8 $ibias_ua]
         set ota_pairs [ota_flicker $inputs $corner $ibias_ua]
         dict set point flicker_input [list [dict get $p input_flicker_1hz_v2_hz] [dict get $p input_flicker_slope]]
         dict set point flicker_sink [list [dict get $p sink_flicker_1hz_v2_hz] [dict get $p sink_flicker_slope]]
@@ -505,8 +566,18 @@ proc sizer::chain_point {inputs spec csa name x c2x8_units c2x1_units gain8_w_um
             }
         }
 
-        # peak currents at full scale of each output
+        # gain8's swing at x8 full scale within its room
         set cf_corner [dict get $point cf_f]
+        set room8 [gain8_room $inputs $corner $gain8 $ibias_ua]
+        set swing8 [expr {$gain*$x8_full_scale_pc*1e-12/$cf_corner}]
+        dict set result corners $corner_name gain8_room_v [dict get $room8 room_v]
+        dict set result corners $corner_name gain8_swing_v $swing8
+        if {$swing8 > [dict get $room8 room_v]} {
+            dict lappend result fails [format "%s: gain8 swings %.3f V at x8 full scale, above its room of %.3f V" \
+                $corner_name $swing8 [dict get $room8 room_v]]
+        }
+
+        # peak currents at full scale of each output
         set v1 [expr {[dict get $spec full_scale_pc]*1e-12/$cf_corner}]
         set v8 [expr {$gain*$x8_full_scale_pc*1e-12/$cf_corner}]
         set peak_x1 [eqn::peak_current [dict get $point c1x1_f] $v1 [dict get $budget tau_x1_s] $load_f \
@@ -597,17 +668,30 @@ proc sizer::best_chain {points} {
 proc sizer::size_chain {inputs spec csa} {
     variable chain
     variable candidates
-    set gain8_w_um [gain8_width $inputs]
-    set points {}
-    foreach name [dict keys $candidates] {
-        foreach x [dict get $chain x_choices] {
-            foreach c2x8_units [dict get $chain c2x8_choices] {
-                foreach c2x1_units [dict get $chain c2x1_choices] {
-                    lappend points [chain_point $inputs $spec $csa $name $x $c2x8_units $c2x1_units $gain8_w_um]
-                }
-            }
+    # sweep with gain8 as it was, choose gain8 at the best point, and sweep
+    # again until the choice holds
+    set gain8 [dict get $chain gain8_default]
+    set points [chain_points $inputs $spec $csa $gain8]
+    foreach round {1 2 3 4} {
+        set best [best_chain $points]
+        if {$best eq ""} {
+            set best [nearest $points worst_enc_x8_e]
         }
+        if {$best eq ""} {
+            error "no point of the x8 path reaches a tau of window/x with gain8's input of [dict get $gain8 w_um] um"
+        }
+        set chosen [gain8_choice $inputs $spec $csa $best]
+        if {$chosen eq $gain8} {
+            break
+        }
+        set gain8 $chosen
+        set points [chain_points $inputs $spec $csa $gain8]
     }
+    if {$chosen ne $gain8} {
+        error "gain8's input and Cin did not settle in four sweeps"
+    }
+    puts [format "sizer: gain8 input %g um of L %g um, Cin %g pF, in %d sweeps" [dict get $gain8 w_um] \
+        [dict get $gain8 l_um] [dict get $gain8 cin_pf] $round]
     puts "sizer: [llength $points] points of the x8 path and integrators evaluated"
 
     # the best of each candidate side by side, or its nearest with its
@@ -634,7 +718,24 @@ proc sizer::size_chain {inputs spec csa} {
     puts [format "sizer: x8 path %s (%s), x = %g, C1x8 %.0f pF, C1x1 %.0f pF, ENC x8 %.0f e- at worst" \
         [dict get $best candidate] [dict get $candidates [dict get $best candidate] label] [dict get $best x] \
         [expr {[dict get $best c1x8_f]*1e12}] [expr {[dict get $best c1x1_f]*1e12}] [dict get $best worst_enc_x8_e]]
-    dict create best $best table $table gain8_w_um $gain8_w_um points $points
+    dict create best $best table $table gain8 $gain8 points $points
+}
+
+# Every candidate, x and C2 with one gain8
+proc sizer::chain_points {inputs spec csa gain8} {
+    variable chain
+    variable candidates
+    set points {}
+    foreach name [dict keys $candidates] {
+        foreach x [dict get $chain x_choices] {
+            foreach c2x8_units [dict get $chain c2x8_choices] {
+                foreach c2x1_units [dict get $chain c2x1_choices] {
+                    lappend points [chain_point $inputs $spec $csa $name $x $c2x8_units $c2x1_units $gain8]
+                }
+            }
+        }
+    }
+    return $points
 }
 
 # Sizes of gain8 and both integrators for the netlister
@@ -646,11 +747,12 @@ proc sizer::chain_sizes {chain_result csa_choice} {
     set unit_w [format %.2f [netlist::mim_side_um $cap_unit_pf]]
     set gain [dict get $best gain]
     set cfb_units 1
+    set chosen [dict get $chain_result gain8]
     set gain8 [dict create \
-        input_fingers [expr {int(round([dict get $chain_result gain8_w_um]/10.0))}] \
-        input_l_um $gain8_l_um current_ratio [expr {int(round($gain8_current_ma*1e3/$ibias))}] \
+        input_fingers [expr {int(round([dict get $chosen w_um]/10.0))}] \
+        input_l_um [dict get $chosen l_um] current_ratio [expr {int(round($gain8_current_ma*1e3/$ibias))}] \
         cin_units [expr {$gain*$cfb_units}] cfb_units $cfb_units \
-        cap_w_um [format %.2f [netlist::mim_side_um [expr {double($cin8_pf)/$gain}]]] ibias_ua $ibias]
+        cap_w_um [format %.2f [netlist::mim_side_um [expr {double([dict get $chosen cin_pf])/$gain}]]] ibias_ua $ibias]
     set result [dict create gain8 $gain8]
     foreach output {x1 x8} {
         set r1 [dict get $best r1${output}_ohm]

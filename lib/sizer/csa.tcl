@@ -122,7 +122,11 @@ proc sizer::csa_levels {inputs choice corner scale} {
     set reset [expr {$vdd - $vgs_in}]
     set floor [expr {$i_sink*$rs + 2.0/$gm_id_sink + 2.0/$gm_id_cascode + $margin}]
     set top [expr {$vdd - 2.0/$gm_id_load - $margin}]
-    dict create reset_v $reset floor_v $floor top_v $top vgs_in_v $vgs_in \
+    # Cf's output plate reset to a fraction of vdd moves the output's start
+    if {[dict exists $choice plate_reference] && [dict get $choice plate_reference] > 0} {
+        set reset [expr {[dict get $choice plate_reference]*$vdd}]
+    }
+    dict create reset_v $reset floor_v $floor top_v $top vgs_in_v $vgs_in load_vsd_v [expr {$vdd - $reset}] \
         room_down_v [expr {$reset - $floor}] room_up_v [expr {$top - $reset}] \
         i_sink_a $i_sink i_load_a $i_load i_in_a $i_in rs_ohm $rs c_unit_f [expr {[dict get $row c_unit_pf]*1e-12}]
 }
@@ -182,8 +186,9 @@ proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled}
     set id_w_load [expr {$i_load_a*1e6/($load_fingers*$load_w_um)}]
     set gm_load [expr {[device $inputs pfet_01v8 $name $load_l_um 0.5 $id_w_load gm_id_per_v]*$i_load_a}]
 
-    # open-loop gain at the reset level, where the load's VSD is the input's VSG
-    set ro_load [load_resistance $inputs $name $vgs_in_v $id_w_load $i_load_a]
+    # open-loop gain at the reset level, where the load's VSD is the input's
+    # VSG, or vdd less the plate's reference
+    set ro_load [load_resistance $inputs $name $load_vsd_v $id_w_load $i_load_a]
     if {$ro_load <= 0} {
         set g0 0.0
     } else {
@@ -279,7 +284,17 @@ proc sizer::csa_corner {inputs spec choice corner scale x_nominal least_settled}
 proc sizer::csa_candidate {inputs spec choice {least ""}} {
     variable shares
     variable search
-    lassign [cf_units $inputs $choice $spec] units least_room
+    lassign [cf_units $inputs $choice $spec] units least_room c_low
+    # a choice may fix Cf; its units must hold full scale in the least room
+    if {[dict exists $choice cf_units]} {
+        set held_pc [expr {[dict get $choice cf_units]*$c_low*max(0.0, $least_room)*1e12}]
+        if {$held_pc < [dict get $spec full_scale_pc]*(1.0 - 1e-9)} {
+            return [dict create choice $choice least_room_v $least_room score Inf fails [list [format \
+                "room %.3f V holds %.2f pC in %d Cf units with the MiM at its low end, under %g pC" \
+                $least_room $held_pc [dict get $choice cf_units] [dict get $spec full_scale_pc]]]]
+        }
+        set units [dict get $choice cf_units]
+    }
     dict set choice cf_units $units
     set result [dict create choice $choice least_room_v $least_room fails {} score Inf]
     if {$units eq "Inf" || $units > [dict get $search cf_units_most]} {

@@ -14,6 +14,7 @@ namespace eval sizer {
         cascode_fingers 8  cascode_w_um 10  cascode_l_um 0.5
         load_fingers 18  load_w_um 30  load_l_um 4  load_reference_fingers 4
         cf_w_um 30  cf_l_um 30  reference_branches 2
+        plate_reference 0
     }
 
     # drain voltages at which the tables are read for the csa's input and
@@ -45,7 +46,7 @@ namespace eval sizer {
     }
 }
 
-foreach part {inputs csa write plot chain trim} {
+foreach part {inputs csa write plot chain trim levers} {
     source [file join $sizer::here $part.tcl]
 }
 unset part

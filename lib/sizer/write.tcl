@@ -2,8 +2,9 @@
 
 namespace eval sizer {}
 
-# Size the csa: the device, then the search over length, width and sink drop
-proc sizer::size_csa {inputs spec} {
+# Size the csa: the device, then the search over length, width and sink drop;
+# with nearest set, the nearest candidate stands in when none meets the spec
+proc sizer::size_csa {inputs spec {nearest 0}} {
     variable search
     variable shares
     variable template
@@ -40,6 +41,9 @@ proc sizer::size_csa {inputs spec} {
                 foreach res_l [dict get $search sink_res_l_um] {
                     set choice [dict create device $candidate_device input_l_um $l_um input_fingers $fingers \
                         sink_res_l_um $res_l ibias_ua $ibias_ua]
+                    if {[dict get $template plate_reference] > 0} {
+                        dict set choice plate_reference [dict get $template plate_reference]
+                    }
                     if {$candidate_device eq $device} {
                         set candidate [csa_candidate $inputs $spec $choice $least]
                         lappend candidates $candidate
@@ -53,6 +57,11 @@ proc sizer::size_csa {inputs spec} {
     }
     puts "sizer: [llength $study] csa candidates evaluated"
     set best [best_candidate $candidates]
+    set fails {}
+    if {$best eq "" && $nearest} {
+        set best [nearest $candidates score]
+        set fails [dict get $best fails]
+    }
     if {$best eq ""} {
         set least [nearest $candidates score]
         set choice [dict get $least choice]
@@ -64,7 +73,7 @@ proc sizer::size_csa {inputs spec} {
     puts [format "sizer: csa input %s, L %g um, %d fingers of %g um, sink resistor units of %g um, %d Cf units" \
         [dict get $choice device] [dict get $choice input_l_um] [dict get $choice input_fingers] \
         [dict get $template input_w_um] [dict get $choice sink_res_l_um] [dict get $choice cf_units]]
-    dict create choice $choice rooms $rooms study $study \
+    dict create choice $choice rooms $rooms study $study fails $fails \
         predictions [csa_predictions $inputs $spec $choice]
 }
 
@@ -156,8 +165,12 @@ proc sizer::write_sizing {path spec spec_path result chain_result trims faults} 
         lappend lines "integrator_$output \{" \
             {*}[format_dict [dict create sizes [dict get $sizes integrator_$output]] "    "] "\}"
     }
-    lappend lines "chain \{" {*}[format_dict [dict create x8_path [chain_table $chain_result] \
-        predictions [chain_predictions $chain_result]] "    "] "\}"
+    set record [dict create x8_path [chain_table $chain_result]]
+    if {[dict exists $chain_result levers]} {
+        dict set record levers [dict get $chain_result levers]
+    }
+    dict set record predictions [chain_predictions $chain_result]
+    lappend lines "chain \{" {*}[format_dict $record "    "] "\}"
     lappend lines "gain_trim \{" {*}[format_dict [dict create sizes [gain_trim_sizes $trims]] "    "] "\}"
     lappend lines "cal_inj \{" {*}[format_dict [dict create sizes [cal_inj_sizes $trims]] "    "] "\}"
     foreach output {x1 x8} {

@@ -101,6 +101,9 @@ let gain_expected = -$gain_value/(1 + noise_gain/a0)
 print a0 a0_db a0_swing a0_swing_db ro_closed_ohm noise_gain gain_expected
 
 * step with the reset open: the output step, and the time from the step to 63 % of it
+* the huge inductors' loops stop the first time step unless each node has
+* a 1e15 ohm path to ground
+option rshunt=1e15
 tran 0.2n $t_end 0 5n
 meas tran out_before_m find v(out) at=$t_before
 meas tran out_after_m find v(out) at=$t_end
