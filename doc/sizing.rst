@@ -1905,7 +1905,7 @@ is taken from the tables, and ENC and the deficit are scaled by gm/gm(I/4), whic
 R1x1 doubled leaves -7.8 to -21 % at every corner but ff_cold, far past the trimmed gain's
 1 %. Bit 0 cleared is caught only where the code is odd. That is sf_hot among the five corners,
 with 1.09 % against 1 %, so the catch is narrow. A quarter of the input current raises ENC x8
-to 6,777 to 7,350 e- at the five corners. The deficit comes to 0.58 to 0.78 %, under the
+to 6,319 to 6,853 e- at the five corners. The deficit comes to 0.58 to 0.78 %, under the
 1.0 % row, so that fault may go uncaught. Both narrow cases are listed with their faults in
 ``signoff/pending``.
 
@@ -2387,9 +2387,9 @@ outside CI) the choices around it gave:
      - 4,773
      - 2,994
 
-The bench and the sizer rank them alike: more gate area lowers the input's 1/f, and its Cgs
-raises the noise gain (Cin + Cfb + Cgs)/Cin, so that 1 µm of length costs more in channel
-noise than it saves in 1/f. A longer load (L = 4 µm) saves 1 % and takes headroom from
+The best of these on the bench is the sizer's choice: more gate area lowers the input's 1/f,
+and its Cgs raises the noise gain (Cin + Cfb + Cgs)/Cin, so that 1 µm of length costs more in
+channel noise than it saves in 1/f. A longer load (L = 4 µm) saves 1 % and takes headroom from
 gain8's swing, so it is not taken.
 
 Levers side by side

@@ -40,7 +40,9 @@ characterisation, its tables and its checks are described in `doc/characterisati
 `tclsh bin/bookend example` prints the thesis's worked example beside the tool's figures, and
 `tclsh bin/bookend budget doc/runs/hand_point.tcl` prints the ENC budget at the hand-sized
 point; both are described in `doc/equations.rst`. `tclsh doc/runs/chain_table.tcl
-sizing/channel.tcl candidates` prints the x8 path's candidates side by side, and `tclsh
+sizing/channel.tcl candidates` prints the x8 path's candidates side by side, `tclsh
+doc/runs/levers_table.tcl sizing/channel.tcl` the levers on the x8 ENC that `bookend size`
+sizes beside the chosen point (`bookend size SPEC -lever NAME` writes one of them), and `tclsh
 doc/runs/integrator_corners.tcl` simulates the sized integrators at every corner (outside CI).
 
 `make test` ends by running `signoff run signoff/channel.toml`. The design is signed off only
