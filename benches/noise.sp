@@ -36,6 +36,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "noise: operating point"
+* give every node 1e15 ohm to ground: without it the operating point's gmin
+* stepping at tt passes through a state where a resistor body takes the root
+* of a negative number, which ngspice reports as an error
+option rshunt=1e15
 op
 let idd_ma = -i(vdd)*1e3
 let csa_v = v(xdut.csa_out)

@@ -1931,7 +1931,10 @@ How it measures
 The deck holds the channel as it is during the window: both resets open, the gate closed,
 ``iref`` 3 % low (least gm), Cd = 100 pF on ``in``, 2 pF on each output, common gain code 6,
 x8 code 8 and both pedestal codes 16. Noiseless resistors of 1 GΩ (csa, gain8) and 100 MΩ
-(integrators) across each reset give the operating point; their poles lie under 5 kHz. The
+(integrators) across each reset give the operating point; their poles lie under 5 kHz. A
+1e15 Ω shunt on every node (``option rshunt``) keeps the operating point's gmin stepping at tt,
+in sign-off's hsa mode, from taking a resistor body through the root of a negative number,
+which ngspice reports as an error; it moves the dc paths' offsets by a few µV. The
 deck writes the .ac transimpedance and ngspice's per-device .noise densities from 100 Hz to
 1 GHz, 50 points a decade, and ``benches/noise_enc.tcl`` (``lib/measure``) turns them into
 figures:
