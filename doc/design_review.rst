@@ -70,7 +70,7 @@ The runs named here are:
        bias filters) at every corner. lib/eqn carries every term, each held to a hand
        calculation by a test ``eqn-term-*`` (input device, sink, load, leakage, gain8, R1 of
        x1 and x8, OTA, kT/C2, the hold, both resets), and ``bookend budget`` prints them. The
-       channel's noise bench is not built.
+       channel's noise bench measures ENC at the five corners (row 34).
    * - 3
      - operation
      - The integrator branches load the csa output (closed-loop resistance about 800 Ω); a
@@ -152,7 +152,9 @@ The runs named here are:
        so no current follows the resistor but the pedestal DACs' strings (0.6 µA at most); the
        sizer sizes the channel at its worst corner, 0.9933 mA with ``iref`` 3 % high and the
        strings (``trim-channel-current``), and the channel draws 0.9755 mA at tt
-       (``channel-op-current``). The op bench is not built.
+       (``channel-op-current``). The op bench ``benches/op.sp`` puts it at 0.974 to 0.976 mA at
+       the five corners in ``signoff run`` (``current`` on the schematic) and 0.982 mA at ff, res
+       low, 85 °C, 1.89 V outside CI (*Sizing*, "The channel's benches").
    * - 11
      - limits
      - The worked example's miss reason was wrong: the thesis rounds gm and then en.
@@ -203,7 +205,9 @@ The runs named here are:
      - ``csa_slew`` (10 pC) beside ``csa_settle`` (0.1 pC) and ``csa_fs_gain`` at every corner;
        ``eqn-slew-time`` and ``eqn-slew-loss`` (1.0 % at 23 ns and 8.1 % at 110 ns, against
        the plan's 1.1 % and about 7 %). The sizer holds the slewing's INL under 0.2 %FS at
-       every corner (``sizer-slew``: 18.7 ns at tt). The linearity bench is not built.
+       every corner (``sizer-slew``: 18.7 ns at tt). The linearity bench ``benches/linearity.sp``
+       puts the x1 INL at 0.10 to 0.19 %FS at the five corners in ``signoff run``; the x8 INL
+       misses at three of them, listed (``channel:spec:inl_x8/schematic``).
    * - 16
      - change
      - gain8's output resistance and closed-loop τ add to τx8 alone, and its gm spread moves the
@@ -237,8 +241,8 @@ The runs named here are:
      - The sizer takes candidate (b)'s constant-gm gain8 at each corner with the real
        resistor: it draws 0.20 mA at res low and 85 °C and puts the channel at 1.07 mA, so (b)
        fails (``chain-current-constant-gm``, ``chain-current-past``). The bias cell mirrors
-       ``iref`` alone, so res low at 85 °C draws what the worst corner does; the op crossing
-       run is not built.
+       ``iref`` alone, so res low at 85 °C draws what the worst corner does: the op bench at ff,
+       res low, 85 °C, 1.89 V gives 0.982 mA (``doc/runs/channel_benches_crossings.csv``).
    * - 19
      - change
      - gain8's reset leaves √(kT (Cin + Cfb)) unless it is released with rst_csa.
@@ -260,14 +264,18 @@ The runs named here are:
        there too. The sizer holds G0 above 100 Cd/Cf there with the load's output resistance
        at the input's VSG; that rules out the shorter inputs, and the sized csa's schematic
        gives G0 990 at the reset level there (3.4 times the bar, against 609 for the hand-sized
-       csa). The channel's noise, pulse and linearity benches at that crossing are not built.
+       csa). The channel's noise, pulse and linearity benches run at that crossing outside CI
+       (``doc/runs/noise_corners.csv``, ``doc/runs/channel_benches_crossings.csv``): the deficit
+       is 0.353 % and the x8 INL 4.67 %, which is listed.
    * - 21
      - change
      - At 10 pC gain8 clips and drives its input below ground, forward-biasing an NMOS
        switch's diffusion.
      - M
      - A PMOS or transmission-gate reset, or a clamp, and an over-range case on the benches.
-     - gain8's template resets through a transmission gate. The over-range case is not built.
+     - gain8's template resets through a transmission gate. The linearity bench runs 10 pC and
+       then 0.625 pC in the next cycle: x8 is within 0.03 % of full scale of a clean cycle at
+       the five corners (``recovery_x8_pct``).
    * - 22
      - change
      - The csa's GBP is about 3.4e8 rad/s against the course notes' 1e9 rad/s.
@@ -299,8 +307,8 @@ The runs named here are:
      - The integrator template has the gate switch and holds its output; its bench reads the
        held output 1 to 3 µs after the gate opens, with the droop and the recovery from the
        hold capacitor's switch (0.49 to 0.95 µs) at every corner (*Sizing*,
-       ``doc/runs/integrator_corners.tcl``). The channel's benches are not built, so the case
-       row stays.
+       ``doc/runs/integrator_corners.tcl``). The channel's pulse and linearity benches drive the
+       gate and read both outputs 2 µs into the hold (*Sizing*, "The channel's benches").
    * - 25
      - operation
      - The outputs have no stated load; a 2 pF sampling load adds (1 + CL/C2)/gm to R1 and
@@ -310,8 +318,8 @@ The runs named here are:
        and C2 for it, with an x8 trim if the gains still separate.
      - The sizer takes the 2 pF load in the OTA's share of each branch, Cc/(C2 gm1) +
        CL/(C2 gm2) for the Miller OTA, and in the peak currents; the integrator benches carry
-       it (``chain-integrator-x1-tau``, ``chain-integrator-x8-tau``). The channel's benches are
-       not built, so the case row stays.
+       it (``chain-integrator-x1-tau``, ``chain-integrator-x8-tau``). Every channel bench puts
+       2 pF on both outputs.
 
    * - 26
      - measured
@@ -345,7 +353,8 @@ The runs named here are:
        (``chain-peak-past``) against 0.1 mA for the OTA. The integrator's OTA has a class AB
        output; at full scale its gain is within 0.5 % of a tenth step's at tt
        (``chain-integrator-x8-linear``) but up to 1.17 % off at ss_hot, which is listed. The
-       channel's linearity bench is not built.
+       channel's linearity bench misses the x8 INL at full scale at tt, ff_cold and sf_hot, its
+       x8 OTA's peak current being 27 to 42 µA (``channel:spec:inl_x8/schematic``).
    * - 29
      - change
      - ENC was budgeted at nominal τ; calibration adds Cf where τ is short. The row also put the
@@ -369,8 +378,8 @@ The runs named here are:
        (``sizer-bias``: 10.9 µA) and predicts 0.741 mA there (``sizer-current``); a spec of
        0.975 mA fails and one of 0.98 mA sizes (``sizer-spec-just-*``). ``channel`` takes
        ``iref`` into the bias cell, whose lines are 12/11 of it (``tests/bias.test``); the
-       channel draws 0.9755 mA at tt with ``iref`` 3 % high (``channel-op-current``). The op
-       bench at every corner is not built.
+       channel draws 0.9755 mA at tt with ``iref`` 3 % high (``channel-op-current``), and the
+       op bench 0.974 to 0.976 mA at the five corners in ``signoff run``.
    * - 31
      - change
      - Minor figures: the x = 2 bank step, √(kT·Cf), the R1 terms from x = 3 to 2.5, the
@@ -379,8 +388,10 @@ The runs named here are:
      - Figures corrected in the plan; the deficit defined as the course notes do.
      - ``csa_deficit`` reads the charge left on Cd; ``eqn-term-csa-reset`` gives √(kT·Cf) as
        2,099 and 2,428 e- for 27.3 pF at 27 °C and 30.6 pF at 85 °C. The bank is sized for
-       x = 2.5, with steps of 1.05 to 1.24 % (``trim-bank-step-law``). The timed transient is
-       not built.
+       x = 2.5, with steps of 1.05 to 1.24 % (``trim-bank-step-law``). The pulse bench reads the
+       channel's deficit the same way (``pulse.deficit_pct``), and one channel transient to the
+       end of the hold takes 13.1 s at tt (*Characterisation performance*, "Channel benches in
+       sign-off").
    * - 32
      - measured
      - The kit's ngspice model applies no temperature coefficient to the body of

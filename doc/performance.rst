@@ -89,3 +89,42 @@ The following were not measured: one deck a point over the whole grid, any worke
 than 1 and 2 (including the default of 8 on this machine), a real 2-core CI machine (the
 ``BOOKEND_JOBS=2`` row ran on the 8-core machine), a run with a cold file cache, and how the
 time of a characterisation divides between ngspice and the reading and writing of tables.
+
+Channel benches in sign-off
+---------------------------
+
+The channel's linearity bench (``benches/linearity.sp``) repeats one transient of the whole
+channel through reset, window and hold for each of its charges. Before writing it, one such
+transient at tt, 10 pC, to 3.45 µs (the end of the 2 µs hold) was timed with ``sh
+doc/runs/one_event.sh``, which runs the bench's circuit with its sweep cut to one charge:
+13.1 s of wall time, median of 3 runs after one warm-up (12.7 to 13.7 s), on 2026-12-24 on the
+8-core machine while another ngspice job ran beside it. Alone, the whole linearity deck at tt
+took 2 min 8 s (one run).
+
+Sign-off's short form is what CI runs at each of the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - analyses a corner
+     - transient time a corner
+   * - ``op``
+     - one operating point
+     - none
+   * - ``pulse``
+     - one transient of two channels to 1.45 µs
+     - about 18 s
+   * - ``linearity``
+     - 16 transients of one channel to 3.45 µs (x8 in eighths of 1.25 pC, x1 in steps of
+       1.25 pC to 10 pC, 9 charges each, sharing 0 and 1.25 pC), and one of two cycles to
+       7.45 µs for the over-range recovery
+     - 2 to 4 minutes, 17 to 18 times one transient
+   * - ``psrr``
+     - one .ac point at 1 MHz
+     - none
+
+That is 18 transient lengths a corner, about 90 over the five corners, or 11 to 20 minutes of
+one core added to CI. The crossings, and the current at res low and 85 °C, run outside CI
+(``doc/runs/channel_benches.tcl``, about 3 minutes a corner). A real 2-core CI machine was not
+timed separately; the CI runs of this change name their own total in their logs.

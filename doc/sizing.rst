@@ -1905,8 +1905,9 @@ is taken from the tables, and ENC and the deficit are scaled by gm/gm(I/4), whic
 R1x1 doubled leaves -7.8 to -21 % at every corner but ff_cold, far past the trimmed gain's
 1 %. Bit 0 cleared is caught only where the code is odd. That is sf_hot among the five corners,
 with 1.09 % against 1 %, so the catch is narrow. A quarter of the input current raises ENC x8
-to 6,319 to 6,853 e- at the five corners. The deficit comes to 0.58 to 0.78 %, under the
-1.0 % row, so that fault may go uncaught. Both narrow cases are listed with their faults in
+to 6,319 to 6,853 e- at the five corners. The sizer puts its deficit at 0.58 to 0.78 %, under
+the 1.0 % row, but the pulse bench gives 4.9 % at tt, so sign-off plants that fault
+(*The channel's benches* below). The narrow case is listed with its fault in
 ``signoff/pending``.
 
 The noise bench
@@ -2562,3 +2563,325 @@ What the bench leaves out
   which reading across C2 leaves out (``bench:noise_inv_charge``).
 - The reset and hold terms are the sizer's, not simulated; the hold's excess factor comes from
   runs outside the repository (``sizer:ota_noise``).
+
+The channel's benches
+---------------------
+
+Four more decks in ``benches/`` put the whole ``channel`` schematic through the plan's timing,
+and ``signoff run`` runs them at the five corners (the rows ``current``,
+``ballistic_deficit``, ``inl_x1``, ``inl_x8`` and, as a stretch, ``psrr``). Each feeds the
+channel from {vdd}, ``iref`` from a 10 µA source of its own (10.3 µA in the op bench, the
+current row's 3 % high), puts Cd = 100 pF on ``in`` and 2 pF on each output, and holds the
+common gain code at 6, the x8 code at 8 and both pedestal codes at 16, as the noise bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it runs
+     - figures
+   * - ``op.sp``
+     - the operating point with both resets and the gate closed, as between events
+     - ``idd_ma``; each bias line's current in the diode that takes it (``line_*_ua``); the
+       reset levels of the csa, gain8 and both outputs, and the pedestal references
+   * - ``pulse.sp``
+     - one cycle of two channels, 10 pC and 1.25 pC as the window opens
+     - ``deficit_pct``, the charge left on Cd at the window's end over 10 pC (Cd times the
+       input's move from just before the charge); ``peak_x1_ua`` at 10 pC and ``peak_x8_ua``
+       at 1.25 pC, each OTA's output current, its output pfet's less its nfet's
+   * - ``linearity.sp``
+     - one cycle a charge, both outputs read 2 µs into the hold: 0 to 1.25 pC in eighths and
+       on to 10 pC in steps of 1.25 pC; then 10 pC and, after 1 µs of reset, 0.625 pC
+     - ``benches/linearity_inl.tcl`` (``lib/measure``) fits a least-squares line through the
+       nine charges of each output and prints ``inl_x1_pct`` and ``inl_x8_pct``, the greatest
+       distance from it over the fitted full-scale swing, the worst charge, each gain and rest
+       level, and ``recovery_x8_pct``, x8 in the cycle after 10 pC against the same charge in
+       a clean cycle
+   * - ``psrr.sp``
+     - a 1 V ac ripple on vdd at 1 MHz with the channel as during the window, held by the noise
+       bench's dc paths
+     - ``psrr_x8_db`` and ``psrr_x1_db``, the supply's ripple over each output's, read across
+       its C2
+
+The timing is the plan's: ``rst_csa`` opens at 0.5 µs and releases gain8; ``rst_int`` opens
+0.7 µs later, five times the x8 branch's 131 ns to 63 % at ss_hot on the noise bench, as the
+charge arrives in 5 ns; the gate opens at the end of the 200 ns window, and the outputs are
+read at 3.4 µs, 2 µs into the hold. Run one bench at one corner with ``signoff sim
+signoff/channel.toml linearity --schematic --corner tt``, and all four at any corner with
+``tclsh doc/runs/channel_benches.tcl -corners "tt ss_hot"`` (outside CI, about 3 minutes a
+corner; ``-corner "NAME PROCESS RES CAP VDD TEMP"`` takes a corner that neither the
+specification nor ``spec/crossings.toml`` names). ``tests/linearity.test`` holds the INL fit
+to a hand calculation on made-up points with the worst point first and last, a point that
+puts INL just past 0.5 %, and garbled, missing, repeated and too few points, which fail.
+
+Results
+~~~~~~~
+
+From ``tclsh doc/runs/channel_benches.tcl -corners "tt ss_hot ff_cold sf_hot fs_cold"``
+(``doc/runs/channel_benches.csv``) and, outside CI, ``tclsh doc/runs/channel_benches.tcl
+-corners "fs_hot sf_cold" -corner "ff_res_low_hot ff low low 1.89 85"``
+(``doc/runs/channel_benches_crossings.csv``), which takes the current at res low and 85 °C at
+the ff process and 1.89 V, where the current is highest; the table is ``tclsh
+doc/runs/bench_figures.tcl`` on both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - sf_cold
+     - ff_res_low_hot
+   * - ``op.idd_ma``, iref 3 % high (mA)
+     - 0.9755
+     - 0.9738
+     - 0.9761
+     - 0.9758
+     - 0.9746
+     - 0.9753
+     - 0.9683
+     - 0.9821
+   * - ``pulse.deficit_pct`` at 10 pC (%)
+     - 0.218
+     - 0.243
+     - 0.199
+     - 0.272
+     - 0.188
+     - 0.353
+     - 0.254
+     - 0.299
+   * - ``linearity.inl_x1_pct`` (%FS)
+     - 0.114
+     - 0.191
+     - 0.104
+     - 0.186
+     - 0.154
+     - 0.090
+     - 0.165
+     - 0.121
+   * - ``linearity.inl_x8_pct`` (%FS)
+     - 0.575
+     - 0.168
+     - 3.768
+     - 1.677
+     - 0.287
+     - 4.669
+     - 0.427
+     - 7.850
+   * - x8 after 10 pC, next cycle (%FS)
+     - -0.006
+     - -0.013
+     - -0.004
+     - +0.026
+     - -0.004
+     - -0.031
+     - +0.289
+     - -0.010
+   * - ``psrr.psrr_x8_db`` at 1 MHz (dB)
+     - -39.1
+     - -37.8
+     - -40.2
+     - -39.7
+     - -38.4
+     - -38.1
+     - -40.0
+     - -40.0
+   * - ``psrr.psrr_x1_db`` at 1 MHz (dB)
+     - -18.7
+     - -17.3
+     - -20.0
+     - -19.7
+     - -17.7
+     - -17.5
+     - -19.8
+     - -19.9
+   * - gain x1 (V/pC)
+     - 0.0835
+     - 0.0693
+     - 0.0989
+     - 0.0942
+     - 0.0749
+     - 0.0734
+     - 0.0955
+     - 0.0977
+   * - gain x8 (V/pC)
+     - -0.6418
+     - -0.5247
+     - -0.7433
+     - -0.7091
+     - -0.5819
+     - -0.5143
+     - -0.7469
+     - -0.6552
+   * - peak OTA current x1 at 10 pC (µA)
+     - 29.7
+     - 22.2
+     - 39.6
+     - 32.6
+     - 28.0
+     - 25.3
+     - 34.8
+     - 36.2
+   * - peak OTA current x8 at 1.25 pC (µA)
+     - 34.1
+     - 26.7
+     - 41.7
+     - 33.8
+     - 33.2
+     - 29.4
+     - 38.9
+     - 38.1
+   * - csa reset level (V)
+     - 1.328
+     - 1.250
+     - 1.421
+     - 1.197
+     - 1.479
+     - 1.484
+     - 1.008
+     - 1.610
+   * - gain8 reset level (V)
+     - 0.572
+     - 0.545
+     - 0.593
+     - 0.499
+     - 0.640
+     - 0.558
+     - 0.579
+     - 0.512
+   * - x1 and x8 reset levels (V)
+     - 0.492, 1.322
+     - 0.468, 1.256
+     - 0.517, 1.388
+     - 0.468, 1.256
+     - 0.517, 1.388
+     - 0.468, 1.256
+     - 0.468, 1.256
+     - 0.517, 1.388
+   * - bias lines, least to greatest (µA)
+     - 11.23 to 11.23
+     - 11.21 to 11.23
+     - 11.23 to 11.23
+     - 11.22 to 11.23
+     - 11.23 to 11.23
+     - 11.22 to 11.23
+     - 11.21 to 11.22
+     - 11.23 to 11.24
+
+- The current (0.968 to 0.982 mA), the deficit (0.19 to 0.35 %) and the x1 INL (0.09 to
+  0.19 %) hold their rows at every corner and crossing.
+- The x8 INL misses 0.5 % at tt (0.575 %), ff_cold (3.77 %) and sf_hot (1.68 %), and at
+  both runs outside CI (4.67 % at fs, 85 °C and 7.85 % at ff, res low, 85 °C), always at full
+  scale: the x8 path compresses above about 0.8 pC. A probe of the 1.25 pC cycle at fs, 85 °C
+  (the bench's deck with gain8's and x8's nodes read, run by hand and not committed) shows
+  gain8's pfet cascode leaving saturation: its gate line holds the load's drain 0.47 V
+  under vdd, 0.17 V above gain8's output at full scale. At ff, res low, 85 °C gain8 follows
+  within 3 %, but the x8 OTA's output, 0.82 V below its reference with the gain code at 6,
+  stops near 0.47 V and moves 0.1 V in the hold. The benches hold the common code at 6; the
+  calibration's code at a fast corner adds Cf and would narrow that swing
+  (``channel:spec:inl_x8/schematic``).
+- x8 recovers from 10 pC within the next cycle: its output after 1 µs of reset is within
+  0.03 % of full scale of a clean cycle at the five corners (0.29 % at sf, -20 °C).
+- The supply rejection at 1 MHz is -40 to -38 dB at x8, against the 40 dB stretch row: the
+  input rests at vdd less the input device's VSG while Cd is tied to ground, so a ripple on
+  vdd puts Cd times the ripple on the input as a charge (``stretch:psrr``).
+- The quarter-bias fault (``tests/faults/bias_quarter_deficit.patch``, the csa's bias line
+  drawn with 3 of its 12 units) gives a deficit of 4.9 % at tt on the pulse bench, far past
+  the 1 % row, and sign-off plants it as a [[fault]]; the sizer's estimate of 0.58 to 0.78 %,
+  which scaled the deficit by gm alone, was far too low, and why was not studied.
+
+The sizer against the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh doc/runs/bench_table.tcl doc/runs/channel_benches.csv`` (and the crossings' table)
+sets each figure beside the sizer's prediction. The sizer's gains are taken with Cf alone,
+so they are scaled to the benches' codes: the common code 6 adds 6 units of 0.384 pF to Cf,
+and the x8 code 8 gives 1.0093 of x8's nominal gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench; sizer (sizer over bench)
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - channel current, iref 3 % high (mA)
+     - 0.9755; 0.9927 (+2 %)
+     - 0.9738; 0.9927 (+2 %)
+     - 0.9761; 0.9927 (+2 %)
+     - 0.9758; 0.9927 (+2 %)
+     - 0.9746; 0.9927 (+2 %)
+   * - deficit at 10 pC (%)
+     - 0.218; 0.1575 (-28 %, over 20 %)
+     - 0.243; 0.1769 (-27 %, over 20 %)
+     - 0.199; 0.1432 (-28 %, over 20 %)
+     - 0.272; 0.1816 (-33 %, over 20 %)
+     - 0.188; 0.1382 (-26 %, over 20 %)
+   * - gain x1 (V/pC)
+     - 0.0835; 0.08279 (-1 %)
+     - 0.06926; 0.06791 (-2 %)
+     - 0.09891; 0.09863 (-0 %)
+     - 0.09417; 0.09275 (-2 %)
+     - 0.07491; 0.07478 (-0 %)
+   * - gain x8 (V/pC)
+     - -0.6418; 0.6418 (+0 %)
+     - -0.5247; 0.5177 (-1 %)
+     - -0.7433; 0.7747 (+4 %)
+     - -0.7091; 0.7149 (+1 %)
+     - -0.5819; 0.5816 (-0 %)
+   * - peak current x1 (uA)
+     - 29.75; 26.59 (-11 %)
+     - 22.17; 20.39 (-8 %)
+     - 39.64; 36.36 (-8 %)
+     - 32.58; 28.38 (-13 %)
+     - 28.02; 25.45 (-9 %)
+   * - peak current x8 (uA)
+     - 34.09; 38.47 (+13 %)
+     - 26.74; 30.29 (+13 %)
+     - 41.67; 50.85 (+22 %, over 20 %)
+     - 33.81; 40.05 (+18 %)
+     - 33.24; 37.47 (+13 %)
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench; sizer (sizer over bench)
+     - fs_hot
+     - sf_cold
+     - ff_res_low_hot
+   * - channel current, iref 3 % high (mA)
+     - 0.9753; 0.9927 (+2 %)
+     - 0.9683; 0.9927 (+3 %)
+     - 0.9821; no prediction
+   * - deficit at 10 pC (%)
+     - 0.353; 0.3062 (-13 %)
+     - 0.254; 0.1448 (-43 %, over 20 %)
+     - 0.299; no prediction
+   * - gain x1 (V/pC)
+     - 0.0734; 0.07261 (-1 %)
+     - 0.09545; 0.09493 (-1 %)
+     - 0.09773; no prediction
+   * - gain x8 (V/pC)
+     - -0.5143; 0.5521 (+7 %)
+     - -0.7469; 0.7448 (-0 %)
+     - -0.6552; no prediction
+   * - peak current x1 (uA)
+     - 25.35; 22.9 (-10 %)
+     - 34.78; 31.15 (-10 %)
+     - 36.18; no prediction
+   * - peak current x8 (uA)
+     - 29.39; 33.06 (+12 %)
+     - 38.87; 44.68 (+15 %)
+     - 38.11; no prediction
+
+The current (+2 to +3 %) and both gains (-2 to +7 %, the x8 gain at fs, 85 °C read from a
+compressed fit) agree. The deficit is 26 to 43 % under the bench (``sizer:channel_deficit``),
+the part that ``sizer:csa_deficit_model`` already lists, and the x8 peak current is 22 % over
+it at ff_cold (``sizer:peak_x8``). The sizer has no prediction at a corner given whole to the
+bench script.

@@ -731,6 +731,7 @@ chain {
             peak_x1_ua             26.587
             peak_x8_ua             38.469
             peak_gain8_ua          15.84
+            deficit_pct            0.15745
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
@@ -812,6 +813,7 @@ chain {
             peak_x1_ua             20.387
             peak_x8_ua             30.29
             peak_gain8_ua          13.325
+            deficit_pct            0.17695
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
@@ -893,6 +895,7 @@ chain {
             peak_x1_ua             36.356
             peak_x8_ua             50.851
             peak_gain8_ua          19.444
+            deficit_pct            0.14321
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
@@ -974,6 +977,7 @@ chain {
             peak_x1_ua             28.381
             peak_x8_ua             40.05
             peak_gain8_ua          15.314
+            deficit_pct            0.18159
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
@@ -1055,6 +1059,7 @@ chain {
             peak_x1_ua             25.449
             peak_x8_ua             37.465
             peak_gain8_ua          16.481
+            deficit_pct            0.13819
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
@@ -1136,6 +1141,7 @@ chain {
             peak_x1_ua             22.9
             peak_x8_ua             33.056
             peak_gain8_ua          14.542
+            deficit_pct            0.30617
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167
@@ -1217,6 +1223,7 @@ chain {
             peak_x1_ua             31.151
             peak_x8_ua             44.681
             peak_gain8_ua          17.085
+            deficit_pct            0.14483
             gain8_current_ma       0.13753
             ota_current_ma         0.033681
             chain_current_ma       0.25167

@@ -798,7 +798,7 @@ proc sizer::chain_predictions {chain_result} {
             gain8_input_vds_v [dict get $figures gain8_input_vds_v] gain8_gm_gds [dict get $figures gain8_gm_gds] \
             gain_x1_v_pc [dict get $figures gain_x1_v_pc] gain_x8_v_pc [dict get $figures gain_x8_v_pc] \
             peak_x1_ua [dict get $figures peak_x1_ua] peak_x8_ua [dict get $figures peak_x8_ua] \
-            peak_gain8_ua [dict get $figures peak_gain8_ua] \
+            peak_gain8_ua [dict get $figures peak_gain8_ua] deficit_pct [dict get $figures deficit_pct] \
             gain8_current_ma [dict get $figures gain8_current_ma] ota_current_ma [dict get $figures ota_current_ma] \
             chain_current_ma [dict get $figures current_ma] \
             terms_x8 [dict get $budget terms_x8] terms_x1 [dict get $budget terms_x1]]

@@ -1,0 +1,43 @@
+* channel supply rejection at 1 MHz
+* The channel as during the window (resets open, gate closed), held at its
+* operating point by the noise bench's noiseless dc paths across each reset.
+* A 1 V ac ripple on vdd; each output's ripple is read across its C2, the
+* charge that the hold keeps, and psrr_x8_db is 20 log10 of the supply's
+* ripple over the x8 output's at 1 MHz. iref and the codes stay clean.
+.param vdd=1.8 iref_ua=10 cd_pf=100 load_pf=2
+
+* supplies, the ripple on vdd alone
+vdd vdd 0 dc {vdd} ac 1
+vss vss 0 0
+vbias bias_supply 0 {vdd}
+iref bias_supply iref {iref_ua*1u}
+vcode code 0 {vdd}
+
+* resets open, gate closed
+vrst_csa rst_csa 0 0
+vrst_int rst_int 0 0
+vgate gate 0 {vdd}
+xdut in vdd vss iref rst_csa rst_int gate vss vss vss code code vss code vss vss vss code vss vss vss vss code vss vss vss vss out_x1 out_x8 channel
+cd in 0 {cd_pf*1p}
+cl_x1 out_x1 0 {load_pf*1p}
+cl_x8 out_x8 0 {load_pf*1p}
+
+* dc paths across each reset, noiseless, far below the band
+rdc_csa xdut.csa_out in 1e9 noisy=0
+rdc_gain8 xdut.gain8_out xdut.xgain8.vg 1e9 noisy=0
+rdc_x1 out_x1 xdut.xint_x1.inv 1e8 noisy=0
+rdc_x8 out_x8 xdut.xint_x8.inv 1e8 noisy=0
+
+.control
+set num_threads=1
+* give every node 1e15 ohm to ground, as in the noise bench
+option rshunt=1e15
+echo "psrr: ripple at 1 MHz"
+ac lin 1 1meg 1meg
+let ripple_x8 = abs(v(out_x8) - v(xdut.xint_x8.inv))
+let ripple_x1 = abs(v(out_x1) - v(xdut.xint_x1.inv))
+let psrr_x8_db = -20*log10(ripple_x8)
+let psrr_x1_db = -20*log10(ripple_x1)
+print psrr_x8_db psrr_x1_db
+.endc
+.end

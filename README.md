@@ -7,9 +7,9 @@ the kit's devices, sizes the channel, writes the SPICE netlists, draws the layou
 and calibrates the trims. Today every cell of the channel is sized and netlisted: the csa,
 gain8 with its x8 trim, both integrators, the common gain trim bank, the pedestal DACs, the
 calibration injection, the bias cell and the `channel` top. Only the csa is laid out and
-signed off with its own benches. Of the channel's sign-off benches the noise bench is built and
-runs on the channel's schematic at the five corners; the other benches, the other layouts and
-the calibrate step are not built yet.
+signed off with its own benches. Of the channel's sign-off benches the noise, op, pulse,
+linearity and psrr benches are built and run on the channel's schematic at the five corners;
+the calibration benches, the other layouts and the calibrate step are not built yet.
 
 ## Tools
 
@@ -78,16 +78,16 @@ plain number in the unit that ends its key, except `polarity`.
 | `lib/eqn/` | the equation layer: noise sources, ENC of CRRC2 and of the gated integrator, ENC from an ngspice noise table, the channel's ENC budget, deficit, slewing, settling, gain, x8/x1 gap and trim step |
 | `lib/sizer/` | spec dict to every cell's sizes and predictions, by gm/ID lookup and the equation layer, with the study's plots |
 | `lib/netlist/` | sizes to SPICE for every cell and the `channel` top, and the benches' size parameters |
-| `lib/measure/` | the benches' figures: ENC from the noise bench's tables, weighted by the window and split by cell and device |
+| `lib/measure/` | the benches' figures: ENC from the noise bench's tables, weighted by the window and split by cell and device, and each output's INL from the linearity bench's points |
 | `sizing/` | `channel.tcl`, the sizes and predictions that `bookend size` writes, and `pedestal_spread.csv`, the integrators' pedestals that `doc/runs/pedestal_spread.tcl` writes, both committed |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
 | `spec/` | `channel.tcl`, the default spec; `crossings.toml`, the crossings that the characterisation adds to the corners; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | device and passive tables written by `bookend characterise`, committed; sign-off compares them with the ones `make test` builds |
 | `netlists/` | one `.spice` a cell (`csa`, `gain8`, `integrator_x1`, `integrator_x8`, `gain_trim`, `ped_trim_x1`, `ped_trim_x8`, `cal_inj`, `bias`) and the `channel` top, written by `bookend netlist` from `sizing/channel.tcl` |
-| `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) and `csa_sizes.inc`, their size parameters, written by `bookend netlist`; the channel's noise bench `noise.sp` and its figure script `noise_enc.tcl` |
+| `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) and `csa_sizes.inc`, their size parameters, written by `bookend netlist`; the channel's benches `noise.sp`, `op.sp`, `pulse.sp`, `linearity.sp` and `psrr.sp`, and the figure scripts `noise_enc.tcl` and `linearity_inl.tcl` |
 | `signoff/` | `channel.toml`, the locked specification `channel.limits.toml` and the `pending` list |
 | `tests/` | the tcltest suite (`all.tcl`, `*.test`); `cases/` holds its own inputs and `faults/` the patches with deliberate bugs that the sign-off plants; `fixtures/` (files from elsewhere) is not there yet |
-| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark), `csa_sizing.rst` (the csa circuit and the measured results of its hand sizing), `sizing.rst` (the sizer, its study and every cell as sized, with the plots `sizing_*.png`), `equations.rst` (the equation layer, the worked example and the budget at the hand-sized point), `design_review.rst` (the review table) and `runs/` (the scripts and inputs that made their figures) |
+| `doc/` | `characterisation.rst` and its plot `gm_id.png`, `performance.rst` (the characterisation's benchmark and the channel benches' time in sign-off), `csa_sizing.rst` (the csa circuit and the measured results of its hand sizing), `sizing.rst` (the sizer, its study and every cell as sized, with the plots `sizing_*.png`), `equations.rst` (the equation layer, the worked example and the budget at the hand-sized point), `design_review.rst` (the review table) and `runs/` (the scripts and inputs that made their figures) |
 
 Everything built goes to `build/`, which `make clean` removes.
