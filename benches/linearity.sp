@@ -30,6 +30,12 @@ cd in 0 {cd_pf*1p}
 cl_x1 out_x1 0 {load_pf*1p}
 cl_x8 out_x8 0 {load_pf*1p}
 
+* give every node 1e15 ohm to ground, as in the noise bench: without it the
+* operating point's gmin stepping at sf_hot takes a resistor body through the
+* root of a negative number, which ngspice reports as an error; set here,
+* since reset drops an option set in .control
+.option rshunt=1e15
+
 .control
 set num_threads=1
 save out_x1 out_x8

@@ -126,5 +126,7 @@ Sign-off's short form is what CI runs at each of the five corners:
 
 That is 18 transient lengths a corner, about 90 over the five corners, or 11 to 20 minutes of
 one core added to CI. The crossings, and the current at res low and 85 °C, run outside CI
-(``doc/runs/channel_benches.tcl``, about 3 minutes a corner). A real 2-core CI machine was not
-timed separately; the CI runs of this change name their own total in their logs.
+(``doc/runs/channel_benches.tcl``, about 3 minutes a corner). One ``.ci/run`` on a clean clone
+with these benches took 933 s in all on the 8-core machine (one run), of which sign-off's spec
+check, every bench at the five corners, took 401 s and its faults 117 s. A real 2-core CI
+machine was not timed.

@@ -2825,12 +2825,12 @@ and the x8 code 8 gives 1.0093 of x8's nominal gain.
      - 0.188; 0.1382 (-26 %, over 20 %)
    * - gain x1 (V/pC)
      - 0.0835; 0.08279 (-1 %)
-     - 0.06926; 0.06791 (-2 %)
+     - 0.06925; 0.06791 (-2 %)
      - 0.09891; 0.09863 (-0 %)
      - 0.09417; 0.09275 (-2 %)
      - 0.07491; 0.07478 (-0 %)
    * - gain x8 (V/pC)
-     - -0.6418; 0.6418 (+0 %)
+     - -0.6418; 0.6418 (-0 %)
      - -0.5247; 0.5177 (-1 %)
      - -0.7433; 0.7747 (+4 %)
      - -0.7091; 0.7149 (+1 %)
