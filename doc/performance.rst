@@ -128,5 +128,7 @@ That is 18 transient lengths a corner, about 90 over the five corners, or 11 to 
 one core added to CI. The crossings, and the current at res low and 85 °C, run outside CI
 (``doc/runs/channel_benches.tcl``, about 3 minutes a corner). One ``.ci/run`` on a clean clone
 with these benches took 933 s in all on the 8-core machine (one run), of which sign-off's spec
-check, every bench at the five corners, took 401 s and its faults 117 s. A real 2-core CI
-machine was not timed.
+check, every bench at the five corners, took 401 s and its faults 117 s. Pinned to two of
+its cores (``taskset -c 0,1 bash .ci/run``, where ``nproc`` gives 2), one run took 2,184 s,
+36 minutes, of which the spec check took 1,569 s and the faults 215 s, within the 60 minutes
+that CI may take. A real 2-core machine was not timed.
