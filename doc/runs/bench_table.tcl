@@ -36,7 +36,6 @@ if {[catch {
 }
 
 # the codes' factors on the sizer's gains, from the sizing's trims
-set cf_units [dict get $sizing csa sizes cf_units]
 set cf_tt [dict get $sizing csa predictions tt cf_pf]
 set cu_tt [dict get $sizing trims bank cu_pf]
 set x1_factor [expr {1.0/(1.0 + 6*$cu_tt/$cf_tt)}]

@@ -48,48 +48,28 @@ set known [dict get [charz::corner_set [file join $root signoff channel.limits.t
 # the corners, named or given
 set corners {}
 foreach name $corners_named {
-    set found ""
-    foreach candidate $known {
-        if {[dict get $candidate name] eq $name} {
-            set found $candidate
-        }
+    if {[catch {measure::named_corner $known $name} corner]} {
+        fail $corner
     }
-    if {$found eq ""} {
-        fail "no corner named $name"
-    }
-    lappend corners $found
+    lappend corners $corner
 }
 lappend corners {*}$corners_given
 
-set includes [lmap path [lsort [glob [file join $root netlists *.spice]]] {string cat ".include " $path}]
+set netlists [lsort [glob [file join $root netlists *.spice]]]
 set rows {}
 foreach corner $corners {
     set name [dict get $corner name]
     set values {}
     foreach bench {op pulse linearity psrr} {
         set lines [charz::read_lines [file join $root benches $bench.sp] "$bench bench"]
-        set lines [lmap line [lrange $lines 1 end] {
-            regsub {^\.param vdd=[0-9.]+} $line ".param vdd=[dict get $corner vdd]"
-        }]
-        set folder [file join $work $name $bench]
-        file delete -force $folder
-        file mkdir $folder
-        set deck [list "* $bench at $name" {*}[charz::model_cards $kit $corner] ".temp [dict get $corner temp]" \
-            {*}$includes {*}$lines]
-        charz::write_file [file join $folder run.sp] [join $deck \n]\n
-        charz::write_file [file join $folder .spiceinit] "set enable_noisy_r\n"
         puts "channel_benches: $name, $bench"
-        if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
-            fail "$name $bench: ngspice failed ($message), see [file join $folder run.log]"
+        if {[catch {measure::run_bench [file join $work $name $bench] "$bench at $name" $kit $corner \
+                $netlists $lines} run]} {
+            fail "$name $bench: $run"
         }
-        set log [join [charz::read_lines [file join $folder run.log] "$bench log"] \n]
-        if {[regexp -line -nocase {^.*\m(error|singular|timestep too small)\M.*$} $log line]} {
-            fail "$name $bench: ngspice reported: [string trim $line]"
-        }
-        foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $log] {
-            if {[charz::is_number $value]} {
-                dict set values ${bench}_$key $value
-            }
+        lassign $run log printed
+        dict for {key value} $printed {
+            dict set values ${bench}_$key $value
         }
         if {$bench eq "linearity"} {
             if {[catch {measure::linearity_figures $log 10} figures]} {

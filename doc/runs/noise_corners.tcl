@@ -37,45 +37,19 @@ set known [dict get [charz::corner_set [file join $root signoff channel.limits.t
 
 # the bench and every cell
 set bench [charz::read_lines [file join $root benches noise.sp] "bench"]
-set includes [lmap path [lsort [glob [file join ${-netlists} *.spice]]] {list .include [file normalize $path]}]
+set netlists [lsort [glob [file join ${-netlists} *.spice]]]
 
 set rows {}
 foreach name ${-corners} {
-    set corner ""
-    foreach candidate $known {
-        if {[dict get $candidate name] eq $name} {
-            set corner $candidate
-        }
-    }
-    if {$corner eq ""} {
-        fail "no corner named $name"
+    if {[catch {measure::named_corner $known $name} corner]} {
+        fail $corner
     }
     set folder [file join ${-work} $name]
-    file delete -force $folder
-    file mkdir $folder
-    set vdd [dict get $corner vdd]
-    set lines [lmap line [lrange $bench 1 end] {
-        regsub {^\.param vdd=[0-9.]+} $line ".param vdd=$vdd"
-    }]
-    set deck [list "* noise at $name" {*}[charz::model_cards $kit $corner] ".temp [dict get $corner temp]" \
-        {*}[lmap include $includes {join $include}] {*}$lines]
-    charz::write_file [file join $folder run.sp] [join $deck \n]\n
-    charz::write_file [file join $folder .spiceinit] "set enable_noisy_r\n"
-
     puts "noise_corners: $name, ngspice"
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
-        fail "$name: ngspice failed ($message), see [file join $folder run.log]"
+    if {[catch {measure::run_bench $folder "noise at $name" $kit $corner $netlists $bench} run]} {
+        fail "$name: $run"
     }
-    set log [join [charz::read_lines [file join $folder run.log] "ngspice log"] \n]
-    if {[regexp -line -nocase {^.*\m(error|singular|timestep too small)\M.*$} $log line]} {
-        fail "$name: ngspice reported: [string trim $line]"
-    }
-    set values {}
-    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $log] {
-        if {[charz::is_number $value]} {
-            dict set values $key $value
-        }
-    }
+    lassign $run log values
 
     puts "noise_corners: $name, weighting"
     lassign [measure::noise_figures $folder ${-sizing} $name 200e-9] figures tops

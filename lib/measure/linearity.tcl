@@ -115,15 +115,15 @@ proc measure::inl {charges outputs full_scale_pc} {
 # same charge in a clean cycle, as % of its full scale
 proc measure::linearity_figures {text full_scale_pc} {
     set read [read_linearity $text]
-    set x8_scale [expr {$full_scale_pc/8.0}]
+    # x8's full scale is also the step of x1's charges
+    set step [expr {$full_scale_pc/8.0}]
     set figures {}
-    foreach output {x1 x8} scale [list $full_scale_pc $x8_scale] {
+    foreach output {x1 x8} scale [list $full_scale_pc $step] {
         set charges {}
         set outputs {}
         foreach point [dict get $read points] {
             set q [dict get $point q_pc]
             # x1 takes the charges on the steps of an eighth of its full scale
-            set step [expr {$full_scale_pc/8.0}]
             if {$output eq "x1" && abs($q/$step - round($q/$step)) > 1e-9} {
                 continue
             }

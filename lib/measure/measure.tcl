@@ -7,7 +7,7 @@ namespace eval measure {
     variable electron 1.602176634e-19
 }
 
-foreach part {tables noise linearity} {
+foreach part {tables noise linearity runs} {
     source [file join $measure::here $part.tcl]
 }
 unset part

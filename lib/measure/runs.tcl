@@ -1,0 +1,44 @@
+# Bench runs outside sign-off
+
+namespace eval measure {}
+
+# The corner of a set that has the name
+proc measure::named_corner {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner named $name"
+}
+
+# Write a bench at a corner into a fresh folder and run ngspice there: the
+# kit's model cards, the corner's temperature and vdd, an .include of each
+# netlist, and the bench's lines after its title. The log and the figures it
+# prints as name = number come back; a failed run or an error in the log fails.
+proc measure::run_bench {folder title kit corner netlists bench_lines} {
+    package require charz
+    file delete -force $folder
+    file mkdir $folder
+    set lines [lmap line [lrange $bench_lines 1 end] {
+        regsub {^\.param vdd=[0-9.]+} $line ".param vdd=[dict get $corner vdd]"
+    }]
+    set deck [list "* $title" {*}[charz::model_cards $kit $corner] ".temp [dict get $corner temp]" \
+        {*}[lmap path $netlists {string cat ".include " [file normalize $path]}] {*}$lines]
+    charz::write_file [file join $folder run.sp] [join $deck \n]\n
+    charz::write_file [file join $folder .spiceinit] "set enable_noisy_r\n"
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
+        error "ngspice failed ($message), see [file join $folder run.log]"
+    }
+    set log [join [charz::read_lines [file join $folder run.log] "ngspice log"] \n]
+    if {[regexp -line -nocase {^.*\m(error|singular|timestep too small)\M.*$} $log line]} {
+        error "ngspice reported: [string trim $line]"
+    }
+    set values {}
+    foreach {-> key value} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $log] {
+        if {[charz::is_number $value]} {
+            dict set values $key $value
+        }
+    }
+    list $log $values
+}
