@@ -6,7 +6,7 @@ review of the plan (rows 23 to 25), the first measured csa (row 26), a review of
 plan worked with hand calculations (rows 27 to 31), a simulation of the kit's resistor over
 temperature (row 32), the characterisation's reading of the model file (row 33), a .noise
 run of the sized csa and gain8 (row 34) and a review of the plan's levers on the x8 ENC (rows
-35 to 39). Each row gives the failing case, its severity
+35 to 39) and two gaps in the documents (row 40). Each row gives the failing case, its severity
 (S serious, a binding row or CI fails; M minor), the fix or the reason for none, and the test
 or run that covers it now. A row whose part is not built says so, and the part is listed in
 ``signoff/pending``.
@@ -494,6 +494,13 @@ The runs named here are:
      - The ``plate_reset`` lever takes 18 µA more in the current row (``rest_current_ma``
        0.268); the reference is not built, and the op and timing benches that would show it
        are not written (``lever:plate_reset``).
+   * - 40
+     - issue: documents
+     - Users were told neither that a charge past full scale leaves the next event low, nor
+       that the x8 trim misses the x8 gain.
+     - M
+     - Both stated in *Sizing*.
+     - None; ``sizer:x8_trim_gap``.
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

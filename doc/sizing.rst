@@ -1628,8 +1628,9 @@ unit of 3.7 fF, about 1.2 µm on a side, and the kit's generator draws no MiM un
 (about 9 fF). The trim therefore adds to gain8's Cin (5 pF) instead, which sets the x8 gain
 alone in the same way, and keeps the ports ``x8trim3`` to ``x8trim0``. The gaps of x8 against
 x1 run from -1.44 to -0.21 % (1.7 % with the real resistor); with a 0.5 % margin each side
-they are within the least range of 4 %, so the trim is 4 bits of 13.3 fF (2.43 µm units),
-steps of 0.27 % of Cin. Code 0 gives 0.988 of the nominal gain, for which Cfb is widened to
+they are within the least range of 4 % for the sized RC alone; the branch's delays widen the
+gap past the trim's range (``sizer:x8_trim_gap``). The trim is 4 bits of 13.3 fF (2.43 µm
+units), steps of 0.27 % of Cin. Code 0 gives 0.988 of the nominal gain, for which Cfb is widened to
 0.316 pF, and code 15 gives 1.028. Gaps that 15 steps of 0.5 % can't cover, or a step below
 the least MiM unit, stop the sizer (``trim-x8-wide``, ``trim-x8-small``). ``tests/trim.test``
 holds the trim's capacitance per code at tt, with gain8's reset closed, to the units it
@@ -1785,6 +1786,10 @@ and gain8 together.
    * - ``out_x1``, ``out_x8``
      - outputs, each for a 2 pF load; x1 rises and x8 falls with the charge
 
+A charge above the 10 pC full scale can leave the csa below its reset level after the
+cycle's reset, and the next event then reads low; the benches cover charges up to full scale
+only.
+
 ``tests/channel.test`` simulates the channel at tt with Cd = 100 pF and 2 pF on each output,
 gain code 0, x8 code 8 and both DAC codes 16:
 
@@ -1817,8 +1822,8 @@ gain code 0, x8 code 8 and both DAC codes 16:
      - 14.7 and -19.8 mV (each integrator alone)
 
 The event bench opens ``rst_csa`` at 0.5 µs, ``rst_int`` at 1.0 µs and the gate at 1.2 µs.
-These benches are the channel's first; the sign-off's op, noise, pulse and linearity benches
-are not built yet.
+The sign-off's op, noise, pulse, linearity and psrr benches use other timing ("The channel's
+benches").
 
 Note these limits of the trims as sized:
 
