@@ -5,12 +5,13 @@
 * the hold. The charges are 0 to 1.25 pC in eighths (x8) and on to 10 pC in
 * steps of 1.25 pC (x1). Then 10 pC in a first cycle and 0.625 pC in the
 * next, 1 us of reset later, show x8 recovering from over range.
-* benches/linearity_inl.tcl fits the points. Codes: gain trim 6, x8 trim 8,
-* pedestals 16.
+* benches/linearity_inl.tcl fits the points. Codes: gain trim gain_code
+* (6), x8 trim x8_code (8), pedestals 16.
 .param vdd=1.8 iref_ua=10 cd_pf=100 load_pf=2
+.param gain_code=6 x8_code=8
 .param charge_pc=0 charge2_pc=0
 
-* supplies, iref from a supply of its own, codes high at vdd
+* supplies, iref from a supply of its own, pedestal codes high at vdd
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias bias_supply 0 {vdd}
@@ -22,10 +23,20 @@ vrst_csa rst_csa 0 pwl 0 {vdd} 0.5u {vdd} 0.501u 0 3.45u 0 3.451u {vdd} 4.5u {vd
 vrst_int rst_int 0 pwl 0 {vdd} 1.2u {vdd} 1.201u 0 3.45u 0 3.451u {vdd} 5.2u {vdd} 5.201u 0
 vgate gate 0 pwl 0 {vdd} 1.4u {vdd} 1.401u 0 3.45u 0 3.451u {vdd} 5.4u {vdd} 5.401u 0
 
+* gain trim and x8 trim codes, each bit at vdd or vss
+vgtrim3 gtrim3 0 {vdd*floor(gain_code/8)}
+vgtrim2 gtrim2 0 {vdd*(floor(gain_code/4) - 2*floor(gain_code/8))}
+vgtrim1 gtrim1 0 {vdd*(floor(gain_code/2) - 2*floor(gain_code/4))}
+vgtrim0 gtrim0 0 {vdd*(gain_code - 2*floor(gain_code/2))}
+vx8trim3 x8trim3 0 {vdd*floor(x8_code/8)}
+vx8trim2 x8trim2 0 {vdd*(floor(x8_code/4) - 2*floor(x8_code/8))}
+vx8trim1 x8trim1 0 {vdd*(floor(x8_code/2) - 2*floor(x8_code/4))}
+vx8trim0 x8trim0 0 {vdd*(x8_code - 2*floor(x8_code/2))}
+
 * holes into in as each window opens, in 5 ns
 iq 0 in pulse 0 {charge_pc*1e-12/5n} 1.2u 1n 1n 4n 1
 iq2 0 in pulse 0 {charge2_pc*1e-12/5n} 5.2u 1n 1n 4n 1
-xdut in vdd vss iref rst_csa rst_int gate vss vss vss code code vss code vss vss vss code vss vss vss vss code vss vss vss vss out_x1 out_x8 channel
+xdut in vdd vss iref rst_csa rst_int gate vss vss gtrim3 gtrim2 gtrim1 gtrim0 x8trim3 x8trim2 x8trim1 x8trim0 code vss vss vss vss code vss vss vss vss out_x1 out_x8 channel
 cd in 0 {cd_pf*1p}
 cl_x1 out_x1 0 {load_pf*1p}
 cl_x8 out_x8 0 {load_pf*1p}

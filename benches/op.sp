@@ -1,9 +1,11 @@
 * channel operating point
 * Resets closed and gate closed, as between events, with iref 3 % high (the
-* current row). Codes: gain trim 6, x8 trim 8 and both pedestal DACs 16.
+* current row). Codes: gain trim gain_code (6), x8 trim x8_code (8) and
+* both pedestal DACs 16.
 .param vdd=1.8 iref_ua=10 iref_high=1.03 cd_pf=100 load_pf=2
+.param gain_code=6 x8_code=8
 
-* supplies, iref from a supply of its own, codes high at vdd
+* supplies, iref from a supply of its own, pedestal codes high at vdd
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias bias_supply 0 {vdd}
@@ -14,7 +16,17 @@ vcode code 0 {vdd}
 vrst_csa rst_csa 0 {vdd}
 vrst_int rst_int 0 {vdd}
 vgate gate 0 {vdd}
-xdut in vdd vss iref rst_csa rst_int gate vss vss vss code code vss code vss vss vss code vss vss vss vss code vss vss vss vss out_x1 out_x8 channel
+xdut in vdd vss iref rst_csa rst_int gate vss vss gtrim3 gtrim2 gtrim1 gtrim0 x8trim3 x8trim2 x8trim1 x8trim0 code vss vss vss vss code vss vss vss vss out_x1 out_x8 channel
+
+* gain trim and x8 trim codes, each bit at vdd or vss
+vgtrim3 gtrim3 0 {vdd*floor(gain_code/8)}
+vgtrim2 gtrim2 0 {vdd*(floor(gain_code/4) - 2*floor(gain_code/8))}
+vgtrim1 gtrim1 0 {vdd*(floor(gain_code/2) - 2*floor(gain_code/4))}
+vgtrim0 gtrim0 0 {vdd*(gain_code - 2*floor(gain_code/2))}
+vx8trim3 x8trim3 0 {vdd*floor(x8_code/8)}
+vx8trim2 x8trim2 0 {vdd*(floor(x8_code/4) - 2*floor(x8_code/8))}
+vx8trim1 x8trim1 0 {vdd*(floor(x8_code/2) - 2*floor(x8_code/4))}
+vx8trim0 x8trim0 0 {vdd*(x8_code - 2*floor(x8_code/2))}
 
 * detector and loads
 cd in 0 {cd_pf*1p}

@@ -35,7 +35,7 @@ proc charz::read_corners {path} {
         }
 
         # key = value, where value is a quoted string or a number
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*(#.*)?$} $text -> key value]} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*(#.*)?$} $text -> key value]} {
             error "$path:$number: not a key = value line: '$text'"
         }
         if {[regexp {^"([^"]*)"$} $value -> string]} {

@@ -12,17 +12,45 @@ proc measure::named_corner {corners name} {
     error "no corner named $name"
 }
 
-# Write a bench at a corner into a fresh folder and run ngspice there: the
-# kit's model cards, the corner's temperature and vdd, an .include of each
-# netlist, and the bench's lines after its title. The log and the figures it
-# prints as name = number come back; a failed run or an error in the log fails.
-proc measure::run_bench {folder title kit corner netlists bench_lines} {
-    package require charz
-    file delete -force $folder
-    file mkdir $folder
+# A bench's lines after its title with the corner's vdd, and with each code
+# that the corner gives (gain_code, x8_code) in place of the bench's own; a
+# code that the bench has no .param for fails
+proc measure::bench_lines {corner bench_lines} {
     set lines [lmap line [lrange $bench_lines 1 end] {
         regsub {^\.param vdd=[0-9.]+} $line ".param vdd=[dict get $corner vdd]"
     }]
+    foreach key {gain_code x8_code} {
+        if {![dict exists $corner $key]} {
+            continue
+        }
+        set code [dict get $corner $key]
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "corner [dict get $corner name]: $key must be a whole number from 0 to 15, not '$code'"
+        }
+        set found 0
+        set lines [lmap line $lines {
+            if {[regexp {^\.param\M} $line]} {
+                incr found [regsub "\\m$key=\\d+\\M" $line "$key=$code" line]
+            }
+            set line
+        }]
+        if {$found != 1} {
+            error "corner [dict get $corner name] gives $key, which the bench sets $found times in a .param line, not once"
+        }
+    }
+    return $lines
+}
+
+# Write a bench at a corner into a fresh folder and run ngspice there: the
+# kit's model cards, the corner's temperature and vdd, an .include of each
+# netlist, and the bench's lines after its title with the corner's codes. The
+# log and the figures it prints as name = number come back; a failed run or
+# an error in the log fails.
+proc measure::run_bench {folder title kit corner netlists bench_lines} {
+    package require charz
+    set lines [bench_lines $corner $bench_lines]
+    file delete -force $folder
+    file mkdir $folder
     set deck [list "* $title" {*}[charz::model_cards $kit $corner] ".temp [dict get $corner temp]" \
         {*}[lmap path $netlists {string cat ".include " [file normalize $path]}] {*}$lines]
     charz::write_file [file join $folder run.sp] [join $deck \n]\n
