@@ -39,10 +39,13 @@ rdc_gain8 xdut.gain8_out xdut.xgain8.vg 1e9 noisy=0
 rdc_x1 out_x1 xdut.xint_x1.inv 1e8 noisy=0
 rdc_x8 out_x8 xdut.xint_x8.inv 1e8 noisy=0
 
+* solve the operating point by source stepping: gmin stepping at sf, -20 C
+* in sign-off's mode takes a resistor body through the root of a negative
+* number, which ngspice reports as an error
+.option gminsteps=0
+
 .control
 set num_threads=1
-* give every node 1e15 ohm to ground, as in the noise bench
-option rshunt=1e15
 echo "psrr: ripple at 1 MHz"
 ac lin 1 1meg 1meg
 let ripple_x8 = abs(v(out_x8) - v(xdut.xint_x8.inv))

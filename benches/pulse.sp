@@ -45,6 +45,12 @@ cd_eight in_eight 0 {cd_pf*1p}
 cl_eight_x1 eight_x1 0 {load_pf*1p}
 cl_eight_x8 eight_x8 0 {load_pf*1p}
 
+* give every node 1e15 ohm to ground, as in the linearity bench: without it
+* the operating point's gmin stepping at sf, -20 C in sign-off's mode takes
+* a resistor body through the root of a negative number, which ngspice
+* reports as an error
+.option rshunt=1e15
+
 .control
 set num_threads=1
 * each OTA's output current is its output pfet's less its output nfet's

@@ -5,9 +5,10 @@ This table follows the review of the channel plan row by row: three more cases f
 review of the plan (rows 23 to 25), the first measured csa (row 26), a review of the changed
 plan worked with hand calculations (rows 27 to 31), a simulation of the kit's resistor over
 temperature (row 32), the characterisation's reading of the model file (row 33), a .noise
-run of the sized csa and gain8 (row 34) and a review of the plan's levers on the x8 ENC (rows
-35 to 39) and two gaps in the documents (row 40). Each row gives the failing case, its severity
-(S serious, a binding row or CI fails; M minor), the fix or the reason for none, and the test
+run of the sized csa and gain8 (row 34), a review of the plan's levers on the x8 ENC (rows 35
+to 39), two gaps in the documents (row 40) and a crossing of the passives against the
+transistors (row 41). Each row gives the failing case, its severity (S serious, a binding row
+or CI fails; M minor), the fix or the reason for none, and the test
 or run that covers it now. A row whose part is not built says so, and the part is listed in
 ``signoff/pending``.
 
@@ -39,7 +40,9 @@ The runs named here are:
   ``tests/measure.test``, ``tests/noise_bench.test`` and ``tests/cell_noise.test``;
 - ``tclsh bin/bookend size spec/channel.tcl -lever NAME``, one lever's sizing, the noise bench
   on its netlists by ``tclsh doc/runs/noise_corners.tcl -netlists DIR -sizing FILE``, and the
-  levers' tests ``tests/levers.test``.
+  levers' tests ``tests/levers.test``;
+- ``tests/crossings.test``, the channel's linearity bench at the crossings of
+  ``spec/bench_crossings.toml`` with their trim codes, in the tcltest suite.
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +444,7 @@ The runs named here are:
        step of ``tests/cases/x8_tau_step_tt.sp`` by ``chain-step-x8-t63`` and
        ``chain-step-x8-collected``. The kit's resistors are noisy in every sign-off run
        (``[spice] init``, ``kit:res_xhigh_noise``). The x8 path is sized again (rows 35 to
-       39): 4,290 to 5,522 e- at the five corners, still above the row
+       39): 4,289 to 5,525 e- at the five corners, still above the row
        (``channel:spec:enc/schematic``).
    * - 35
      - review of the change
@@ -501,6 +504,13 @@ The runs named here are:
      - M
      - Both stated in *Sizing*.
      - None; ``sizer:x8_trim_gap``.
+   * - 41
+     - issue: x1 INL at a crossing
+     - At ss, -20 °C, 1.71 V with the passives low the bank's gates on the csa output bent the
+       x1 gain (0.77 %FS).
+     - S
+     - The gates moved to the csa's input.
+     - ``tests/crossings.test``.
 
 The two-gain range stretch row needs an x8 ENC of 1,950 e- or less. It stays a stretch miss,
 listed in ``signoff/pending``, because the csa's own share already exceeds it (``csa_enc``).

@@ -1578,8 +1578,8 @@ predictions under ``trims`` and ``faults``).
      - simulated at tt by
    * - common bank on Cf
      - ``gain_trim.spice``
-     - bit i is 2^i MiM units of Cu from ``in`` to a plate that a transmission gate joins to
-       ``out``
+     - bit i is 2^i MiM units of Cu from ``out`` to a plate that a transmission gate joins to
+       ``in``, the csa's input, whose level holds while the output swings
      - ``tests/trim.test``
    * - x8 trim
      - in ``gain8.spice``
@@ -1617,8 +1617,10 @@ it, without tc1. The spread is 18.3 % with the real resistor, from ss_hot at -20
 at 85 °C (13.4 % as simulated). With 0.3 % for mismatch the bank is 4 bits of Cu = 0.384 pF by
 the 1/Cf law: one step is 1.24 % at Cf alone and 1.05 % at all codes, and the range is 18.6 %.
 A spread that 15 steps of 1.4 % can't cover stops the sizer with a message
-(``trim-bank-past``). At tt the bank's capacitance is within 2.6 % of code times Cu at codes
-1, 2, 4, 8 and 15, with 13 fF when open.
+(``trim-bank-past``). At tt the bank's capacitance from ``in`` to ``out`` is within 0.1 % of
+code times Cu at codes 1, 2, 4, 8 and 15, and under 1 fF when open. The gates sit on the csa's
+input rather than its output: there they hold one level through the event at every corner,
+so their resistance can't bend the x1 gain with the charge.
 
 The x8 trim
 ~~~~~~~~~~~
@@ -1809,13 +1811,13 @@ gain code 0, x8 code 8 and both DAC codes 16:
      - 0.4924 and 1.3220 V
      - 0.4923 and 1.3217 V
    * - x1 gain, 1 pC, read 2.2 µs into the hold
-     - 90.1 mV/pC
+     - 90.0 mV/pC
      - 89.0 mV/pC
    * - x8 gain, the same
-     - -696 mV/pC
-     - -714 mV/pC
+     - -693 mV/pC
+     - -690 mV/pC
    * - x1 step from the test pulse through Cinj
-     - 94.8 mV
+     - 94.7 mV
      - 93.4 mV
    * - pedestals
      - 15.4 and -20.3 mV
@@ -1980,7 +1982,7 @@ figures:
    * - ``gain_x8_v_pc``, ``collected_x8_pct``, ``t63_x8_ns``
      - charge gain at the window's end, its share of the full gain, time to 63 %
    * - ``dc_path_*_mv``
-     - offset across each dc path (3.6 mV at most)
+     - offset across each dc path (8.9 mV at most)
    * - ``range``
      - 10 pC over ``enc_x8_e``
 
@@ -2010,11 +2012,11 @@ bench refers them:
      - fs_hot
      - sf_cold
    * - csa, bench
-     - 3147
-     - 3447
-     - 2949
-     - 3377
-     - 2992
+     - 3148
+     - 3448
+     - 2950
+     - 3378
+     - 2993
      - 3915
      - 2578
    * - csa, sizer
@@ -2027,11 +2029,11 @@ bench refers them:
      - 2808
    * - gain8, bench
      - 3006
-     - 3572
-     - 2630
+     - 3575
+     - 2627
      - 3151
      - 2928
-     - 3744
+     - 3748
      - 2486
    * - gain8, sizer
      - 2474
@@ -2043,11 +2045,11 @@ bench refers them:
      - 2065
    * - int_x8, bench
      - 1600
-     - 1984
+     - 1985
      - 1339
      - 1768
      - 1482
-     - 2044
+     - 2047
      - 1301
    * - int_x8, sizer
      - 1107
@@ -2077,7 +2079,7 @@ bench refers them:
      - 146
      - 168
      - 130
-     - 156
+     - 157
      - 138
      - 205
      - 108
@@ -2107,12 +2109,12 @@ bench refers them:
      - 
    * - gain_trim, bench
      - 91
-     - 117
+     - 118
      - 70
      - 104
      - 80
      - 89
-     - 336
+     - 338
    * - gain_trim, sizer
      - 
      - 
@@ -2138,29 +2140,29 @@ bench refers them:
      - 
      - 
    * - .noise, bench
-     - 4642
-     - 5353
-     - 4177
-     - 4952
-     - 4447
-     - 5797
-     - 3828
+     - 4643
+     - 5356
+     - 4176
+     - 4953
+     - 4448
+     - 5802
+     - 3829
    * - reset and hold (sizer)
      - 1144
      - 1357
      - 977
      - 1194
      - 1108
-     - 1398
+     - 1400
      - 958
    * - total, bench
-     - 4781
-     - 5522
-     - 4290
-     - 5094
-     - 4583
-     - 5963
-     - 3946
+     - 4782
+     - 5525
+     - 4289
+     - 5095
+     - 4584
+     - 5968
+     - 3947
    * - total, sizer
      - 4474
      - 4867
@@ -2192,12 +2194,12 @@ The x1 output:
      - fs_hot
      - sf_cold
    * - csa, bench
-     - 3282
+     - 3283
      - 3550
-     - 3126
-     - 3537
+     - 3127
+     - 3538
      - 3120
-     - 4105
+     - 4106
      - 2686
    * - csa, sizer
      - 3465
@@ -2209,11 +2211,11 @@ The x1 output:
      - 2853
    * - int_x1, bench
      - 31375
-     - 37974
-     - 26704
-     - 33651
+     - 37986
+     - 26709
+     - 33650
      - 29651
-     - 39592
+     - 39645
      - 25926
    * - int_x1, sizer
      - 22397
@@ -2257,11 +2259,11 @@ The x1 output:
      - 
    * - bias, bench
      - 1035
-     - 1289
+     - 1293
      - 870
      - 1197
      - 898
-     - 1173
+     - 1174
      - 915
    * - bias, sizer
      - 
@@ -2273,12 +2275,12 @@ The x1 output:
      - 
    * - gain_trim, bench
      - 96
-     - 121
-     - 75
-     - 110
+     - 122
+     - 76
+     - 111
      - 84
      - 95
-     - 349
+     - 351
    * - gain_trim, sizer
      - 
      - 
@@ -2291,7 +2293,7 @@ The x1 output:
      - 53
      - 72
      - 38
-     - 55
+     - 56
      - 51
      - 74
      - 41
@@ -2305,27 +2307,27 @@ The x1 output:
      - 
    * - .noise, bench
      - 31628
-     - 38229
-     - 26965
-     - 33922
-     - 29891
-     - 39892
+     - 38241
+     - 26969
+     - 33921
+     - 29892
+     - 39944
      - 26153
    * - reset and hold (sizer)
      - 11810
-     - 13712
+     - 13711
      - 10230
-     - 12127
+     - 12126
      - 11518
-     - 14101
+     - 14119
      - 10013
    * - total, bench
      - 33761
-     - 40614
-     - 28840
-     - 36024
+     - 40624
+     - 28845
+     - 36023
      - 32034
-     - 42311
+     - 42366
      - 28004
    * - total, sizer
      - 25269
@@ -2441,12 +2443,12 @@ doc/runs/levers_table.tcl sizing/channel.tcl``; the bench rows are ``doc/runs/no
      - 6,163
      - 4,092
    * - bench ENC x8 at tt, ss_hot (e-)
-     - 4,781, 5,522
+     - 4,782, 5,525
      - 4,774, 5,686
      - 
      - 3,564, 4,135
    * - bench at sf_hot, fs 85 °C (e-)
-     - 5,094, 5,963
+     - 5,095, 5,968
      - 
      - 
      - 3,880, 4,725
@@ -2480,13 +2482,13 @@ No point meets the 3,800 e- that the issue asks of the schematic at every corner
 4,000 e- row. The attempts, each run on the noise bench:
 
 1. gain8 sized again (the point as built): the input 60 x 10/0.5 µm, Cin 5 pF, the cascode
-   line filtered. The bench gives 4,290 (ff_cold) to 5,522 e- (ss_hot), 4,781 at tt and
-   5,963 at the fs, 85 °C crossing, 8 to 9 % under the first sizing. It stops because gain8's
+   line filtered. The bench gives 4,289 (ff_cold) to 5,525 e- (ss_hot), 4,782 at tt and
+   5,968 at the fs, 85 °C crossing, 8 to 9 % under the first sizing. It stops because gain8's
    input is at the optimum of area against Cgs, Cin at the csa's load share, and what is
-   left is the csa itself (3,147 e- at tt) and the x8 integrator (1,600 e-).
+   left is the csa itself (3,148 e- at tt) and the x8 integrator (1,600 e-).
 2. The current split: the csa's input 54 µA lower and gain8 at 0.17 mA. The bench gives 4,774
    at tt and 5,686 e- at ss_hot, no better, because the csa's term rises as much as gain8's
-   falls (csa 3,266 against 3,147 e- at tt, gain8 2,845 against 3,006), and the csa misses its
+   falls (csa 3,266 against 3,148 e- at tt, gain8 2,845 against 3,006), and the csa misses its
    slew INL share at ss_hot.
 3. Cf × 0.53 with Cf's output plate reset: the lever's netlists (9 Cf units, G = 8, the csa's
    template without the three switches, whose noise is left out) give 3,564 at tt, 4,135 at
@@ -2497,12 +2499,12 @@ No point meets the 3,800 e- that the issue asks of the schematic at every corner
    the model (``sizer:csa_deficit_model``), so the 1 % row would fail at sf_hot. Its switches,
    gain8's release edge and the reference are not drawn.
 
-The best figure of a point that keeps every other share is attempt 1's, 5,522 e- at ss_hot,
+The best figure of a point that keeps every other share is attempt 1's, 5,525 e- at ss_hot,
 and ``channel:spec:enc/schematic`` lists it. The next lever is the x8 integrator's OTA pair
 (its channel noise is the largest device of that cell) with C1x8 and C2x8 beyond the
 template's 4 and 2 pF.
 
-The x1 output misses the 4,000 e- stretch row by far (28,000 to 42,300 e-) because its
+The x1 output misses the 4,000 e- stretch row by far (28,000 to 42,400 e-) because its
 integrator's OTA and R1 meet a C1x1 of 1.05 pF, which the deficit row keeps small. The
 two-gain range, 10 pC over the x8 ENC, is 10,500 to 15,800 against 32,000.
 
@@ -2576,8 +2578,9 @@ Four more decks in ``benches/`` put the whole ``channel`` schematic through the 
 and ``signoff run`` runs them at the five corners (the rows ``current``,
 ``ballistic_deficit``, ``inl_x1``, ``inl_x8`` and, as a stretch, ``psrr``). Each feeds the
 channel from {vdd}, ``iref`` from a 10 µA source of its own (10.3 µA in the op bench, the
-current row's 3 % high), puts Cd = 100 pF on ``in`` and 2 pF on each output, and holds the
-common gain code at 6, the x8 code at 8 and both pedestal codes at 16, as the noise bench does.
+current row's 3 % high), puts Cd = 100 pF on ``in`` and 2 pF on each output, and holds both
+pedestal codes at 16. The common gain code and the x8 code come from ``.param gain_code`` and
+``x8_code``, 6 and 8 unless a corner gives its own, as the noise bench holds them.
 
 .. list-table::
    :header-rows: 1
@@ -2614,8 +2617,18 @@ charge arrives in 5 ns; the gate opens at the end of the 200 ns window, and the 
 read at 3.4 µs, 2 µs into the hold. Run one bench at one corner with ``signoff sim
 signoff/channel.toml linearity --schematic --corner tt``, and all four at any corner with
 ``tclsh doc/runs/channel_benches.tcl -corners "tt ss_hot"`` (outside CI, about 3 minutes a
-corner; ``-corner "NAME PROCESS RES CAP VDD TEMP"`` takes a corner that neither the
-specification nor ``spec/crossings.toml`` names). ``tests/linearity.test`` holds the INL fit
+corner; ``-corner "NAME PROCESS RES CAP VDD TEMP"`` takes a corner that no file names). The
+script, ``doc/runs/noise_corners.tcl`` and ``tests/crossings.test`` start ngspice with the
+settings that sign-off gives it for sky130 (``measure::run_bench``).
+
+``spec/bench_crossings.toml`` holds crossings that only these benches run, each with the codes
+that calibration picks there: ``ss_cold_passives_low`` is ss, -20 °C, 1.71 V with res and cap
+low, where the common bank adds the most units (code 9 puts the x1 test-pulse step nearest
+tt's at code 6 in a run outside the repository, since the calibration routine is not built;
+x8 code 15). ``tests/crossings.test`` runs the linearity bench at each of them in
+the tcltest suite and holds both INL rows to the specification's limits, or to their rows in
+``signoff/pending``. It also holds the codes' substitution, and fails a code that the bench
+doesn't set or that is past 15. ``tests/linearity.test`` holds the INL fit
 to a hand calculation on made-up points with the worst point first and last, a point that
 puts INL just past 0.5 %, and garbled, missing, repeated and too few points, which fail.
 
@@ -2624,10 +2637,11 @@ Results
 
 From ``tclsh doc/runs/channel_benches.tcl -corners "tt ss_hot ff_cold sf_hot fs_cold"``
 (``doc/runs/channel_benches.csv``) and, outside CI, ``tclsh doc/runs/channel_benches.tcl
--corners "fs_hot sf_cold" -corner "ff_res_low_hot ff low low 1.89 85"``
+-corners "fs_hot sf_cold ss_cold_passives_low" -corner "ff_res_low_hot ff low low 1.89 85"``
 (``doc/runs/channel_benches_crossings.csv``), which takes the current at res low and 85 °C at
 the ff process and 1.89 V, where the current is highest; the table is ``tclsh
-doc/runs/bench_figures.tcl`` on both:
+doc/runs/bench_figures.tcl`` on both. Every column has the common code at 6 and the x8 code at
+8, except ``ss_cold_passives_low`` at 9 and 15:
 
 .. list-table::
    :header-rows: 1
@@ -2640,52 +2654,58 @@ doc/runs/bench_figures.tcl`` on both:
      - fs_cold
      - fs_hot
      - sf_cold
+     - ss_cold_passives_low
      - ff_res_low_hot
    * - ``op.idd_ma``, iref 3 % high (mA)
      - 0.9755
-     - 0.9738
-     - 0.9761
+     - 0.9740
+     - 0.9758
      - 0.9758
      - 0.9746
      - 0.9753
      - 0.9683
-     - 0.9821
+     - 0.9659
+     - 0.9818
    * - ``pulse.deficit_pct`` at 10 pC (%)
      - 0.218
-     - 0.243
-     - 0.199
+     - 0.242
+     - 0.200
      - 0.272
      - 0.188
      - 0.353
-     - 0.254
-     - 0.299
+     - 0.253
+     - 0.190
+     - 0.300
    * - ``linearity.inl_x1_pct`` (%FS)
-     - 0.114
-     - 0.191
-     - 0.104
-     - 0.186
+     - 0.116
+     - 0.173
+     - 0.103
+     - 0.185
      - 0.154
-     - 0.090
-     - 0.165
-     - 0.121
+     - 0.089
+     - 0.179
+     - 0.103
+     - 0.131
    * - ``linearity.inl_x8_pct`` (%FS)
      - 0.575
-     - 0.168
-     - 3.768
-     - 1.677
+     - 0.152
+     - 3.777
+     - 1.678
      - 0.287
      - 4.669
-     - 0.427
-     - 7.850
+     - 0.409
+     - 0.763
+     - 7.856
    * - x8 after 10 pC, next cycle (%FS)
      - -0.006
      - -0.013
-     - -0.004
-     - +0.026
-     - -0.004
+     - +0.003
+     - +0.028
+     - -0.005
      - -0.031
-     - +0.289
-     - -0.010
+     - +0.093
+     - +0.064
+     - -0.014
    * - ``psrr.psrr_x8_db`` at 1 MHz (dB)
      - -39.1
      - -37.8
@@ -2694,6 +2714,7 @@ doc/runs/bench_figures.tcl`` on both:
      - -38.4
      - -38.1
      - -40.0
+     - -40.1
      - -40.0
    * - ``psrr.psrr_x1_db`` at 1 MHz (dB)
      - -18.7
@@ -2703,6 +2724,7 @@ doc/runs/bench_figures.tcl`` on both:
      - -17.7
      - -17.5
      - -19.8
+     - -19.7
      - -19.9
    * - gain x1 (V/pC)
      - 0.0835
@@ -2711,25 +2733,28 @@ doc/runs/bench_figures.tcl`` on both:
      - 0.0942
      - 0.0749
      - 0.0734
-     - 0.0955
+     - 0.0957
+     - 0.0959
      - 0.0977
    * - gain x8 (V/pC)
      - -0.6418
-     - -0.5247
-     - -0.7433
+     - -0.5238
+     - -0.7432
      - -0.7091
      - -0.5819
      - -0.5143
-     - -0.7469
-     - -0.6552
+     - -0.7470
+     - -0.7556
+     - -0.6551
    * - peak OTA current x1 at 10 pC (µA)
      - 29.7
      - 22.2
      - 39.6
      - 32.6
      - 28.0
-     - 25.3
-     - 34.8
+     - 25.4
+     - 35.7
+     - 40.5
      - 36.2
    * - peak OTA current x8 at 1.25 pC (µA)
      - 34.1
@@ -2739,6 +2764,7 @@ doc/runs/bench_figures.tcl`` on both:
      - 33.2
      - 29.4
      - 38.9
+     - 41.2
      - 38.1
    * - csa reset level (V)
      - 1.328
@@ -2748,22 +2774,25 @@ doc/runs/bench_figures.tcl`` on both:
      - 1.479
      - 1.484
      - 1.008
+     - 1.064
      - 1.610
    * - gain8 reset level (V)
      - 0.572
-     - 0.545
-     - 0.593
+     - 0.544
+     - 0.594
      - 0.499
      - 0.640
      - 0.558
      - 0.579
-     - 0.512
+     - 0.625
+     - 0.513
    * - x1 and x8 reset levels (V)
      - 0.492, 1.322
      - 0.468, 1.256
      - 0.517, 1.388
      - 0.468, 1.256
      - 0.517, 1.388
+     - 0.468, 1.256
      - 0.468, 1.256
      - 0.468, 1.256
      - 0.517, 1.388
@@ -2775,22 +2804,25 @@ doc/runs/bench_figures.tcl`` on both:
      - 11.23 to 11.23
      - 11.22 to 11.23
      - 11.21 to 11.22
+     - 11.22 to 11.22
      - 11.23 to 11.24
 
-- The current (0.968 to 0.982 mA), the deficit (0.19 to 0.35 %) and the x1 INL (0.09 to
+- The current (0.966 to 0.982 mA), the deficit (0.19 to 0.35 %) and the x1 INL (0.09 to
   0.19 %) hold their rows at every corner and crossing.
-- The x8 INL misses 0.5 % at tt (0.575 %), ff_cold (3.77 %) and sf_hot (1.68 %), and at
-  both runs outside CI (4.67 % at fs, 85 °C and 7.85 % at ff, res low, 85 °C), always at full
-  scale: the x8 path compresses above about 0.8 pC. A probe of the 1.25 pC cycle at fs, 85 °C
+- The x8 INL misses 0.5 % at tt (0.575 %), ff_cold (3.78 %) and sf_hot (1.68 %), at ss,
+  -20 °C, 1.71 V with the passives low (0.763 %, ``crossing:inl_x8/ss_cold_passives_low``),
+  and at both runs outside CI (4.67 % at fs, 85 °C and 7.86 % at ff, res low, 85 °C),
+  always at full scale: the x8 path compresses above about 0.8 pC. A probe of the 1.25 pC cycle at fs, 85 °C
   (the bench's deck with gain8's and x8's nodes read, run by hand and not committed) shows
   gain8's pfet cascode leaving saturation: its gate line holds the load's drain 0.47 V
   under vdd, 0.17 V above gain8's output at full scale. At ff, res low, 85 °C gain8 follows
   within 3 %, but the x8 OTA's output, 0.82 V below its reference with the gain code at 6,
-  stops near 0.47 V and moves 0.1 V in the hold. The benches hold the common code at 6; the
+  stops near 0.47 V and moves 0.1 V in the hold. The corners hold the common code at 6; the
   calibration's code at a fast corner adds Cf and would narrow that swing
   (``channel:spec:inl_x8/schematic``).
 - x8 recovers from 10 pC within the next cycle: its output after 1 µs of reset is within
-  0.03 % of full scale of a clean cycle at the five corners (0.29 % at sf, -20 °C).
+  0.03 % of full scale of a clean cycle at the five corners and within 0.1 % at the
+  crossings.
 - The supply rejection at 1 MHz is -40 to -38 dB at x8, against the 40 dB stretch row: the
   input rests at vdd less the input device's VSG while Cd is tied to ground, so a ripple on
   vdd puts Cd times the ripple on the input as a charge (``stretch:psrr``).
@@ -2818,40 +2850,40 @@ and the x8 code 8 gives 1.0093 of x8's nominal gain.
      - fs_cold
    * - channel current, iref 3 % high (mA)
      - 0.9755; 0.9927 (+2 %)
-     - 0.9738; 0.9927 (+2 %)
-     - 0.9761; 0.9927 (+2 %)
+     - 0.974; 0.9927 (+2 %)
+     - 0.9758; 0.9927 (+2 %)
      - 0.9758; 0.9927 (+2 %)
      - 0.9746; 0.9927 (+2 %)
    * - deficit at 10 pC (%)
      - 0.218; 0.1575 (-28 %, over 20 %)
-     - 0.243; 0.1769 (-27 %, over 20 %)
-     - 0.199; 0.1432 (-28 %, over 20 %)
+     - 0.242; 0.1769 (-27 %, over 20 %)
+     - 0.2; 0.1432 (-28 %, over 20 %)
      - 0.272; 0.1816 (-33 %, over 20 %)
      - 0.188; 0.1382 (-26 %, over 20 %)
    * - gain x1 (V/pC)
-     - 0.0835; 0.08279 (-1 %)
-     - 0.06925; 0.06791 (-2 %)
+     - 0.08349; 0.08279 (-1 %)
+     - 0.06927; 0.06791 (-2 %)
      - 0.09891; 0.09863 (-0 %)
      - 0.09417; 0.09275 (-2 %)
      - 0.07491; 0.07478 (-0 %)
    * - gain x8 (V/pC)
      - -0.6418; 0.6418 (-0 %)
-     - -0.5247; 0.5177 (-1 %)
-     - -0.7433; 0.7747 (+4 %)
+     - -0.5238; 0.5177 (-1 %)
+     - -0.7432; 0.7747 (+4 %)
      - -0.7091; 0.7149 (+1 %)
      - -0.5819; 0.5816 (-0 %)
    * - peak current x1 (uA)
-     - 29.75; 26.59 (-11 %)
-     - 22.17; 20.39 (-8 %)
-     - 39.64; 36.36 (-8 %)
-     - 32.58; 28.38 (-13 %)
+     - 29.73; 26.59 (-11 %)
+     - 22.16; 20.39 (-8 %)
+     - 39.59; 36.36 (-8 %)
+     - 32.56; 28.38 (-13 %)
      - 28.02; 25.45 (-9 %)
    * - peak current x8 (uA)
-     - 34.09; 38.47 (+13 %)
-     - 26.74; 30.29 (+13 %)
-     - 41.67; 50.85 (+22 %, over 20 %)
-     - 33.81; 40.05 (+18 %)
-     - 33.24; 37.47 (+13 %)
+     - 34.1; 38.47 (+13 %)
+     - 26.71; 30.29 (+13 %)
+     - 41.69; 50.85 (+22 %, over 20 %)
+     - 33.82; 40.05 (+18 %)
+     - 33.25; 37.47 (+13 %)
 
 .. list-table::
    :header-rows: 1
@@ -2859,31 +2891,38 @@ and the x8 code 8 gives 1.0093 of x8's nominal gain.
    * - bench; sizer (sizer over bench)
      - fs_hot
      - sf_cold
+     - ss_cold_passives_low
      - ff_res_low_hot
    * - channel current, iref 3 % high (mA)
      - 0.9753; 0.9927 (+2 %)
      - 0.9683; 0.9927 (+3 %)
-     - 0.9821; no prediction
+     - 0.9659; no prediction
+     - 0.9818; no prediction
    * - deficit at 10 pC (%)
      - 0.353; 0.3062 (-13 %)
-     - 0.254; 0.1448 (-43 %, over 20 %)
-     - 0.299; no prediction
+     - 0.253; 0.1448 (-43 %, over 20 %)
+     - 0.19; no prediction
+     - 0.3; no prediction
    * - gain x1 (V/pC)
      - 0.0734; 0.07261 (-1 %)
-     - 0.09545; 0.09493 (-1 %)
-     - 0.09773; no prediction
+     - 0.09565; 0.09493 (-1 %)
+     - 0.09586; no prediction
+     - 0.09774; no prediction
    * - gain x8 (V/pC)
      - -0.5143; 0.5521 (+7 %)
-     - -0.7469; 0.7448 (-0 %)
-     - -0.6552; no prediction
+     - -0.747; 0.7448 (-0 %)
+     - -0.7556; no prediction
+     - -0.6551; no prediction
    * - peak current x1 (uA)
      - 25.35; 22.9 (-10 %)
-     - 34.78; 31.15 (-10 %)
-     - 36.18; no prediction
+     - 35.66; 31.15 (-13 %)
+     - 40.46; no prediction
+     - 36.17; no prediction
    * - peak current x8 (uA)
      - 29.39; 33.06 (+12 %)
-     - 38.87; 44.68 (+15 %)
-     - 38.11; no prediction
+     - 38.86; 44.68 (+15 %)
+     - 41.19; no prediction
+     - 38.13; no prediction
 
 The current (+2 to +3 %) and both gains (-2 to +7 %, the x8 gain at fs, 85 °C read from a
 compressed fit) agree. The deficit is 26 to 43 % under the bench (``sizer:channel_deficit``),

@@ -41,11 +41,11 @@ proc measure::bench_lines {corner bench_lines} {
     return $lines
 }
 
-# Write a bench at a corner into a fresh folder and run ngspice there: the
-# kit's model cards, the corner's temperature and vdd, an .include of each
-# netlist, and the bench's lines after its title with the corner's codes. The
-# log and the figures it prints as name = number come back; a failed run or
-# an error in the log fails.
+# Write a bench at a corner into a fresh folder and run ngspice there as
+# sign-off runs it: the kit's model cards, the corner's temperature and vdd,
+# an .include of each netlist, and the bench's lines after its title with the
+# corner's codes. The log and the figures it prints as name = number come
+# back; a failed run or an error in the log fails.
 proc measure::run_bench {folder title kit corner netlists bench_lines} {
     package require charz
     set lines [bench_lines $corner $bench_lines]
@@ -54,7 +54,11 @@ proc measure::run_bench {folder title kit corner netlists bench_lines} {
     set deck [list "* $title" {*}[charz::model_cards $kit $corner] ".temp [dict get $corner temp]" \
         {*}[lmap path $netlists {string cat ".include " [file normalize $path]}] {*}$lines]
     charz::write_file [file join $folder run.sp] [join $deck \n]\n
-    charz::write_file [file join $folder .spiceinit] "set enable_noisy_r\n"
+    # start ngspice as sign-off does for sky130, with the project's [spice] init
+    charz::write_file [file join $folder .spiceinit] [join {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"
+        "set ngbehavior=hsa" "set enable_noisy_r"
+    } \n]\n
     if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1"} message]} {
         error "ngspice failed ($message), see [file join $folder run.log]"
     }

@@ -82,7 +82,7 @@ plain number in the unit that ends its key, except `polarity`.
 | `sizing/` | `channel.tcl`, the sizes and predictions that `bookend size` writes, and `pedestal_spread.csv`, the integrators' pedestals that `doc/runs/pedestal_spread.tcl` writes, both committed |
 | `lib/calib/` | not there yet (test-pulse calibration of the trims) |
 | `layout/` | Magic Tcl for the `csa` cell (`csa.tcl`), the procedures the cell scripts share (`lib.tcl`) and the guard-ring check (`check_guard_ring.tcl`, run by `make check-guard-ring`) |
-| `spec/` | `channel.tcl`, the default spec; `crossings.toml`, the crossings that the characterisation adds to the corners; sign-off runs also write `table.md` and `values.csv` here, which are not committed |
+| `spec/` | `channel.tcl`, the default spec; `crossings.toml`, the crossings that the characterisation adds to the corners; `bench_crossings.toml`, crossings with their trim codes that only the channel's benches run (`tests/crossings.test`, `doc/runs/channel_benches.tcl`); sign-off runs also write `table.md` and `values.csv` here, which are not committed |
 | `tables/` | device and passive tables written by `bookend characterise`, committed; sign-off compares them with the ones `make test` builds |
 | `netlists/` | one `.spice` a cell (`csa`, `gain8`, `integrator_x1`, `integrator_x8`, `gain_trim`, `ped_trim_x1`, `ped_trim_x8`, `cal_inj`, `bias`) and the `channel` top, written by `bookend netlist` from `sizing/channel.tcl` |
 | `benches/` | the ngspice decks of the `csa` cell (`csa_*.sp`) and `csa_sizes.inc`, their size parameters, written by `bookend netlist`; the channel's benches `noise.sp`, `op.sp`, `pulse.sp`, `linearity.sp` and `psrr.sp`, and the figure scripts `noise_enc.tcl` and `linearity_inl.tcl` |
