@@ -39,7 +39,13 @@ sizing: tables
 test: sizing
 	rm -f build/gds/csa.gds
 	$(MAKE) SIZING=build/sizing/channel.tcl layout
-	tclsh tests/all.tcl
+	# run the crossings' linearity bench on the second core beside the rest
+	mkdir -p build/tests
+	tclsh tests/all.tcl -file crossings.test >build/tests/crossings.out 2>&1 & crossings=$$!; \
+	tclsh tests/all.tcl -notfile crossings.test; suite=$$?; \
+	wait $$crossings; crossed=$$?; \
+	echo "make test: tests/crossings.test, run beside the rest:"; cat build/tests/crossings.out; \
+	test $$suite -eq 0 && test $$crossed -eq 0
 	$(MAKE) check-guard-ring
 	$(MAKE) check-gm
 	signoff run signoff/channel.toml
