@@ -119,16 +119,19 @@ Sign-off's short form is what CI runs at each of the five corners:
      - 16 transients of one channel to 3.45 µs (x8 in eighths of 1.25 pC, x1 in steps of
        1.25 pC to 10 pC, 9 charges each, sharing 0 and 1.25 pC), and one of two cycles to
        7.45 µs for the over-range recovery
-     - 2 to 4 minutes, 17 to 18 times one transient
+     - 17 to 18 times one transient; 7 to 9 minutes in sign-off pinned to two cores
    * - ``psrr``
      - one .ac point at 1 MHz
      - none
 
-That is 18 transient lengths a corner, about 90 over the five corners, or 11 to 20 minutes of
-one core added to CI. The crossings, and the current at res low and 85 °C, run outside CI
-(``doc/runs/channel_benches.tcl``, about 3 minutes a corner). One ``.ci/run`` on a clean clone
-with these benches took 933 s in all on the 8-core machine (one run), of which sign-off's spec
-check, every bench at the five corners, took 401 s and its faults 117 s. Pinned to two of
-its cores (``taskset -c 0,1 bash .ci/run``, where ``nproc`` gives 2), one run took 2,184 s,
-36 minutes, of which the spec check took 1,569 s and the faults 215 s, within the 60 minutes
-that CI may take. A real 2-core machine was not timed.
+That is 18 transient lengths a corner, about 90 over the five corners. The crossings, and the
+current at res low and 85 °C, run outside CI (``doc/runs/channel_benches.tcl``, about 3
+minutes a corner), except the linearity bench at ``ss_cold_passives_low``: ``tests/crossings.test``
+runs it in ``make test``, 362 s on one core (one run), on the second core beside the rest of
+the suite. Pinned to two cores of the 8-core machine (``taskset -c 0,1 bash .ci/run``, where
+``nproc`` gives 2), with nothing else running, one ``.ci/run`` on a clean clone took 3,480 s,
+58 minutes: the test suite 8.7 minutes, sign-off's spec check 2,525 s and its faults 340 s.
+That is within the 60 minutes that CI may take, but close to them; the commit before, with
+the crossing test in series and other jobs on the other cores, took 3,434 s. The linearity
+benches are the largest part: 436 to 539 s a corner in that sign-off, two jobs at a time on
+the two cores. A real 2-core machine was not timed.
